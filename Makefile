@@ -1,0 +1,39 @@
+# Pohdri receiver: build, lane run and checks
+
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+BUILD := build
+SETUP_STAMP := $(BUILD)/.setup
+
+LIB_SRC := $(wildcard model/src/*.cpp)
+LIB_OBJ := $(LIB_SRC:model/src/%.cpp=$(BUILD)/model/%.o)
+TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cpp))
+TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/tests/%,$(wildcard model/tests/test_*.cpp))
+
+.PHONY: all lane check unit clean setup
+
+all: $(TOOLS) $(TESTS)
+
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): tools/setup.sh
+	bash tools/setup.sh
+	mkdir -p $(BUILD) && touch $@
+
+$(BUILD)/model/%.o: model/src/%.cpp $(wildcard model/src/*.hpp) | $(SETUP_STAMP)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel/src -c $< -o $@
+
+$(BUILD)/bin/%: model/tools/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel/src $< $(LIB_OBJ) -o $@
+
+$(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp) model/tests/check.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) -o $@
+
+unit: $(TESTS)
+	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

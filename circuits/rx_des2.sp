@@ -1,0 +1,3 @@
+* rx_des2 (placeholder, ports only)
+.subckt rx_des2 d ck q0 q1 vdd vss
+.ends rx_des2

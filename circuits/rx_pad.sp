@@ -1,0 +1,3 @@
+* rx_pad (placeholder, ports only)
+.subckt rx_pad pad core vdd vss
+.ends rx_pad
