@@ -12,7 +12,7 @@ TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/tests/%,$(wildcard model/tests/te
 
 .PHONY: all lane check unit clean setup
 
-all: $(TOOLS) $(TESTS)
+all: $(SETUP_STAMP) $(TOOLS) $(TESTS)
 
 setup: $(SETUP_STAMP)
 
@@ -37,3 +37,19 @@ unit: $(TESTS)
 
 clean:
 	rm -rf $(BUILD)
+
+# lane at the typical corner
+LANE_DIR := $(BUILD)/signoff/rx.sim.lane/spec/lane/tt
+
+lane: $(SETUP_STAMP) all
+	signoff sim signoff/rx.toml lane --corner tt
+	python3 doc/plots/eye.py $(LANE_DIR)/eye.csv $(BUILD)/lane_eye_tt.png
+	@echo "eye plot: $(BUILD)/lane_eye_tt.png"
+
+# unit tests, the whole signoff run, the pending list
+check: $(SETUP_STAMP) all
+	$(MAKE) --no-print-directory unit
+	@status=0; signoff run signoff/rx.toml || status=$$?; \
+	python3 tools/bench_times.py $(BUILD)/signoff/rx; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had only the
+specification and the plan, and a second time later by reading alone. Each
+finding below was shown with a concrete failing case, the plan was changed,
+and no limit was eased. The last column names the test or run that covers the
+finding. Where that test does not exist yet, the finding stands in
+``signoff/pending`` under the key given here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Stage A took both phases' streams on one 400 MHz phase. Every edge
+       of a divider clocked from ``ck_e`` lands inside the even streams'
+       transition, and CMOS delay moves about 2x between ss and ff, so no
+       fixed delay fits.
+     - Blocks the PRBS rows
+     - A latch-pair divider on ``ck_e`` and ``ck_o`` gives quadrature
+       400 MHz clocks in a fixed order. The even streams are taken on the
+       phase after ``ck_o``, the odd ones on the phase after ``ck_e``, and
+       every later stage captures on the edge opposite its launch.
+     - Row ``stage_a_margin`` (bench ``stage_a``, real slicer and SR latch
+       at 20 and 300 mV) at every corner; the lane PRBS rows.
+   * - R2
+     - The model's statistical eye with noise was compared with a
+       noiseless 350 UI transistor run, which alone differ by 28 mV.
+     - Blocks ``model_agreement``
+     - The model replays the transistor run exactly with noise and jitter
+       off, and one routine measures both eyes on the same bits.
+     - ``model_agreement``; unit tests of the shared eye routine. Pending
+       as ``review_r2_eye_routine`` until the model exists.
+   * - R3
+     - With 90 % tap-1 settling, the residue of a 180 mV step costs 22 to
+       36 mVpp of eye at ss and is invisible to a model with static taps.
+     - Blocks ``eye_summer_slow``
+     - Summer output pole above 4 GHz at ss with its real load, so the
+       step settles to 98 % in 210 ps; the model takes the settled
+       fraction from a block run.
+     - Rows ``summer_pole``, ``summer_settled`` and ``dfe_tap1_settled``;
+       ``model_agreement`` at ss.
+   * - R4
+     - With the summer's main pair off during calibration, every slicer
+       input sits at VDD and the trim is found at the wrong common mode,
+       so a 30 mV offset is left 6 to 15 mV wrong.
+     - Costs margin
+     - In cal the CTLE tail moves to a matched pair at VCM, the summer's
+       main pair stays on and every tap is steered equally into both
+       loads.
+     - Row ``summer_cal_cm``. The 30-sample mismatch run of CTLE, summer
+       and slicer together is pending as ``review_r4_mismatch_run``.
+   * - R5
+     - The margin was the upper inner edge less 20 mV, so a 40 mVppd eye
+       passed training, and the gain targets summed to -1 dB.
+     - Blocks ``eye_summer_slow``
+     - ``rx_margin`` scans both eyes, keeps the smaller inner edge and
+       subtracts a 16-code floor (about 51 mV). CTLE lowest-code DC gain
+       at least 0 dB.
+     - Row ``ctle_dc_gain_lowest``. Logic bench cases are pending as
+       ``review_r5_logic_cases``.
+   * - R6
+     - A 2 mV trim step gave about 48 mV of range at ff, and a 200 mV
+       threshold DAC pinned dLev on the board hop.
+     - Blocks ``trim_range``
+     - DAC unit current from a replica of the slicer input pair, trim
+       designed for +-80 mV, threshold DAC sign and 7 bits (+-400 mV).
+       dLev at full scale ends training in FAIL with its own cause.
+     - ``trim_range`` at every corner with the step printed. The board-hop
+       logic case is pending as ``review_r6_dlev_case``.
+   * - R7
+     - A PWL transmitter that starts at its first bit charges the board
+       coupling capacitors to that bit's level, and with a 10 us time
+       constant the eye sits 400 mV off centre.
+     - Blocks the PRBS rows
+     - Every transmitter is at zero differential for the operating point
+       and a 32 UI lead-in.
+     - Row ``lane_pad_mean`` (within 10 mV of zero).
+   * - R8
+     - The diagram loaded the even decision into ``rx_dff`` on ``ck_o``,
+       so its output moved while the odd slicer was still deciding.
+     - Costs margin
+     - Each ``rx_dff`` is clocked by the phase of the latch it loads.
+     - Row ``dfe_tap3_settled`` and the ``rx_dff`` hold figure of bench
+       ``dfe_loop``.
+   * - R9
+     - The logic left reset next to the first ``ck100`` edge, inside the
+       reset tree's delay at ss.
+     - Costs margin
+     - ``rx_ctrl`` asserts reset asynchronously and releases it through a
+       two-stage synchroniser.
+     - Flow slack rows and a logic bench case; pending as
+       ``review_r9_reset_case``.
+   * - R10
+     - The stock flow timed only the typical corner.
+     - Blocks the slack rows
+     - The flow script sets ``CORNERS = slow fast`` with the kit's slow and
+       fast Liberty and a 5 % derate, and fails on a missing report.
+     - The four slack rows; pending with the flow as
+       ``review_r10_flow_corners``.
+   * - R11
+     - Repeated block runs and the faults made the CI run 25 to 40
+       minutes at ss.
+     - Costs time
+     - Batched block runs, only the model-row fault reruns a command
+       bench, the lane length set from a timed 50 UI run at ss.
+     - The CI log prints each bench's CPU and wall time.
+
+Second review
+-------------
+
+These cases concern the logic, which is not built yet. Each rule is part of
+the logic's description in the architecture, and each case stands in
+``signoff/pending`` until the logic bench runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - An odd bit slip swaps the even and odd phases seen by the loops.
+       With slip 1 the even error updates the odd taps and the reverse, and
+       a one-code difference between the phases grows until both taps hit
+       their rails. Offset calibration likewise trims the wrong slicer.
+     - Blocks training
+     - ``rx_lms``, ``rx_offset_cal`` and ``rx_margin`` take the
+       time-ordered bits from before the slip. The slip applies only to
+       the output word and the PRBS checker.
+     - Logic bench case training at slip 1; pending as
+       ``review_s1_slip_phase``.
+   * - S2
+     - A word limit or full-scale dLev at one CTLE code ended bring-up in
+       FAIL before the higher codes were tried, while the 18,432-word worst
+       case assumes all eight codes are tried.
+     - Blocks training on a lossy channel
+     - In the CTLE loop a word limit or full-scale dLev rejects that code,
+       records the cause and moves on. FAIL follows only after the top
+       code.
+     - Logic bench case where code 0 times out and code 2 opens the eye;
+       pending as ``review_s2_code_timeout``.
+   * - S3
+     - Training started at reset, before short mode could be written, and
+       had no defined restart after FAIL or when the far end starts late.
+     - Blocks short mode and late link partners
+     - The sequencer waits in IDLE after reset until a start bit is
+       written. A new start from LOCK or FAIL repeats calibration and
+       training in the current mode, which is locked while training runs.
+     - Logic bench cases for a start after a mode write and a restart from
+       FAIL; pending as ``review_s3_start_restart``.

@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Installs what the build, the benches and the plots use
+set -euo pipefail
+
+if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make python3 >/dev/null
+fi
+
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore matplotlib numpy
+
+# Tools of the machine image that nothing here can install
+missing=0
+for tool in ngspice signoff g++ make; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is missing" >&2
+        missing=1
+    fi
+done
+exit $missing
