@@ -1,0 +1,82 @@
+* ctle bench: peaking and dc gain of the eight boost codes
+
+* source, pads, termination and ctle
+.subckt ctle_path inp inn outp outn b2 b1 b0 short cal nb vctle vdd vss
+vsp sp vss dc 0 ac 0.5
+vsn sn vss dc 0 ac 0.5 180
+rsp sp cp 50
+rsn sn cn 50
+ccp cp padp 100n
+ccn cn padn 100n
+xpadp padp inp vdd vss rx_pad
+xpadn padn inn vdd vss rx_pad
+xterm inp inn vcm vdd vss rx_term
+xctle inp inn outp outn b2 b1 b0 short cal vcm nb vctle vss rx_ctle
+
+* summer load
+* rx_summer is still ports only, so two summer inputs and the wiring are
+* estimated at 40 fF an output until its devices are in
+cloadp outp vss 40f
+cloadn outn vss 40f
+.ends ctle_path
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vctle0 vctle0 0 {vdd}
+iref iref 0 100u
+xbias iref nb_ctle nb_sum nb_dac vdd 0 rx_bias
+
+* codes
+xp0 ip0 in0 op0 on0 0 0 0 0 0 nb_ctle vctle0 vdd 0 ctle_path
+xp1 ip1 in1 op1 on1 0 0 vdd 0 0 nb_ctle vdd vdd 0 ctle_path
+xp2 ip2 in2 op2 on2 0 vdd 0 0 0 nb_ctle vdd vdd 0 ctle_path
+xp3 ip3 in3 op3 on3 0 vdd vdd 0 0 nb_ctle vdd vdd 0 ctle_path
+xp4 ip4 in4 op4 on4 vdd 0 0 0 0 nb_ctle vdd vdd 0 ctle_path
+xp5 ip5 in5 op5 on5 vdd 0 vdd 0 0 nb_ctle vdd vdd 0 ctle_path
+xp6 ip6 in6 op6 on6 vdd vdd 0 0 0 nb_ctle vdd vdd 0 ctle_path
+xp7 ip7 in7 op7 on7 vdd vdd vdd 0 0 nb_ctle vdd vdd 0 ctle_path
+
+* cal and short mode at code 0
+vctlec vctlec 0 {vdd}
+vctles vctles 0 {vdd}
+xpcal ipc inc opc onc 0 0 0 0 vdd nb_ctle vctlec vdd 0 ctle_path
+xpshort ips ins ops ons 0 0 0 vdd 0 nb_ctle vctles vdd 0 ctle_path
+
+.control
+set num_threads=1
+
+op
+let out_cm_v = (v(op0)+v(on0))/2
+let in_cm_v = (v(ip0)+v(in0))/2
+let ctle_current_ma = -i(vctle0)*1000
+let out_cm_cal_v = (v(opc)+v(onc))/2
+let cal_cm_shift_mv = (out_cm_cal_v-out_cm_v)*1000
+let ctle_current_cal_ma = -i(vctlec)*1000
+let ctle_current_short_ma = -i(vctles)*1000
+print out_cm_v in_cm_v ctle_current_ma
+print out_cm_cal_v cal_cm_shift_mv ctle_current_cal_ma ctle_current_short_ma
+
+ac dec 100 1e6 4e10
+let k = 0
+while k < 8
+  let gain = db((v(op{$&k})-v(on{$&k}))/(v(ip{$&k})-v(in{$&k})))
+  meas ac dc_db find gain at=1e6
+  meas ac hf_db find gain at=800e6
+  let peak_code{$&k}_db = hf_db - dc_db
+  let dc_gain_code{$&k}_db = dc_db
+  print peak_code{$&k}_db dc_gain_code{$&k}_db
+  let k = k + 1
+end
+
+let peak_lowest_db = peak_code0_db
+let peak_top_db = peak_code7_db
+let dc_gain_lowest_db = dc_gain_code0_db
+print peak_lowest_db peak_top_db dc_gain_lowest_db
+
+* code 0 has every capacitor leg open, so its -3 dB point is the output pole
+let gain0 = db((v(op0)-v(on0))/(v(ip0)-v(in0)))
+meas ac bw_lowest_hz when gain0=dc_gain_lowest_db-3 fall=1
+let bw_lowest_ghz = bw_lowest_hz/1e9
+print bw_lowest_ghz
+.endc
+.end
