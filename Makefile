@@ -10,7 +10,7 @@ LIB_OBJ := $(LIB_SRC:model/src/%.cpp=$(BUILD)/model/%.o)
 TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cpp))
 TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/tests/%,$(wildcard model/tests/test_*.cpp))
 
-.PHONY: all lane check unit clean setup
+.PHONY: all lane check unit clean setup plots
 
 all: $(SETUP_STAMP) $(TOOLS) $(TESTS)
 
@@ -53,3 +53,10 @@ check: $(SETUP_STAMP) all
 	python3 tools/bench_times.py $(BUILD)/signoff/rx; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# committed plots
+plots: $(SETUP_STAMP) all
+	@mkdir -p $(BUILD)/plots
+	$(BUILD)/bin/rxchannel --loss model/channels/cable.chan > $(BUILD)/plots/cable.loss
+	$(BUILD)/bin/rxchannel --loss model/channels/board.chan > $(BUILD)/plots/board.loss
+	python3 doc/plots/channel_loss.py
