@@ -1,7 +1,7 @@
 * ctle bench: peaking and dc gain of the eight boost codes
 
 * source, pads, termination and ctle
-.subckt ctle_path inp inn outp outn b2 b1 b0 short cal nb vctle vdd vss
+.subckt ctle_path inp inn outp outn b2 b1 b0 short cal nb nbs nbd vctle vdd vss
 vsp sp vss dc 0 ac 0.5
 vsn sn vss dc 0 ac 0.5 180
 rsp sp cp 50
@@ -14,10 +14,15 @@ xterm inp inn vcm vdd vss rx_term
 xctle inp inn outp outn b2 b1 b0 short cal vcm nb vctle vss rx_ctle
 
 * summer load
-* rx_summer is still ports only, so two summer inputs and the wiring are
-* estimated at 40 fF an output until its devices are in
-cloadp outp vss 40f
-cloadn outn vss 40f
+* both summers with taps at zero and static decisions, and the lane's wiring estimate
+xsume outp outn sep sen vdd vss vdd vss vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ cal short nbs nbd vdd vss rx_summer
+xsumo outp outn sop son vdd vss vdd vss vdd vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ cal short nbs nbd vdd vss rx_summer
+cwp outp vss 25f
+cwn outn vss 25f
 .ends ctle_path
 
 * supplies and bias
@@ -27,20 +32,20 @@ iref iref 0 100u
 xbias iref nb_ctle nb_sum nb_dac vdd 0 rx_bias
 
 * codes
-xp0 ip0 in0 op0 on0 0 0 0 0 0 nb_ctle vctle0 vdd 0 ctle_path
-xp1 ip1 in1 op1 on1 0 0 vdd 0 0 nb_ctle vdd vdd 0 ctle_path
-xp2 ip2 in2 op2 on2 0 vdd 0 0 0 nb_ctle vdd vdd 0 ctle_path
-xp3 ip3 in3 op3 on3 0 vdd vdd 0 0 nb_ctle vdd vdd 0 ctle_path
-xp4 ip4 in4 op4 on4 vdd 0 0 0 0 nb_ctle vdd vdd 0 ctle_path
-xp5 ip5 in5 op5 on5 vdd 0 vdd 0 0 nb_ctle vdd vdd 0 ctle_path
-xp6 ip6 in6 op6 on6 vdd vdd 0 0 0 nb_ctle vdd vdd 0 ctle_path
-xp7 ip7 in7 op7 on7 vdd vdd vdd 0 0 nb_ctle vdd vdd 0 ctle_path
+xp0 ip0 in0 op0 on0 0 0 0 0 0 nb_ctle nb_sum nb_dac vctle0 vdd 0 ctle_path
+xp1 ip1 in1 op1 on1 0 0 vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp2 ip2 in2 op2 on2 0 vdd 0 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp3 ip3 in3 op3 on3 0 vdd vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp4 ip4 in4 op4 on4 vdd 0 0 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp5 ip5 in5 op5 on5 vdd 0 vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp6 ip6 in6 op6 on6 vdd vdd 0 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
+xp7 ip7 in7 op7 on7 vdd vdd vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 
 * cal and short mode at code 0
 vctlec vctlec 0 {vdd}
 vctles vctles 0 {vdd}
-xpcal ipc inc opc onc 0 0 0 0 vdd nb_ctle vctlec vdd 0 ctle_path
-xpshort ips ins ops ons 0 0 0 vdd 0 nb_ctle vctles vdd 0 ctle_path
+xpcal ipc inc opc onc 0 0 0 0 vdd nb_ctle nb_sum nb_dac vctlec vdd 0 ctle_path
+xpshort ips ins ops ons 0 0 0 vdd 0 nb_ctle nb_sum nb_dac vctles vdd 0 ctle_path
 
 .control
 set num_threads=1
