@@ -56,14 +56,28 @@ xf3o qdo ck_o q3o q3ob vdd vss rx_dff
 xclk ckp ckn ck_e ck_o vdd vss rx_clkbuf
 xdiv1 ck_e ck_o rst ck400i ck400q vdd vss rx_div2
 
+* 200 and 100 MHz dividers on quadrature pairs
+* A divider fed with a quadrature pair toggles on the edges of its leading input. ck400q leads
+* ck400i, so ck200 (q_q) moves on the falling edge of ck400q, and ck200 leads ck200i, so
+* ck100 (q_i) moves on the falling edge of ck200.
+xdiv2 ck400q ck400i rst ck200i ck200 vdd vss rx_div2
+xdiv3 ck200i ck200 rst ck100 ck100q vdd vss rx_div2
+
 * stage a, even streams on the phase after ck_o, odd on the phase after ck_e
 xade qde ck400q ade0 ade1 vdd vss rx_des2
 xaee qee ck400q aee0 aee1 vdd vss rx_des2
 xado qdo ck400i ado0 ado1 vdd vss rx_des2
 xaeo qeo ck400i aeo0 aeo1 vdd vss rx_des2
 
-* stage b and the 200 and 100 MHz dividers
-* (to be completed with the divider wiring)
+* stage b, every half in time order (bit 0 first)
+xbde0 ade0 ck200 bde_0 bde_2 vdd vss rx_des2
+xbde1 ade1 ck200 bde_1 bde_3 vdd vss rx_des2
+xbdo0 ado0 ck200 bdo_0 bdo_2 vdd vss rx_des2
+xbdo1 ado1 ck200 bdo_1 bdo_3 vdd vss rx_des2
+xbee0 aee0 ck200 bee_0 bee_2 vdd vss rx_des2
+xbee1 aee1 ck200 bee_1 bee_3 vdd vss rx_des2
+xbeo0 aeo0 ck200 beo_0 beo_2 vdd vss rx_des2
+xbeo1 aeo1 ck200 beo_1 beo_3 vdd vss rx_des2
 
 * estimated wire loads
 cw_inp inp vss 10f
@@ -86,6 +100,18 @@ cw_ck_e ck_e vss 60f
 cw_ck_o ck_o vss 60f
 cw_ck400i ck400i vss 20f
 cw_ck400q ck400q vss 20f
+cw_ck200 ck200 vss 40f
+cw_ck200i ck200i vss 10f
+cw_ck100 ck100 vss 30f
+cw_ck100q ck100q vss 5f
+cw_ade0 ade0 vss 5f
+cw_ade1 ade1 vss 5f
+cw_aee0 aee0 vss 5f
+cw_aee1 aee1 vss 5f
+cw_ado0 ado0 vss 5f
+cw_ado1 ado1 vss 5f
+cw_aeo0 aeo0 vss 5f
+cw_aeo1 aeo1 vss 5f
 cw_nb_ctle nb_ctle vss 10f
 cw_nb_sum nb_sum vss 20f
 cw_nb_dac nb_dac vss 30f
