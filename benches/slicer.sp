@@ -1,0 +1,246 @@
+Slicer offset, trim and threshold bench
+
+* supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* dac bias reference leg
+* A diode leg at 25 uA stands in for rx_bias, so nb_dac does not track the input pair at ss and ff.
+ibias 0 nb_dac 25u
+xref nb_dac nb_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clock, 800 MHz through the buffer's output resistance
+vck ckd 0 pulse(0 {vdd} 0.5n 60p 60p 565p 1.25n)
+rck ckd ck 50
+
+* differential input, a dc level for the searches and an alternating pattern
+vpat pat 0 pulse(-1 1 0.2n 20p 20p 1.23n 2.5n)
+epat dp 0 pat 0 0
+vctr vd dp dc 0
+
+* summer output, common mode vdd - 0.4 V and 300 ohm a side
+vcm cm 0 {vdd - 0.4}
+einp sp cm vd 0 0.5
+einn sm cm vd 0 -0.5
+rinp sp inp 300
+rinn sm inn 300
+* summer drains, wiring and the other slicer on the same outputs
+cinp inp 0 100f
+cinn inn 0 100f
+
+* codes
+vt5 trim_5 0 0
+vt4 trim_4 0 0
+vt3 trim_3 0 0
+vt2 trim_2 0 0
+vt1 trim_1 0 0
+vt0 trim_0 0 0
+vh7 thr_7 0 0
+vh6 thr_6 0 0
+vh5 thr_5 0 0
+vh4 thr_4 0 0
+vh3 thr_3 0 0
+vh2 thr_2 0 0
+vh1 thr_1 0 0
+vh0 thr_0 0 0
+
+* device under test and its sr latch
+xdut inp inn ck sn rn trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
++ thr_7 thr_6 thr_5 thr_4 thr_3 thr_2 thr_1 thr_0 nb_dac vdd vss rx_slicer
+xlat sn rn q qb vdd vss rx_srlatch
+* tap switches, rx_dff, rx_des2 and wiring on each latch output
+cq q 0 30f
+cqb qb 0 30f
+
+.control
+set num_threads=1
+let vsupply = @vsup[dc]
+let half = vsupply / 2
+
+* search state, kept in the constant plot across runs
+let halfspan = 0 * vector(10)
+let centre = 0 * vector(10)
+let tcode = 0 * vector(10)
+let hcode = 0 * vector(10)
+let thresh = 0 * vector(10)
+let lo = 0
+let hi = 0
+let mid = 0
+let qend = 0
+let mag = 0
+let bit = 0
+let ctr = 0
+let step = 0
+let best = 0
+let bestoff = 1
+let npass = 0
+let nbis = 0
+let decision_ps = 0
+let latch_ps = 0
+let slicer_current_ua = 0
+
+* passes: raw, trim +31 and -31, computed code, three refinements, thr +127 and -127,
+* then the delay run at the chosen code
+let halfspan[0] = 0.25
+let halfspan[1] = 0.2
+let halfspan[2] = 0.2
+let halfspan[3] = 0.1
+let halfspan[4] = 0.1
+let halfspan[5] = 0.1
+let halfspan[6] = 0.1
+let halfspan[7] = 0.3
+let halfspan[8] = 0.3
+let tcode[1] = 31
+let tcode[2] = -31
+let hcode[7] = 127
+let hcode[8] = -127
+while npass lt 10
+  if npass = 1
+    let centre[1] = thresh[0] - 0.08
+    let centre[2] = thresh[0] + 0.08
+  end
+  if npass = 3
+    let step = (thresh[2] - thresh[1]) / 62
+    let tcode[3] = floor(thresh[0] / step + 0.5)
+  end
+  if npass eq 4
+    let tcode[4] = best + floor(bestoff / step + 0.5)
+  end
+  * The first code of either sign moves the threshold by several steps, so the
+  * last refinements walk one code at a time from the best code so far.
+  if npass ge 5
+    let tcode[npass] = best + 1 - 2 * (bestoff lt 0)
+  end
+  if npass ge 7
+    let tcode[npass] = 0
+  end
+  if npass eq 9
+    let tcode[9] = best
+    let hcode[9] = 0
+  end
+  if npass ge 7
+    if npass lt 9
+      let centre[npass] = thresh[0] + 0.4 * (1 - 2 * (hcode[npass] lt 0))
+    end
+  end
+  if tcode[npass] gt 31
+    let tcode[npass] = 31
+  end
+  if tcode[npass] lt -31
+    let tcode[npass] = -31
+  end
+
+  * sign and magnitude onto the code sources
+  let mag = abs(tcode[npass])
+  let bit = vsupply * (tcode[npass] lt 0)
+  alter vt5 dc = bit
+  let bit = vsupply * (floor(mag / 16) - 2 * floor(mag / 32))
+  alter vt4 dc = bit
+  let bit = vsupply * (floor(mag / 8) - 2 * floor(mag / 16))
+  alter vt3 dc = bit
+  let bit = vsupply * (floor(mag / 4) - 2 * floor(mag / 8))
+  alter vt2 dc = bit
+  let bit = vsupply * (floor(mag / 2) - 2 * floor(mag / 4))
+  alter vt1 dc = bit
+  let bit = vsupply * (mag - 2 * floor(mag / 2))
+  alter vt0 dc = bit
+  let mag = abs(hcode[npass])
+  let bit = vsupply * (hcode[npass] lt 0)
+  alter vh7 dc = bit
+  let bit = vsupply * (floor(mag / 64) - 2 * floor(mag / 128))
+  alter vh6 dc = bit
+  let bit = vsupply * (floor(mag / 32) - 2 * floor(mag / 64))
+  alter vh5 dc = bit
+  let bit = vsupply * (floor(mag / 16) - 2 * floor(mag / 32))
+  alter vh4 dc = bit
+  let bit = vsupply * (floor(mag / 8) - 2 * floor(mag / 16))
+  alter vh3 dc = bit
+  let bit = vsupply * (floor(mag / 4) - 2 * floor(mag / 8))
+  alter vh2 dc = bit
+  let bit = vsupply * (floor(mag / 2) - 2 * floor(mag / 4))
+  alter vh1 dc = bit
+  let bit = vsupply * (mag - 2 * floor(mag / 2))
+  alter vh0 dc = bit
+
+  * decision and latch delay at 20 mV overdrive about the trimmed threshold
+  if npass eq 9
+    alter vctr dc = bestoff
+    alter epat gain = 0.02
+    tran 2p 12.5n
+    meas tran dec_set trig v(ck) val=half rise=1 td=2.9n targ v(sn) val=half fall=1 td=2.9n
+    meas tran dec_reset trig v(ck) val=half rise=1 td=4.15n targ v(rn) val=half fall=1 td=4.15n
+    meas tran lat_qrise trig v(sn) val=half fall=1 td=2.9n targ v(q) val=half rise=1 td=2.9n
+    meas tran lat_qbfall trig v(sn) val=half fall=1 td=2.9n targ v(qb) val=half fall=1 td=2.9n
+    meas tran lat_qbrise trig v(rn) val=half fall=1 td=4.15n targ v(qb) val=half rise=1 td=4.15n
+    meas tran lat_qfall trig v(rn) val=half fall=1 td=4.15n targ v(q) val=half fall=1 td=4.15n
+    meas tran isup avg i(vsup) from=2.25n to=12.25n
+    let decision_ps[0] = 1e12 * max(dec_set, dec_reset)
+    let latch_ps[0] = 1e12 * max(max(lat_qrise, lat_qbfall), max(lat_qbrise, lat_qfall))
+    let slicer_current_ua[0] = -1e6 * isup
+    destroy
+  end
+
+  * bisection on the third decision of a three-cycle run
+  let lo = centre[npass] - halfspan[npass]
+  let hi = centre[npass] + halfspan[npass]
+  let nbis = 0
+  if npass eq 9
+    let nbis = 12
+    let lo = bestoff
+    let hi = bestoff
+  end
+  if npass ge 4
+    if npass lt 7
+      if abs(bestoff) lt step / 2
+        let nbis = 12
+        let lo = bestoff
+        let hi = bestoff
+      end
+    end
+  end
+  while nbis lt 12
+    let mid = (lo + hi) / 2
+    alter vctr dc = mid
+    tran 5p 3.7n
+    meas tran qlast find v(q) at=3.65n
+    let qend = qlast
+    destroy
+    if qend gt half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let nbis = nbis + 1
+  end
+  let thresh[npass] = (lo + hi) / 2
+
+  if npass ge 3
+    if npass lt 7
+      if abs(thresh[npass]) lt abs(bestoff)
+        let bestoff = thresh[npass]
+        let best = tcode[npass]
+      end
+    end
+  end
+  let npass = npass + 1
+end
+
+let offset_raw_mv = 1000 * thresh[0]
+let trim_step_mv = 1000 * step
+let trim_range_mv = 1000 * min(thresh[0] - thresh[1], thresh[2] - thresh[0])
+let offset_trimmed_mv = 1000 * abs(bestoff)
+let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
+let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])
+print thresh tcode
+echo "decision_ps = $&decision_ps"
+echo "latch_ps = $&latch_ps"
+echo "slicer_current_ua = $&slicer_current_ua"
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "trim_step_mv = $&trim_step_mv"
+echo "trim_range_mv = $&trim_range_mv"
+echo "trim_code = $&best"
+echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "thr_step_mv = $&thr_step_mv"
+echo "thr_range_mv = $&thr_range_mv"
+.endc
+.end
