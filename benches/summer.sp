@@ -15,7 +15,7 @@ vinn srcn 0 dc 1.375 ac 0.5 180
 rinp srcp inp 50
 rinn srcn inn 50
 
-* tap-1 decision from a NAND SR latch like rx_srlatch
+* tap-1 decision from an rx_srlatch
 * The op runs hold sn or rn low through voff_sn/voff_rn. In the settling run
 * both rest high and the pulses act like slicer outputs through 200 ohm: sn at
 * 0.2 ns sets d1 = 1, rn at 1 ns gives d1 = 0 and sn at 3 ns d1 = 1 again.
@@ -27,14 +27,7 @@ rsn pulse_sn sn 200
 rrn pulse_rn rn 200
 csn sn vss 5f
 crn rn vss 5f
-xm_sn1 d1p sn sx vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sn2 sx d1n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sp1 d1p sn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_sp2 d1p d1n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_rn1 d1n rn rx vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_rn2 rx d1p vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_rp1 d1n rn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_rp2 d1n d1p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlatch sn rn d1p d1n vdd vss rx_srlatch
 * wiring and the other loads on the latch outputs (other summer, rx_dff, rx_des2), estimated
 cd1p d1p vss 25f
 cd1n d1n vss 25f
@@ -69,9 +62,9 @@ xdut inp inn outp outn d1p d1n d2p d2n d3p d3n
 + tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
 + cal short nb_sum nb_dac vdd_sum vss rx_summer
 
-* two rx_slicer inputs a side, estimated until rx_slicer lands
-cslp outp vss 20f
-csln outn vss 20f
+* two slicers, clock held low so the load is the precharge-phase input
+xsl1 outp outn vss sl1 rl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsl2 outp outn vss sl2 rl2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 * wiring to the slicers
 cwp outp vss 15f
 cwn outn vss 15f
