@@ -1,0 +1,265 @@
+// Unit tests of the lane program's code picking, deck text and word assembly
+#include <cmath>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "lane_codes.hpp"
+#include "lane_deck.hpp"
+#include "lane_run.hpp"
+#include "lane_words.hpp"
+#include "prbs.hpp"
+
+using namespace pohdri;
+
+namespace {
+
+constexpr double ui = 625e-12;
+
+// Triangles of half width one UI (or width), each given by its centre (s) and height (V)
+Pulse triangles(const std::vector<std::pair<double, double>>& peaks, double launch, double width = ui) {
+    Pulse pulse;
+    pulse.launch = launch;
+    for (int i = 0; i <= 20000; ++i) {
+        double t = i * 1e-12;
+        double value = 0;
+        for (const auto& peak : peaks)
+            value += peak.second * std::max(0.0, 1 - std::fabs(t - peak.first) / width);
+        pulse.time.push_back(t);
+        pulse.value.push_back(value);
+    }
+    return pulse;
+}
+
+std::size_t count_words(const std::string& text) {
+    std::istringstream words(text);
+    std::string word;
+    std::size_t count = 0;
+    while (words >> word)
+        if (word != "+")
+            ++count;
+    return count;
+}
+
+void test_cancel_code() {
+    check::expect(cancel_code(67.5e-3, 5e-3, 31) == 14, "h1 of 67.5 mV in 5 mV steps is 14");
+    check::expect(cancel_code(-38.4e-3, 5.33e-3, 15) == -7, "a negative cursor takes sign 1");
+    check::expect(cancel_code(0.4, 5e-3, 31) == 31, "clipped at the top");
+    check::expect(cancel_code(-0.4, 5e-3, 31) == -31, "clipped at the bottom");
+    check::expect(cancel_code(10e-3, 5e-3, 31) == 2 && cancel_code(10e-3, 2.5e-3, 31) == 4,
+                  "halving the step doubles the code");
+    check::throws([] { cancel_code(10e-3, 0, 31); }, "zero step refused");
+}
+
+void test_sign_magnitude() {
+    check::expect(sign_magnitude(13, 5) == std::vector<int>{0, 0, 1, 1, 0, 1}, "13 in sign and 5 bits");
+    check::expect(sign_magnitude(-7, 4) == std::vector<int>{1, 0, 1, 1, 1}, "-7 in sign and 4 bits");
+    check::expect(sign_magnitude(0, 7).size() == 8, "threshold code is 8 bits");
+    check::throws([] { sign_magnitude(32, 5); }, "32 does not fit 5 bits");
+}
+
+void test_eye_centre() {
+    // Main cursor 1 ns after launch, then 40, 20, 10 and 5 mV post-cursors
+    double launch = 2e-9;
+    Pulse pulse = triangles({{3e-9, 0.1}, {3e-9 + ui, 0.04}, {3e-9 + 2 * ui, 0.02}, {3e-9 + 3 * ui, 0.01},
+                             {3e-9 + 4 * ui, 0.005}},
+                            launch);
+    Cursors cursors = eye_centre(pulse, ui, 3, 6, 1e-12);
+    check::near(cursors.delay, 1e-9, 1.5e-12, "eye centre at the main cursor");
+    check::near(cursors.at(0), 0.1, 1e-3, "h0");
+    check::near(cursors.at(1), 0.04, 1e-3, "h1");
+    check::near(cursors.at(2), 0.02, 1e-3, "h2");
+    check::near(cursors.at(3), 0.01, 1e-3, "h3");
+    check::near(cursors.at(4), 0.005, 1e-3, "h4");
+    check::near(cursors.at(-1), 0.0, 1e-3, "no precursor");
+
+    // A narrow reflection just after the fourth post-cursor, which no tap cancels, is best
+    // avoided by sampling 0.2 UI early
+    Pulse tail = triangles({{3e-9, 0.1}}, launch);
+    Pulse reflection = triangles({{3e-9 + 4.1 * ui, 0.08}}, launch, 0.3 * ui);
+    for (std::size_t i = 0; i < tail.value.size(); ++i)
+        tail.value[i] += reflection.value[i];
+    Cursors shifted = eye_centre(tail, ui, 3, 6, 1e-12);
+    check::near(shifted.delay, 1e-9 - 0.2 * ui, 2e-12, "uncancelled reflection pulls the phase early");
+
+    Pulse inverted = pulse;
+    for (double& value : inverted.value)
+        value = -value;
+    check::throws([&] { eye_centre(inverted, ui, 3, 6, 1e-12); }, "inverted pulse refused");
+
+    Pulse short_run = triangles({{3e-9, 0.1}}, launch);
+    short_run.time.resize(3200);
+    short_run.value.resize(3200);
+    check::throws([&] { eye_centre(short_run, ui, 3, 6, 1e-12); }, "run shorter than the post-cursors refused");
+}
+
+void test_pick_codes() {
+    Cursors cursors;
+    cursors.pre = 1;
+    cursors.h = {0.005, 0.120, 0.0672, -0.0384, 0.0235, 0.015};
+    LaneCodes codes = pick_codes(cursors, {5e-3, 5.33e-3, 3.33e-3}, 3.2e-3);
+    check::expect(codes.tap1 == 13, "tap1 from h1");
+    check::expect(codes.tap2 == -7, "tap2 from a negative h2");
+    check::expect(codes.tap3 == 7, "tap3 from h3");
+    check::expect(codes.threshold == 38, "threshold at h0");
+    check::expect(codes.boost == 0 && codes.trim == 0 && !codes.short_mode && !codes.cal, "lowest boost, no trim");
+
+    auto levels = code_levels(codes);
+    check::expect(levels.size() == 77, "every code port of rx_lane");
+    check::expect(levels["tap1e_5"] == 0 && levels["tap1e_3"] == 1 && levels["tap1e_2"] == 1 && levels["tap1e_1"] == 0 &&
+                      levels["tap1e_0"] == 1,
+                  "tap1e bits of 13");
+    check::expect(levels["tap2o_4"] == 1 && levels["tap2o_3"] == 0 && levels["tap2o_0"] == 1, "tap2o sign and bits");
+    check::expect(levels["thr_ee_7"] == 0 && levels["thr_eo_5"] == 1 && levels["thr_eo_0"] == 0, "thresholds of 38");
+
+    codes.boost = 5;
+    levels = code_levels(codes);
+    check::expect(levels["boost_2"] == 1 && levels["boost_1"] == 0 && levels["boost_0"] == 1, "boost 5");
+    codes.boost = 8;
+    check::throws([&] { code_levels(codes); }, "boost 8 refused");
+}
+
+void test_pwl() {
+    Transmitter transmitter;
+    transmitter.bits = {1, 1, 0};
+    transmitter.start = 1e-9;
+    std::string points = pwl_points(transmitter, 10e-9);
+    check::expect(points == "0 0 1000.000p 0 1080.000p 0.4 2250.000p 0.4 2330.000p -0.4 2875.000p -0.4 2955.000p 0",
+                  "pwl of 1 1 0 after a zero lead-in: " + points);
+
+    Transmitter quiet;
+    check::expect(pwl_points(quiet, 10e-9) == "0 0", "no bits, no edges");
+    transmitter.edge = ui;
+    check::throws([&] { pwl_points(transmitter, 10e-9); }, "edge as long as a UI refused");
+}
+
+const char* small_lane =
+    "* lane\n"
+    ".subckt rx_lane padp padn ckp ckn iref rst short cal\n"
+    "+ boost_2 boost_1 boost_0\n"
+    "+ bde_0 ck100 vdd vss\n"
+    "x1 a b c\n"
+    ".ends rx_lane\n";
+
+void test_deck() {
+    auto ports = subckt_ports(small_lane, "rx_lane");
+    check::expect(ports.size() == 15 && ports.front() == "padp" && ports.back() == "vss", "ports across continuations");
+    check::throws([] { subckt_ports(small_lane, "rx_ctle"); }, "missing subckt refused");
+
+    LaneBench bench;
+    bench.header = "/abs/header.spice";
+    bench.netlist = "/abs/netlist.spice";
+    bench.lane_file = "/abs/circuits/rx_lane.sp";
+    bench.lane_text = small_lane;
+    bench.channel_name = "cable";
+    bench.channel_text = ".subckt cable in1p in1n in2p in2n in3p in3n out1p out1n out2p out2n out3p out3n\n.ends cable\n";
+    bench.victim.bits = {1, 0, 1};
+    bench.victim.start = 20e-9;
+    bench.codes.boost = 3;
+    bench.clock_crossing = 2e-9;
+    bench.stop = 30e-9;
+    std::string deck = lane_deck(bench, "/abs/lane.dat");
+
+    check::expect(deck.rfind("* ", 0) == 0, "title line first");
+    check::expect(deck.find(".include /abs/header.spice\n.include /abs/netlist.spice\n.include /abs/circuits/rx_lane.sp") !=
+                      std::string::npos,
+                  "header, netlist and lane included in that order");
+    check::expect(deck.find("set num_threads=1") != std::string::npos, "one thread");
+    check::expect(deck.find("tran 1p 30000.000p 0 10.000p") != std::string::npos, "transient to the stop time");
+    check::expect(deck.find("wrdata /abs/lane.dat pad sep sen sop son ck_e ck_o ilane ck100 bde_0") != std::string::npos,
+                  "wrdata of the measured columns");
+    check::expect(deck.find("ccoupp chv_p padp 100n") != std::string::npos, "coupling capacitor on the board");
+    check::expect(deck.find("iref iref 0 100u") != std::string::npos, "100 uA sink on iref");
+
+    // The instance takes one node a port, codes tied to the rails
+    auto begin = deck.find("\nxlane ");
+    auto end = deck.find(" rx_lane\n", begin);
+    std::string instance = deck.substr(begin + 1, end - begin - 1);
+    for (auto wrap = instance.find("\n+"); wrap != std::string::npos; wrap = instance.find("\n+"))
+        instance.erase(wrap, 2);
+    check::expect(count_words(instance) == ports.size() + 1, "one node a port: " + instance);
+    check::expect(instance.find("rst 0 0 0 hi hi bde_0") != std::string::npos, "short, cal low and boost 3: " + instance);
+    check::expect(instance.find("vdd_lane 0") != std::string::npos, "lane supply of its own");
+
+    // Bench clock: ckp crosses at 2 ns, ckn half a period later
+    check::expect(deck.find("vckp ckp_src 0 pulse(0 {vdd} 720.000p 60.000p 60.000p 565.000p 1250.000p)") !=
+                      std::string::npos,
+                  "ckp pulse delay from the crossing");
+    check::expect(deck.find("vckn ckn_src 0 pulse(0 {vdd} 1345.000p") != std::string::npos, "ckn half a period later");
+
+    std::string pulse = pulse_deck(bench, "/abs/pulse.dat");
+    check::expect(pulse.find("wrdata /abs/pulse.dat pad sum_e ckp ck_e") != std::string::npos, "pulse run data");
+    check::expect(pulse.find("rx_summer\n") == std::string::npos, "no extra summers in the transient");
+
+    std::string steps = step_deck("/abs/header.spice", "/abs/netlist.spice");
+    check::expect(steps.find("print step_tap1 step_tap2 step_tap3") != std::string::npos, "tap steps printed");
+    check::expect(steps.find("\nop\n") != std::string::npos && steps.find("tran") == std::string::npos,
+                  "operating point only");
+    check::expect(steps.find("xstep1 step_ctp step_ctn step1p step1n hi 0 hi 0 hi 0\n+ 0 hi hi hi hi hi 0") !=
+                      std::string::npos,
+                  "tap-1 at +31 with d1 at 1");
+}
+
+void test_words() {
+    std::vector<int> even{1, 1, 0, 0}, odd{0, 1, 0, 1};
+    check::expect(interleave(even, odd, 0) == std::vector<int>{1, 0, 1, 1, 0, 0, 0, 1}, "interleave in step");
+    check::expect(interleave(even, odd, 1) == std::vector<int>{1, 1, 1, 0, 0, 1}, "odd one bit later");
+    check::expect(interleave(even, odd, -1) == std::vector<int>{1, 0, 0, 1, 0, 0}, "odd one bit earlier");
+
+    // Streams of a PRBS7 with the odd half one capture (4 bits) late and two planted errors
+    std::vector<int> sent = prbs(7, 400);
+    Streams streams;
+    for (std::size_t i = 10; i + 1 < 390; i += 2) {
+        streams.even.push_back(sent[i]);
+        streams.odd.push_back(sent[i - 7]);
+    }
+    streams.even[50] ^= 1;
+    streams.even[90] ^= 1;
+    WordAlignment found = align_words(streams, sent, {0, 4, -4}, 100);
+    check::expect(found.odd_shift == 4, "odd shift found: " + std::to_string(found.odd_shift));
+    check::expect(found.alignment.offset == 10, "offset found: " + std::to_string(found.alignment.offset));
+    check::expect(found.alignment.errors == 2, "planted errors counted: " + std::to_string(found.alignment.errors));
+    check::throws([&] { align_words(streams, sent, {}, 100); }, "no shift refused");
+
+    // Captures against vdd/2, one of them marginal
+    Waveform wave;
+    wave.time = {0, 1e-9, 2e-9};
+    wave.columns["bde_0"] = {0, 1.8, 1.8};
+    wave.columns["bdo_0"] = {1.8, 0, 1.8};
+    StageB stage;
+    stage.even = {"bde_0"};
+    stage.odd = {"bdo_0"};
+    Streams taken = capture(wave, stage, {0.1e-9, 1.5e-9}, 1.8, 0.45);
+    check::expect(taken.even == std::vector<int>{0, 1} && taken.odd == std::vector<int>{1, 0}, "capture levels");
+    check::expect(taken.marginal == 1, "a sample at 0.18 V from mid-rail is marginal");
+    stage.even = {"bde_1"};
+    check::throws([&] { capture(wave, stage, {0.1e-9}, 1.8, 0.45); }, "missing column refused");
+}
+
+void test_logs() {
+    auto values = printed_values("Circuit: x\nstep_tap1 = 5.000000e-03\nstep_tap2 = -2.5e-3\nnoise line\n");
+    check::near(values["step_tap1"], 5e-3, 1e-12, "printed value read");
+    check::near(values["step_tap2"], -2.5e-3, 1e-12, "negative printed value read");
+    check::expect(values.count("noise") == 0, "other lines ignored");
+
+    check::expect(failure_line("Reference value : 1e-9\nNo. of Data Rows : 10\n").empty(), "clean log passes");
+    check::expect(!failure_line("Error: no such vector ck100\n").empty(), "missing vector caught");
+    check::expect(!failure_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").empty(), "time step caught");
+    check::expect(!failure_line("run simulation(s) aborted\n").empty(), "aborted run caught");
+    check::throws([] { read_text("/nonexistent/lane.log"); }, "missing log refused");
+}
+
+}  // namespace
+
+int main() {
+    test_cancel_code();
+    test_sign_magnitude();
+    test_eye_centre();
+    test_pick_codes();
+    test_pwl();
+    test_deck();
+    test_words();
+    test_logs();
+    return check::finish("test_lane");
+}
