@@ -6,6 +6,8 @@ vgnd vss 0 0
 iref iref 0 100u
 xbias iref nb_ctle nb_sum nb_dac vdd vss rx_bias
 cnb_ctle nb_ctle 0 10f
+cnb_sum nb_sum 0 20f
+cnb_dac nb_dac 0 30f
 
 * 800 MHz bench clock through 50 ohm
 vckp ckps 0 pulse(0 {vdd} 1n 60p 60p 565p 1.25n)
@@ -13,64 +15,82 @@ vckn ckns 0 pulse({vdd} 0 1n 60p 60p 565p 1.25n)
 rckp ckps ckp 50
 rckn ckns ckn 50
 
-* CTLE output model, 50 ohm a side
-* Ones until 5.78 ns and zeros until 10.78 ns settle every tap, then the pattern 1100
-* makes d(n) differ from d(n-2). Edges fall midway between sampling instants.
-* With the summer gain near 1.6, 27 mV of input gives about 42 mV at the slicers,
-* which with tap-1 at code 8 and tap-3 at code 6 leaves about 20 mV of overdrive on
-* the second bit of every pair. The deck prints the overdrive that it reached.
-vlead lead 0 pwl(0 2 5.7575n 2 5.7975n 0)
-vpat pat lead pulse(-1 1 10.7575n 40p 40p 1.21n 2.5n)
+* CTLE output model
+* The taps only cancel post-cursors that are really there, so the source is a small
+* channel: h0 d(n) + h1 d(n-1) + h3 d(n-3). With a flat NRZ input the taps (about
+* 60 mV at the slicer) outweighed the cursor and the loop locked into even 1, odd 0.
+* h1 and h3 match tap-1 code 8 and tap-3 code 6 through the summer gain of about 1.6,
+* and h0 leaves about 20 mV of overdrive. Bit edges sit midway between the sampling
+* edges (ck_e at 1.16 + 1.25k ns). Ones until 5.85 ns and zeros until 10.85 ns give
+* the settled tap levels, then the pattern 1100 makes d(n) differ from d(n-2). The
+* cursor is four times larger in the lead-in, because at ss the taps outgrow h1 and h3
+* and a 20 mV cursor let the odd slicer err while the levels were taken.
+.param h0 = 0.0125
+.param h1 = 0.026
+.param h3 = 0.0125
+vlead0 lead0 0 pwl(0 5 5.83n 5 5.87n -3 10.83n -3 10.87n 0)
+vpat0 pat0 lead0 pulse(-1 1 10.83n 40p 40p 1.21n 2.5n)
+vlead1 lead1 0 pwl(0 2 6.455n 2 6.495n 0)
+vpat1 pat1 lead1 pulse(-1 1 11.455n 40p 40p 1.21n 2.5n)
+vlead3 lead3 0 pwl(0 2 7.705n 2 7.745n 0)
+vpat3 pat3 lead3 pulse(-1 1 12.705n 40p 40p 1.21n 2.5n)
 vcm cm 0 1.375
-ep srcp cm pat 0 0.0135
-en srcn cm pat 0 -0.0135
+ep0 sp0 cm pat0 0 {h0 / 2}
+ep1 sp1 sp0 pat1 0 {h1 / 2}
+ep3 srcp sp1 pat3 0 {h3 / 2}
+en0 sn0 cm pat0 0 {-h0 / 2}
+en1 sn1 sn0 pat1 0 {-h1 / 2}
+en3 srcn sn1 pat3 0 {-h3 / 2}
 rinp srcp inp 50
 rinn srcn inn 50
 cinp inp 0 25f
 cinn inn 0 25f
 
-* one closed loop, tap-1 and tap-3 codes set by parameter
-.subckt dfe_path inp inn ckp ckn nb_sum nb_dac sep sen ck_e ck_o qdo q3o vdd vss params: tap1=1 tap3=1
+* clocks
 xclk ckp ckn ck_e ck_o vdd vss rx_clkbuf
 
+* summers, tap-1 code 8 and tap-3 code 6
 xsume inp inn sep sen qdo qdob qde qdeb q3o q3ob
-+ vss vss t1_3 vss vss vss vss vss vss vss vss vss vss t3_2 t3_1 vss vss vss nb_sum nb_dac vdd vss rx_summer
++ vss vss vdd vss vss vss vss vss vss vss vss vss vss vdd vdd vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
 xsumo inp inn sop son qde qdeb qdo qdob q3e q3eb
-+ vss vss t1_3 vss vss vss vss vss vss vss vss vss vss t3_2 t3_1 vss vss vss nb_sum nb_dac vdd vss rx_summer
-vt1_3 t1_3 0 {tap1 * vdd}
-vt3_2 t3_2 0 {tap3 * vdd}
-vt3_1 t3_1 0 {tap3 * vdd}
++ vss vss vdd vss vss vss vss vss vss vss vss vss vss vdd vdd vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
 
+* slicers
 xsde sep sen ck_e sde rde vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 xsee sep sen ck_e see ree vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 xsdo sop son ck_o sdo rdo vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 xseo sop son ck_o seo reo vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+
+* sr latches
 xlde sde rde qde qdeb vdd vss rx_srlatch
 xlee see ree qee qeeb vdd vss rx_srlatch
 xldo sdo rdo qdo qdob vdd vss rx_srlatch
 xleo seo reo qeo qeob vdd vss rx_srlatch
 
+* tap-3 flip-flops, each on the phase of the latch it loads
 xf3e qde ck_e q3e q3eb vdd vss rx_dff
 xf3o qdo ck_o q3o q3ob vdd vss rx_dff
 
-* divider and stage A on the latch outputs and clocks
+* divider and stage A as latch and clock loads
 xdiv1 ck_e ck_o vss ck400i ck400q vdd vss rx_div2
 xade qde ck400q ade0 ade1 vdd vss rx_des2
 xaee qee ck400q aee0 aee1 vdd vss rx_des2
 xado qdo ck400i ado0 ado1 vdd vss rx_des2
 xaeo qeo ck400i aeo0 aeo1 vdd vss rx_des2
-* stage B inputs and their wiring, estimated
-cade0 ade0 0 8f
-cade1 ade1 0 8f
-caee0 aee0 0 8f
-caee1 aee1 0 8f
-cado0 ado0 0 8f
-cado1 ado1 0 8f
-caeo0 aeo0 0 8f
-caeo1 aeo1 0 8f
-* stage B dividers and wiring, estimated
-cck400i ck400i 0 30f
-cck400q ck400q 0 30f
+
+* stage B inputs and dividers, estimated
+cade0 ade0 0 5f
+cade1 ade1 0 5f
+caee0 aee0 0 5f
+caee1 aee1 0 5f
+cado0 ado0 0 5f
+cado1 ado1 0 5f
+caeo0 aeo0 0 5f
+caeo1 aeo1 0 5f
+cck400i ck400i 0 20f
+cck400q ck400q 0 20f
 
 * wire loads as in the lane
 cw_sep sep 0 15f
@@ -87,97 +107,164 @@ cw_q3o q3o 0 10f
 cw_q3ob q3ob 0 10f
 cw_ck_e ck_e 0 60f
 cw_ck_o ck_o 0 60f
-.ends dfe_path
 
-* the loop, and copies with tap-1 or tap-3 off that isolate each tap's share
-xfull inp inn ckp ckn nb_sum nb_dac sepf senf ckef ckof qdof q3of vdd vss dfe_path tap1=1 tap3=1
-xno1 inp inn ckp ckn nb_sum nb_dac sep1 sen1 cke1 cko1 qdo1 q3o1 vdd vss dfe_path tap1=0 tap3=1
-xno3 inp inn ckp ckn nb_sum nb_dac sep3 sen3 cke3 cko3 qdo3 q3o3 vdd vss dfe_path tap1=1 tap3=0
+* reference summers
+* Copies of the even summer with one tap at code 0, fed by the loop's own tap-3 or
+* tap-1 nets, so the loop output less a copy is that tap's share alone. Their d pins
+* add a few fF to qdo and q3o, which slows the loop slightly. The unused d pins are
+* held static.
+xref1 inp inn r1p r1n vdd vss vdd vss q3o q3ob
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
+xref3 inp inn r3p r3n qdo qdob vdd vss vdd vss
++ vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
+cw_r1p r1p 0 15f
+cw_r1n r1n 0 15f
+cw_r3p r3p 0 15f
+cw_r3n r3n 0 15f
 
-* each tap's share of the even summer output
-eout outf 0 sepf senf 1
-eno1 out1 0 sep1 sen1 1
-eno3 out3 0 sep3 sen3 1
-eshare1 share1 0 outf out1 1
-eshare3 share3 0 outf out3 1
+* slicer loads of the copies, on their own clock buffer to keep ck_e as in the lane
+xclkr ckp ckn ckre ckro vdd vss rx_clkbuf
+cw_ckre ckre 0 60f
+cw_ckro ckro 0 60f
+xsr1d r1p r1n ckre sr1d rr1d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsr1e r1p r1n ckre sr1e rr1e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsr3d r3p r3n ckre sr3d rr3d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsr3e r3p r3n ckre sr3e rr3e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+
+* tap shares
+eout out 0 sep sen 1
+eref1 ref1 0 r1n r1p 1
+eshare1 share1 ref1 sep sen 1
+eref3 ref3 0 r3n r3p 1
+eshare3 share3 ref3 sep sen 1
 
 .control
 set num_threads=1
-tran 5p 17n
+tran 5p 18.5n
 
 let vh = v(vdd)[0] / 2
+let failed = 0
 
-* settled shares for a decision of 1 and of 0
+* settled shares after the runs of ones and of zeros
 meas tran one1 find v(share1) at=5.6n
 meas tran zero1 find v(share1) at=10.6n
 meas tran one3 find v(share3) at=5.6n
 meas tran zero3 find v(share3) at=10.6n
+let tap1_step_mv = 1000 * abs(zero1 - one1)
+let tap3_step_mv = 1000 * abs(zero3 - one3)
 
-* Four even sampling edges of the pattern. Each tap's step is taken from the edge of its
-* own input (the odd latch for tap 1, the flip-flop for tap 3) to the sampling edge.
+* Every measure starts from a value it can't return (-1 s, 99 V) and a result left there
+* counts as a failure, because a failed meas keeps its previous value.
+
+* settling at even sampling edges
+* Tap 1 steps before every edge from 12.4 ns on and tap 3 before those from 13.6 ns on. A tap whose
+* input has not toggled since the previous edge counts as a failure. The error is taken on
+* both sides of the settled level, so an overshoot counts the same as a shortfall.
 let tap1_worst = 1
 let tap3_worst = 1
 let od_worst = 1
-let tfrom = 12.4n
-repeat 4
-  meas tran tsample when v(ckef)=$&vh rise=1 td=$&tfrom
-  let tback = tsample - 1.2n
-  meas tran tstep1 when v(qdof)=$&vh cross=1 td=$&tback
-  meas tran tstep3 when v(q3of)=$&vh cross=1 td=$&tback
-  meas tran level1 find v(qdof) at=$&tsample
-  meas tran level3 find v(q3of) at=$&tsample
-  meas tran start1 find v(share1) at=$&tstep1
-  meas tran start3 find v(share3) at=$&tstep3
+let tfrom = 12.2n
+let edge = 0
+repeat 5
+  let tsample = -1
+  meas tran tsample when v(ck_e)=$&vh rise=1 td=$&tfrom
+  if tsample < 0
+    let failed = failed + 1
+    let tsample = tfrom + 1.25n
+  end
+  let tlast = tsample - 1.25n
+  let od = 99
+  let level1 = 99
+  let last1 = 99
+  let level3 = 99
+  let last3 = 99
+  let end1 = 99
+  let end3 = 99
+  meas tran od find v(out) at=$&tsample
+  meas tran level1 find v(qdo) at=$&tsample
+  meas tran last1 find v(qdo) at=$&tlast
+  meas tran level3 find v(q3o) at=$&tsample
+  meas tran last3 find v(q3o) at=$&tlast
   meas tran end1 find v(share1) at=$&tsample
   meas tran end3 find v(share3) at=$&tsample
-  meas tran od find v(outf) at=$&tsample
-  if level1 > vh
-    let target1 = one1
-  else
-    let target1 = zero1
-  end
-  if level3 > vh
-    let target3 = one3
-  else
-    let target3 = zero3
-  end
-  let part1 = (end1 - start1) / (target1 - start1)
-  let part3 = (end3 - start3) / (target3 - start3)
-  if part1 < tap1_worst
-    let tap1_worst = part1
-  end
-  if part3 < tap3_worst
-    let tap3_worst = part3
+  if od > 90 | level1 > 90 | last1 > 90 | level3 > 90 | last3 > 90 | end1 > 90 | end3 > 90
+    let failed = failed + 1
   end
   if abs(od) < od_worst
     let od_worst = abs(od)
   end
+
+  if edge < 5
+    if (level1 - vh) * (last1 - vh) > 0
+      let failed = failed + 1
+    end
+    if level1 > vh
+      let part1 = 1 - abs(end1 - one1) / abs(one1 - zero1)
+    else
+      let part1 = 1 - abs(end1 - zero1) / abs(one1 - zero1)
+    end
+    if part1 < tap1_worst
+      let tap1_worst = part1
+    end
+  end
+
+  if edge > 0
+    if (level3 - vh) * (last3 - vh) > 0
+      let failed = failed + 1
+    end
+    if level3 > vh
+      let part3 = 1 - abs(end3 - one3) / abs(one3 - zero3)
+    else
+      let part3 = 1 - abs(end3 - zero3) / abs(one3 - zero3)
+    end
+    if part3 < tap3_worst
+      let tap3_worst = part3
+    end
+  end
+
   let tfrom = tsample + 10p
+  let edge = edge + 1
 end
 let tap1_settled_pct = 100 * tap1_worst
 let tap3_settled_pct = 100 * tap3_worst
 let overdrive_min_mv = 1000 * od_worst
-let tap1_step_mv = 1000 * abs(zero1 - one1)
-let tap3_step_mv = 1000 * abs(zero3 - one3)
 
-* flip-flop hold: from the ck_o edge that loads the odd decision to that decision's change
+* flip-flop hold
+* From the ck_o edge that loads the odd decision into xf3o to the change of that
+* decision, which must come before the next ck_o edge.
 let hold_worst = 1
-let tfrom = 12.4n
-repeat 4
-  meas tran tclock when v(ckof)=$&vh rise=1 td=$&tfrom
-  meas tran tchange when v(qdof)=$&vh cross=1 td=$&tclock
+let tfrom = 11.6n
+repeat 5
+  let tclock = -1
+  let tchange = -1
+  meas tran tclock when v(ck_o)=$&vh rise=1 td=$&tfrom
+  if tclock < 0
+    let failed = failed + 1
+    let tclock = tfrom + 1.25n
+  end
+  meas tran tchange when v(qdo)=$&vh cross=1 td=$&tclock
+  if tchange < 0 | tchange > tclock + 1.25n
+    let failed = failed + 1
+  end
   if tchange - tclock < hold_worst
     let hold_worst = tchange - tclock
   end
   let tfrom = tclock + 10p
 end
-let dff_hold_ps = 1e12 * hold_worst
+* Less 5 ps as a bound on the hold requirement of rx_dff. On a 5 ps grid at tt, ss and
+* ff the old value is still taken when d rises at the clock edge or falls 15 ps before it.
+let dff_hold_ps = 1e12 * hold_worst - 5
 
-echo "tap1_settled_pct = $&tap1_settled_pct"
-echo "tap3_settled_pct = $&tap3_settled_pct"
-echo "dff_hold_ps = $&dff_hold_ps"
-echo "overdrive_min_mv = $&overdrive_min_mv"
+echo "failed_measures = $&failed"
 echo "tap1_step_mv = $&tap1_step_mv"
 echo "tap3_step_mv = $&tap3_step_mv"
+echo "overdrive_min_mv = $&overdrive_min_mv"
+if failed = 0
+  echo "tap1_settled_pct = $&tap1_settled_pct"
+  echo "tap3_settled_pct = $&tap3_settled_pct"
+  echo "dff_hold_ps = $&dff_hold_ps"
+end
 .endc
 .end

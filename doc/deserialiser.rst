@@ -31,7 +31,10 @@ Cells
        takes the bit on the falling edge and moves it to the rising edge
        (``q0``). Both outputs change just after the rising edge of ``ck``.
    * - ``rx_dff``
-     - Master-slave transmission-gate flip-flop with ``q`` and ``qb``.
+     - Master-slave transmission-gate flip-flop with ``q`` and ``qb``. The
+       slave side is sized for clock-to-q (180 ps at tt, 240 to 290 ps at
+       ss into 15 fF), because the tap-3 step must settle before the other
+       phase samples. Its hold requirement is 0 ps or less at every corner.
 
 Each latch of ``rx_div2`` opens only while its own clock is high and the other
 clock is low (a NAND of ``ck`` and the inverse of ``ckb``, and the mirror of
@@ -143,7 +146,7 @@ Results
 
 All figures come from the schematic. The stage A deck (``stage_a``) drives the
 real slicers and SR latches at 20 mV and 300 mV overdrive with the pattern 1100,
-so every stream changes on each of its bits. It has been run at tt only.
+so every stream changes on each of its bits.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +169,21 @@ so every stream changes on each of its bits. It has been run at tt only.
    * - least margin (``min_margin_ps``)
      - 510 ps
      -
+
+The least margin at the other corners is set by the error streams' hold side
+at 300 mV overdrive, where the slicer is fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``min_margin_ps`` (stage_a)
+   * - tt
+     - 510 ps
+   * - ss
+     - 481 ps
+   * - ff
+     - 534 ps
 
 A chain testbench outside sign-off (clock buffer, the three dividers, stage A
 and stage B on a PRBS7 source whose streams change 84 ps after ``ck_e`` and
