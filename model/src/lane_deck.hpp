@@ -43,7 +43,7 @@ struct LaneBench {
     double clock_edge = 60e-12;
     double reset_end = 1e-9;
     double stop = 0;
-    double max_step = 10e-12;
+    double max_step = 20e-12;
 };
 
 // Bench around one rx_lane instance, with no analysis
