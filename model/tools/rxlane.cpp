@@ -257,8 +257,10 @@ int lane() {
     figure("errors", static_cast<double>(alignment.errors));
     figure("eye_summer_mv", eye * 1e3);
     figure("energy_pj_bit", energy_pj_per_bit(current, vdd, bit_rate));
-    figure("pad_mean_mv", pad_mean * 1e3);
+    // magnitude, so a negative mean can't pass the row's lone max
+    figure("pad_mean_mv", std::fabs(pad_mean) * 1e3);
     figure("align_offset", alignment.offset);
+    figure("cpu_s", cpu);
     figure("cpu_s_per_bit", cpu / (lane_ui + (pulse_launch / ui + pulse_tail_ui)));
     return 0;
 }
