@@ -166,7 +166,7 @@ void test_deck() {
                       std::string::npos,
                   "header, netlist and lane included in that order");
     check::expect(deck.find("set num_threads=1") != std::string::npos, "one thread");
-    check::expect(deck.find("tran 1p 30000.000p 0 10.000p") != std::string::npos, "transient to the stop time");
+    check::expect(deck.find("tran 1p 30000.000p 0 20.000p") != std::string::npos, "transient to the stop time");
     check::expect(deck.find("wrdata /abs/lane.dat pad sep sen sop son ck_e ck_o ilane ck100 bde_0") != std::string::npos,
                   "wrdata of the measured columns");
     check::expect(deck.find("ccoupp chv_p padp 100n") != std::string::npos, "coupling capacitor on the board");
