@@ -4,10 +4,11 @@ Slicer offset, trim and threshold bench
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* dac bias reference leg
-* A diode leg at 25 uA stands in for rx_bias, so nb_dac does not track the input pair at ss and ff.
-ibias 0 nb_dac 25u
-xref nb_dac nb_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block, 100 uA reference
+* It has its own supply, so vsup reads the slicer and its latch alone.
+vsupb vddb 0 {vdd}
+iref iref 0 100u
+xbias iref nb_ctle nb_sum nb_dac vddb vss rx_bias
 
 * clock, 800 MHz through the buffer's output resistance
 vck ckd 0 pulse(0 {vdd} 0.5n 60p 60p 565p 1.25n)
