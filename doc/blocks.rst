@@ -42,7 +42,9 @@ The bench sinks 100 uA out of ``iref`` into ``rx_bias``. Each of
 ``nb_ctle``, ``nb_sum`` and ``nb_dac`` is the gate voltage at which an
 ``nfet_01v8`` of w=2 l=0.5 (one finger) in saturation carries 25 uA at the
 typical corner. A block sets its currents by mirroring with l=0.5 and a
-width in proportion.
+width in proportion. The slicer's threshold DAC is the exception: its unit
+of about 4 uA uses w=0.42 l=0.8, because a shorter unit of that current would
+be below the kit's minimum width.
 
 Codes and signs
 ---------------
