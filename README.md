@@ -1,0 +1,107 @@
+# Pohdri receiver
+
+Pohdri is the receive half of a 1.6 Gb/s NRZ SerDes lane in SKY130 at 1.8 V
+(±5 %, −40 to 125 °C), built as IP for an accelerator chip that links boards
+over a 1.5 m twinax cable and neighbouring chips over a short board hop. It
+takes the pad pair to the deserialised bits at 200 Mb/s on sixteen lines,
+with half-rate clocking at 800 MHz from a bench clock. The analog path is
+hand-written ngspice subcircuits on the SKY130 PDK, one block a file in
+`circuits/`. The training logic, the bit-by-bit model and the layout of the
+summer come later; their rows stand in `signoff/pending`.
+
+Equalisation is DFE-first. The CTLE starts at its lowest boost and the three
+DFE taps cancel the post-cursors, so the CTLE adds only the boost that the
+taps can't give.
+
+```
+ padp -- rx_pad --+                        +-- rx_summer E --+-- rx_slicer DE -- rx_srlatch --+-- tap-1 to summer O, tap-2 to E
+ padn -- rx_pad --+-- rx_term -- rx_ctle --+                 +-- rx_slicer EE -- rx_srlatch   +-- rx_dff (ck_e) -- tap-3 to O
+                                           +-- rx_summer O --+-- rx_slicer DO -- rx_srlatch --+-- (the same, phases swapped)
+                                                             +-- rx_slicer EO -- rx_srlatch
+ 4 slicer streams, 800 Mb/s -- rx_des2 x4 (stage A, 400 MHz) -- rx_des2 x8 (stage B, 200 MHz) -- 16 lines to the logic
+ ckp/ckn (800 MHz, bench) -- rx_clkbuf -- ck_e, ck_o -- rx_div2 -- 400, 200 and 100 MHz clocks
+ iref (100 uA, bench) -- rx_bias -- every block
+```
+
+## Results
+
+Every figure comes from the schematic (no block is drawn yet) in the run of
+`make check` named in the last column, on the cable with two aggressor
+pairs and hand-picked codes where the lane is concerned. The lane is a
+noiseless transient of 360 UI, so its zero errors prove no error rate: they
+are 280 compared bits at each corner.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | bench `lane` |
+| Bits compared | at least 254 | 280 | 280 | 280 | bench `lane` |
+| Vertical eye at the summer output (mVppd) | at least 80 at ss | 210.5 | 249.7 | 149.6 | bench `lane` |
+| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 8.93 | 8.12 | 9.68 | bench `lane` |
+| Mean differential pad voltage (mV) | at most 10 | 1.98 | 2.12 | 1.84 | bench `lane` |
+| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | 9.05 | 9.03 | 8.26 | bench `ctle` |
+| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | -0.21 | -0.30 | -0.03 | bench `ctle` |
+| Tap-1 range (mV) | at least 120 | 160.5 | 171.0 | 143.1 | bench `summer` |
+| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | bench `summer` |
+| Slicer trim range (mV) | at least 50 | 112.4 | 149.2 | 64.4 | bench `slicer` |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 1.88 | | | bench `slicer` |
+| Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | bench `term` |
+| Stage A least setup or hold margin (ps) | at least 200 | 505.6 | 473.2 | 531.8 | bench `stage_a` |
+| Summer output pole (GHz) | at least 4 at ss | 8.03 | 6.39 | 8.14 | bench `summer` |
+| Horizontal margins, model agreement, DFT, logic and flow rows | | pending | | | `signoff/pending` |
+
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lane` | Installs what the project uses, builds the programs, runs the whole transistor lane at the typical corner and prints bits, errors, eye and energy. It writes an eye plot to `build/lane_eye_tt.png`. |
+| `make check` | The test command. Installs and builds, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
+| `make plots` | Remakes the committed channel plot. |
+| `make clean` | Removes `build/`. |
+
+Both commands install apt and pip packages on a fresh machine (after
+`apt-get update`), so they run as root. ngspice and `signoff` are tools of the
+machine image, and setup fails if either is missing.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow, which
+runs every bench at the typical, slow and fast corners and holds each figure
+to the specification. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, the one list of unmet rows and unbuilt parts, with a
+reason for each.
+
+## Codes of the lane run
+
+Until the training logic and the model exist, the lane program `rxlane` picks
+the codes itself from its own block runs at each corner, as a designer would.
+It takes the lowest CTLE code, zero-forces taps 1 to 3 from the pulse
+response at the summer output, sets the error-slicer threshold to the cursor
+and leaves the trims at zero. The specification asks for the codes that the
+logic finds on the model, so this is a stand-in, and it is said so in the
+lane's log.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One block a file, and `rx_lane.sp` that joins them with estimated wire loads |
+| `benches/` | ngspice decks of the blocks, each rerunnable by hand |
+| `model/` | Channels, the lane program `rxlane` and its measurement code, with unit tests |
+| `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `pending` |
+| `doc/` | Block interfaces, deserialiser, design review, design notes and plots with their generators |
+| `tests/` | `bringup/` (behavioural stand-ins for closing the lane), `cases/`, `fixtures/` and `faults/` |
+| `tools/` | Set-up and CI helpers |
+
+## Lane length and CI time
+
+The lane runs 360 UI: a 32 UI lead-in at zero differential, 32 UI for the
+taps and the deserialiser to settle, and 280 compared bits, a little over the
+254 (two PRBS7 periods) that the specification asks for. A timed 50 UI run of
+the lane deck at ss took 113 s of CPU time with the 20 ps step limit, so the
+whole lane is about 14 minutes of CPU at ss. On a loaded machine in CI the
+lane at ff took 28 minutes of wall time, so the bench is given 60 minutes,
+twice that. The lane program prints its own CPU seconds (`cpu_s` and
+`cpu_s_per_bit`), and `make check` prints each bench's wall time after the
+verdict.
