@@ -1,5 +1,6 @@
 // ngspice runs of a channel netlist on its own
 #include "channel_sim.hpp"
+#include "lane_run.hpp"
 
 #include <cstdio>
 #include <cstdlib>
@@ -16,15 +17,6 @@ std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.9g", value);
     return text;
-}
-
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        return "";
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 // Rows of numbers after the header line of a wrdata file
@@ -77,40 +69,31 @@ std::string bench(const std::string& prefix, int driven, const std::string& sour
 
 }  // namespace
 
-std::vector<std::string> run_ngspice(const std::string& deck, const std::vector<std::string>& outputs) {
+std::vector<std::string> run_deck(const std::string& deck, const std::vector<std::string>& outputs) {
     char folder[] = "/tmp/pohdri_channel_XXXXXX";
     if (!mkdtemp(folder))
         throw std::runtime_error("cannot make a folder under /tmp for ngspice");
     const std::string base = folder;
-
-    {
-        std::ofstream file(base + "/deck.sp");
-        file << deck;
-    }
-    std::string command = "cd " + base + " && ngspice -b deck.sp > deck.log 2>&1";
-    int status = std::system(command.c_str());
+    std::vector<std::string> files = {base + "/deck.sp", base + "/deck.log"};
+    for (const std::string& name : outputs)
+        files.push_back(base + "/" + name);
+    auto clean = [&] {
+        for (const std::string& file : files)
+            std::remove(file.c_str());
+        rmdir(base.c_str());
+    };
 
     std::vector<std::string> texts;
-    std::string missing;
-    for (const std::string& name : outputs) {
-        texts.push_back(read_text(base + "/" + name));
-        if (texts.back().empty())
-            missing = name;
+    try {
+        write_text(base + "/deck.sp", deck);
+        run_ngspice(base + "/deck.sp", base + "/deck.log", base);
+        for (const std::string& name : outputs)
+            texts.push_back(read_text(base + "/" + name));
+    } catch (...) {
+        clean();
+        throw;
     }
-    std::string log = read_text(base + "/deck.log");
-
-    for (const std::string& name : outputs)
-        std::remove((base + "/" + name).c_str());
-    std::remove((base + "/deck.sp").c_str());
-    std::remove((base + "/deck.log").c_str());
-    rmdir(base.c_str());
-
-    if (status != 0 || !missing.empty() || log.find("rror") != std::string::npos) {
-        if (log.size() > 2000)
-            log = log.substr(log.size() - 2000);
-        throw std::runtime_error("ngspice run failed (status " + std::to_string(status) +
-                                 (missing.empty() ? "" : ", no " + missing) + "):\n" + log);
-    }
+    clean();
     return texts;
 }
 
@@ -128,7 +111,7 @@ ChannelAc simulate_channel_ac(const Channel& channel, double f_start_hz, double 
          << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata ac.txt s21 fext2 fext3\n.endc\n.end\n";
 
-    std::vector<std::string> texts = run_ngspice(deck.str(), {"ac.txt"});
+    std::vector<std::string> texts = run_deck(deck.str(), {"ac.txt"});
     ChannelAc result;
     for (const auto& row : read_rows(texts[0], 7)) {
         result.f_hz.push_back(row[0]);
@@ -155,7 +138,7 @@ ChannelPulse simulate_channel_pulse(const Channel& channel, double volts_diff, d
          << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata pulse.txt vd\n.endc\n.end\n";
 
-    std::vector<std::string> texts = run_ngspice(deck.str(), {"pulse.txt"});
+    std::vector<std::string> texts = run_deck(deck.str(), {"pulse.txt"});
     ChannelPulse result;
     for (const auto& row : read_rows(texts[0], 2)) {
         result.t_s.push_back(row[0]);

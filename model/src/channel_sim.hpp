@@ -25,6 +25,6 @@ ChannelPulse simulate_channel_pulse(const Channel& channel, double volts_diff, d
                                     double bit_s, double edge_s, double stop_s, double step_s);
 
 // Runs deck in a fresh folder under /tmp and returns the text of each output file
-std::vector<std::string> run_ngspice(const std::string& deck, const std::vector<std::string>& outputs);
+std::vector<std::string> run_deck(const std::string& deck, const std::vector<std::string>& outputs);
 
 }  // namespace pohdri

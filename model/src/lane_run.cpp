@@ -39,8 +39,10 @@ std::string failure_line(const std::string& log_text) {
     return "";
 }
 
-void run_ngspice(const std::string& deck, const std::string& log) {
+void run_ngspice(const std::string& deck, const std::string& log, const std::string& folder) {
     std::string command = "ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    if (!folder.empty())
+        command = "cd '" + folder + "' && " + command;
     int status = std::system(command.c_str());
     if (status == -1 || !WIFEXITED(status))
         throw std::runtime_error("ngspice did not finish on " + deck);
