@@ -25,30 +25,35 @@ taps can't give.
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) in the run of
-`make check` named in the last column, on the cable with two aggressor
-pairs and hand-picked codes where the lane is concerned. The lane is a
-noiseless transient of 360 UI, so its zero errors prove no error rate: they
-are 280 compared bits at each corner.
+Every figure comes from the schematic (no block is drawn yet) in the CI run
+of `make check` on a clean clone, in the bench named in the last column.
+The lane rows are on the cable with two aggressor pairs and hand-picked codes.
+The lane is a noiseless transient of 360 UI, so its zero errors prove no
+error rate: they are 280 compared bits at each corner. A dash marks a corner
+at which the row is not run.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | bench `lane` |
-| Bits compared | at least 254 | 280 | 280 | 280 | bench `lane` |
-| Vertical eye at the summer output (mVppd) | at least 80 at ss | 210.5 | 249.7 | 149.6 | bench `lane` |
-| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 8.93 | 8.12 | 9.68 | bench `lane` |
-| Mean differential pad voltage (mV) | at most 10 | 1.98 | 2.12 | 1.84 | bench `lane` |
-| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | 9.05 | 9.03 | 8.26 | bench `ctle` |
-| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | -0.21 | -0.30 | -0.03 | bench `ctle` |
-| Tap-1 range (mV) | at least 120 | 160.5 | 171.0 | 143.1 | bench `summer` |
-| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | bench `summer` |
-| Slicer trim range (mV) | at least 50 | 112.4 | 149.2 | 64.4 | bench `slicer` |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 1.88 | | | bench `slicer` |
-| Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | bench `term` |
-| Stage A least setup or hold margin (ps) | at least 200 | 505.6 | 473.2 | 531.8 | bench `stage_a` |
-| Summer output pole (GHz) | at least 4 at ss | 8.03 | 6.39 | 8.14 | bench `summer` |
-| Horizontal margins, model agreement, DFT, logic and flow rows | | pending | | | `signoff/pending` |
-
+| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | `lane` |
+| Bits compared | at least 254 | 280 | 280 | 280 | `lane` |
+| Vertical eye at the summer output (mVppd) | at least 80 at ss | 203.1 | 233.6 | 147.7 | `lane` |
+| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 9.41 | 8.50 | 10.26 | `lane` |
+| Mean differential pad voltage (mV) | at most 10 | 1.98 | 2.13 | 1.83 | `lane` |
+| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | – | 9.03 | – | `ctle` |
+| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | – | -0.30 | – | `ctle` |
+| CTLE DC gain, lowest code (dB) | at least 0 at ss | – | 4.33 | – | `ctle` |
+| Tap-1 range (mV) | at least 120 | 160.5 | 171.0 | 143.1 | `summer` |
+| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | `summer` |
+| Summer output pole (GHz) | at least 4 at ss | 8.03 | 6.38 | 10.02 | `summer` |
+| Tap-1 settled 210 ps after the latch edge (%) | at least 98 | 98.96 | 98.74 | 99.12 | `summer` |
+| Summer common mode, cal against use (mV) | at most 20 | 3.4 | 8.3 | 1.2 | `summer` |
+| Slicer trim range (mV) | at least 50 | 112.4 | 149.2 | 64.4 | `slicer` |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 1.88 | – | – | `slicer` |
+| Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | `term` |
+| Stage A least setup or hold margin (ps) | at least 200 | 469.0 | 427.3 | 497.8 | `stage_a` |
+| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.80 | 98.26 | 98.93 | `dfe_loop` |
+| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 96.57 | 70.78 | 94.51 | `dfe_loop`, missed |
+| Horizontal margins, model agreement, DFT, logic and flow | | | | | pending |
 
 ## Commands
 
@@ -100,8 +105,8 @@ The lane runs 360 UI: a 32 UI lead-in at zero differential, 32 UI for the
 taps and the deserialiser to settle, and 280 compared bits, a little over the
 254 (two PRBS7 periods) that the specification asks for. A timed 50 UI run of
 the lane deck at ss took 113 s of CPU time with the 20 ps step limit, so the
-whole lane is about 14 minutes of CPU at ss. On a loaded machine in CI the
-lane at ff took 28 minutes of wall time, so the bench is given 60 minutes,
-twice that. The lane program prints its own CPU seconds (`cpu_s` and
+whole lane is about 14 minutes of CPU at ss. In CI on 8 cores the lane at ff
+took 21.5 minutes of wall time (1280 s of CPU), so the bench is given 45
+minutes, about twice that. The lane program prints its own CPU seconds (`cpu_s` and
 `cpu_s_per_bit`), and `make check` prints each bench's wall time after the
 verdict.
