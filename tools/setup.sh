@@ -3,8 +3,8 @@
 set -euo pipefail
 
 if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
-    apt-get update -qq
-    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make python3 >/dev/null
+    apt-get -o DPkg::Lock::Timeout=600 update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get -o DPkg::Lock::Timeout=600 install -y -qq g++ make python3 >/dev/null
 fi
 
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore matplotlib numpy
