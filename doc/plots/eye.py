@@ -95,6 +95,10 @@ def main():
     figure.tight_layout()
     figure.savefig(options.output)
 
+    # A palette of 64 colours keeps the committed plot small
+    from PIL import Image
+    Image.open(options.output).convert("RGB").quantize(colors=64).save(options.output, optimize=True)
+
 
 if __name__ == "__main__":
     main()

@@ -55,6 +55,13 @@ at which the row is not run.
 | Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 96.57 | 70.78 | 94.51 | `dfe_loop`, missed |
 | Horizontal margins, model agreement, DFT, logic and flow | | | | | pending |
 
+![Summer-output eye at tt](doc/plots/lane_eye_tt.png)
+
+The eye above is the differential summer output around each phase's sampling
+instant over the 280 compared bits of `make lane` at tt (schematic, made by
+`doc/plots/eye.py` from the lane's `eye.csv`). The channels' loss and FEXT
+are in `doc/plots/channel_loss.png` (from `make plots`).
+
 ## Commands
 
 | Command | What it does |
@@ -105,8 +112,10 @@ The lane runs 360 UI: a 32 UI lead-in at zero differential, 32 UI for the
 taps and the deserialiser to settle, and 280 compared bits, a little over the
 254 (two PRBS7 periods) that the specification asks for. A timed 50 UI run of
 the lane deck at ss took 113 s of CPU time with the 20 ps step limit, so the
-whole lane is about 14 minutes of CPU at ss. In CI on 8 cores the lane at ff
-took 21.5 minutes of wall time (1280 s of CPU), so the bench is given 45
-minutes, about twice that. The lane program prints its own CPU seconds (`cpu_s` and
+whole lane is about 14 minutes of CPU at ss. In two CI runs on 8 cores the
+lane at ff, the longest chain, took 19.7 and 21.5 minutes of wall time (about
+1200 s of CPU), so the bench is given 45 minutes, about twice that. The whole
+CI run on a clean clone took 20.5 minutes on 8 cores, within the 30 minutes
+aimed at. The lane program prints its own CPU seconds (`cpu_s` and
 `cpu_s_per_bit`), and `make check` prints each bench's wall time after the
 verdict.
