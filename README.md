@@ -104,7 +104,7 @@ lane's log.
 | `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `pending` |
 | `doc/` | Block interfaces, deserialiser, design review, design notes and plots with their generators |
 | `tests/` | `bringup/` (behavioural stand-ins for closing the lane), `cases/`, `fixtures/` and `faults/` |
-| `tools/` | Set-up and CI helpers |
+| `tools/` | Set-up and CI scripts |
 
 ## Lane length and CI time
 
