@@ -1,5 +1,4 @@
 """Prints the wall time of each bench run in a signoff run folder, and the lane's own CPU time."""
-import csv
 import pathlib
 import sys
 
