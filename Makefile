@@ -2,6 +2,8 @@
 
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+CXXFLAGS += -isystem /usr/include/eigen3
+LDLIBS += -lfftw3
 BUILD := build
 SETUP_STAMP := $(BUILD)/.setup
 
@@ -26,11 +28,11 @@ $(BUILD)/model/%.o: model/src/%.cpp $(wildcard model/src/*.hpp) | $(SETUP_STAMP)
 
 $(BUILD)/bin/%: model/tools/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel/src $< $(LIB_OBJ) -o $@
+	$(CXX) $(CXXFLAGS) -Imodel/src $< $(LIB_OBJ) -o $@ $(LDLIBS)
 
 $(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp) model/tests/check.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) -o $@
+	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) -o $@ $(LDLIBS)
 
 unit: $(TESTS)
 	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
@@ -64,3 +66,6 @@ plots: $(SETUP_STAMP) all
 	$(BUILD)/bin/rxchannel --loss model/channels/cable.chan > $(BUILD)/plots/cable.loss
 	$(BUILD)/bin/rxchannel --loss model/channels/board.chan > $(BUILD)/plots/board.loss
 	python3 doc/plots/channel_loss.py
+
+# parts with rules of their own
+include $(wildcard mk/*.mk)

@@ -4,14 +4,14 @@ set -euo pipefail
 
 if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
     apt-get -o DPkg::Lock::Timeout=600 update -qq
-    DEBIAN_FRONTEND=noninteractive apt-get -o DPkg::Lock::Timeout=600 install -y -qq g++ make python3 >/dev/null
+    DEBIAN_FRONTEND=noninteractive apt-get -o DPkg::Lock::Timeout=600 install -y -qq g++ make python3 libfftw3-dev libeigen3-dev >/dev/null
 fi
 
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore matplotlib numpy
 
 # Tools of the machine image that nothing here can install
 missing=0
-for tool in ngspice signoff g++ make; do
+for tool in ngspice signoff g++ make verilator iverilog; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is missing" >&2
         missing=1
