@@ -61,13 +61,6 @@ Cursors eye_centre(const Pulse& pulse, double ui, int taps, int post, double ste
     return best;
 }
 
-int cancel_code(double h, double step, int max_magnitude) {
-    if (step == 0 || !std::isfinite(step) || !std::isfinite(h))
-        throw std::invalid_argument("cancel_code: the step must be finite and non-zero");
-    long code = std::lround(h / step);
-    return static_cast<int>(std::clamp<long>(code, -max_magnitude, max_magnitude));
-}
-
 std::vector<int> sign_magnitude(int code, int magnitude_bits) {
     int magnitude = std::abs(code);
     if (magnitude >= (1 << magnitude_bits))
@@ -79,20 +72,21 @@ std::vector<int> sign_magnitude(int code, int magnitude_bits) {
     return bits;
 }
 
-LaneCodes pick_codes(const Cursors& cursors, const TapSteps& steps, double threshold_step) {
-    LaneCodes codes;
-    codes.tap1 = cancel_code(cursors.at(1), steps.tap1, 31);
-    codes.tap2 = cancel_code(cursors.at(2), steps.tap2, 15);
-    codes.tap3 = cancel_code(cursors.at(3), steps.tap3, 15);
-    codes.threshold = cancel_code(cursors.at(0), threshold_step, 127);
-    return codes;
+int signed_code(unsigned word, int magnitude_bits) {
+    if (magnitude_bits < 1 || magnitude_bits > 15 || (word >> (magnitude_bits + 1)) != 0)
+        throw std::out_of_range("signed_code: word " + std::to_string(word) + " is wider than sign and " +
+                                std::to_string(magnitude_bits) + " bits");
+    int magnitude = static_cast<int>(word & ((1u << magnitude_bits) - 1));
+    return (word >> magnitude_bits) & 1 ? -magnitude : magnitude;
 }
 
 std::string describe(const LaneCodes& codes) {
     std::ostringstream text;
-    text << "boost " << codes.boost << ", tap1 " << codes.tap1 << ", tap2 " << codes.tap2 << ", tap3 "
-         << codes.tap3 << ", threshold " << codes.threshold << ", trim " << codes.trim << ", short "
-         << codes.short_mode << ", cal " << codes.cal;
+    text << "boost " << codes.boost;
+    for (const auto& [name, phase] : {std::pair<const char*, const PhaseCodes&>{"even", codes.even}, {"odd", codes.odd}})
+        text << ", " << name << " tap1 " << phase.tap1 << " tap2 " << phase.tap2 << " tap3 " << phase.tap3
+             << " threshold " << phase.threshold << " trims " << phase.trim_data << " " << phase.trim_error;
+    text << ", short " << codes.short_mode << ", cal " << codes.cal;
     return text.str();
 }
 

@@ -36,25 +36,29 @@ struct TapSteps {
     double tap3 = 0;
 };
 
-struct LaneCodes {
-    int boost = 0;
+// Signed codes of one phase: its summer's taps, its error slicer's threshold and both slicers' trims
+struct PhaseCodes {
     int tap1 = 0;
     int tap2 = 0;
     int tap3 = 0;
     int threshold = 0;
-    int trim = 0;
+    int trim_data = 0;
+    int trim_error = 0;
+};
+
+struct LaneCodes {
+    int boost = 0;
+    PhaseCodes even;
+    PhaseCodes odd;
     bool short_mode = false;
     bool cal = false;
 };
 
-// Signed code that cancels cursor h with DAC step step (both in V): positive means sign 0,
-// which cancels a positive post-cursor. Rounded and clipped to +-max_magnitude.
-int cancel_code(double h, double step, int max_magnitude);
-
 // Sign and magnitude bits, sign first, for a port written most significant bit first
 std::vector<int> sign_magnitude(int code, int magnitude_bits);
 
-LaneCodes pick_codes(const Cursors& cursors, const TapSteps& steps, double threshold_step);
+// Signed value of a sign-and-magnitude word whose top bit (bit magnitude_bits) is the sign
+int signed_code(unsigned word, int magnitude_bits);
 
 std::string describe(const LaneCodes& codes);
 

@@ -153,14 +153,14 @@ std::map<std::string, int> code_levels(const LaneCodes& codes) {
         throw std::out_of_range("boost code " + std::to_string(codes.boost) + " is outside 0 to 7");
     bus("boost", {(codes.boost >> 2) & 1, (codes.boost >> 1) & 1, codes.boost & 1});
 
-    for (const std::string phase : {"e", "o"}) {
-        bus("tap1" + phase, sign_magnitude(codes.tap1, 5));
-        bus("tap2" + phase, sign_magnitude(codes.tap2, 4));
-        bus("tap3" + phase, sign_magnitude(codes.tap3, 4));
-        bus("thr_e" + phase, sign_magnitude(codes.threshold, 7));
+    for (const auto& [suffix, phase] : {std::pair<std::string, const PhaseCodes&>{"e", codes.even}, {"o", codes.odd}}) {
+        bus("tap1" + suffix, sign_magnitude(phase.tap1, 5));
+        bus("tap2" + suffix, sign_magnitude(phase.tap2, 4));
+        bus("tap3" + suffix, sign_magnitude(phase.tap3, 4));
+        bus("thr_e" + suffix, sign_magnitude(phase.threshold, 7));
+        bus("trim_d" + suffix, sign_magnitude(phase.trim_data, 5));
+        bus("trim_e" + suffix, sign_magnitude(phase.trim_error, 5));
     }
-    for (const std::string slicer : {"de", "ee", "do", "eo"})
-        bus("trim_" + slicer, sign_magnitude(codes.trim, 5));
     levels["short"] = codes.short_mode ? 1 : 0;
     levels["cal"] = codes.cal ? 1 : 0;
     return levels;

@@ -42,14 +42,19 @@ std::size_t count_words(const std::string& text) {
     return count;
 }
 
-void test_cancel_code() {
-    check::expect(cancel_code(67.5e-3, 5e-3, 31) == 14, "h1 of 67.5 mV in 5 mV steps is 14");
-    check::expect(cancel_code(-38.4e-3, 5.33e-3, 15) == -7, "a negative cursor takes sign 1");
-    check::expect(cancel_code(0.4, 5e-3, 31) == 31, "clipped at the top");
-    check::expect(cancel_code(-0.4, 5e-3, 31) == -31, "clipped at the bottom");
-    check::expect(cancel_code(10e-3, 5e-3, 31) == 2 && cancel_code(10e-3, 2.5e-3, 31) == 4,
-                  "halving the step doubles the code");
-    check::throws([] { cancel_code(10e-3, 0, 31); }, "zero step refused");
+void test_signed_code() {
+    check::expect(signed_code(0b001101, 5) == 13 && signed_code(0b101101, 5) == -13, "sign on top of 5 bits");
+    check::expect(signed_code(0b10111, 4) == -7 && signed_code(0b00111, 4) == 7, "sign on top of 4 bits");
+    check::expect(signed_code(0b11111111, 7) == -127, "threshold full scale");
+    check::expect(signed_code(0b100000, 5) == 0, "negative zero reads 0");
+    check::throws([] { signed_code(0b1000000, 5); }, "a word wider than sign and 5 bits refused");
+    for (int code = -31; code <= 31; ++code) {
+        auto bits = sign_magnitude(code, 5);
+        unsigned word = 0;
+        for (int bit : bits)
+            word = word << 1 | static_cast<unsigned>(bit);
+        check::expect(signed_code(word, 5) == code, "sign_magnitude and signed_code agree at " + std::to_string(code));
+    }
 }
 
 void test_sign_magnitude() {
@@ -94,24 +99,25 @@ void test_eye_centre() {
     check::throws([&] { eye_centre(short_run, ui, 3, 6, 1e-12); }, "run shorter than the post-cursors refused");
 }
 
-void test_pick_codes() {
-    Cursors cursors;
-    cursors.pre = 1;
-    cursors.h = {0.005, 0.120, 0.0672, -0.0384, 0.0235, 0.015};
-    LaneCodes codes = pick_codes(cursors, {5e-3, 5.33e-3, 3.33e-3}, 3.2e-3);
-    check::expect(codes.tap1 == 13, "tap1 from h1");
-    check::expect(codes.tap2 == -7, "tap2 from a negative h2");
-    check::expect(codes.tap3 == 7, "tap3 from h3");
-    check::expect(codes.threshold == 38, "threshold at h0");
-    check::expect(codes.boost == 0 && codes.trim == 0 && !codes.short_mode && !codes.cal, "lowest boost, no trim");
-
+void test_code_levels() {
+    LaneCodes codes;
+    codes.even = {13, -7, 7, 38, 2, -3};
+    codes.odd = {12, 6, -5, 40, -1, 4};
     auto levels = code_levels(codes);
     check::expect(levels.size() == 77, "every code port of rx_lane");
     check::expect(levels["tap1e_5"] == 0 && levels["tap1e_3"] == 1 && levels["tap1e_2"] == 1 && levels["tap1e_1"] == 0 &&
                       levels["tap1e_0"] == 1,
                   "tap1e bits of 13");
-    check::expect(levels["tap2o_4"] == 1 && levels["tap2o_3"] == 0 && levels["tap2o_0"] == 1, "tap2o sign and bits");
-    check::expect(levels["thr_ee_7"] == 0 && levels["thr_eo_5"] == 1 && levels["thr_eo_0"] == 0, "thresholds of 38");
+    check::expect(levels["tap1o_3"] == 1 && levels["tap1o_2"] == 1 && levels["tap1o_0"] == 0, "tap1o bits of 12");
+    check::expect(levels["tap2e_4"] == 1 && levels["tap2e_3"] == 0 && levels["tap2e_0"] == 1, "tap2e sign and bits");
+    check::expect(levels["tap2o_4"] == 0 && levels["tap2o_2"] == 1 && levels["tap2o_1"] == 1, "tap2o of 6");
+    check::expect(levels["tap3o_4"] == 1 && levels["tap3o_2"] == 1 && levels["tap3o_0"] == 1, "tap3o of -5");
+    check::expect(levels["thr_ee_7"] == 0 && levels["thr_ee_5"] == 1 && levels["thr_ee_0"] == 0, "even threshold 38");
+    check::expect(levels["thr_eo_5"] == 1 && levels["thr_eo_3"] == 1 && levels["thr_eo_1"] == 0, "odd threshold 40");
+    check::expect(levels["trim_de_5"] == 0 && levels["trim_de_1"] == 1, "even data trim 2");
+    check::expect(levels["trim_ee_5"] == 1 && levels["trim_ee_0"] == 1 && levels["trim_ee_1"] == 1, "even error trim -3");
+    check::expect(levels["trim_do_5"] == 1 && levels["trim_do_0"] == 1, "odd data trim -1");
+    check::expect(levels["trim_eo_5"] == 0 && levels["trim_eo_2"] == 1, "odd error trim 4");
 
     codes.boost = 5;
     levels = code_levels(codes);
@@ -253,10 +259,10 @@ void test_logs() {
 }  // namespace
 
 int main() {
-    test_cancel_code();
+    test_signed_code();
     test_sign_magnitude();
     test_eye_centre();
-    test_pick_codes();
+    test_code_levels();
     test_pwl();
     test_deck();
     test_words();

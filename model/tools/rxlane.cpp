@@ -166,7 +166,13 @@ int lane() {
 
     // Codes by hand until the logic trains them on the model: lowest CTLE code, taps zero-forced
     // from the pulse, error thresholds at h0, trims at zero
-    bench.codes = pick_codes(cursors, blocks.steps, threshold_step);
+    auto cancel = [](double h, double step, int top) {
+        return static_cast<int>(std::clamp<long>(std::lround(h / step), -top, top));
+    };
+    PhaseCodes phase{cancel(cursors.at(1), blocks.steps.tap1, 31), cancel(cursors.at(2), blocks.steps.tap2, 15),
+                     cancel(cursors.at(3), blocks.steps.tap3, 15), cancel(cursors.at(0), threshold_step, 127), 0, 0};
+    bench.codes.even = phase;
+    bench.codes.odd = phase;
     std::fprintf(stderr, "rxlane: hand-picked codes (no trained logic yet): %s\n", describe(bench.codes).c_str());
 
     // Transmitters, each aggressor on a phase of its own
