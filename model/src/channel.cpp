@@ -1,6 +1,10 @@
 // Channel parameter files, the ladder netlist and the analytic line
 #include "channel.hpp"
 
+#include "dft.hpp"
+
+#include <Eigen/Dense>
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -78,61 +82,6 @@ std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.6g", value);
     return text;
-}
-
-// Solves the small dense system a x = b in place, partial pivoting
-std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double> b) {
-    const size_t n = b.size();
-    for (size_t col = 0; col < n; ++col) {
-        size_t pivot = col;
-        for (size_t row = col + 1; row < n; ++row)
-            if (std::fabs(a[row][col]) > std::fabs(a[pivot][col]))
-                pivot = row;
-        std::swap(a[col], a[pivot]);
-        std::swap(b[col], b[pivot]);
-        if (a[col][col] == 0.0)
-            throw std::runtime_error("channel loss fit: singular system");
-        for (size_t row = col + 1; row < n; ++row) {
-            double factor = a[row][col] / a[col][col];
-            for (size_t k = col; k < n; ++k)
-                a[row][k] -= factor * a[col][k];
-            b[row] -= factor * b[col];
-        }
-    }
-    std::vector<double> x(n);
-    for (size_t row = n; row-- > 0;) {
-        double sum = b[row];
-        for (size_t k = row + 1; k < n; ++k)
-            sum -= a[row][k] * x[k];
-        x[row] = sum / a[row][row];
-    }
-    return x;
-}
-
-void fft(std::vector<complex>& data, bool inverse) {
-    const size_t n = data.size();
-    for (size_t i = 1, j = 0; i < n; ++i) {
-        size_t bit = n >> 1;
-        for (; j & bit; bit >>= 1)
-            j ^= bit;
-        j ^= bit;
-        if (i < j)
-            std::swap(data[i], data[j]);
-    }
-    for (size_t length = 2; length <= n; length <<= 1) {
-        double angle = 2 * pi / double(length) * (inverse ? 1 : -1);
-        complex step(std::cos(angle), std::sin(angle));
-        for (size_t start = 0; start < n; start += length) {
-            complex w(1.0, 0.0);
-            for (size_t k = 0; k < length / 2; ++k) {
-                complex even = data[start + k];
-                complex odd = data[start + k + length / 2] * w;
-                data[start + k] = even + odd;
-                data[start + k + length / 2] = even - odd;
-                w *= step;
-            }
-        }
-    }
 }
 
 }  // namespace
@@ -298,24 +247,30 @@ LossBranches fit_loss_branches(const Channel& channel) {
         for (int k = 0; k < unknowns; ++k)
             if (active[k])
                 used.push_back(k);
-        size_t n = used.size();
-        std::vector<std::vector<double>> normal(n, std::vector<double>(n, 0.0));
-        std::vector<double> right(n, 0.0);
+        // Real and imaginary parts of the weighted residual as rows of one real system
+        const int n = int(used.size());
+        const int rows = 2 * int(frequencies.size());
+        Eigen::MatrixXd a(rows, n);
+        Eigen::VectorXd b(rows);
         for (size_t i = 0; i < frequencies.size(); ++i) {
             double weight = 1.0 / std::max(std::abs(targets[i]), 1e-12);
-            for (size_t r = 0; r < n; ++r) {
-                complex a = column(used[r], frequencies[i]) * weight;
-                right[r] += (std::conj(a) * targets[i] * weight).real();
-                for (size_t c = 0; c < n; ++c)
-                    normal[r][c] += (std::conj(a) * column(used[c], frequencies[i]) * weight).real();
+            for (int c = 0; c < n; ++c) {
+                complex entry = column(used[c], frequencies[i]) * weight;
+                a(2 * i, c) = entry.real();
+                a(2 * i + 1, c) = entry.imag();
             }
+            b(2 * i) = targets[i].real() * weight;
+            b(2 * i + 1) = targets[i].imag() * weight;
         }
-        std::vector<double> x = solve(normal, right);
+        Eigen::ColPivHouseholderQR<Eigen::MatrixXd> least_squares(a);
+        if (least_squares.rank() < n)
+            throw std::runtime_error("channel loss fit: singular system");
+        Eigen::VectorXd x = least_squares.solve(b);
         std::fill(values.begin(), values.end(), 0.0);
         int worst = -1;
-        for (size_t r = 0; r < n; ++r) {
-            values[used[r]] = x[r];
-            if (x[r] < 0 && (worst < 0 || x[r] < values[worst]))
+        for (int r = 0; r < n; ++r) {
+            values[used[r]] = x(r);
+            if (x(r) < 0 && (worst < 0 || x(r) < values[worst]))
                 worst = used[r];
         }
         if (worst < 0)
@@ -470,7 +425,7 @@ std::vector<double> analytic_pulse(const Channel& channel, double volts_diff, do
     // Trapezoid: a box of the 50 % width convolved with a box of the edge time
     auto sinc = [](double x) { return x == 0.0 ? 1.0 : std::sin(pi * x) / (pi * x); };
     const double centre_s = delay + edge_s / 2 + bit_s / 2;
-    std::vector<complex> spectrum(points);
+    std::vector<complex> spectrum(points / 2 + 1);
     const double df = 1.0 / (points * step_s);
     for (int k = 0; k <= points / 2; ++k) {
         double f = k * df;
@@ -478,16 +433,10 @@ std::vector<double> analytic_pulse(const Channel& channel, double volts_diff, do
                          std::exp(complex(0, -2 * pi * f * centre_s));
         complex s21 = analytic_s21(channel, std::max(f, 1e3));
         spectrum[k] = source * s21 / 2.0 / step_s;
-        if (k > 0 && k < points / 2)
-            spectrum[points - k] = std::conj(spectrum[k]);
     }
     spectrum[points / 2] = spectrum[points / 2].real();
 
-    fft(spectrum, true);
-    std::vector<double> pulse(points);
-    for (int i = 0; i < points; ++i)
-        pulse[i] = spectrum[i].real() / points;
-    return pulse;
+    return inverse_real_fft(spectrum, points);
 }
 
 }  // namespace pohdri

@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "bench_dft.hpp"
 #include "channel.hpp"
 #include "lane_codes.hpp"
 #include "lane_deck.hpp"
@@ -274,11 +275,14 @@ int lane() {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2 || std::string(argv[1]) != "lane") {
-        std::fprintf(stderr, "usage: rxlane lane\n");
+    std::string command = argc == 2 ? argv[1] : "";
+    if (command != "lane" && command != "dft") {
+        std::fprintf(stderr, "usage: rxlane lane|dft\n");
         return 2;
     }
     try {
+        if (command == "dft")
+            return run_dft_bench();
         return lane();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxlane: %s\n", error.what());
