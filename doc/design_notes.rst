@@ -302,3 +302,30 @@ summer output at the ``ck_e`` edges moved by at most 5.5 mV. With a 20 ps
 limit the whole lane at tt gave 280 bits, no errors, a 213.0 mV eye and
 8.82 pJ/bit, against 211.7 mV and 8.70 pJ/bit with 10 ps, at 2.7 CPU s a bit
 (bench ``lane``, schematic). The lane uses 20 ps.
+
+Bessel figure against the published 6.3 dB
+-------------------------------------------
+
+The dft bench gives 6.21 dB of loss at Nyquist over half-Nyquist after
+post-cursor removal on the 25th-order Bessel channel, against the 6.3 dB of
+"PAM-4 versus NRZ Signaling: Basic Theory" (section "Impact of DFE on Channel
+Response"). Nothing was tuned towards the published figure. That reference
+gives neither its sampling phase nor its bit edges, and the figure moves about
+0.5 dB for each 1/16 UI of phase (5.72 dB early, 6.74 dB late), so the gap is
+about 1/100 UI. We sample at the pulse's peak on a 1/64 UI grid.
+
+Sampled Bessel slope is 25 dB, not 28 dB
+----------------------------------------
+
+The sampled response before removal shows 24.99 dB between Nyquist and
+half-Nyquist, not the channel's 28 dB. The one-UI bit adds 3.01 dB of sinc
+slope, and at Nyquist an equal image folds onto a nearly symmetric pulse
+sampled at its centre, which takes off 6.02 dB. A unit test holds the code to
+28 + 3.01 - 6.02 dB within 0.05 dB.
+
+Periodic record and the cable's tail
+------------------------------------
+
+With a 128 UI record the cable's skin-effect tail wrapped round onto the
+precursors and moved the first one from 0.0365 to 0.0385 of the cursor. The
+record is now 1024 UI, where no figure moves by 0.001 dB against 4096 UI.
