@@ -7,12 +7,29 @@ LDLIBS += -lfftw3
 BUILD := build
 SETUP_STAMP := $(BUILD)/.setup
 
-LIB_SRC := $(wildcard model/src/*.cpp)
+# rx_ctrl through Verilator, with the runtime of the installed verilator
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VERILATED := $(BUILD)/verilated
+VERILATED_STAMP := $(VERILATED)/.built
+VERILATED_LIBS := $(VERILATED)/Vrx_ctrl__ALL.a $(VERILATED)/libverilated.a
+VERILATED_FLAGS := -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+RTL_SRC := $(sort $(wildcard rtl/*_pkg.sv)) $(filter-out %_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+# Sources that need the Verilated logic stay out of the library that every test links. The
+# signoff entry of the model bench joins them once the block runs it calls are there.
+LOGIC_ALL := model/src/logic_port.cpp model/src/bench_model.cpp model/src/bench_model_signoff.cpp
+LOGIC_SRC := model/src/logic_port.cpp model/src/bench_model.cpp \
+	$(if $(wildcard model/src/block_runs.cpp),model/src/bench_model_signoff.cpp)
+LOGIC_OBJ := $(patsubst model/src/%.cpp,$(BUILD)/model/%.o,$(wildcard $(LOGIC_SRC)))
+LOGIC_LINK := $(LOGIC_OBJ) $(VERILATED_LIBS) -pthread
+
+LIB_SRC := $(filter-out $(LOGIC_ALL),$(wildcard model/src/*.cpp))
 LIB_OBJ := $(LIB_SRC:model/src/%.cpp=$(BUILD)/model/%.o)
 TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cpp))
 TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/tests/%,$(wildcard model/tests/test_*.cpp))
+LOGIC_TESTS := $(filter $(BUILD)/tests/test_training,$(TESTS))
 
-.PHONY: all lane check unit clean setup plots
+.PHONY: all lane check unit clean setup plots model_plots
 
 all: $(SETUP_STAMP) $(TOOLS) $(TESTS)
 
@@ -22,17 +39,35 @@ $(SETUP_STAMP): tools/setup.sh
 	bash tools/setup.sh
 	mkdir -p $(BUILD) && touch $@
 
+$(VERILATED_STAMP): $(RTL_SRC) | $(SETUP_STAMP)
+	@test -n "$(VERILATOR_ROOT)" || { echo "verilator gives no VERILATOR_ROOT"; exit 1; }
+	@test -n "$(RTL_SRC)" || { echo "no rtl/*.sv to verilate"; exit 1; }
+	rm -rf $(VERILATED)
+	verilator --cc --build --build-jobs 1 --top-module rx_ctrl -Mdir $(VERILATED) $(RTL_SRC)
+	touch $@
+
+$(VERILATED_LIBS): $(VERILATED_STAMP)
+
 $(BUILD)/model/%.o: model/src/%.cpp $(wildcard model/src/*.hpp) | $(SETUP_STAMP)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel/src -c $< -o $@
 
-$(BUILD)/bin/%: model/tools/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp)
+$(LOGIC_OBJ): $(BUILD)/model/%.o: model/src/%.cpp $(wildcard model/src/*.hpp) $(VERILATED_STAMP)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel/src $< $(LIB_OBJ) -o $@ $(LDLIBS)
+	$(CXX) $(CXXFLAGS) $(VERILATED_FLAGS) -Imodel/src -c $< -o $@
 
-$(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp) model/tests/check.hpp
+$(BUILD)/bin/%: model/tools/%.cpp $(LIB_OBJ) $(LOGIC_OBJ) $(VERILATED_STAMP) $(wildcard model/src/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel/src $< $(LIB_OBJ) $(LOGIC_LINK) -o $@ $(LDLIBS)
+
+$(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(wildcard model/src/*.hpp) $(wildcard model/tests/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) -o $@ $(LDLIBS)
+
+$(LOGIC_TESTS): $(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(LOGIC_OBJ) $(VERILATED_STAMP) $(wildcard model/src/*.hpp) \
+		$(wildcard model/tests/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) $(LOGIC_LINK) -o $@ $(LDLIBS)
 
 unit: $(TESTS)
 	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
@@ -66,6 +101,19 @@ plots: $(SETUP_STAMP) all
 	$(BUILD)/bin/rxchannel --loss model/channels/cable.chan > $(BUILD)/plots/cable.loss
 	$(BUILD)/bin/rxchannel --loss model/channels/board.chan > $(BUILD)/plots/board.loss
 	python3 doc/plots/channel_loss.py
+
+# model plots from a parameter file of the block runs, for example
+# make model_plots PARAMS=build/signoff/rx.sim.model/spec/model/tt/params.txt
+MODEL_PLOTS := $(BUILD)/plots/model
+model_plots: $(SETUP_STAMP) $(BUILD)/bin/rxmodel
+	@test -f "$(PARAMS)" || { echo "model_plots: PARAMS=$(PARAMS) is not a parameter file"; exit 1; }
+	@mkdir -p $(MODEL_PLOTS)
+	$(BUILD)/bin/rxmodel $(PARAMS) $(MODEL_PLOTS)
+	corner=$$(sed -n 's/^corner //p' $(PARAMS)); \
+	python3 doc/plots/training.py $(MODEL_PLOTS)/model_training.csv doc/plots/training.png \
+		--title "Training of the Verilated logic on the model, $$corner block runs" && \
+	python3 doc/plots/bathtub.py $(MODEL_PLOTS)/model_bathtub.csv doc/plots/bathtub.png \
+		--title "Bathtub of the trained link, model statistical eye, $$corner block runs"
 
 # parts with rules of their own
 include $(wildcard mk/*.mk)

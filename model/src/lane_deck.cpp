@@ -217,6 +217,11 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
 
     text << ".control\n";
     text << "set num_threads=1\n";
+
+    // KLU gives the same waveform as SPARSE in about half the time. The looser reltol drops most
+    // rejected time points once the step limit is 40 ps, and moves the summer eye by well under 1 %.
+    text << "option klu\n";
+    text << "option reltol=2e-3\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";
     for (const std::string bus : {"bde", "bdo"})

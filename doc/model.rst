@@ -1,0 +1,298 @@
+Link model
+==========
+
+The link model is a bit-by-bit simulator of the receiver written in C++17,
+with the real logic inside it: ``rx_ctrl`` and its submodules are Verilated and
+clocked word by word, so every loop that trains the lane (offset calibration,
+sign-sign LMS on the taps and dLev, the margin scan and the CTLE code search) is
+the RTL itself. The analog side is reduced to the few numbers that decide a bit
+at the slicer: the pulse responses of each CTLE code, the tap, trim and
+threshold DAC tables, the slicer trip points and how far each tap step has
+settled at the sampling edge. The block runs measure these at the corner in
+ngspice and hand them over in ``BlockParams`` (``model/src/block_params.hpp``).
+
+Normal operation is the same as in the lane: reset, a register write of short
+mode on the board hop, a write of start, and then words until the sequencer
+reports LOCK or FAIL. The model then takes the statistical eye of the trained
+codes, gives the bathtub and the horizontal margin at an estimated 1e-12, and
+moves the clock phase to the centre of that bathtub. That phase and the trained
+codes are what the transistor lane uses.
+
+Pulse response and cursors
+--------------------------
+
+Every response in ``BlockParams`` is the differential summer output, with the
+taps at zero, to one UI of the bench transmitter launched at t = 0 from its idle
+level, exactly as the lane's transmitter sends a single 1 (``Transmitter`` with
+``bits = {1}``). Because the transmitter idles at zero differential and sends
+±level, the NRZ stream is a plain superposition of these pulses with symbols
+s = +1 for a 1 and -1 for a 0.
+
+For CTLE code c and a sampling instant τ after a bit's launch, the cursors of
+the victim pulse p_c are
+
+.. math::
+
+   h_c[k] = p_c(\tau + kT), \qquad T = 625\ \text{ps}
+
+so h[0] is the main cursor, h[k > 0] are the post-cursors and h[k < 0] the
+precursors. The two aggressors launch their bits offset by 0.37 and 0.71 UI
+(as in the lane deck) and run PRBS9 and PRBS11, while the victim runs PRBS7.
+Their far-end crosstalk onto the victim has cursors g_j[k] = q_j(τ - δ_j T + kT),
+where q_j is the victim's response to a pulse on aggressor j. The channel
+output at the sampling instant of bit n is then
+
+.. math::
+
+   x_n = \sum_k s_{n-k}\, h_c[k] + \sum_{j=1,2} \sum_k a_{j,n-k}\, g_j[k]
+
+A response is taken as zero outside its recorded span, so the block runs must
+record enough of the tail. The model checks that each response is finite and
+on a positive step, and that the victim pulse rises and lies within 0.5 % of
+its peak of zero at both ends of its record. A tail cut off earlier, or wrapped
+round to the start of the record by a transform, would flatter the eye, because
+on the cable each cursor of the tail still counts at 1e-12.
+
+Summer and DFE taps
+-------------------
+
+The even summer decides the even bits and the odd summer the odd bits. Each has
+its own tap codes, and each tap is fed by a previous decision d of the other or
+the same phase. A tap step that has settled to a fraction f at the sampling
+edge still carries (1 - f) of the decision that it replaced two bits earlier.
+With ŝ the decided symbols and t_1, t_2, t_3 the signed tap values from the DAC
+tables, the summer output is
+
+.. math::
+
+   y_n = x_n - t_1\big(f_1 \hat s_{n-1} + (1-f_1)\hat s_{n-3}\big)
+             - t_2\big(f_2 \hat s_{n-2} + (1-f_2)\hat s_{n-4}\big)
+             - t_3\big(f_3 \hat s_{n-3} + (1-f_3)\hat s_{n-5}\big)
+
+A tap code with sign bit 0 is positive and cancels a positive post-cursor. In
+short mode the tap-1 table is ``tap1_short`` and taps 2 and 3 are off, whatever
+their codes. In cal the summer inputs are at zero differential and the taps are
+steered equally into both loads, so y = 0 and every slicer sees only its own
+offset and the noise.
+
+Slicers, noise, jitter and the latch limit
+------------------------------------------
+
+A data slicer decides 1 when its input is above its trip point, and an error
+slicer likewise against its threshold:
+
+.. math::
+
+   v_\text{data} = v_\text{os,data} + \text{trim}(c_\text{trim}), \qquad
+   v_\text{err} = v_\text{os,err} + \text{thr}(c_\text{thr}) + \text{trim}(c_\text{trim})
+
+Each slicer input gets its own Gaussian noise of 2 mV rms. Each sampling edge
+gets a clock offset δ of 1.5 ps rms, applied through the slope of the channel
+output at that instant, x_n + δ x'_n, with the slope summed from the pulses'
+slopes in the same way as x_n. A data decision whose input lies within the
+20 mV minimum latch overdrive of its trip point is taken as wrong, the opposite
+of the bit sent. An error slicer inside that band resolves at random, because
+forcing it wrong would push dLev away from the level that it tracks. In cal the band
+does not apply, because the trim loop reads many decisions of a near-zero input
+and a slow decision there still resolves by the sign of its input.
+
+All draws come from one ``std::mt19937_64`` with a fixed seed (1 by default),
+so a run repeats exactly. A test may inject an extra offset on any of the four
+slicers (``inject_offset``), for example one beyond the trim range.
+
+Training on the logic
+---------------------
+
+At each ck100 edge the model decides eight serial bits and puts them on the
+stage B lines as the lane does: ``bde[k]`` is d(2k) and ``bdo[k]`` is d(2k+1),
+with the error decisions on ``bee`` and ``beo``. It sets the lines, toggles
+ck100 and evaluates, so two edges make one 16-bit word. The codes for an edge's
+eight bits are those on the logic's ports before that edge. A register write or
+read holds ``wr`` or ``rd`` for one word.
+
+``train`` resets the logic, writes short mode where wanted, writes start and
+runs until STATUS shows LOCK or FAIL, reading STATUS and MARGIN every 32 words.
+Every poll adds a row to the training trace (words, state, CTLE code, taps,
+dLev, margin). The logic's own time-outs bound the training at 18,432 words in
+the worst case. The model adds a limit of its own at 40,000 words, past which
+it throws. At the end the WORDS register must agree with the model's count to
+within 40 words.
+
+Statistical eye and bathtub
+---------------------------
+
+For the trained codes and a sampling instant τ, the taps fold into the cursors
+with their settled shares, and every decision is taken as right:
+
+.. math::
+
+   r[1] = h[1] - f_1 t_1, \quad r[2] = h[2] - f_2 t_2, \quad
+   r[3] = h[3] - (1-f_1) t_1 - f_3 t_3, \quad
+   r[4] = h[4] - (1-f_2) t_2, \quad r[5] = h[5] - (1-f_3) t_3
+
+with r[k] = h[k] for every other k ≠ 0. The residual ISI and crosstalk
+v = Σ_k s_k r[k] + Σ_j Σ_k a_{j,k} g_j[k] has the distribution of a sum of
+independent, equiprobable ±r terms, which is built by shift and add on a
+0.1 mV grid. An amplitude between two grid points is split between them, which
+keeps its mean and widens its spread slightly, on the pessimistic side.
+
+With Q(x) the upper tail of the unit normal, σ = 2 mV and V_od = 20 mV, the
+error rate of a data slicer with trip point v_t is
+
+.. math::
+
+   \text{BER}(\tau) = \tfrac12 \sum_v P(v)\left[
+      Q\!\left(\frac{h_0 + v - v_t - V_\text{od}}{\sigma}\right) +
+      Q\!\left(\frac{h_0 - v + v_t - V_\text{od}}{\sigma}\right)\right]
+
+where the first term is a 1 read as a 0 and the second a 0 read as a 1. For
+example, with no ISI and the trip point at zero, a main cursor of
+20 mV + 7.03 × 2 mV = 34.1 mV gives exactly 1e-12. The jitter is folded in
+afterwards by averaging BER(τ) over a Gaussian of 1.5 ps rms in τ, which treats
+a clock offset as common to every cursor of that bit. The average is taken on
+nodes a quarter sigma apart, with BER interpolated linearly between grid
+points, which errs on the high side where the bathtub curves up.
+
+The rate is taken on a grid of UI/128 over 2.5 UI for each summer, and the
+bathtub is the worse of the two at every phase. The horizontal margin is the
+width of the widest run of phases below 1e-12, with its edges interpolated on
+log10(BER). A run that reaches the end of the grid is refused, because its edge
+is not seen.
+
+The tails are summed directly rather than through an FFT of the characteristic
+function. An FFT's rounding floor is about 1e-16 of the largest bin, which sums
+over thousands of bins to within reach of 1e-12, while the direct sum keeps
+every probability positive and exact to its own precision. For the same reason
+the model needs no FFTW or Eigen, which remain in the build for the channel
+code.
+
+These rates are estimates that rest on the noise, jitter and overdrive above.
+The PRBS patterns are approximated as independent, equiprobable bits, and
+decision errors do not propagate through the taps in the statistical eye.
+
+The bit-by-bit model and the statistical eye are checked against each other by
+counting errors at a noise high enough to count them. With small post-cursors
+and no jitter they agree within a few per cent over 512,000 bits at three
+phases. With a tap 1 of 80 mV against an h0 of 120 mV the counted rate is
+several times the estimate (1.5e-3 against 4.0e-4 at 15 mV rms of noise and
+0.2 UI early), because one wrong decision moves the next bit by twice the tap
+and often makes a second error. At 1e-12 such a burst starts about once in
+1e12 bits, so the margin stands, but a rate counted at high noise should not be
+compared with the estimate on a link with a large tap 1. The bit-by-bit model
+applies jitter through the slope at the sampling instant, which misses the
+curvature at the top of the pulse. The statistical eye moves the instant
+itself, so it holds the jitter figure.
+
+Clock phase
+-----------
+
+The clock phase is found on the equalised eye, not on the raw pulse. The taps
+are fed by decisions clocked by the same clock, so moving the clock moves their
+switching with it, and each tap keeps the block runs' settled share at every
+phase of the bathtub. The first
+training runs at the centre of the eye that ideal taps leave on the lowest CTLE
+code, the largest h[0] less every cursor outside the taps' reach. The bathtub of
+the trained codes then gives a new centre. If it lies more than UI/64 away, the
+logic is trained again at that phase, up to three trainings. The lane samples
+at the last bathtub's centre. ``sampling_delay`` is the instant at which the
+summer output is sampled, after a bit's launch at the transmitter. The ck_e
+crossing comes ``aperture_delay`` earlier, and the ckp crossing a further
+``clock_delay`` before that.
+
+Replay for the model agreement
+------------------------------
+
+The agreement with the transistors is not taken from the statistical eye.
+``replay_summer`` takes exactly the transistor run's stimulus (victim and
+aggressor bits with their start times, the codes, the clock phase and the
+instants at which the lane measured its summers) and returns the model's
+summer output at those instants, with noise and jitter off and the taps fed by
+the model's own decisions. Both sets of samples then go through the one routine
+``eye_agreement``, which refuses two different bit sequences and a closed
+transistor eye. For example, a model eye 1.25 times the lane's reads as 25 %.
+
+Assumptions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value in the model
+   * - Noise at each slicer input
+     - 2 mV rms, Gaussian, independent per slicer and bit
+   * - Clock jitter
+     - 1.5 ps rms, Gaussian, independent per sampling edge
+   * - Minimum latch overdrive
+     - 20 mV, outside cal
+   * - Random draws
+     - ``std::mt19937_64``, seed 1
+   * - Channel
+     - linear superposition of the block runs' pulses, zero outside their span
+   * - Tap settling
+     - the block runs' settled share at the sampling edge, the rest on the
+       replaced decision
+   * - Statistical eye
+     - independent equiprobable bits, right decisions, 0.1 mV grid
+   * - Latency from slicer to logic
+     - the edge that carries the bits. The lane's stages A and B add their
+       own latency, which slows the loops a little without moving where they
+       settle
+   * - Training word limit
+     - 40,000 words
+
+How the code maps to the equations
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Code
+   * - p_c(t), q_j(t)
+     - ``ChannelResponses`` in ``block_params.hpp``, read by ``response_at``
+   * - h[k], g_j[k] and their slopes
+     - ``CursorSet`` from ``sample_response`` (``link_model.hpp``)
+   * - x_n, x'_n
+     - ``LinkModel::State::channel``
+   * - taps with settled shares
+     - ``Taps::subtracted``
+   * - trip points, noise, overdrive
+     - ``LinkModel::State::sample``
+   * - stage B lines, registers
+     - ``LinkModel::sample_edge``, ``write_register``, ``read_register``
+   * - training
+     - ``train``
+   * - r[k] and P(v)
+     - ``equalised_cursors`` and ``symbol_sum`` (``stat_eye.hpp``)
+   * - BER(τ)
+     - ``slicer_errors``, ``jitter_average``, ``link_bathtub``
+   * - horizontal margin
+     - ``horizontal_opening``
+   * - clock phase
+     - ``equalised_centre`` and ``train_link`` (``bench_model.hpp``)
+   * - replay
+     - ``replay_summer``
+
+Running it
+----------
+
+``rxlane model`` is the signoff bench. It runs the block runs at the corner,
+keeps their parameters in ``params.txt`` in the bench folder and trains both
+links. ``build/bin/rxmodel PARAMS FOLDER`` does the same on a parameter file
+without block runs. Both print ``hmargin_cable_ui``, ``hmargin_board_short_ui``
+and ``train_words`` (the longer training from the release of reset, with the
+WORDS register's count from start), with the
+CTLE code, the sampling instant and the ckp crossing of each link, and write
+``model_training.csv`` and ``model_bathtub.csv``. A link that ends in FAIL
+reports a margin of 0, whatever the bathtub of its last codes shows. ``make model_plots
+PARAMS=file`` draws ``doc/plots/training.png`` and ``doc/plots/bathtub.png``
+from them.
+
+The unit tests (``test_params``, ``test_model``, ``test_stat_eye``,
+``test_eye`` and ``test_training``) use synthetic pulses with known cursors.
+On those pulses the Verilated logic locks on the cable at CTLE code 0 within a
+thousand words, with each tap within a code or two of its cursor (80, 35 and
+15 mV on steps of 4, 3 and 2 mV), and the statistical eye of the trained codes
+is about 0.47 UI wide. These are checks of the model and the logic, not
+figures of the circuit.

@@ -1,0 +1,166 @@
+#include "bench_model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+
+#include "lane_codes.hpp"
+#include "logic_port.hpp"
+
+namespace pohdri {
+
+namespace {
+
+const char* link_name(Link link) { return link == Link::cable ? "cable" : "board_short"; }
+
+void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+}  // namespace
+
+double equalised_centre(const BlockParams& params, Link link) {
+    const ChannelResponses& responses = link_responses(params, link);
+    const Sampled& pulse = responses.victim[0];
+    const int taps = responses.short_mode ? 1 : 3;
+    const double ui = params.ui;
+
+    auto peak = std::max_element(pulse.value.begin(), pulse.value.end());
+    double peak_time = pulse.t0 + pulse.dt * static_cast<double>(peak - pulse.value.begin());
+    double best_delay = peak_time, best_opening = -1e9;
+    const int steps = 128;
+    for (int i = 0; i <= steps; ++i) {
+        double delay = peak_time - 0.5 * ui + i * ui / steps;
+        CursorSet cursors = sample_response(pulse, delay, ui);
+        double opening = cursors.at(0);
+        for (std::size_t j = 0; j < cursors.h.size(); ++j) {
+            int k = cursors.first + static_cast<int>(j);
+            if (k < 0 || k > taps)
+                opening -= std::fabs(cursors.h[j]);
+        }
+        if (opening > best_opening) {
+            best_opening = opening;
+            best_delay = delay;
+        }
+    }
+    return best_delay;
+}
+
+TrainedLink train_link(const BlockParams& params, Link link, const Impairments& impairments,
+                       const EyeSettings& settings) {
+    const bool short_mode = link == Link::board_short;
+    TrainedLink result;
+    result.link = link;
+    double delay = equalised_centre(params, link);
+
+    for (int round = 1; round <= 3; ++round) {
+        LogicPort logic;
+        LinkModel model(params, link, delay, impairments);
+        model.attach(logic);
+        result.training = train(model, short_mode);
+        result.trainings = round;
+        result.training_delay = delay;
+        result.sampling_delay = delay;
+
+        // A failed training keeps its codes, so the bathtub shows what it left
+        LaneCodes codes = result.training.codes;
+        codes.short_mode = short_mode;
+        codes.cal = false;
+        result.bathtub = link_bathtub(params, link, codes, delay, impairments, settings);
+        if (!result.training.locked || !result.bathtub.opening.open)
+            break;
+        result.sampling_delay = result.bathtub.opening.centre;
+        if (std::fabs(result.sampling_delay - delay) < params.ui / 64)
+            break;
+        delay = result.sampling_delay;
+    }
+
+    result.ck_e_delay = result.sampling_delay - params.aperture_delay;
+    result.ckp_delay = result.ck_e_delay - params.clock_delay;
+    return result;
+}
+
+namespace {
+
+void write_training(std::ofstream& file, const TrainedLink& trained, const BlockParams& params) {
+    for (const TracePoint& point : trained.training.trace) {
+        const LaneCodes& c = point.codes;
+        file << link_name(trained.link) << ',' << point.words << ',' << point.state << ',' << c.boost << ','
+             << c.even.tap1 << ',' << c.even.tap2 << ',' << c.even.tap3 << ',' << c.odd.tap1 << ',' << c.odd.tap2 << ','
+             << c.odd.tap3 << ',' << c.even.threshold << ',' << c.odd.threshold << ','
+             << 1e3 * signed_value(params.thr, c.even.threshold, "thr") << ','
+             << 1e3 * signed_value(params.thr, c.odd.threshold, "thr") << ',' << point.margin_codes << '\n';
+    }
+}
+
+void write_bathtub(std::ofstream& file, const TrainedLink& trained) {
+    const Bathtub& tub = trained.bathtub;
+    char row[160];
+    for (std::size_t i = 0; i < tub.phase.size(); ++i) {
+        std::snprintf(row, sizeof row, "%s,%.4f,%.4f,%.4e,%.4e,%.4e\n", link_name(trained.link), tub.phase[i] * 1e12,
+                      (tub.phase[i] - trained.sampling_delay) / tub.ui, tub.rate_even[i], tub.rate_odd[i], tub.rate[i]);
+        file << row;
+    }
+}
+
+std::ofstream open_csv(const std::string& path, const char* header) {
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("model bench: cannot write " + path);
+    file << header << '\n';
+    return file;
+}
+
+}  // namespace
+
+int run_model_bench(const BlockParams& params, const std::string& folder) {
+    std::vector<TrainedLink> links;
+    for (Link link : {Link::cable, Link::board_short})
+        links.push_back(train_link(params, link));
+
+    auto training_csv = open_csv(folder + "/model_training.csv",
+                                 "link,words,state,boost,tap1_e,tap2_e,tap3_e,tap1_o,tap2_o,tap3_o,thr_ee,thr_eo,"
+                                 "dlev_even_mv,dlev_odd_mv,margin_codes");
+    auto bathtub_csv = open_csv(folder + "/model_bathtub.csv", "link,phase_ps,offset_ui,rate_even,rate_odd,rate");
+    long longest = 0;
+    bool locked = true;
+    for (const TrainedLink& trained : links) {
+        const std::string name = link_name(trained.link);
+        const Training& training = trained.training;
+        write_training(training_csv, trained, params);
+        write_bathtub(bathtub_csv, trained);
+        locked = locked && training.locked;
+
+        // The logic's own count must agree with the model's to within a poll
+        if (training.locked && std::labs(training.words_register - training.words_model) > 40)
+            throw std::runtime_error("model bench: " + name + " WORDS register reads " +
+                                     std::to_string(training.words_register) + " after " +
+                                     std::to_string(training.words_model) + " model words");
+        long from_reset = training.words_before_start + (training.locked ? training.words_register : training.words_model);
+        longest = std::max(longest, from_reset);
+
+        std::fprintf(stderr, "model: %s %s after %ld words (WORDS register %ld), state %d cause %d, reject 0x%04x\n",
+                     name.c_str(), training.locked ? "LOCK" : "FAIL", training.words_model, training.words_register,
+                     training.state, training.cause, training.reject);
+        std::fprintf(stderr, "model: %s codes %s\n", name.c_str(), describe(training.codes).c_str());
+        std::fprintf(stderr, "model: %s trained at %.1f ps, bathtub centre %.1f ps after %d training%s\n", name.c_str(),
+                     trained.training_delay * 1e12, trained.sampling_delay * 1e12, trained.trainings,
+                     trained.trainings == 1 ? "" : "s");
+        // A link that did not lock has no margin, whatever its last codes would give
+        if (!training.locked)
+            std::fprintf(stderr, "model: %s did not lock, so its margin is 0 (its last codes give %.3f UI)\n",
+                         name.c_str(), trained.bathtub.width_ui());
+        figure("hmargin_" + name + "_ui", training.locked ? trained.bathtub.width_ui() : 0.0);
+        figure("words_" + name, static_cast<double>(from_reset));
+        figure("boost_" + name, training.codes.boost);
+        figure("sampling_" + name + "_ps", trained.sampling_delay * 1e12);
+        figure("ckp_" + name + "_ps", trained.ckp_delay * 1e12);
+        figure("margin_" + name + "_codes", training.margin_codes);
+    }
+    figure("train_words", static_cast<double>(longest));
+    if (!training_csv || !bathtub_csv)
+        throw std::runtime_error("model bench: writing the CSV files failed");
+    return locked ? 0 : 1;
+}
+
+}  // namespace pohdri

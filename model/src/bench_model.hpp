@@ -1,0 +1,48 @@
+// Model bench: training on the Verilated logic, bathtub and horizontal margin of each link
+#pragma once
+#include <string>
+#include <vector>
+
+#include "block_params.hpp"
+#include "block_runs.hpp"
+#include "link_model.hpp"
+#include "stat_eye.hpp"
+
+namespace pohdri {
+
+// A trained link. sampling_delay is where the summer output is sampled, after a victim bit's launch
+// at the transmitter; ck_e crosses vdd/2 aperture_delay before it and ckp clock_delay before that.
+struct TrainedLink {
+    Link link = Link::cable;
+    Training training;
+    int trainings = 0;
+    double training_delay = 0;
+    double sampling_delay = 0;
+    double ck_e_delay = 0;
+    double ckp_delay = 0;
+    Bathtub bathtub;
+};
+
+// Centre of the eye that ideal taps leave on the lowest CTLE code: the largest h0 less every cursor
+// outside the taps' reach, searched over a UI around the pulse's peak
+double equalised_centre(const BlockParams& params, Link link);
+
+// Trains the Verilated logic at a sampling delay, takes the bathtub of the trained codes and moves
+// the delay to its centre; repeats (three trainings at most) until the centre moves less than
+// UI / 64. A training that ends in FAIL is returned as it is, with its bathtub.
+TrainedLink train_link(const BlockParams& params, Link link, const Impairments& impairments = {},
+                       const EyeSettings& settings = {});
+
+// Both links from params: prints the figures and writes model_training.csv and model_bathtub.csv
+// into folder. Returns 0 when both links locked, 1 otherwise.
+int run_model_bench(const BlockParams& params, const std::string& folder);
+
+// Block-run setup of a signoff command bench at its corner, from $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+// $SIGNOFF_DIR (created), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_TEMP; throws on one that is unset
+BlockRunSetup signoff_setup();
+
+// The signoff command bench: block runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at
+// $SIGNOFF_CORNER, their parameters kept in $SIGNOFF_DIR/params.txt, then the bench above
+int run_model_bench();
+
+}  // namespace pohdri

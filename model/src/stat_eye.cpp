@@ -1,0 +1,267 @@
+#include "stat_eye.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace pohdri {
+
+Distribution symbol_sum(const std::vector<double>& amplitudes, double bin) {
+    if (!(bin > 0) || !std::isfinite(bin))
+        throw std::invalid_argument("symbol_sum: bin must be positive");
+    double reach = 0;
+    for (double a : amplitudes) {
+        if (!std::isfinite(a))
+            throw std::invalid_argument("symbol_sum: an amplitude is not finite");
+        reach += std::fabs(a);
+    }
+
+    Distribution sum;
+    sum.bin = bin;
+    // A split term can reach one bin past its amplitude
+    sum.centre = static_cast<long>(std::ceil(reach / bin)) + static_cast<long>(amplitudes.size()) + 2;
+    sum.probability.assign(static_cast<std::size_t>(2 * sum.centre + 1), 0.0);
+    sum.probability[static_cast<std::size_t>(sum.centre)] = 1.0;
+
+    // Each term moves the distribution by +-a, half the weight each way, between bins j and j + 1
+    // Smallest terms first, so the support grows late and each pass stays short
+    std::vector<double> ordered;
+    for (double a : amplitudes)
+        ordered.push_back(std::fabs(a));
+    std::sort(ordered.begin(), ordered.end());
+
+    std::vector<double> next(sum.probability.size());
+    long used = 0;
+    for (double a : ordered) {
+        double position = std::fabs(a) / bin;
+        // Snap what rounding left a hair off the grid (3e-4 / 1e-4 is 2.9999999999999996)
+        double nearest = std::round(position);
+        if (std::fabs(position - nearest) < 1e-9)
+            position = nearest;
+        long j = static_cast<long>(std::floor(position));
+        double upper = position - static_cast<double>(j);
+        if (j == 0 && upper < 1e-12)
+            continue;
+        long reach_bins = used + j + 1;
+        std::fill(next.begin(), next.end(), 0.0);
+        for (long i = sum.centre - used; i <= sum.centre + used; ++i) {
+            double p = sum.probability[static_cast<std::size_t>(i)];
+            if (p == 0.0)
+                continue;
+            double half = 0.5 * p;
+            next[static_cast<std::size_t>(i + j)] += half * (1 - upper);
+            next[static_cast<std::size_t>(i + j + 1)] += half * upper;
+            next[static_cast<std::size_t>(i - j)] += half * (1 - upper);
+            next[static_cast<std::size_t>(i - j - 1)] += half * upper;
+        }
+        sum.probability.swap(next);
+        used = std::min(reach_bins, sum.centre);
+    }
+    return sum;
+}
+
+double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+namespace {
+
+// Probability that a normal of rms sigma exceeds margin, a step when sigma is 0
+double tail(double margin, double sigma) {
+    if (sigma > 0)
+        return q_function(margin / sigma);
+    return margin > 0 ? 0.0 : margin < 0 ? 1.0 : 0.5;
+}
+
+}  // namespace
+
+SlicerErrors slicer_errors(const Distribution& isi, double h0, double trip, double noise_rms, double overdrive) {
+    if (isi.probability.empty() || !(isi.bin > 0))
+        throw std::invalid_argument("slicer_errors: empty distribution");
+    if (!std::isfinite(h0) || !std::isfinite(trip) || !(noise_rms >= 0) || !(overdrive >= 0))
+        throw std::invalid_argument("slicer_errors: h0, trip, noise or overdrive out of range");
+    SlicerErrors errors;
+    for (std::size_t i = 0; i < isi.probability.size(); ++i) {
+        double p = isi.probability[i];
+        if (p < 1e-300)
+            continue;
+        double v = isi.value(i);
+        errors.ones += p * tail(h0 + v - trip - overdrive, noise_rms);
+        errors.zeros += p * tail(h0 - v + trip - overdrive, noise_rms);
+    }
+    return errors;
+}
+
+std::vector<double> jitter_average(const std::vector<double>& rate, double step, double jitter_rms) {
+    if (!(step > 0) || !(jitter_rms >= 0))
+        throw std::invalid_argument("jitter_average: step must be positive and jitter not negative");
+    if (jitter_rms == 0 || rate.size() < 2)
+        return rate;
+
+    // Kernel on nodes a quarter sigma apart out to 6 sigma, whatever the grid's step. The rate
+    // between grid points is interpolated linearly, which errs high where it curves up.
+    std::vector<std::pair<double, double>> kernel;
+    double total = 0;
+    for (int k = -24; k <= 24; ++k) {
+        double offset = 0.25 * k * jitter_rms;
+        double weight = std::exp(-0.5 * std::pow(0.25 * k, 2));
+        kernel.emplace_back(offset / step, weight);
+        total += weight;
+    }
+    const double last = static_cast<double>(rate.size() - 1);
+    auto at = [&](double position) {
+        position = std::clamp(position, 0.0, last);
+        std::size_t i = std::min(static_cast<std::size_t>(position), rate.size() - 2);
+        double fraction = position - static_cast<double>(i);
+        return rate[i] + fraction * (rate[i + 1] - rate[i]);
+    };
+    std::vector<double> averaged(rate.size(), 0.0);
+    for (std::size_t i = 0; i < rate.size(); ++i)
+        for (const auto& [shift, weight] : kernel)
+            averaged[i] += weight / total * at(static_cast<double>(i) + shift);
+    return averaged;
+}
+
+std::vector<double> worst_of(const std::vector<double>& a, const std::vector<double>& b) {
+    if (a.size() != b.size())
+        throw std::invalid_argument("worst_of: rates of different grids");
+    std::vector<double> worst(a.size());
+    for (std::size_t i = 0; i < a.size(); ++i)
+        worst[i] = std::max(a[i], b[i]);
+    return worst;
+}
+
+Opening horizontal_opening(const std::vector<double>& phase, const std::vector<double>& rate, double target) {
+    if (phase.size() != rate.size() || phase.size() < 3)
+        throw std::invalid_argument("horizontal_opening: needs three phases or more, one rate each");
+    if (!(target > 0))
+        throw std::invalid_argument("horizontal_opening: target must be positive");
+    for (std::size_t i = 0; i < rate.size(); ++i) {
+        if (!std::isfinite(rate[i]) || rate[i] < 0 || !std::isfinite(phase[i]))
+            throw std::invalid_argument("horizontal_opening: a rate or phase is not a finite, non-negative number");
+        if (i > 0 && !(phase[i] > phase[i - 1]))
+            throw std::invalid_argument("horizontal_opening: phases must increase");
+    }
+
+    // Edge between an index above target and its neighbour below, on log10(rate)
+    const double floor_rate = 1e-300;
+    auto edge = [&](std::size_t above, std::size_t below) {
+        double la = std::log10(std::max(rate[above], floor_rate)), lb = std::log10(std::max(rate[below], floor_rate));
+        double lt = std::log10(target);
+        double fraction = la == lb ? 0.5 : (la - lt) / (la - lb);
+        return phase[above] + fraction * (phase[below] - phase[above]);
+    };
+
+    Opening best;
+    std::size_t i = 0;
+    while (i < rate.size()) {
+        if (!(rate[i] < target)) {
+            ++i;
+            continue;
+        }
+        std::size_t first = i;
+        while (i < rate.size() && rate[i] < target)
+            ++i;
+        std::size_t last = i - 1;
+        if (first == 0 || last == rate.size() - 1)
+            throw std::runtime_error("horizontal_opening: the open region reaches the end of the phase grid");
+        Opening run;
+        run.open = true;
+        run.left = edge(first - 1, first);
+        run.right = edge(last + 1, last);
+        run.width = run.right - run.left;
+        run.centre = 0.5 * (run.left + run.right);
+        if (!best.open || run.width > best.width)
+            best = run;
+    }
+    if (!best.open) {
+        std::size_t lowest = static_cast<std::size_t>(std::min_element(rate.begin(), rate.end()) - rate.begin());
+        best.centre = best.left = best.right = phase[lowest];
+    }
+    return best;
+}
+
+EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const LaneCodes& codes, bool odd,
+                                   double sampling_delay, const Transmitters& transmitters) {
+    const ChannelResponses& responses = link_responses(params, link);
+    if (codes.boost < 0 || codes.boost > 7)
+        throw std::out_of_range("equalised_cursors: CTLE code " + std::to_string(codes.boost));
+    if (codes.short_mode != responses.short_mode)
+        throw std::invalid_argument("equalised_cursors: the codes' short mode differs from the responses'");
+    const std::size_t code = static_cast<std::size_t>(codes.boost);
+    const double ui = params.ui;
+    const PhaseCodes& phase = odd ? codes.odd : codes.even;
+
+    double tap1 = signed_value(codes.short_mode ? params.tap1_short : params.tap1, phase.tap1, "tap1");
+    double tap2 = codes.short_mode ? 0.0 : signed_value(params.tap2, phase.tap2, "tap2");
+    double tap3 = codes.short_mode ? 0.0 : signed_value(params.tap3, phase.tap3, "tap3");
+    double f1 = params.tap1_settled, f2 = params.tap2_settled, f3 = params.tap3_settled;
+
+    CursorSet victim = sample_response(responses.victim[code], sampling_delay, ui);
+    EqualisedCursors cursors;
+    cursors.h0 = victim.at(0);
+
+    // Every decision the taps see in full or in part: h1..h5 less their share of the taps
+    int last = std::max(5, victim.first + static_cast<int>(victim.h.size()) - 1);
+    for (int k = std::min(victim.first, -1); k <= last; ++k) {
+        if (k == 0)
+            continue;
+        double h = victim.at(k);
+        switch (k) {
+            case 1: h -= tap1 * f1; break;
+            case 2: h -= tap2 * f2; break;
+            case 3: h -= tap1 * (1 - f1) + tap3 * f3; break;
+            case 4: h -= tap2 * (1 - f2); break;
+            case 5: h -= tap3 * (1 - f3); break;
+            default: break;
+        }
+        cursors.residual.push_back(h);
+    }
+    if (transmitters.aggressors) {
+        for (const auto& [fext, offset] : {std::pair<const Sampled&, double>{responses.fext1[code], transmitters.aggressor1_offset_ui},
+                                           {responses.fext2[code], transmitters.aggressor2_offset_ui}}) {
+            CursorSet set = sample_response(fext, sampling_delay - offset * ui, ui);
+            cursors.residual.insert(cursors.residual.end(), set.h.begin(), set.h.end());
+        }
+    }
+    return cursors;
+}
+
+Bathtub link_bathtub(const BlockParams& params, Link link, const LaneCodes& codes, double centre,
+                     const Impairments& impairments, const EyeSettings& settings, const Transmitters& transmitters) {
+    if (settings.points_per_ui < 8 || !(settings.span_ui > 0) || !(settings.target > 0))
+        throw std::invalid_argument("link_bathtub: settings out of range");
+    const double ui = params.ui;
+    const double step = ui / settings.points_per_ui;
+    const long half_jitter = static_cast<long>(std::ceil(6 * impairments.jitter_rms / step));
+    const long half = static_cast<long>(std::ceil(0.5 * settings.span_ui * settings.points_per_ui)) + half_jitter;
+
+    // Rates on a grid wider by the jitter's reach, so the averaged ends use real values
+    std::vector<double> even, odd, phase;
+    for (long i = -half; i <= half; ++i) {
+        double delay = centre + i * step;
+        phase.push_back(delay);
+        for (bool is_odd : {false, true}) {
+            EqualisedCursors cursors = equalised_cursors(params, link, codes, is_odd, delay, transmitters);
+            const PhaseCodes& phase_codes = is_odd ? codes.odd : codes.even;
+            double trip = params.offset_data + signed_value(params.trim, phase_codes.trim_data, "trim");
+            Distribution isi = symbol_sum(cursors.residual, settings.bin);
+            double rate = slicer_errors(isi, cursors.h0, trip, impairments.noise_rms, impairments.overdrive).rate();
+            (is_odd ? odd : even).push_back(rate);
+        }
+    }
+    even = jitter_average(even, step, impairments.jitter_rms);
+    odd = jitter_average(odd, step, impairments.jitter_rms);
+
+    Bathtub tub;
+    tub.ui = ui;
+    auto inner = [&](const std::vector<double>& values) {
+        return std::vector<double>(values.begin() + half_jitter, values.end() - half_jitter);
+    };
+    tub.phase = inner(phase);
+    tub.rate_even = inner(even);
+    tub.rate_odd = inner(odd);
+    tub.rate = worst_of(tub.rate_even, tub.rate_odd);
+    tub.opening = horizontal_opening(tub.phase, tub.rate, settings.target);
+    return tub;
+}
+
+}  // namespace pohdri

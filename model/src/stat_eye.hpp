@@ -1,0 +1,87 @@
+// Statistical eye, bathtub and horizontal margin of the equalised link
+#pragma once
+#include <vector>
+
+#include "link_model.hpp"
+
+namespace pohdri {
+
+// Probability of each value of a sum of independent, equiprobable +-a_k terms, on a grid of bin
+// volts centred on 0: probability[i] belongs to value(i)
+struct Distribution {
+    double bin = 0;
+    long centre = 0;
+    std::vector<double> probability;
+
+    double value(std::size_t i) const { return (static_cast<long>(i) - centre) * bin; }
+};
+
+// Amplitudes off the grid are split between the two nearest bins, which keeps each term's mean and
+// widens its spread a little (pessimistic in the tails). Throws on a non-finite amplitude or a bin
+// that is not positive.
+Distribution symbol_sum(const std::vector<double>& amplitudes, double bin);
+
+// Upper tail of the unit normal
+double q_function(double x);
+
+// Error rates of a data slicer given the sent bit: main cursor h0 (V), the ISI and crosstalk
+// distribution around it, the trip point, the input noise and the latch's minimum overdrive. A
+// sample within overdrive of the trip point counts as an error.
+struct SlicerErrors {
+    double ones = 0;
+    double zeros = 0;
+    double rate() const { return 0.5 * (ones + zeros); }
+};
+SlicerErrors slicer_errors(const Distribution& isi, double h0, double trip, double noise_rms, double overdrive);
+
+// Rate against clock offset averaged over a Gaussian jitter, with the rate interpolated linearly
+// between grid points and the grid extended by its end values
+std::vector<double> jitter_average(const std::vector<double>& rate, double step, double jitter_rms);
+
+// Element-wise larger of two rates of the same grid
+std::vector<double> worst_of(const std::vector<double>& a, const std::vector<double>& b);
+
+// The widest run of phases with the rate below target (the first on a tie), with its edges found
+// by interpolating log10(rate). Not open when no phase is below target; the centre is then the
+// phase of the lowest rate. A run that reaches an end of the grid throws, because its edge is unseen.
+struct Opening {
+    bool open = false;
+    double left = 0;
+    double right = 0;
+    double centre = 0;
+    double width = 0;
+};
+Opening horizontal_opening(const std::vector<double>& phase, const std::vector<double>& rate, double target);
+
+struct EyeSettings {
+    double target = 1e-12;
+    double bin = 0.1e-3;
+    int points_per_ui = 128;
+    double span_ui = 2.5;
+};
+
+// Cursors of one summer at one sampling delay with the taps' settled shares folded in: h0 and
+// every other cursor of the victim and both aggressors, the decisions taken as right
+struct EqualisedCursors {
+    double h0 = 0;
+    std::vector<double> residual;
+};
+EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const LaneCodes& codes, bool odd,
+                                   double sampling_delay, const Transmitters& transmitters = {});
+
+// Bathtub of the trained link over span_ui around centre (sampling delays after launch), each
+// summer on its own and their worse, with the jitter folded in
+struct Bathtub {
+    std::vector<double> phase;
+    std::vector<double> rate_even;
+    std::vector<double> rate_odd;
+    std::vector<double> rate;
+    Opening opening;
+    double ui = 0;
+    double width_ui() const { return opening.open ? opening.width / ui : 0.0; }
+};
+Bathtub link_bathtub(const BlockParams& params, Link link, const LaneCodes& codes, double centre,
+                     const Impairments& impairments = {}, const EyeSettings& settings = {},
+                     const Transmitters& transmitters = {});
+
+}  // namespace pohdri

@@ -1,0 +1,207 @@
+// Unit tests of the block runs' deck pieces and result parsing
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "block_runs.hpp"
+#include "check.hpp"
+
+using namespace pohdri;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ui = 625e-12;
+
+std::string scratch(const std::string& name, const std::string& text) {
+    std::string path = "build/tests/block_runs_" + name;
+    std::ofstream file(path);
+    file << text;
+    return path;
+}
+
+// Flat transfer function h * exp(-j 2 pi f delay) on 20 MHz steps to 10 GHz
+Spectrum flat(double gain, double delay) {
+    Spectrum spectrum;
+    for (int k = 1; k <= 500; ++k) {
+        double f = k * 20e6;
+        spectrum.frequency.push_back(f);
+        spectrum.value.push_back(std::polar(gain, -2 * pi * f * delay));
+    }
+    return spectrum;
+}
+
+double at(const Sampled& response, double t) {
+    return response.value.at(static_cast<std::size_t>(std::lround((t - response.t0) / response.dt)));
+}
+
+void wire_load_parsing() {
+    std::string lane = "* lane\n.subckt rx_lane a b\nxpad a b rx_pad\ncw_sep sep vss 15f\ncw_ck_e ck_e vss 0.06p\n"
+                       "cw_sep2 sep vss 5f\nrbias nb vss 10k\ncw_odd x y vss 3f\n.ends\n";
+    auto loads = wire_loads(lane);
+    check::near(loads.at("sep"), 20e-15, 1e-20, "wire loads on one net add up");
+    check::near(loads.at("ck_e"), 60e-15, 1e-20, "0.06p reads as 60 fF");
+    check::expect(loads.count("nb") == 0, "a resistor is no wire load");
+    check::expect(loads.count("x") == 0, "a four-terminal line is no wire load");
+    check::throws([] { wire_loads("cw_bad sep vss 15q\n"); }, "a garbled capacitance throws");
+}
+
+void instance_lines() {
+    std::string netlist = "* cells\n.subckt rx_demo inp inn\n+ out_1 out_0 vdd vss\nm1 a b c d nfet\n.ends\n";
+    std::map<std::string, std::string> nodes = {{"inp", "a"}, {"inn", "b"}, {"out_1", "c"},
+                                                {"out_0", "d"},  {"vdd", "vdd"}, {"vss", "0"}};
+    check::expect(instance_line("xdemo", "rx_demo", netlist, nodes) == "xdemo a b c d vdd 0 rx_demo\n",
+                  "ports follow the subcircuit's order across a continuation line");
+    nodes.erase("out_0");
+    check::throws([&] { instance_line("xdemo", "rx_demo", netlist, nodes); }, "a port without a node throws");
+    check::throws([&] { instance_line("xdemo", "rx_none", netlist, nodes); }, "an unknown cell throws");
+}
+
+void code_buses() {
+    std::map<std::string, std::string> nodes;
+    code_nodes(nodes, "trim", -5, 5, "hi", "lo");
+    check::expect(nodes["trim_5"] == "hi", "negative code sets the sign bit");
+    check::expect(nodes["trim_0"] == "hi" && nodes["trim_1"] == "lo" && nodes["trim_2"] == "hi" &&
+                      nodes["trim_3"] == "lo" && nodes["trim_4"] == "lo",
+                  "magnitude 5 is 00101 with bit 0 least significant");
+    code_nodes(nodes, "thr", 127, 7, "hi", "lo");
+    check::expect(nodes["thr_7"] == "lo" && nodes["thr_6"] == "hi" && nodes["thr_0"] == "hi",
+                  "threshold 127 is positive and full scale");
+    check::throws([&] { code_nodes(nodes, "tap2", 16, 4, "hi", "lo"); }, "code 16 on four bits throws");
+}
+
+void spectrum_tables() {
+    std::string good = scratch("good.dat",
+                               " frequency hr hi\n 2e7 1.0 -0.5\n 4e7 0.5 0.25\n 6e7 0.25 0\n");
+    Spectrum spectrum = read_spectrum(good);
+    check::expect(spectrum.frequency.size() == 3, "three rows read");
+    check::near(spectrum.value[1].imag(), 0.25, 1e-12, "imaginary part of the second row");
+
+    check::throws([] { read_spectrum("build/tests/block_runs_missing.dat"); }, "a missing table throws");
+    std::string garbled = scratch("garbled.dat", " frequency hr hi\n 2e7 1.0 -0.5\n 4e7 0.5x 0.25\n");
+    check::throws([&] { read_spectrum(garbled); }, "a garbled number throws");
+    std::string ragged = scratch("ragged.dat", " frequency hr hi\n 2e7 1.0 -0.5\n 4e7 0.5\n");
+    check::throws([&] { read_spectrum(ragged); }, "a short row throws");
+    std::string uneven = scratch("uneven.dat", " frequency hr hi\n 2e7 1 0\n 4e7 1 0\n 7e7 1 0\n");
+    check::throws([&] { read_spectrum(uneven); }, "a non-uniform grid throws");
+    std::string wrong = scratch("wrong.dat", " time hr hi\n 2e7 1 0\n 4e7 1 0\n");
+    check::throws([&] { read_spectrum(wrong); }, "a table not in frequency throws");
+}
+
+void pulses_from_spectra() {
+    // Through a flat channel the response is the trapezoid itself
+    const double amplitude = 0.8, edge = 80e-12, dc = 0;
+    Sampled direct = pulse_from_spectrum(flat(1.0, 0), amplitude, ui, edge, 5e-12, 1000);
+    check::near(at(direct, (ui + edge) / 2), amplitude - dc, 0.02, "pulse top through a flat channel");
+    check::near(at(direct, 3 * ui), -dc, 0.005, "zero three UI after the launch");
+    check::near(at(direct, edge / 2), (amplitude - 2 * dc) / 2, 0.03, "half height mid-edge, launched at t = 0");
+
+    Sampled half = pulse_from_spectrum(flat(0.5, 0), amplitude, ui, edge, 5e-12, 1000);
+    check::near(at(half, (ui + edge) / 2), (amplitude - dc) / 2, 0.01, "a gain of one half halves the pulse");
+
+    // A delay of one ns moves the pulse later, not earlier
+    Sampled late = pulse_from_spectrum(flat(1.0, 1e-9), amplitude, ui, edge, 5e-12, 1000);
+    check::near(at(late, 1e-9 + (ui + edge) / 2), amplitude - dc, 0.02, "delayed pulse top");
+    check::near(at(late, (ui + edge) / 2), -dc, 0.01, "nothing at the undelayed top");
+
+    Spectrum offset = flat(1.0, 0);
+    for (double& f : offset.frequency)
+        f += 5e6;
+    check::throws([&] { pulse_from_spectrum(offset, amplitude, ui, edge, 5e-12, 10); },
+                  "a grid that does not start one step above zero throws");
+
+    // FEXT at another code: the victim's change of gain carries over to the aggressor
+    Spectrum fext = fext_spectrum(flat(0.5, 0), flat(1.0, 0), flat(0.1, 1e-9));
+    Sampled crosstalk = pulse_from_spectrum(fext, amplitude, ui, edge, 5e-12, 1000);
+    check::near(at(crosstalk, 1e-9 + (ui + edge) / 2), 0.05 * amplitude, 0.003, "FEXT scaled by the victim's gain");
+    Spectrum short_table = flat(1.0, 0);
+    short_table.frequency.pop_back();
+    short_table.value.pop_back();
+    check::throws([&] { fext_spectrum(short_table, flat(1.0, 0), flat(0.1, 0)); }, "tables of unequal length throw");
+}
+
+void trip_points() {
+    check::near(trip_point({-3e-3, 1e-3, -1e-3, 2e-3}, {0, 1, 0, 1}), 0.0, 1e-12, "midway between -1 and 1 mV");
+    check::near(trip_point({2e-3, -1e-3, 1e-3, -3e-3}, {1, 0, 1, 0}), 0.0, 1e-12, "the same in the other order");
+    check::near(trip_point({10e-3, 14e-3, 12e-3, 13e-3}, {0, 1, 0, 1}), 12.5e-3, 1e-12, "above zero");
+    check::throws([] { trip_point({1e-3, 2e-3}, {1, 1}); }, "all decisions one throws");
+    check::throws([] { trip_point({1e-3, 2e-3}, {1, 0}); }, "a 0 above a 1 throws");
+    check::throws([] { trip_point({1e-3, 2e-3}, {0, 2}); }, "a decision that is not a bit throws");
+    check::throws([] { trip_point({1e-3}, {0, 1}); }, "unequal lengths throw");
+}
+
+void tables() {
+    auto table = interpolate_table({{0, 0.0}, {2, 2.0}, {3, 4.0}}, 4);
+    check::near(table[1], 1.0, 1e-12, "interpolated code");
+    check::near(table[3], 4.0, 1e-12, "measured code kept");
+    check::throws([] { interpolate_table({{1, 1.0}, {3, 3.0}}, 4); }, "code 0 must be measured");
+    check::throws([] { interpolate_table({{0, 0.0}, {2, 3.0}}, 4); }, "the top code must be measured");
+
+    std::map<std::string, double> values = {{"tap2_0", 0.1}, {"tap2_1", 0.095}, {"tap2_2", 0.090}, {"tap2_3", 0.085}};
+    auto taps = tap_table(values, "tap2", 4);
+    check::near(taps[0], 0, 1e-15, "code 0 has no step");
+    check::near(taps[2], 0.010, 1e-12, "the output falls by the tap with s = +1");
+    auto added = values;
+    added["tap2_3"] = 0.115;
+    check::throws([&] { tap_table(added, "tap2", 4); }, "a tap that adds tap * s throws");
+    values.erase("tap2_2");
+    check::throws([&] { tap_table(values, "tap2", 4); }, "a missing value throws");
+}
+
+void level_fills() {
+    // A compression of -0.1 x^3 with a kick on three samples
+    std::vector<double> level, correction;
+    std::vector<bool> marked;
+    for (int i = -10; i <= 10; ++i) {
+        double x = 0.04 * i;
+        level.push_back(x);
+        bool kick = i >= 2 && i <= 4;
+        correction.push_back(-0.1 * x * x * x + (kick ? 0.02 : 0.0));
+        marked.push_back(kick);
+    }
+    auto filled = fill_by_level(correction, level, marked);
+    check::near(filled[13], -0.1 * std::pow(0.12, 3), 1e-9, "kicked sample follows the compression");
+    check::near(filled[20], correction[20], 1e-15, "clean samples kept");
+    check::throws([&] { fill_by_level(correction, level, std::vector<bool>(3, false)); }, "unequal lengths throw");
+}
+
+void fits() {
+    // y = 0.02 s(n) - 0.005 s(n - 3), sampled over a pattern with every history
+    std::vector<std::vector<double>> rows;
+    std::vector<double> values;
+    for (int word = 0; word < 16; ++word) {
+        std::vector<double> s;
+        for (int bit = 0; bit < 4; ++bit)
+            s.push_back((word >> bit) & 1 ? 1.0 : -1.0);
+        rows.push_back({1, s[0], s[1], s[2], s[3]});
+        values.push_back(0.02 * s[0] - 0.005 * s[3]);
+    }
+    auto fit = least_squares(rows, values);
+    check::near(fit[1], 0.02, 1e-12, "cursor weight");
+    check::near(fit[4], -0.005, 1e-12, "lag-3 weight and its sign");
+    check::near(fit[0], 0, 1e-12, "no offset");
+    for (auto& row : rows)
+        row[4] = row[3];
+    check::throws([&] { least_squares(rows, values); }, "two equal regressors throw");
+    rows.resize(4);
+    check::throws([&] { least_squares(rows, values); }, "too few rows throw");
+}
+
+}  // namespace
+
+int main() {
+    wire_load_parsing();
+    instance_lines();
+    code_buses();
+    spectrum_tables();
+    pulses_from_spectra();
+    trip_points();
+    tables();
+    level_fills();
+    fits();
+    return check::finish("test_block_runs");
+}

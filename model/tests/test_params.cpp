@@ -1,0 +1,114 @@
+// Unit tests of the block parameter file
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <unistd.h>
+
+#include "block_params.hpp"
+#include "check.hpp"
+#include "synthetic_params.hpp"
+
+using namespace pohdri;
+
+namespace {
+
+std::string folder() {
+    std::string path = "/tmp/test_params_" + std::to_string(getpid());
+    std::string command = "mkdir -p " + path;
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("cannot make " + path);
+    return path;
+}
+
+std::string read(const std::string& path) {
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
+
+// The file with one line changed by edit, which gets the line and returns its replacement
+template <typename Edit>
+std::string edited(const std::string& text, const std::string& key, Edit edit) {
+    std::istringstream lines(text);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind(key + " ", 0) == 0)
+            line = edit(line);
+        if (!line.empty())
+            out << line << '\n';
+    }
+    return out.str();
+}
+
+bool same(const Sampled& a, const Sampled& b) { return a.t0 == b.t0 && a.dt == b.dt && a.value == b.value; }
+
+void test_round_trip(const std::string& dir) {
+    BlockParams written = synthetic::params();
+    written.offset_data = -1.234567890123e-3;
+    written.board_short.fext2[5].value[7] = 1.0 / 3.0;
+    write_params(dir + "/tt.txt", written);
+    BlockParams read = read_params(dir + "/tt.txt");
+
+    check::expect(read.corner == "tt" && read.vdd == 1.8 && read.ui == written.ui, "scalars and corner read back");
+    check::expect(read.offset_data == written.offset_data, "a value reads back to the last bit");
+    check::expect(read.thr == written.thr && read.tap1_short == written.tap1_short && read.trim == written.trim,
+                  "tables read back");
+    bool pulses = true;
+    for (std::size_t code = 0; code < 8; ++code)
+        pulses = pulses && same(read.cable.victim[code], written.cable.victim[code]) &&
+                 same(read.board_short.fext2[code], written.board_short.fext2[code]);
+    check::expect(pulses, "pulses of both links read back");
+    check::expect(read.board_short.short_mode && !read.cable.short_mode, "short mode flags read back");
+    check::expect(read.board_short.channel == "board", "channel name reads back");
+    check::expect(read.tap1_settled == 0.98 && read.aperture_delay == 10e-12, "settled share and aperture read back");
+}
+
+void test_refused(const std::string& dir) {
+    write_params(dir + "/good.txt", synthetic::params());
+    const std::string good = read(dir + "/good.txt");
+    auto refused = [&](const std::string& text, const std::string& what) {
+        write(dir + "/bad.txt", text);
+        check::throws([&] { read_params(dir + "/bad.txt"); }, what);
+    };
+
+    refused(edited(good, "clock_delay", [](const std::string&) { return std::string(); }), "missing scalar refused");
+    refused(edited(good, "cable.fext1.3", [](const std::string&) { return std::string(); }), "missing pulse refused");
+    refused(edited(good, "offset_error", [](const std::string&) { return std::string("offset_error 3e-3x"); }),
+            "garbled number refused");
+    refused(edited(good, "vdd", [](const std::string&) { return std::string("vdd nan"); }), "non-finite number refused");
+    refused(edited(good, "tap2", [](const std::string& line) { return line.substr(0, line.rfind(' ')); }),
+            "short table refused");
+    refused(edited(good, "cable.victim.0", [](const std::string& line) { return line.substr(0, line.rfind(' ')); }),
+            "short pulse refused");
+    refused(edited(good, "cable.victim.2", [](const std::string& line) { return line + " 0.001"; }),
+            "long pulse refused");
+    refused(edited(good, "board_short.short_mode", [](const std::string&) { return std::string("board_short.short_mode yes"); }),
+            "garbled flag refused");
+    refused(good + "tap4 0\n", "unknown key refused");
+    refused(good + "vdd 1.7\n", "repeated key refused");
+    refused(good.substr(0, good.size() / 2), "file cut in half refused");
+    refused("", "empty file refused");
+    check::throws([&] { read_params(dir + "/absent.txt"); }, "missing file refused");
+
+    BlockParams short_table = synthetic::params();
+    short_table.thr.pop_back();
+    check::throws([&] { write_params(dir + "/x.txt", short_table); }, "writing a short table refused");
+    BlockParams spaced = synthetic::params();
+    spaced.corner = "t t";
+    check::throws([&] { write_params(dir + "/x.txt", spaced); }, "writing a corner with a space refused");
+}
+
+}  // namespace
+
+int main() {
+    const std::string dir = folder();
+    test_round_trip(dir);
+    test_refused(dir);
+    std::system(("rm -rf " + dir).c_str());
+    return check::finish("test_params");
+}
