@@ -1,0 +1,514 @@
+Lane logic
+==========
+
+The logic finishes the deserialisation and trains the lane. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, and every register is clocked by
+``ck100``. Stage B hands over 16 lines (8 data and 8 error decisions) on both
+edges of ``ck100``, so every ``ck100`` cycle brings one 16-bit word of 10 ns.
+We use the words for two things: the time-ordered data and error bits feed the
+loops (offset calibration, LMS and margin scan), and the data bits, after the
+bit slip, leave on ``word`` and go to the PRBS checker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``rx_ctrl``
+     - Top: reset synchroniser, analog code flops, wiring
+   * - ``rx_deser``
+     - Last 1:2 stage, takes the stage B lines on the falling and the rising edge
+   * - ``rx_gearbox``
+     - Puts the bits of both edges in time order and applies the bit slip to ``word``
+   * - ``rx_seq``
+     - Bring-up sequencer
+   * - ``rx_offset_cal``
+     - Offset trim of the four slicers with ``cal`` asserted
+   * - ``rx_lms``
+     - Sign-sign LMS on taps 1 to 3 and dLev of each phase, with its own settling test
+   * - ``rx_margin``
+     - Inner-edge scan of the upper and lower eyes
+   * - ``rx_prbs_check``
+     - Self-synchronising PRBS7 and PRBS31 checker
+   * - ``rx_regs``
+     - Register file
+   * - ``rx_pkg``
+     - States, causes, register addresses and reset values
+
+Word path
+---------
+
+At each edge the lines hold 8 serial bits, with ``bde[k]`` as bit 2k and
+``bdo[k]`` as bit 2k+1, and the error lines taken with them. ``rx_deser`` takes
+the lines on the falling edge and again on the rising edge, and retimes the
+falling-edge set to the rising edge. ``rx_gearbox`` then builds the word with
+the falling-edge bits first, so bit 0 is the oldest and every even bit comes
+from the even slicers. The loops read this word directly. Because every edge
+carries an even number of bits, the even bits of a word always belong to the
+even phase, whatever the slip.
+
+The slip (0 to 15) selects 16 bits out of the current word and the one before,
+starting ``slip`` bits into the older one. For example at slip 1 bit 0 of
+``word`` is bit 1 of the older word. The slip only moves the word boundary of
+``word`` and of the PRBS checker. It never reaches the loops, so an odd slip
+can't swap the phases that they adapt. ``word_valid`` is asserted a few cycles
+after reset, once both words behind ``word`` hold captured bits.
+
+Reset
+-----
+
+``rst_n`` resets every register at once, and its release goes through a
+two-stage synchroniser on ``ck100``. The first ``ck100`` edge can come within
+2 ns of the chip reset's release, so without the synchroniser some registers
+would leave reset a cycle before others. The synchroniser output is a normal
+timed path, so the flow checks recovery and removal against it.
+
+Bring-up
+--------
+
+After reset the sequencer waits in IDLE, so that software can set short mode,
+the slip and the limits first. Writing 1 to ``CTRL.start`` begins a run in the
+mode that ``CTRL.short`` holds at that moment. The mode is copied and held
+until the next start, so a write to ``CTRL.short`` during training changes
+nothing until then. A start is taken in IDLE, LOCK and FAIL and ignored while
+training runs.
+
+The states, in order:
+
+1. **CAL.** ``cal`` is asserted, the error thresholds sit at zero and the four
+   slicers are trimmed (below). When every slicer is done we go to ADAPT at
+   CTLE code 0. A trim at its rail with the slicer still one-sided ends in FAIL
+   (trim saturated), and 2,048 words without finishing end in FAIL (cal
+   time-out).
+2. **ADAPT.** The LMS adapts taps and dLev at the current CTLE code, starting
+   from the codes that the previous CTLE code left (zero for code 0). When the
+   LMS reports that it has settled we go to MARGIN. If it has not settled within
+   1,536 words, or dLev reaches full scale, the code is rejected.
+3. **MARGIN.** The loops are frozen and the margin scan runs. A positive margin
+   keeps the code and we go to LOCK. Otherwise, or if the scan takes more than
+   512 words, the code is rejected.
+4. **LOCK.** The codes stay as trained and the PRBS checker counts.
+5. **FAIL.** The codes stay where they were, and ``STATUS.cause`` says why.
+
+A rejected code writes its reason into ``REJECT`` and the next code starts in
+ADAPT. After code 7 is rejected the run ends in FAIL with cause "no code". In the
+worst case all eight codes are tried, which takes 2,048 + 8 x (1,536 + 512) =
+18,432 words. Every working state has its own word limit. IDLE, LOCK
+and FAIL wait for software and have none.
+
+Each loop ignores the first four words after it changes a code (and after
+every state change), because a new code reaches the time-ordered words about
+three words later, through the output flop, the front end, stage B and the
+gearbox.
+
+Offset calibration
+------------------
+
+With ``cal`` asserted every slicer sees only its own offset. For each of DE,
+DO, EE and EO we count ones over ``CAL_WORDS`` words (8 samples a word, 32 at
+reset) and step the trim by one code towards an even split: more ones than half
+means the trip point is below zero, so the trim steps up (sign 0). A slicer is
+done when its wanted direction reverses or the count is exactly half. A slicer
+whose trim reaches code 31 while still giving all ones or all zeros is
+saturated, which ends the run. At a rail with a mixed count the slicer is
+simply done. The four slicers run side by side, so calibration takes at most
+about 32 steps of 8 words.
+
+LMS
+---
+
+The error slicer of each phase sits at +dLev, so we only use samples whose data
+decision is 1. For such a sample at time n the error sign is +1 when the error
+slicer says 1 (the summer output is above dLev). Each code gets one vote a
+sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Vote
+   * - tap k of the sample's phase (k = 1, 2, 3)
+     - +1 when the error sign agrees with s(n-k), otherwise -1
+   * - dLev of the sample's phase
+     - the error sign
+
+The votes of a word are summed for each code, and the code steps by one when
+its running sum reaches ``LMS_STEP`` (16 votes at reset) in either direction.
+With about four usable samples a phase and word, a code that is far off moves
+once every four words. Taps are limited to +-31 (tap 1) and +-15 (taps 2 and 3),
+dLev to 0 to 127. A dLev step up from 127 flags dLev at full scale.
+
+The LMS decides for itself when it has settled. Every ``SETTLE`` window (128
+words) we compare each code with its value at the start of the window, and when
+none has moved by more than the span (2 codes) the loop has settled. A code
+far from its target moves by eight or more codes in a window, while a code that
+dithers around its target moves by a code or two. In short mode taps 2 and 3
+are held at zero and take no part.
+
+Margin scan
+-----------
+
+The scan finds the inner edge of both eyes on both phases with the error
+slicers. For the upper eye the threshold is placed between 0 and +dLev, and a
+probe is hit when a sample with data 1 falls below it (error 0). For the lower
+eye the threshold sits between -dLev and 0 and a probe is hit by a sample with
+data 0 above it (error 1). Each eye is found by successive approximation from
+the top bit: a probe that stays clear for ``DWELL`` words (16 at reset) raises
+the edge, one that is hit leaves it, and a probe above dLev counts as hit
+without being tried. Each probe also waits the four words that a new threshold
+needs. Both phases are scanned at the same time, so a scan takes at most
+2 x 7 x 20 = 280 words.
+
+The margin is the smallest of the four inner edges less ``FLOOR`` (16 codes,
+about 51 mV at 3.2 mV a code), in threshold codes. For example an upper edge of
+19 codes and a lower edge of 11 codes give 11 - 16 = -5, so the code is
+rejected even though the upper eye alone would pass. The floor keeps an accepted
+code above the 80 mVppd eye of the specification with the 12 mV of trim
+residual. The error slicer resolves only with some overdrive, so the edges that
+it finds sit below the summer's noiseless edges by that overdrive.
+
+Note that a probe sees 128 samples of each phase at the reset dwell, which
+covers every PRBS7 pattern but not the rarer alignments of the aggressors'
+PRBS9 and PRBS11. ``DWELL`` can be raised to 32 words before a scan can exceed
+its 512-word limit (2 x 7 x 36 = 504).
+
+Timing
+------
+
+Every path runs from ``ck100`` to ``ck100``. The falling-edge capture in
+``rx_deser`` is retimed on the next rising edge, which is a half-cycle path of
+5 ns. We keep one adder a cycle on the paths that could grow long: the LMS
+decides its steps in one cycle and applies them in the next, calibration
+decides a cycle after its last count, the PRBS checker adds a word's
+mismatches a cycle after counting them, and the margin subtracts the floor a
+cycle after it picks the smallest edge. The sequencer compares its word count
+with the limit a cycle ahead, and it starts the other modules with registered
+pulses, so it ignores their reports for the first four words of a state.
+
+A Yosys synthesis to the ``ss_100C_1v60`` Liberty followed by OpenROAD's
+``repair_design`` (no placement, no flow script) gave about 54,000 um² of cells
+and a worst register-to-register setup slack of +1.4 ns at 100 MHz. The stock
+flow at the slow and fast corners has not been run on this logic yet.
+
+PRBS checker
+------------
+
+The checker predicts each bit of ``word`` from the bits 6 and 7 before it
+(PRBS7, x^7 + x^6 + 1) or 28 and 31 (PRBS31, x^31 + x^28 + 1), so it needs no
+seed and is in step after two words. It counts mismatches while the sequencer
+is in LOCK, and the count holds at 0xFFFF. One line error gives three
+mismatches, at the bit itself and at the two later bits whose prediction it
+feeds. A write to ``PRBSERR`` clears the count.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``ck100``
+     - in
+     - 100 MHz clock from the divider chain
+   * - ``rst_n``
+     - in
+     - chip reset, active low, asserted asynchronously
+   * - ``bde``, ``bdo``, ``bee``, ``beo`` [3:0]
+     - in
+     - stage B lines (even and odd data, even and odd error), taken on both edges
+   * - ``addr`` [5:0], ``wdata`` [15:0], ``wr``, ``rd``
+     - in
+     - register port, written on the rising edge of ``ck100`` with ``wr`` high
+   * - ``rdata`` [15:0]
+     - out
+     - register at ``addr`` while ``rd`` is high, otherwise 0 (not registered)
+   * - ``word`` [15:0], ``word_valid``
+     - out
+     - received word after the slip, bit 0 first in time
+   * - ``boost`` [2:0], ``short_mode``, ``cal``
+     - out
+     - CTLE code, short mode as started, calibration
+   * - ``tap1_e``, ``tap1_o`` [5:0]
+     - out
+     - tap 1 codes, sign (bit 5, 1 = negative) and magnitude
+   * - ``tap2_e``, ``tap2_o``, ``tap3_e``, ``tap3_o`` [4:0]
+     - out
+     - tap 2 and tap 3 codes, sign (bit 4) and magnitude
+   * - ``trim_de``, ``trim_ee``, ``trim_do``, ``trim_eo`` [5:0]
+     - out
+     - slicer trims, sign 0 moves the trip point up
+   * - ``thr_ee``, ``thr_eo`` [7:0]
+     - out
+     - error thresholds, sign (bit 7) and magnitude
+
+Every code output comes from a flop, so it changes only on the rising edge of
+``ck100``.
+
+Registers
+---------
+
+Registers are 16 bits. Unlisted addresses read 0 and ignore writes. Codes in
+the override registers use the sign and magnitude form of the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 8 62
+
+   * - Address
+     - Name
+     - Field
+     - Reset
+     - Meaning
+   * - 0x00
+     - CTRL
+     - [0] start
+     - 0
+     - write 1 to start a run (reads 0)
+   * -
+     -
+     - [1] short
+     - 0
+     - short mode for the next start
+   * -
+     -
+     - [2] prbs31
+     - 0
+     - the checker uses PRBS31, otherwise PRBS7
+   * -
+     -
+     - [6:3] slip
+     - 0
+     - bit slip of ``word`` and the checker
+   * - 0x01
+     - STATUS
+     - [3:0] state
+     - 0
+     - 0 IDLE, 1 CAL, 2 ADAPT, 3 MARGIN, 4 LOCK, 5 FAIL (read only)
+   * -
+     -
+     - [7:4] cause
+     - 0
+     - 0 none, 1 cal time-out, 2 trim saturated, 3 no code with a positive margin after the top code
+   * -
+     -
+     - [8] lock, [9] fail
+     - 0
+     - state is LOCK, state is FAIL
+   * -
+     -
+     - [12:10] code
+     - 0
+     - current CTLE code
+   * -
+     -
+     - [13] short
+     - 0
+     - mode of the current run
+   * - 0x02
+     - MARGIN
+     - [15:0]
+     - 0
+     - margin of the last scan in threshold codes, two's complement (read only)
+   * - 0x03
+     - FLOOR
+     - [7:0]
+     - 16
+     - margin floor in threshold codes
+   * - 0x04
+     - PRBSERR
+     - [15:0]
+     - 0
+     - checker mismatches in LOCK, saturating (a write clears it)
+   * - 0x05
+     - WORDS
+     - [15:0]
+     - 0
+     - words from the last start to LOCK or FAIL, saturating (read only)
+   * - 0x06
+     - REJECT
+     - [2k+1:2k]
+     - 0
+     - for CTLE code k: 0 not tried or kept, 1 adapt word limit, 2 dLev at full scale, 3 margin not positive or scan time-out (read only)
+   * - 0x07
+     - CAL_LIMIT
+     - [15:0]
+     - 2048
+     - calibration word limit
+   * - 0x08
+     - ADAPT_LIMIT
+     - [15:0]
+     - 1536
+     - adaptation word limit for each CTLE code
+   * - 0x09
+     - MARGIN_LIMIT
+     - [15:0]
+     - 512
+     - margin scan word limit
+   * - 0x0A
+     - LMS_STEP
+     - [7:0]
+     - 16
+     - votes for one LMS code step (1 or more)
+   * - 0x0B
+     - SETTLE
+     - [7:0] window
+     - 128
+     - words of one settling window
+   * -
+     -
+     - [11:8] span
+     - 2
+     - largest move of a settled code in one window
+   * - 0x0C
+     - DWELL
+     - [7:0]
+     - 16
+     - words that a margin probe must stay clear
+   * - 0x0D
+     - CAL_WORDS
+     - [7:0]
+     - 4
+     - words of one ones count in calibration
+   * - 0x10
+     - OVERRIDE
+     - [0] boost, [1] taps, [2] trims, [3] thresholds
+     - 0
+     - drive that group of ports from the registers below instead of training
+   * - 0x11
+     - BOOST
+     - [2:0]
+     - 0
+     - override value when written, ``boost`` port when read
+   * - 0x12
+     - TAP1
+     - [5:0] even, [13:8] odd
+     - 0
+     - override values when written, ``tap1_e`` and ``tap1_o`` ports when read
+   * - 0x13
+     - TAP2
+     - [4:0] even, [12:8] odd
+     - 0
+     - as TAP1 for tap 2
+   * - 0x14
+     - TAP3
+     - [4:0] even, [12:8] odd
+     - 0
+     - as TAP1 for tap 3
+   * - 0x15
+     - TRIM_DATA
+     - [5:0] DE, [13:8] DO
+     - 0
+     - as TAP1 for the data slicer trims
+   * - 0x16
+     - TRIM_ERROR
+     - [5:0] EE, [13:8] EO
+     - 0
+     - as TAP1 for the error slicer trims
+   * - 0x17
+     - THRESHOLD
+     - [7:0] EE, [15:8] EO
+     - 0
+     - as TAP1 for the error thresholds
+   * - 0x18
+     - DLEV
+     - [6:0] even, [14:8] odd
+     - 0
+     - dLev codes of the LMS (read only)
+   * - 0x19
+     - EDGES
+     - [6:0] upper, [14:8] lower
+     - 0
+     - smaller inner edge of the two phases for each eye in the last scan, in threshold codes (read only)
+
+Verification
+------------
+
+``make lint`` runs ``verilator --lint-only -Wall`` on ``rtl/`` with top
+``rx_ctrl`` and has no waivers. ``make logic_reset`` runs the Icarus reset
+test, which releases reset 0.1 ns before the first ``ck100`` edge, asserts it
+again in the middle of calibration, releases it once exactly on an edge, and
+reads every register. It prints ``reset_unknowns``, the number of the 18 output
+ports that ever held an X or Z at one of its checks. ``make logic_units`` runs
+Icarus unit tests with known answers: the PRBS checker counts 15 for 5 line
+errors in PRBS7 and 6 for 2 in PRBS31, many for the wrong polynomial, and holds
+at 0xFFFF, and ``word`` moves by exactly ``slip`` bits of the stream.
+
+``make logic`` (or ``sh tb/logic.sh FILE``) runs the bench, the unit tests and
+the reset test on a parameter file (``tests/cases/tt.params`` unless given) and
+prints ``failures``, ``cases`` and ``reset_unknowns``. A missing or unreadable
+parameter file, a build error or a crash makes it exit non-zero, while a missed
+check is counted in ``failures``. The bench takes the model's noise seed as an
+optional second argument (1 by default). The bench links the
+Verilated ``rx_ctrl`` with the bit-by-bit model, which closes every loop with
+its own noise (2 mV rms), jitter (1.5 ps rms) and 20 mV latch overdrive. Its
+cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - ``cable_lock``
+     - LOCK, taps and dLev within 3 and 4 codes of the kept code's cursors, every
+       slicer trimmed within 1.5 trim steps (at least 3 mV), no bit or PRBS errors in 4,000
+       words after LOCK
+   * - ``board_short_lock``
+     - the same on the board hop in short mode, taps 2 and 3 at 0
+   * - ``trim_beyond_range``
+     - an offset of 2.5 times the trim range on DO ends in FAIL, trim saturated
+   * - ``s3_restart_from_fail``
+     - a start after that FAIL, with the offset gone, reaches LOCK
+   * - ``r5_next_code_chosen``
+     - code 0 with a 35 mV inner edge (as the scan sees it) is rejected, code 1
+       with 60 mV is kept with a margin of 1 to 5 codes
+   * - ``r5_lower_eye_closed``, ``r5_upper_eye_closed``
+     - one error slicer moves by 45 mV after calibration (odd down, then even
+       up), so one eye stays wide and the other falls under the floor: every
+       code rejected for its margin, and MARGIN is the smaller edge less 16
+   * - ``r5_no_code``
+     - no code reaches the floor: FAIL with cause no code, REJECT 0xFFFF
+   * - ``r6_board_dlev_limit``
+     - board hop with a threshold DAC whose full scale is 0.6 of the smallest data
+       level: every code rejected for dLev at full scale, well inside its word limit
+   * - ``r9_release_before_edge``
+     - reset released just before the first ``ck100`` edge: IDLE with reset
+       values, then LOCK
+   * - ``s1_slip_1``
+     - training at slip 1 gives exactly the codes, WORDS and MARGIN of slip 0,
+       and ``word`` is clean PRBS7 at both slips
+   * - ``s2_code0_timeout``
+     - code 0 reaches its word limit, code 1 has a closed eye, code 2 is kept.
+       ``LMS_STEP`` is raised to 64 in this case, so that the 350 mV data level of
+       code 0 needs more than 1,536 words
+   * - ``s3_start_after_short_write``
+     - nothing runs after a short-mode write alone; after the start the mode is held
+       on the port and in STATUS although the register is cleared during ADAPT
+   * - ``time_outs``
+     - a calibration limit of 6 words (less than one trim step) ends in FAIL with
+       cal time-out, and a margin limit of 20 words rejects every code
+   * - ``registers``
+     - overrides reach the ports only when enabled and read back, FLOOR reads back,
+       and a start while training is ignored
+   * - ``icarus_units``
+     - the unit tests above
+
+The R5, S2 and the synthetic parts of the cases build their own pulses from
+chosen cursors, because the eyes they need do not come from a channel. The
+other cases use the parameter file. ``make logic_synthetic`` writes a
+synthetic file with ``tb/make_params`` (near the first lane's cursors at the
+summer output, with a few mV of crosstalk) and runs everything on it. On that
+file all 16 cases pass, ``reset_unknowns`` is 0, and the cable trains in about
+900 words at CTLE code 0 with a margin of 20 codes. Seeds 1 to 8 of the model's
+noise give the same result. These figures come from
+the model with synthetic parameters, not from block runs or transistors.
+
+``tests/faults/logic_lms_tap_sign.patch`` is a deliberate test bug for the
+bench: the LMS takes s(n-k) as +1 for a decision of 0. On the synthetic file
+the bench then reports 55 failures in 9 of its 15 cases.
+
+Icarus 13 evaluates a continuous assignment that compares an enum with a
+package constant to X when the same comparison also appears in a port
+connection. ``rx_seq`` therefore exports the state decodes that ``rx_ctrl``
+needs as plain signals.
