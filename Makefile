@@ -89,6 +89,7 @@ lane: $(SETUP_STAMP) all
 
 # unit tests, the whole signoff run, the pending list
 check: $(SETUP_STAMP) all
+	$(MAKE) --no-print-directory lint
 	$(MAKE) --no-print-directory unit
 	@status=0; signoff run signoff/rx.toml || status=$$?; \
 	python3 tools/bench_times.py $(BUILD)/signoff/rx; \

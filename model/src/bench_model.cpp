@@ -123,13 +123,13 @@ int run_model_bench(const BlockParams& params, const std::string& folder) {
                                  "dlev_even_mv,dlev_odd_mv,margin_codes");
     auto bathtub_csv = open_csv(folder + "/model_bathtub.csv", "link,phase_ps,offset_ui,rate_even,rate_odd,rate");
     long longest = 0;
-    bool locked = true;
+    int locked = 0;
     for (const TrainedLink& trained : links) {
         const std::string name = link_name(trained.link);
         const Training& training = trained.training;
         write_training(training_csv, trained, params);
         write_bathtub(bathtub_csv, trained);
-        locked = locked && training.locked;
+        locked += training.locked ? 1 : 0;
 
         // The logic's own count must agree with the model's to within a poll
         if (training.locked && std::labs(training.words_register - training.words_model) > 40)
@@ -158,9 +158,12 @@ int run_model_bench(const BlockParams& params, const std::string& folder) {
         figure("margin_" + name + "_codes", training.margin_codes);
     }
     figure("train_words", static_cast<double>(longest));
+    figure("links_locked", locked);
     if (!training_csv || !bathtub_csv)
         throw std::runtime_error("model bench: writing the CSV files failed");
-    return locked ? 0 : 1;
+
+    // A training that ends in FAIL is a measured outcome, so its rows fail on their margin of 0
+    return 0;
 }
 
 }  // namespace pohdri

@@ -34,7 +34,7 @@ TrainedLink train_link(const BlockParams& params, Link link, const Impairments& 
                        const EyeSettings& settings = {});
 
 // Both links from params: prints the figures and writes model_training.csv and model_bathtub.csv
-// into folder. Returns 0 when both links locked, 1 otherwise.
+// into folder. A link that ends in FAIL prints a margin of 0; only a failed run throws.
 int run_model_bench(const BlockParams& params, const std::string& folder);
 
 // Block-run setup of a signoff command bench at its corner, from $SIGNOFF_HEADER, $SIGNOFF_NETLIST,

@@ -25,6 +25,16 @@ std::string number(double value) {
     return text;
 }
 
+// Response samples to nine digits, a nanovolt on a 0.4 V pulse, which keeps a file of 48 long
+// records to a few megabytes
+std::string sample(double value) {
+    if (!std::isfinite(value))
+        throw std::invalid_argument("write_params: a response sample is not finite");
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
 std::string word(const std::string& text, const std::string& key) {
     if (text.empty() || text.find_first_of(" \t\r\n") != std::string::npos)
         throw std::invalid_argument("write_params: " + key + " '" + text + "' is empty or holds white space");
@@ -180,7 +190,7 @@ void write_params(const std::string& path, const BlockParams& params) {
                 text << name << '.' << kind << '.' << code << ' ' << number(wave.t0) << ' ' << number(wave.dt) << ' '
                      << wave.value.size();
                 for (double v : wave.value)
-                    text << ' ' << number(v);
+                    text << ' ' << sample(v);
                 text << '\n';
             }
     }

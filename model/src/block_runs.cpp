@@ -31,14 +31,14 @@ constexpr double pi = 3.14159265358979323846;
 // Pulse runs
 constexpr double window = 4 * period;
 constexpr double pre_arrival = 1.6e-9;
-constexpr double grid_step = 5e-12;
-constexpr int response_ui = 40;
+constexpr double grid_step = 10e-12;
+constexpr int response_ui = 96;
 constexpr double tx_level = 0.4;
 constexpr double tx_edge = 80e-12;
-constexpr int ac_points = 300;
+constexpr int ac_points = 600;
 constexpr double kick_lead = 20e-12;
 constexpr double kick_span = 280e-12;
-constexpr double ac_step = 20e6;
+constexpr double ac_step = 10e6;
 
 // Slicer runs
 constexpr double overdrive = 20e-3;

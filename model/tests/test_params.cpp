@@ -1,4 +1,5 @@
 // Unit tests of the block parameter file
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -45,7 +46,15 @@ std::string edited(const std::string& text, const std::string& key, Edit edit) {
     return out.str();
 }
 
-bool same(const Sampled& a, const Sampled& b) { return a.t0 == b.t0 && a.dt == b.dt && a.value == b.value; }
+// Response samples are written to nine digits
+bool same(const Sampled& a, const Sampled& b) {
+    if (a.t0 != b.t0 || a.dt != b.dt || a.value.size() != b.value.size())
+        return false;
+    for (std::size_t i = 0; i < a.value.size(); ++i)
+        if (std::fabs(a.value[i] - b.value[i]) > 1e-9 * std::fabs(b.value[i]))
+            return false;
+    return true;
+}
 
 void test_round_trip(const std::string& dir) {
     BlockParams written = synthetic::params();
