@@ -218,10 +218,8 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     text << ".control\n";
     text << "set num_threads=1\n";
 
-    // KLU gives the same waveform as SPARSE in about half the time. The looser reltol drops most
-    // rejected time points once the step limit is 40 ps, and moves the summer eye by well under 1 %.
+    // KLU gives the same waveform as the default SPARSE solver in about half the time
     text << "option klu\n";
-    text << "option reltol=2e-3\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";
     for (const std::string bus : {"bde", "bdo"})
@@ -240,63 +238,6 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
         for (int i = 0; i < 4; ++i)
             text << " " << bus << "_" << i;
     text << "\n";
-    text << ".endc\n.end\n";
-    return text.str();
-}
-
-std::string pulse_deck(const LaneBench& bench, const std::string& data_file) {
-    std::ostringstream text;
-    text << "* Pohdri block run: pulse response and clock-buffer delay through the lane, taps at zero\n";
-    text << lane_bench_text(bench);
-    text << ".control\n";
-    text << "set num_threads=1\n";
-    text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(ckp) v(xlane.ck_e)\n";
-    text << "tran 1p " << picoseconds(bench.stop) << " 0 " << picoseconds(bench.max_step) << "\n";
-    text << "let pad = v(padp) - v(padn)\n";
-    text << "let sum_e = v(xlane.sep) - v(xlane.sen)\n";
-    text << "let ckp = v(ckp)\n";
-    text << "let ck_e = v(xlane.ck_e)\n";
-    text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    text << "wrdata " << data_file << " pad sum_e ckp ck_e\n";
-    text << ".endc\n.end\n";
-    return text.str();
-}
-
-std::string step_deck(const std::string& header, const std::string& netlist) {
-    std::ostringstream text;
-    text << "* Pohdri block run: tap DAC steps of the summer at the operating point\n";
-    text << ".include " << header << "\n";
-    text << ".include " << netlist << "\n\n";
-
-    text << "vstep vdd_step 0 {vdd}\n";
-    text << "vhi hi 0 {vdd}\n";
-    text << "iref step_iref 0 100u\n";
-    text << "xbias step_iref step_nbc step_nbs step_nbd vdd_step 0 rx_bias\n";
-    text << "xterm step_inp step_inn step_vcm vdd_step 0 rx_term\n";
-    text << "xctle step_inp step_inn step_ctp step_ctn 0 0 0 0 0 step_vcm step_nbc vdd_step 0 rx_ctle\n\n";
-
-    // Reference summer with its taps at zero, then one at full scale a tap, every d at 1
-    const char* taps[4][16] = {
-        {"0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0"},
-        {"0", "hi", "hi", "hi", "hi", "hi", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0"},
-        {"0", "0", "0", "0", "0", "0", "0", "hi", "hi", "hi", "hi", "0", "0", "0", "0", "0"},
-        {"0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "0", "hi", "hi", "hi", "hi"}};
-    text << "* summers\n";
-    for (int s = 0; s < 4; ++s) {
-        text << "xstep" << s << " step_ctp step_ctn step" << s << "p step" << s << "n hi 0 hi 0 hi 0\n+";
-        for (const char* level : taps[s])
-            text << ' ' << level;
-        text << " 0 0 step_nbs step_nbd vdd_step 0 rx_summer\n";
-    }
-    text << "\n";
-
-    text << ".control\n";
-    text << "set num_threads=1\n";
-    text << "op\n";
-    text << "let step_tap1 = ((v(step0p) - v(step0n)) - (v(step1p) - v(step1n))) / 31\n";
-    text << "let step_tap2 = ((v(step0p) - v(step0n)) - (v(step2p) - v(step2n))) / 15\n";
-    text << "let step_tap3 = ((v(step0p) - v(step0n)) - (v(step3p) - v(step3n))) / 15\n";
-    text << "print step_tap1 step_tap2 step_tap3\n";
     text << ".endc\n.end\n";
     return text.str();
 }

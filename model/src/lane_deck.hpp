@@ -52,11 +52,4 @@ std::string lane_bench_text(const LaneBench& bench);
 // The whole lane deck: the bench, a transient and wrdata of what the comparison needs
 std::string lane_deck(const LaneBench& bench, const std::string& data_file);
 
-// Pulse response through the lane with taps at zero, and the clock-buffer delay from the same run
-std::string pulse_deck(const LaneBench& bench, const std::string& data_file);
-
-// Tap DAC steps from four summers at the operating point. They stay out of the pulse run, where
-// their devices would cost more time steps than the lane itself.
-std::string step_deck(const std::string& header, const std::string& netlist);
-
 }  // namespace pohdri

@@ -194,17 +194,8 @@ void test_deck() {
                   "ckp pulse delay from the crossing");
     check::expect(deck.find("vckn ckn_src 0 pulse(0 {vdd} 1345.000p") != std::string::npos, "ckn half a period later");
 
-    std::string pulse = pulse_deck(bench, "/abs/pulse.dat");
-    check::expect(pulse.find("wrdata /abs/pulse.dat pad sum_e ckp ck_e") != std::string::npos, "pulse run data");
-    check::expect(pulse.find("rx_summer\n") == std::string::npos, "no extra summers in the transient");
-
-    std::string steps = step_deck("/abs/header.spice", "/abs/netlist.spice");
-    check::expect(steps.find("print step_tap1 step_tap2 step_tap3") != std::string::npos, "tap steps printed");
-    check::expect(steps.find("\nop\n") != std::string::npos && steps.find("tran") == std::string::npos,
-                  "operating point only");
-    check::expect(steps.find("xstep1 step_ctp step_ctn step1p step1n hi 0 hi 0 hi 0\n+ 0 hi hi hi hi hi 0") !=
-                      std::string::npos,
-                  "tap-1 at +31 with d1 at 1");
+    check::expect(deck.find("option klu\n") != std::string::npos && deck.find("option klu") < deck.find("tran "),
+                  "KLU set before the transient");
 }
 
 void test_words() {

@@ -2,6 +2,7 @@
 #include <sys/resource.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,6 +10,7 @@
 #include <iostream>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "bench_dft.hpp"
@@ -32,9 +34,14 @@ namespace {
 constexpr double ui = 625e-12;
 constexpr double bit_rate = 1.6e9;
 
-// Lane length from a timed 50 UI run at ss (README, "Lane length and CI time")
-constexpr int lane_ui = 360;
+// Each of the two lane runs: a 32 UI lead-in at zero, about 12 UI of channel delay, 32 UI for
+// the taps and stage B to fill, 140 compared bits and a short tail (README, "Lane length and CI
+// time"). The victims start 64 bits apart, so the two runs together cover every bit of PRBS7
+// twice; the aggressors start far apart in their own longer patterns.
+constexpr int half_ui = 222;
 constexpr int lead_in_ui = 32;
+constexpr std::array<long, 2> victim_offsets{0, 64};
+constexpr std::array<long, 2> aggressor_offsets{0, 300};
 
 // Captures start this long after the first pattern bit reaches the slicers, which covers the
 // stage B latency and leaves the DFE a few bits to fill its taps
@@ -69,6 +76,127 @@ void print_codes(const std::string& prefix, const LaneCodes& codes) {
     }
 }
 
+// One of the lane's two transistor runs, and what it measured
+struct LaneHalf {
+    LaneBench bench;
+    std::string deck;
+    std::string log;
+    std::string data;
+    Alignment alignment{0, 0, 0};
+    std::vector<double> samples;
+    std::vector<int> bits;
+    std::vector<double> model_samples;
+    std::vector<EyePoint> eye_points;
+    double current = 0;
+    double pad_mean = 0;
+};
+
+// Bits order .. of a PRBS from its offset'th bit on
+std::vector<int> prbs_from(int order, long offset, long count) {
+    auto bits = prbs(order, static_cast<std::size_t>(offset + count));
+    return {bits.begin() + offset, bits.end()};
+}
+
+// Runs both decks at once, one ngspice a deck
+void run_both(LaneHalf& first, LaneHalf& second) {
+    std::exception_ptr failure;
+    std::thread other([&] {
+        try {
+            run_ngspice(second.deck, second.log);
+        } catch (...) {
+            failure = std::current_exception();
+        }
+    });
+    try {
+        run_ngspice(first.deck, first.log);
+    } catch (...) {
+        other.join();
+        throw;
+    }
+    other.join();
+    if (failure)
+        std::rethrow_exception(failure);
+}
+
+void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams& params, const Channel& cable,
+                  double vdd, std::size_t first_trace) {
+    const LaneBench& bench = half.bench;
+    Waveform wave = read_wrdata(half.data);
+    if (wave.time.back() < bench.stop * 0.999)
+        throw std::runtime_error("lane run ended early at " + std::to_string(wave.time.back() * 1e9) + " ns");
+    double pattern_start = bench.victim.start;
+
+    // Stage B captures on both edges of ck100, as the logic takes them
+    StageB stage;
+    stage.edge = 0;
+    double first_capture = pattern_start + trained.sampling_delay + skip_ui * ui;
+    std::vector<double> captures;
+    for (double t : crossings(wave, "ck100", vdd / 2, stage.edge))
+        if (t > first_capture)
+            captures.push_back(t);
+    Streams streams = capture(wave, stage, captures, vdd, 0.25 * vdd);
+    if (streams.marginal > 0)
+        std::fprintf(stderr, "rxlane: %zu stage B samples within a quarter of vdd of the threshold\n", streams.marginal);
+
+    // bde_k then bdo_k at every crossing, and the odd half has no offset (doc/deserialiser.rst)
+    half.alignment = align_words(streams, bench.victim.bits, {0}, 100).alignment;
+    std::fprintf(stderr, "rxlane: %s: %zu captures, offset %d, %zu bits, %zu errors\n", half.deck.c_str(),
+                 captures.size(), half.alignment.offset, half.alignment.bits, half.alignment.errors);
+
+    // Summer output at each phase's ck_e or ck_o crossing over the compared bits
+    auto bit_index = [&](double t) {
+        double position = (t - pattern_start - trained.ck_e_delay) / ui;
+        long k = std::lround(position);
+        if (std::fabs(position - k) > 0.25)
+            throw std::runtime_error("a sampling edge sits " + std::to_string(position - k) + " UI off its bit");
+        return k;
+    };
+    long first_bit = half.alignment.offset;
+    long last_bit = half.alignment.offset + static_cast<long>(half.alignment.bits) - 1;
+    ReplayStimulus replay;
+    std::size_t trace = first_trace;
+    for (const auto& phase : {std::pair<std::string, std::string>{"ck_e", "e"}, {"ck_o", "o"}}) {
+        std::vector<double> instants;
+        std::vector<int> phase_bits;
+        for (double t : crossings(wave, phase.first, vdd / 2, +1)) {
+            if (t < pattern_start)
+                continue;
+            long k = bit_index(t);
+            if (k < first_bit || k > last_bit || t + ui > wave.time.back())
+                continue;
+            int bit = bench.victim.bits.at(static_cast<std::size_t>(k));
+            half.samples.push_back(value_at(wave, "s" + phase.second + "p", t) -
+                                   value_at(wave, "s" + phase.second + "n", t));
+            half.bits.push_back(bit);
+            instants.push_back(t);
+            phase_bits.push_back(bit);
+            replay.samples.push_back({t, k, phase.second == "o"});
+        }
+        auto points = eye_traces(wave, "s" + phase.second + "p", "s" + phase.second + "n", instants, phase_bits, ui,
+                                 65, trace);
+        trace += instants.size();
+        half.eye_points.insert(half.eye_points.end(), points.begin(), points.end());
+    }
+
+    // The model replays exactly this run with noise and jitter off
+    replay.victim_bits = bench.victim.bits;
+    replay.victim_start = bench.victim.start;
+    replay.aggressor1_bits = bench.aggressor1.bits;
+    replay.aggressor1_start = bench.aggressor1.start;
+    replay.aggressor2_bits = bench.aggressor2.bits;
+    replay.aggressor2_start = bench.aggressor2.start;
+    replay.codes = bench.codes;
+    replay.sampling_delay = trained.sampling_delay;
+    half.model_samples = replay_summer(params, Link::cable, replay);
+
+    // Energy and pad mean over the compared span; the pad sees each bit a channel delay after launch
+    double t0 = pattern_start + trained.sampling_delay + first_bit * ui;
+    double t1 = pattern_start + trained.sampling_delay + last_bit * ui;
+    half.current = mean_over(wave, "ilane", t0, t1);
+    double pad_shift = delay_s(cable) - trained.sampling_delay;
+    half.pad_mean = mean_over(wave, "pad", t0 + pad_shift, t1 + pad_shift);
+}
+
 int lane() {
     double start_cpu = cpu_seconds();
     BlockRunSetup setup = signoff_setup();
@@ -94,126 +222,73 @@ int lane() {
         throw std::runtime_error("training on the model ended in FAIL (cause " + std::to_string(training.cause) +
                                  "), so the lane has no codes to run");
 
-    LaneBench bench;
-    bench.header = setup.header;
-    bench.netlist = setup.netlist;
-    bench.lane_file = fs::absolute("circuits/rx_lane.sp").lexically_normal().string();
-    bench.lane_text = setup.lane_text;
-    bench.channel_name = "cable";
-    bench.channel_text = channel_subckt(setup.cable, "cable");
-    bench.codes = training.codes;
-    bench.codes.cal = false;
-    bench.codes.short_mode = false;
+    // Two runs side by side, each from its own point of every PRBS
+    std::array<LaneHalf, 2> halves;
+    for (std::size_t h = 0; h < halves.size(); ++h) {
+        LaneBench& bench = halves[h].bench;
+        bench.header = setup.header;
+        bench.netlist = setup.netlist;
+        bench.lane_file = fs::absolute("circuits/rx_lane.sp").lexically_normal().string();
+        bench.lane_text = setup.lane_text;
+        bench.channel_name = "cable";
+        bench.channel_text = channel_subckt(setup.cable, "cable");
+        bench.codes = training.codes;
+        bench.codes.cal = false;
+        bench.codes.short_mode = false;
 
-    // Transmitters, each aggressor on a phase of its own
-    double pattern_start = lead_in_ui * ui;
-    bench.stop = lane_ui * ui;
-    bench.victim.bits = prbs(7, lane_ui);
-    bench.victim.start = pattern_start;
-    bench.aggressor1.bits = prbs(9, lane_ui);
-    bench.aggressor1.start = pattern_start + aggressor1_offset_ui * ui;
-    bench.aggressor2.bits = prbs(11, lane_ui);
-    bench.aggressor2.start = pattern_start + aggressor2_offset_ui * ui;
+        double pattern_start = lead_in_ui * ui;
+        bench.stop = half_ui * ui;
+        bench.victim.bits = prbs_from(7, victim_offsets[h], half_ui);
+        bench.victim.start = pattern_start;
+        bench.aggressor1.bits = prbs_from(9, aggressor_offsets[h], half_ui);
+        bench.aggressor1.start = pattern_start + aggressor1_offset_ui * ui;
+        bench.aggressor2.bits = prbs_from(11, aggressor_offsets[h], half_ui);
+        bench.aggressor2.start = pattern_start + aggressor2_offset_ui * ui;
 
-    // ckp crosses so that the slicers resolve at the model's sampling instant
-    bench.clock_crossing = pattern_start + trained.ckp_delay;
+        // ckp crosses so that the slicers resolve at the model's sampling instant
+        bench.clock_crossing = pattern_start + trained.ckp_delay;
 
-    std::string deck = dir + "/lane.sp", log = dir + "/lane.log", data = dir + "/lane.dat";
-    write_text(deck, lane_deck(bench, data));
-    run_ngspice(deck, log);
-    Waveform wave = read_wrdata(data);
-    if (wave.time.back() < bench.stop * 0.999)
-        throw std::runtime_error("lane run ended early at " + std::to_string(wave.time.back() * 1e9) + " ns");
+        std::string stem = dir + "/lane" + std::to_string(h + 1);
+        halves[h].deck = stem + ".sp";
+        halves[h].log = stem + ".log";
+        halves[h].data = stem + ".dat";
+        write_text(halves[h].deck, lane_deck(bench, halves[h].data));
+    }
+    run_both(halves[0], halves[1]);
 
-    // Stage B captures on both edges of ck100, as the logic takes them
-    StageB stage;
-    stage.edge = 0;
-    double first_capture = pattern_start + trained.sampling_delay + skip_ui * ui;
-    std::vector<double> captures;
-    for (double t : crossings(wave, "ck100", vdd / 2, stage.edge))
-        if (t > first_capture)
-            captures.push_back(t);
-    Streams streams = capture(wave, stage, captures, vdd, 0.25 * vdd);
-    if (streams.marginal > 0)
-        std::fprintf(stderr, "rxlane: %zu stage B samples within a quarter of vdd of the threshold\n", streams.marginal);
-
-    // bde_k then bdo_k at every crossing, and the odd half has no offset (doc/deserialiser.rst)
-    WordAlignment words = align_words(streams, bench.victim.bits, {0}, 100);
-    const Alignment& alignment = words.alignment;
-    std::fprintf(stderr, "rxlane: %zu captures, offset %d, %zu bits, %zu errors\n", captures.size(), alignment.offset,
-                 alignment.bits, alignment.errors);
-
-    // Summer output at each phase's ck_e or ck_o crossing over the compared bits
-    double ck_e_delay = trained.ck_e_delay;
-    auto bit_index = [&](double t) {
-        double position = (t - pattern_start - ck_e_delay) / ui;
-        long k = std::lround(position);
-        if (std::fabs(position - k) > 0.25)
-            throw std::runtime_error("a sampling edge sits " + std::to_string(position - k) + " UI off its bit");
-        return k;
-    };
-    long first_bit = alignment.offset;
-    long last_bit = alignment.offset + static_cast<long>(alignment.bits) - 1;
-    std::vector<double> samples;
+    // Both runs measured alike, and both eyes taken by one routine on the same bits
+    std::vector<double> samples, model_samples;
     std::vector<int> bits;
     std::vector<EyePoint> eye_points;
-    ReplayStimulus replay;
-    std::size_t trace = 0;
-    for (const auto& phase : {std::pair<std::string, std::string>{"ck_e", "e"}, {"ck_o", "o"}}) {
-        std::vector<double> instants;
-        std::vector<int> phase_bits;
-        for (double t : crossings(wave, phase.first, vdd / 2, +1)) {
-            if (t < pattern_start)
-                continue;
-            long k = bit_index(t);
-            if (k < first_bit || k > last_bit || t + ui > wave.time.back())
-                continue;
-            int bit = bench.victim.bits.at(static_cast<std::size_t>(k));
-            double value = value_at(wave, "s" + phase.second + "p", t) - value_at(wave, "s" + phase.second + "n", t);
-            samples.push_back(value);
-            bits.push_back(bit);
-            instants.push_back(t);
-            phase_bits.push_back(bit);
-            replay.samples.push_back({t, k, phase.second == "o"});
-        }
-        auto points = eye_traces(wave, "s" + phase.second + "p", "s" + phase.second + "n", instants, phase_bits, ui,
-                                 65, trace);
-        trace += instants.size();
-        eye_points.insert(eye_points.end(), points.begin(), points.end());
+    std::size_t compared = 0, errors = 0;
+    double current = 0, pad_mean = 0;
+    for (LaneHalf& half : halves) {
+        measure_half(half, trained, params, setup.cable, vdd, eye_points.size() / 65);
+        samples.insert(samples.end(), half.samples.begin(), half.samples.end());
+        model_samples.insert(model_samples.end(), half.model_samples.begin(), half.model_samples.end());
+        bits.insert(bits.end(), half.bits.begin(), half.bits.end());
+        eye_points.insert(eye_points.end(), half.eye_points.begin(), half.eye_points.end());
+        compared += half.alignment.bits;
+        errors += half.alignment.errors;
+        current += half.current / halves.size();
+        pad_mean += half.pad_mean / halves.size();
     }
     write_eye_csv(dir + "/eye.csv", eye_points);
     double eye = inner_eye(samples, bits);
-
-    // The model replays exactly this run, noise and jitter off, and both eyes are taken alike
-    replay.victim_bits = bench.victim.bits;
-    replay.victim_start = bench.victim.start;
-    replay.aggressor1_bits = bench.aggressor1.bits;
-    replay.aggressor1_start = bench.aggressor1.start;
-    replay.aggressor2_bits = bench.aggressor2.bits;
-    replay.aggressor2_start = bench.aggressor2.start;
-    replay.codes = bench.codes;
-    replay.sampling_delay = trained.sampling_delay;
-    std::vector<double> model_samples = replay_summer(params, Link::cable, replay);
     double model_eye = inner_eye(model_samples, bits);
     double eye_error = eye_agreement(model_samples, bits, samples, bits);
 
-    // Energy and pad mean over the compared span; the pad sees each bit a channel delay after launch
-    double t0 = pattern_start + trained.sampling_delay + first_bit * ui;
-    double t1 = pattern_start + trained.sampling_delay + last_bit * ui;
-    double current = mean_over(wave, "ilane", t0, t1);
-    double pad_shift = delay_s(setup.cable) - trained.sampling_delay;
-    double pad_mean = mean_over(wave, "pad", t0 + pad_shift, t1 + pad_shift);
-
     double cpu = cpu_seconds() - start_cpu;
-    figure("bits", static_cast<double>(alignment.bits));
-    figure("errors", static_cast<double>(alignment.errors));
+    figure("bits", static_cast<double>(compared));
+    figure("errors", static_cast<double>(errors));
     figure("eye_summer_mv", eye * 1e3);
     figure("eye_model_mv", model_eye * 1e3);
     figure("eye_error_pct", eye_error);
     figure("energy_pj_bit", energy_pj_per_bit(current, vdd, bit_rate));
     // magnitude, so a negative mean can't pass the row's lone max
     figure("pad_mean_mv", std::fabs(pad_mean) * 1e3);
-    figure("align_offset", alignment.offset);
+    figure("align_offset_1", halves[0].alignment.offset);
+    figure("align_offset_2", halves[1].alignment.offset);
     figure("cpu_s", cpu);
     return 0;
 }
