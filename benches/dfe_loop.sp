@@ -19,15 +19,15 @@ rckn ckns ckn 50
 * The taps only cancel post-cursors that are really there, so the source is a small
 * channel: h0 d(n) + h1 d(n-1) + h3 d(n-3). With a flat NRZ input the taps (about
 * 60 mV at the slicer) outweighed the cursor and the loop locked into even 1, odd 0.
-* h1 and h3 match tap-1 code 8 and tap-3 code 6 through the summer gain of about 1.6,
+* h1 and h3 match tap-1 code 8 and tap-3 code 6 through the summer gain of about 1.35,
 * and h0 leaves about 20 mV of overdrive. Bit edges sit midway between the sampling
 * edges (ck_e at 1.16 + 1.25k ns). Ones until 5.85 ns and zeros until 10.85 ns give
 * the settled tap levels, then the pattern 1100 makes d(n) differ from d(n-2). The
 * cursor is four times larger in the lead-in, because at ss the taps outgrow h1 and h3
 * and a 20 mV cursor let the odd slicer err while the levels were taken.
-.param h0 = 0.0125
-.param h1 = 0.026
-.param h3 = 0.0125
+.param h0 = 0.0147
+.param h1 = 0.039
+.param h3 = 0.0195
 vlead0 lead0 0 pwl(0 5 5.83n 5 5.87n -3 10.83n -3 10.87n 0)
 vpat0 pat0 lead0 pulse(-1 1 10.83n 40p 40p 1.21n 2.5n)
 vlead1 lead1 0 pwl(0 2 6.455n 2 6.495n 0)
@@ -108,21 +108,49 @@ cw_q3ob q3ob 0 10f
 cw_ck_e ck_e 0 60f
 cw_ck_o ck_o 0 60f
 
-* reference summers
-* Copies of the even summer with one tap at code 0, fed by the loop's own tap-3 or
-* tap-1 nets, so the loop output less a copy is that tap's share alone. Their d pins
-* add a few fF to qdo and q3o, which slows the loop slightly. The unused d pins are
-* held static.
-xref1 inp inn r1p r1n vdd vss vdd vss q3o q3ob
+* buffered copies of the loop's decision nets for the copies below
+* The copies' d pins on the loop's own nets slowed their edges. Four summers on q3o
+* (one in the lane) stretched the tap-3 edges to 250 ps at ss.
+ebqdo qdoc 0 qdo 0 1
+ebqdob qdobc 0 qdob 0 1
+ebqde qdec 0 qde 0 1
+ebqdeb qdebc 0 qdeb 0 1
+eb3o q3oc 0 q3o 0 1
+eb3ob q3obc 0 q3ob 0 1
+
+* tap-1 reference summer
+* A copy of the even summer with tap 1 at code 0, fed by the loop's own tap-3 net, so
+* the loop output less the copy is the tap-1 share.
+xref1 inp inn r1p r1n vdd vss vdd vss q3oc q3obc
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss
-+ vss vss nb_sum nb_dac vdd vss rx_summer
-xref3 inp inn r3p r3n qdo qdob vdd vss vdd vss
-+ vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss nb_sum nb_dac vdd vss rx_summer
 cw_r1p r1p 0 15f
 cw_r1n r1n 0 15f
-cw_r3p r3p 0 15f
-cw_r3n r3n 0 15f
+
+* tap-3 sign pair
+* Two copies of the even summer on the loop's d1, d2 and d3 nets, with tap 3 at +6 and
+* -6, so half their difference is the tap-3 share and the tap-1 step cancels. A copy
+* with tap 3 at code 0 on the loop's own input left its slicers near zero whenever
+* d(n) and d(n-3) differed. They then decided late or the other way, and their
+* kickback read as up to 10 mV of tap-3 share at ss. The pair gets 50 mV more cursor
+* than the loop, so both copies decide d(n) early and kick back alike.
+.param hk = 0.05
+ekp bigp srcp pat0 0 {hk / 2}
+ekn bign srcn pat0 0 {-hk / 2}
+rkp bigp inkp 50
+rkn bign inkn 50
+cinkp inkp 0 25f
+cinkn inkn 0 25f
+xa3 inkp inkn a3p a3n qdoc qdobc qdec qdebc q3oc q3obc
++ vss vss vdd vss vss vss vss vss vss vss vss vss vss vdd vdd vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
+xb3 inkp inkn b3p b3n qdoc qdobc qdec qdebc q3oc q3obc
++ vss vss vdd vss vss vss vss vss vss vss vss vdd vss vdd vdd vss
++ vss vss nb_sum nb_dac vdd vss rx_summer
+cw_a3p a3p 0 15f
+cw_a3n a3n 0 15f
+cw_b3p b3p 0 15f
+cw_b3n b3n 0 15f
 
 * slicer loads of the copies, on their own clock buffer to keep ck_e as in the lane
 xclkr ckp ckn ckre ckro vdd vss rx_clkbuf
@@ -130,15 +158,17 @@ cw_ckre ckre 0 60f
 cw_ckro ckro 0 60f
 xsr1d r1p r1n ckre sr1d rr1d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 xsr1e r1p r1n ckre sr1e rr1e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
-xsr3d r3p r3n ckre sr3d rr3d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
-xsr3e r3p r3n ckre sr3e rr3e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsa3d a3p a3n ckre sa3d ra3d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsa3e a3p a3n ckre sa3e ra3e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsb3d b3p b3n ckre sb3d rb3d vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
+xsb3e b3p b3n ckre sb3e rb3e vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 
 * tap shares
 eout out 0 sep sen 1
 eref1 ref1 0 r1n r1p 1
 eshare1 share1 ref1 sep sen 1
-eref3 ref3 0 r3n r3p 1
-eshare3 share3 ref3 sep sen 1
+eb3 hb3 0 b3n b3p 0.5
+eshare3 share3 hb3 a3p a3n 0.5
 
 .control
 set num_threads=1

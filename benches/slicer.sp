@@ -19,8 +19,18 @@ vpat pat 0 pulse(-1 1 0.2n 20p 20p 1.23n 2.5n)
 epat dp 0 pat 0 0
 vctr vd dp dc 0
 
-* summer output, common mode vdd - 0.4 V and 300 ohm a side
-vcm cm 0 {vdd - 0.4}
+* summer output, 300 ohm a side
+* The common mode comes from a replica of one summer load carrying half the summer's
+* current (tail and every tap), so it follows the corner as the summer does, 0.37 V
+* (ff) to 0.47 V (ss) below vdd. Its legs see about 1.3 V against 0.4 V or less in the
+* summer, so they are about 15 % fewer than half the summer's units. That matches the
+* summer at ss, the corner of the timing budget, and reads about 20 mV high at tt and ff.
+xrcm vddb cmr vss sky130_fd_pr__res_high_po_5p73 l=5
+xmcm_tail cmr nb_sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcm_tap1 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 m=13 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xmcm_tap2 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 m=7 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmcm_tap3 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.5 m=6 ad=0.371 as=0.371 pd=3.14 ps=3.14
+ecm cm 0 cmr 0 1
 einp sp cm vd 0 0.5
 einn sm cm vd 0 -0.5
 rinp sp inp 300
@@ -79,6 +89,7 @@ let nbis = 0
 let decision_ps = 0
 let latch_ps = 0
 let slicer_current_ua = 0
+let input_cm_mv = 0
 
 * passes: raw, trim +31 and -31, computed code, three refinements, thr +127 and -127,
 * then the delay run at the chosen code
@@ -178,6 +189,7 @@ while npass lt 10
     let decision_ps[0] = 1e12 * max(dec_set, dec_reset)
     let latch_ps[0] = 1e12 * max(max(lat_qrise, lat_qbfall), max(lat_qbrise, lat_qfall))
     let slicer_current_ua[0] = -1e6 * isup
+    let input_cm_mv[0] = 1000 * (vsupply - v(cmr)[0])
     destroy
   end
 
@@ -233,6 +245,7 @@ let offset_trimmed_mv = 1000 * abs(bestoff)
 let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
 let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])
 print thresh tcode
+echo "input_cm_mv = $&input_cm_mv"
 echo "decision_ps = $&decision_ps"
 echo "latch_ps = $&latch_ps"
 echo "slicer_current_ua = $&slicer_current_ua"

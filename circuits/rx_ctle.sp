@@ -8,28 +8,28 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.41 mult=2 m=2
 
 * input pair
 * lvt at 40 um, l=0.15, to leave the tails 0.4 V under a 1.14 V input common mode at ss
-xm1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+xm1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2 outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+xm2 outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cal pair
 * matched to the input pair with both gates at vcm
-xm3 outn vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+xm3 outn vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 outp vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8
+xm4 outp vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tails
 * 1 mA a side in two halves of the w=2 l=0.5 unit, one on a gate that short grounds.
 * 42 units rather than 40 because the tail sits near 0.4 V against 0.85 V in the bias diode.
-xmt1a t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21
+xmt1a t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt1b t1 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21
+xmt1b t1 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2a t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21
+xmt2a t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2b t2 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21
+xmt2b t2 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * short mode gate
@@ -40,13 +40,13 @@ xmhoff nhalf short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * tail steering
 * 40 um for a 30 mV drop at 1 mA, placed below the degeneration so it adds no resistance there
-xms1 s1 calb t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xms1 s1 calb t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xms2 s2 calb t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xms2 s2 calb t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc1 sc cal t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xmc1 sc cal t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc2 sc cal t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xmc2 sc cal t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * base degeneration
@@ -69,7 +69,7 @@ xsr1 r1p boostb_1 r1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrr2p s1 r2p vss sky130_fd_pr__res_high_po w=2.85 l=0.89
 xrr2n s2 r2n vss sky130_fd_pr__res_high_po w=2.85 l=0.89
-xsr2 r2p boostb_2 r2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2
+xsr2 r2p boostb_2 r2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * capacitor legs
@@ -83,15 +83,15 @@ xsc0n c0n boost_0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcc1p s1 c1p sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcc1n s2 c1n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xsc1p c1p boost_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2
+xsc1p c1p boost_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsc1n c1n boost_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2
+xsc1n c1n boost_1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcc2p s1 c2p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xcc2n s2 c2n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xsc2p c2p boost_2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xsc2p c2p boost_2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsc2n c2n boost_2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+xsc2n c2n boost_2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * control inverters

@@ -26,9 +26,9 @@ Xmbd_n2 qb_down rnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * The skew is deliberate. The tap-1 pair gates then cross near the top, so the
 * pair's tail does not dip and ring back into the summer outputs.
 Xmq_up q sn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 30 ps into the 40 fF of taps, flip-flop and wiring
-Xmq_dn q q_down vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a softer fall also keeps the crossing high
+Xmq_dn q q_down vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 78 ps at ss for the 80 ps budget, still soft enough to cross high
 Xmqb_up qb rn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmqb_dn qb qb_down vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmqb_dn qb qb_down vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * keeper
 Xmkq_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, every driver overpowers it tenfold

@@ -7,6 +7,9 @@ SKY130 devices of the combined ngspice library (``sky130_fd_pr__nfet_01v8``,
 with junction areas (``ad as pd ps``) on every transistor. The kit library
 sets ``scale=1u``, so ``w``, ``l``, ``ad`` and ``pd`` are written in um and um².
 For one finger of width W we use ``ad=as=0.29*W`` and ``pd=ps=2*(W+0.29)``.
+A device with ``m=N`` also carries ``mult=N``, because the kit scales its
+mismatch by 1/sqrt(l w mult) and would otherwise draw one finger's mismatch
+for all N.
 
 Supplies are ``vdd`` (1.71 to 1.89 V) and ``vss`` (0 V). Bus ports are
 written out most significant bit first with an underscore, so ``boost[2:0]``
@@ -25,7 +28,7 @@ Signal levels
    * - CTLE output, summer input
      - common mode 1.3 to 1.45 V
    * - summer output, slicer input
-     - common mode about vdd - 0.4 V
+     - common mode 0.37 V (ff) to 0.47 V (ss) below vdd
    * - slicer ``sn``, ``rn``
      - both high while ``ck`` is low; on the rising edge of ``ck`` the
        slicer pulls ``sn`` low for a 1 (``inp`` above ``inn``) and ``rn``
@@ -80,3 +83,109 @@ the rising edge of ``ck_o``. For the even summer, ``d1p/d1n`` come from the odd
 data SR latch (``q``/``qb``), ``d2p/d2n`` from its own data SR latch, and
 ``d3p/d3n`` from the ``rx_dff`` that ``ck_o`` loads with the odd data latch.
 The odd summer is wired the same way with the phases swapped.
+
+Summer gain and tap ranges
+--------------------------
+
+The taps were sized from the cursors of the first lane at CTLE code 0 on the
+cable. Each full scale must be at least 1.25 times the largest cursor that the
+tap cancels, over every corner. Rather than grow the taps to the cursors of
+the old 4 dB summer, we took the summer's gain down by about 1.3 dB with a
+shorter load (l=5), which kept its output common mode within 0.47 V of vdd at
+ss, and grew the tap units by 1.44 to 1.68 times. The cursors below are the
+first lane's, scaled by the change in the summer's gain at each corner. They
+are estimates until the lane is run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Largest cursor (mV)
+     - Required (mV)
+     - Full scale tt / ss / ff (mV)
+     - Full scale over required at ff
+   * - 1
+     - 129.5 (tt)
+     - 161.9
+     - 201.2 / 208.7 / 171.1
+     - 1.06
+   * - 2
+     - 74.2 (tt)
+     - 92.8
+     - 121.0 / 129.9 / 100.5
+     - 1.08
+   * - 3
+     - 41.4 (tt)
+     - 51.8
+     - 66.3 / 71.4 / 57.3
+     - 1.11
+
+The summer's gain is 2.69, 2.19 and 2.87 dB at tt, ss and ff and its pole
+8.6, 6.8 and 10.8 GHz (bench ``summer``, schematic). With every tap at full
+scale a summer draws 2.40 mA at tt, so the pair draws 4.8 mA against the
+5.4 mA of the energy budget. The board hop in short mode uses tap 1 only, and
+its h1 at the summer output has not been measured on this summer.
+
+Slicer timing
+-------------
+
+The slicer bench drives the slicer from 300 ohm at the summer's output common
+mode, taken from a replica of one summer load that carries the summer's
+current from the same mirrors. At ss with 20 mV of overdrive the slicer decides
+in 199.0 ps and the SR latch takes 77.4 ps, against 200 and 80 ps of the tap-1
+budget (bench ``slicer``, schematic). The bench prints both as ``decision_ps``
+and ``latch_ps``, with the common mode as ``input_cm_mv``. The faster input
+pair (w=6 l=0.18) moves the trip point less for each DAC unit, so the trim unit
+is about 11 uA and the threshold unit about 10 uA, with wider switches on the
+upper bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - Decision at 20 mV (ps)
+     - 199.0
+     - 95.4
+   * - SR latch (ps)
+     - 77.4
+     - 42.7
+   * - Trim range, smaller sign (mV)
+     - 217.6
+     - 88.6
+   * - Mean trim step (mV)
+     - 7.05
+     - 2.92
+   * - Threshold range at code 127 (mV)
+     - 332.1
+     - 255.2
+
+The trim range follows the corner by a factor of 2.5, because ``nb_dac`` is a
+plain mirror and not a replica of the slicer's input pair.
+
+Hold and offset benches
+-----------------------
+
+Two short decks cover what the block benches leave out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - What it does
+   * - ``dff_hold``
+     - ``dff_hold_margin_ps``
+     - The odd data slicer at 300 mV of overdrive, its SR latch and the
+       tap-3 flip-flop on ``ck_o``. Copies of ``rx_dff`` on ideal clocks
+       20 ps apart find how much later the clock could come before the
+       flip-flop takes the new decision. The figure is that delay, a lower
+       bound on a 20 ps grid.
+   * - ``offset_chain``
+     - ``offset_residual_mv``
+     - Termination, CTLE at its lowest code, the even summer and its data
+       and error slicers. Both slicers are trimmed with ``cal`` asserted by a
+       search over the trim code, then ``cal`` is released and the trip point
+       of each is found at the summer input. The figure is the larger of the
+       two, for one mismatch sample.

@@ -38,8 +38,10 @@ First review
      - Blocks ``model_agreement``
      - The model replays the transistor run exactly with noise and jitter
        off, and one routine measures both eyes on the same bits.
-     - ``model_agreement``; unit tests of the shared eye routine. Pending
-       as ``review_r2_eye_routine`` until the model exists.
+     - Row ``model_agreement`` (bench ``lane``, the model's replay of both
+       lane runs) at every corner; unit tests of ``inner_eye`` and
+       ``eye_agreement`` in ``model/tests/test_eye.cpp`` (equal eyes give
+       0 %, a 1.25x eye 25 %, a different stimulus is refused).
    * - R3
      - With 90 % tap-1 settling, the residue of a 180 mV step costs 22 to
        36 mVpp of eye at ss and is invisible to a model with static taps.
@@ -66,8 +68,10 @@ First review
      - ``rx_margin`` scans both eyes, keeps the smaller inner edge and
        subtracts a 16-code floor (about 51 mV). CTLE lowest-code DC gain
        at least 0 dB.
-     - Row ``ctle_dc_gain_lowest``. Logic bench cases are pending as
-       ``review_r5_logic_cases``.
+     - Row ``ctle_dc_gain_lowest``. Logic bench cases (bench ``logic``):
+       a lowest code with a 35 mV inner edge and a next code with 60 mV
+       (the next is kept), only the lower eye closed, and no code
+       qualifying (FAIL with its cause).
    * - R6
      - A 2 mV trim step gave about 48 mV of range at ff, and a 200 mV
        threshold DAC pinned dLev on the board hop.
@@ -75,8 +79,9 @@ First review
      - DAC unit current from a replica of the slicer input pair, trim
        designed for +-80 mV, threshold DAC sign and 7 bits (+-400 mV).
        dLev at full scale ends training in FAIL with its own cause.
-     - ``trim_range`` at every corner with the step printed. The board-hop
-       logic case is pending as ``review_r6_dlev_case``.
+     - ``trim_range`` at every corner with the step printed. Logic bench
+       case on the board hop with dLev at its limit (every code rejected
+       with that cause).
    * - R7
      - A PWL transmitter that starts at its first bit charges the board
        coupling capacitors to that bit's level, and with a 10 us time
@@ -98,8 +103,10 @@ First review
      - Costs margin
      - ``rx_ctrl`` asserts reset asynchronously and releases it through a
        two-stage synchroniser.
-     - Flow slack rows and a logic bench case; pending as
-       ``review_r9_reset_case``.
+     - Logic bench case releasing reset just before the first ``ck100``
+       edge, and the Icarus reset test (row ``reset_unknowns``). Recovery
+       and removal slack come with the flow, pending as
+       ``review_r9_recovery_slack``.
    * - R10
      - The stock flow timed only the typical corner.
      - Blocks the slack rows
@@ -118,9 +125,9 @@ First review
 Second review
 -------------
 
-These cases concern the logic, which is not built yet. Each rule is part of
-the logic's description in the architecture, and each case stands in
-``signoff/pending`` until the logic bench runs it.
+These cases concern the logic. Each rule is part of the logic's description
+in the architecture and in ``doc/logic.rst``, and the logic bench (bench
+``logic``, row ``logic_failures``) runs each case around the model.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +147,8 @@ the logic's description in the architecture, and each case stands in
      - ``rx_lms``, ``rx_offset_cal`` and ``rx_margin`` take the
        time-ordered bits from before the slip. The slip applies only to
        the output word and the PRBS checker.
-     - Logic bench case training at slip 1; pending as
-       ``review_s1_slip_phase``.
+     - Logic bench case training at slip 1, which must give the codes,
+       word count and margin of slip 0.
    * - S2
      - A word limit or full-scale dLev at one CTLE code ended bring-up in
        FAIL before the higher codes were tried, while the 18,432-word worst
@@ -150,8 +157,8 @@ the logic's description in the architecture, and each case stands in
      - In the CTLE loop a word limit or full-scale dLev rejects that code,
        records the cause and moves on. FAIL follows only after the top
        code.
-     - Logic bench case where code 0 times out and code 2 opens the eye;
-       pending as ``review_s2_code_timeout``.
+     - Logic bench case where code 0 times out and code 2 opens the eye
+       (REJECT shows the time-out at code 0, LOCK at code 2).
    * - S3
      - Training started at reset, before short mode could be written, and
        had no defined restart after FAIL or when the far end starts late.
@@ -159,5 +166,5 @@ the logic's description in the architecture, and each case stands in
      - The sequencer waits in IDLE after reset until a start bit is
        written. A new start from LOCK or FAIL repeats calibration and
        training in the current mode, which is locked while training runs.
-     - Logic bench cases for a start after a mode write and a restart from
-       FAIL; pending as ``review_s3_start_restart``.
+     - Logic bench cases for a start after a short-mode write and a
+       restart from FAIL.
