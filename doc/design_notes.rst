@@ -329,3 +329,186 @@ Periodic record and the cable's tail
 With a 128 UI record the cable's skin-effect tail wrapped round onto the
 precursors and moved the first one from 0.0365 to 0.0385 of the cursor. The
 record is now 1024 UI, where no figure moves by 0.001 dB against 4096 UI.
+
+Tap ranges against the cable
+----------------------------
+
+At CTLE code 0 the first lane's cursors at the summer output reached h1 150,
+h2 86 and h3 48 mV, against full scales of 143, 71 and 46 mV at ff. Growing
+the taps alone to 1.25 times those cursors took the summer to 2.3 mA and its
+output 0.53 V below vdd at ss, which left the slicers a low input common mode.
+We shortened the load from l=6 to l=5, which takes the summer's gain from
+about 4 dB to 2.7 dB at tt and scales every cursor at its output by 0.86, and
+grew the tap units by 1.44 (tap 1), 1.68 (tap 2) and 1.52 (tap 3). The full
+scales are now 201, 121 and 66 mV at tt and 171, 101 and 57 mV at ff, at least
+1.32 times the scaled cursors (bench summer, schematic). A summer draws
+2.40 mA at tt with every tap at full scale.
+
+Summer common mode in cal with the larger taps
+----------------------------------------------
+
+With the larger taps, cm_shift_mv read 17.9 mV at ss against 20 mV. In cal the
+whole 1.1 mA went through the standard-Vt dump pair, which left dump at
+0.33 V, and the DAC legs below it dropped out of saturation and lost current.
+The dump pair is now lvt (w=10) and the tap-2 and tap-3 cascodes are wider,
+which brings the shift to 0.4 mV at ss.
+
+Tap-1 settling and the tail node
+--------------------------------
+
+A tap-1 pair of w=7 read summer_settled 97.7 % at ss, and a w=12 cascode
+98.2 %, because the larger tail node dipped further at each d1 edge. The pair
+is w=5.5 and the cascode w=8, which gives 98.7, 98.8 and 98.4 % at tt, ss and
+ff. At ss the w=8 cascode runs near triode with every tap at full scale and
+costs 7 % of the tap-1 range there (209 mV).
+
+Slicer decision time at ss
+--------------------------
+
+With the summer's real output common mode at ss (0.47 V below vdd instead of
+the bench's 0.4 V), the slicer took 241 ps at 20 mV and the SR latch 84 ps,
+against 200 and 80 ps. Regeneration-side changes alone (wider tail, latch and
+buffers, smaller precharge devices) reached 222 to 231 ps. The input pair is
+now w=6 l=0.18 with a w=14 tail, w=4 latch nfets and wider buffers, and the SR
+latch pull-downs are w=5. This gives 196.6 and 77.9 ps at ss. The shorter pair
+has more gm, so each DAC unit moves the trip point less: the threshold DAC fell
+from 338 to 226 mV at ss and the trim range to 37 mV at ff. The threshold and
+trim units were doubled, or nearly, and the upper bits' switches widened,
+because at narrow widths the top legs left saturation and a larger unit gave
+little more range.
+
+Slicer bench common mode
+------------------------
+
+The slicer bench drove the slicer at vdd - 0.4 V at every corner. The summer
+sits 0.37 (ff) to 0.47 V (ss) below vdd, so the bench was fast at ss and slow
+at ff, and its trim range too large at ff. The common mode now comes from a
+replica of one summer load carrying the summer's current from the same
+mirrors, which matches the summer bench within 1 mV at ff.
+
+Tap-3 settling (dfe_tap3_settled 96.6, 70.8, 94.5 %)
+-----------------------------------------------------
+
+The old figure mixed a deck fault and a circuit fault. The deck took the tap-3
+share as the loop summer less a copy with tap 3 at code 0 on the same input.
+That copy's output sat near zero whenever d(n) and d(n-3) differed, so its
+slicers decided late or the other way and kicked back unlike the loop's. With
+the copy's slicers moved to ck_e and given SR latches, the error of the share
+at ss fell from 16.6 to 6.4 mV. The deck now takes half the difference of two
+copies with tap 3 at +6 and -6, fed 50 mV more cursor so both decide d(n)
+early and alike, and driven from buffered copies of the loop's decision nets
+so that the loop's nets carry the lane's load only. On that deck the old
+rx_dff still reads 84.2 % at ss: it switched q3o only about 250 ps before the
+even sample, with slow edges, and its qb lags q by a gate, so the two cross
+low whenever q falls and the tap-3 pair's tail dips. rx_dff now has a larger
+local clock buffer and slave gate, and strong pull-ups on both outputs so each
+rising output leads and the outputs cross high. dfe_tap3_settled reads 99.8,
+99.0 and 99.2 % at tt, ss and ff (bench dfe_loop, schematic).
+
+rx_dff hold at 300 mV overdrive (R8)
+------------------------------------
+
+The new deck dff_hold drives the odd data slicer at 300 mV and clocks copies of
+rx_dff 20 ps apart on ideal clocks. At ff the flip-flop still takes the old
+decision with the clock 93 ps later than ck_o (dff_hold_margin_ps), and the
+decision changes 92 ps after ck_o.
+
+Mismatch of devices written with m alone
+----------------------------------------
+
+The kit scales mismatch by 1/sqrt(l w mult). Devices written with ``m=N`` but
+no ``mult`` drew the mismatch of a single finger, and the first offset chain
+run read up to 52.9 mV. Every ``m=N`` in ``rx_ctle``, ``rx_summer`` and
+``rx_bias`` now carries ``mult=N`` as well, which leaves the nominal circuit
+unchanged.
+
+Offset calibration does not see the CTLE pair
+---------------------------------------------
+
+The offset chain deck (R4) trims each slicer with cal asserted and reads the
+offset at the summer input with cal released. Over 10 samples at tt the
+residual ran from 0.1 to 17.5 mV, so one sample misses 12 mV. In cal the CTLE
+tail moves to the matched cal pair, so the input pair's and its tail's offsets
+are never seen by the trim. Shorting the CTLE inputs in cal, with the input
+pair kept on, is the likely fix and has not been tried.
+
+Trim sign against the logic
+---------------------------
+
+The block runs found that a positive trim code (sign bit 0) lowered the trip
+point at every corner, while the offset calibration steps the trim up when a
+slicer gives too many ones. The sign-0 legs drew from ``dacp``, which the clock
+switch ties to the inp side, so they acted like a larger inp. Calibration on
+the model saturated the trim at once. The sign switches now steer sign 0 to
+``dacn``, so a positive code raises the trip point.
+
+Pulse record of the block runs
+------------------------------
+
+The first block runs kept 25 ns of each response, and the cable's pulse still
+held 1.57 mV (0.69 % of its peak) at the end. The model takes a response as
+zero outside its record, so a cut tail flatters the eye, and it now refuses a
+victim pulse that lies above 0.5 % of its peak at either end. The block runs
+keep 60 ns on a 10 ps grid, from an ac run with a 10 MHz step.
+
+Block-run pulses from small-signal runs
+---------------------------------------
+
+Eight CTLE codes as eight transient instances cost minutes, and ngspice's
+expansion time grows with the square of the device count for the kit's models
+(4 slicers took 5 s, 16 took 76 s). Each channel therefore gets one deck with
+one front end: an ac run of all eight codes and transient windows of 5 ns at
+codes 0, 2, 5 and 7, whose difference from the small-signal pulse is applied
+as a large-signal correction (interpolated for the other codes). On the board
+hop in short mode the transient peak is about 30 % below the small-signal one
+(362 against 506 mV at tt), which these corrections carry. Against the lane's
+own pulse run at tt the result agrees within 1 to 2 mV away from the clock
+edges.
+
+Model details
+-------------
+
+An error slicer inside the 20 mV latch band is resolved at random in the
+model, because forcing it wrong pushed dLev away from the level that it tracks.
+The band does not apply in cal, where the trim loop would otherwise wander
+inside it. A link that ends in FAIL reports a margin of 0, because the bathtub
+of its last codes could have passed the row. The statistical eye leaves out
+DFE error propagation: with tap 1 at 80 mV against an h0 of 120 mV, a
+bit-by-bit count gave 3.7 times the estimated rate at a high noise level.
+
+Margin scan by successive approximation
+---------------------------------------
+
+A linear scan down from +dLev cost about 3 words a code, because a new
+threshold takes that long to show in the words, so a closed board-hop eye
+needed about 280 words an eye and broke the 512-word limit. ``rx_margin`` now
+finds each inner edge with 7 probes of at most 20 words, 280 words in all.
+
+Logic timing at 100 MHz
+-----------------------
+
+A first estimate at ss_100C_1v60 (Yosys and OpenROAD's repair_design, no
+placement) gave -13.8 ns. The long paths were the time-out compare feeding the
+reject logic and the LMS, calibration, PRBS and margin adders each in series
+with a second adder. The time-out compare is now made a cycle ahead, each adder
+stage is split over two cycles, and the start pulses to the other modules are
+registered. The same estimate then gave +1.4 ns.
+
+Icarus and the state decodes
+----------------------------
+
+In Icarus 13 an enum compared with a package constant inside a port connection
+turned the same compare in a continuous assignment into X, which showed as
+``cal`` = X in the reset test. ``rx_seq`` now exports its state decodes as
+plain signals.
+
+Lane runs on KLU, in two halves
+-------------------------------
+
+The lane at ff took 40 minutes of wall time in CI against its 45-minute limit.
+KLU gives the same waveform as SPARSE to the last digit of the eye (tt, 120 UI
+and 360 UI) in about half the CPU. A 40 ps step limit moved the eye by 2.8 %
+and a looser reltol with it was slower at ff, so the step stays at 20 ps. The
+280 compared bits are now split over two runs of 222 UI side by side, whose
+victims start 64 bits apart in PRBS7, so each run carries its own lead-in and
+settling and the wall time is about two thirds of one long run.

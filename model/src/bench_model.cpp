@@ -159,6 +159,22 @@ int run_model_bench(const BlockParams& params, const std::string& folder) {
     }
     figure("train_words", static_cast<double>(longest));
     figure("links_locked", locked);
+
+    // Tap full scales against the cursors they cancel at CTLE code 0, each link at its own
+    // sampling instant; taps 2 and 3 are off in short mode, so only the cable counts for them
+    double largest_h1 = 0, largest_h2 = 0, largest_h3 = 0;
+    for (const TrainedLink& trained : links) {
+        CursorSet h = sample_response(link_responses(params, trained.link).victim[0], trained.sampling_delay, params.ui);
+        largest_h1 = std::max(largest_h1, std::fabs(h.at(1)) / (trained.link == Link::cable ? params.tap1.back()
+                                                                                               : params.tap1_short.back()));
+        if (trained.link == Link::cable) {
+            largest_h2 = std::fabs(h.at(2)) / params.tap2.back();
+            largest_h3 = std::fabs(h.at(3)) / params.tap3.back();
+        }
+    }
+    figure("tap1_headroom", 1 / largest_h1);
+    figure("tap2_headroom", 1 / largest_h2);
+    figure("tap3_headroom", 1 / largest_h3);
     if (!training_csv || !bathtub_csv)
         throw std::runtime_error("model bench: writing the CSV files failed");
 
