@@ -78,12 +78,15 @@ clean:
 # lane at the typical corner
 LANE_DIR := $(BUILD)/signoff/rx.sim.lane/spec/lane/tt
 
-# signoff sim exits non-zero while a lane row has no figure yet (model agreement),
-# so the lane's own figures decide here
+# signoff sim exits non-zero while a row of the lane is missed, so the lane's own figures decide here
 lane: $(SETUP_STAMP) all
 	-signoff sim signoff/rx.toml lane --corner tt
-	@grep -q '^errors = ' $(LANE_DIR)/command.log || { echo "lane: no figures in $(LANE_DIR)/command.log"; exit 1; }
-	@grep -E '^(bits|errors|eye_summer_mv|energy_pj_bit) = ' $(LANE_DIR)/command.log
+	@grep -q '^train_locked = ' $(LANE_DIR)/command.log || { echo "lane: no training in $(LANE_DIR)/command.log"; exit 1; }
+	@echo "== training on the model"
+	@grep -E '^(train_locked|train_words|trained_boost|trained_tap[123][eo]|trained_threshold[eo]|sampling_delay_ps) = ' $(LANE_DIR)/command.log
+	@grep -q '^errors = ' $(LANE_DIR)/command.log || { echo "lane: no lane figures in $(LANE_DIR)/command.log"; exit 1; }
+	@echo "== transistor lane"
+	@grep -E '^(bits|errors|eye_summer_mv|eye_model_mv|eye_error_pct|energy_pj_bit|pad_mean_mv) = ' $(LANE_DIR)/command.log
 	python3 doc/plots/eye.py $(LANE_DIR)/eye.csv $(BUILD)/lane_eye_tt.png
 	@echo "eye plot: $(BUILD)/lane_eye_tt.png"
 

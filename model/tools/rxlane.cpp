@@ -276,14 +276,19 @@ int lane() {
     write_eye_csv(dir + "/eye.csv", eye_points);
     double eye = inner_eye(samples, bits);
     double model_eye = inner_eye(model_samples, bits);
-    double eye_error = eye_agreement(model_samples, bits, samples, bits);
 
     double cpu = cpu_seconds() - start_cpu;
     figure("bits", static_cast<double>(compared));
     figure("errors", static_cast<double>(errors));
     figure("eye_summer_mv", eye * 1e3);
     figure("eye_model_mv", model_eye * 1e3);
-    figure("eye_error_pct", eye_error);
+
+    // A closed transistor eye has no agreement figure, and its row then fails as unmeasured
+    try {
+        figure("eye_error_pct", eye_agreement(model_samples, bits, samples, bits));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "rxlane: no eye_error_pct: %s\n", error.what());
+    }
     figure("energy_pj_bit", energy_pj_per_bit(current, vdd, bit_rate));
     // magnitude, so a negative mean can't pass the row's lone max
     figure("pad_mean_mv", std::fabs(pad_mean) * 1e3);
