@@ -108,20 +108,20 @@ let hcode[7] = 127
 let hcode[8] = -127
 while npass lt 10
   if npass = 1
-    let centre[1] = thresh[0] - 0.08
-    let centre[2] = thresh[0] + 0.08
+    let centre[1] = thresh[0] + 0.08
+    let centre[2] = thresh[0] - 0.08
   end
   if npass = 3
-    let step = (thresh[2] - thresh[1]) / 62
-    let tcode[3] = floor(thresh[0] / step + 0.5)
+    let step = (thresh[1] - thresh[2]) / 62
+    let tcode[3] = floor(-thresh[0] / step + 0.5)
   end
   if npass eq 4
-    let tcode[4] = best + floor(bestoff / step + 0.5)
+    let tcode[4] = best - floor(bestoff / step + 0.5)
   end
   * The first code of either sign moves the threshold by several steps, so the
   * last refinements walk one code at a time from the best code so far.
   if npass ge 5
-    let tcode[npass] = best + 1 - 2 * (bestoff lt 0)
+    let tcode[npass] = best - 1 + 2 * (bestoff lt 0)
   end
   if npass ge 7
     let tcode[npass] = 0
@@ -240,7 +240,7 @@ end
 
 let offset_raw_mv = 1000 * thresh[0]
 let trim_step_mv = 1000 * step
-let trim_range_mv = 1000 * min(thresh[0] - thresh[1], thresh[2] - thresh[0])
+let trim_range_mv = 1000 * min(thresh[1] - thresh[0], thresh[0] - thresh[2])
 let offset_trimmed_mv = 1000 * abs(bestoff)
 let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
 let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])

@@ -1,4 +1,4 @@
-* rx_slicer: strongarm with current-dac trim and threshold
+* rx_slicer: strongarm with a current-dac trim and a threshold pair
 .subckt rx_slicer inp inn ck sn rn trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 thr_7 thr_6 thr_5 thr_4 thr_3 thr_2 thr_1 thr_0 nb_dac vdd vss
 
 * input pair
@@ -40,7 +40,7 @@ Xmhinvp thrb thr_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 * The holders keep dacp and dacn at vdd while ck is low and carry the leg currents meanwhile,
 * so every leg node is already at its working voltage when ck rises. Reset to ground instead,
 * each active bit dumped its own node charge onto xp or xn and the trim was not monotonic.
-Xmckp xp ck dacp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to 350 uA at threshold full scale
+Xmckp xp ck dacp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to 340 uA at trim full scale
 Xmckn xn ck dacn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmhdp dacp ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its drop at the leg current is part of the dac step
 Xmhdn dacn ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,44 +74,114 @@ Xmtsn4 tsn4 trimb tc4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 Xmtbp4 dacp trim_4 tsp4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmtbn4 dacn trim_4 tsn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* threshold dac legs
-* The slicer answers a large one-sided current faster than linearly, and the holder drop adds
-* to that, so a long unit (l=0.8) brings code 127 near 400 mV at the cost of small steps near zero.
-* The unit is w=1.0 because the faster input pair halved the threshold a unit gives, and the
-* upper bits' switches are twice as wide so their legs stay in saturation at full scale.
-Xmhc0 hc0 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit leg, about 10 uA at tt
-Xmhsn0 hsn0 thrb hc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhsp0 hsp0 thr_7 hc0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbn0 dacn thr_0 hsn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbp0 dacp thr_0 hsp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhc1 hc1 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-Xmhsn1 hsn1 thrb hc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhsp1 hsp1 thr_7 hc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbn1 dacn thr_1 hsn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbp1 dacp thr_1 hsp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhc2 hc2 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-Xmhsn2 hsn2 thrb hc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhsp2 hsp2 thr_7 hc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbn2 dacn thr_2 hsn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbp2 dacp thr_2 hsp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhc3 hc3 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-Xmhsn3 hsn3 thrb hc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhsp3 hsp3 thr_7 hc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbn3 dacn thr_3 hsn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhbp3 dacp thr_3 hsp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmhc4 hc4 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-Xmhsn4 hsn4 thrb hc4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmhsp4 hsp4 thr_7 hc4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmhbn4 dacn thr_4 hsn4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmhbp4 dacp thr_4 hsp4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmhc5 hc5 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-Xmhsn5 hsn5 thrb hc5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xmhsp5 hsp5 thr_7 hc5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xmhbn5 dacn thr_5 hsn5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xmhbp5 dacp thr_5 hsp5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xmhc6 hc6 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
-Xmhsn6 hsn6 thrb hc6 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sized for the bit current
-Xmhsp6 hsp6 thr_7 hc6 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmhbn6 dacn thr_6 hsn6 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmhbp6 dacp thr_6 hsp6 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* threshold dac
+* The threshold is a static voltage on a second input pair that matches the first and
+* shares its tail, so the trip point sits where inp - inn equals vtn - vtp and both pairs
+* compress alike at any threshold. Each bit has two half legs steered between the two
+* loads, so the load current and the common mode stay the same at every code.
+Xmthp xp vtp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the input pair, which keeps the threshold linear
+Xmthn xn vtn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrthc vdd vtc vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ puts the common mode about 0.42 V below vdd, near the summer's
+Xrthp vtc vtp vss sky130_fd_pr__res_high_po w=0.69 l=3.85 $ 2.34 kohm, 3.2 mV a code with the 0.68 uA half leg
+Xrthn vtc vtn vss sky130_fd_pr__res_high_po w=0.69 l=3.85
+Xcthp vtp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF against kickback, small enough that a new code settles within one clock
+Xcthn vtn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* bit 0
+Xmhib0 thb0 thr_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip0 thb0 thr_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca0 ha0 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half leg, about 0.68 uA at tt
+Xmhcb0 hb0s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhan0 hax0 thr_0 ha0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switches, since a half leg carries at most 44 uA
+Xmhas0 vtn thr_7 hax0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap0 vtp thb0 ha0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq0 vtp thrb ha0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp0 hbx0 thr_0 hb0s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs0 vtp thrb hbx0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn0 vtn thb0 hb0s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq0 vtn thr_7 hb0s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 1
+Xmhib1 thb1 thr_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip1 thb1 thr_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca1 ha1 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+Xmhcb1 hb1s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2
+Xmhan1 hax1 thr_1 ha1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas1 vtn thr_7 hax1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap1 vtp thb1 ha1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq1 vtp thrb ha1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp1 hbx1 thr_1 hb1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs1 vtp thrb hbx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn1 vtn thb1 hb1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq1 vtn thr_7 hb1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 2
+Xmhib2 thb2 thr_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip2 thb2 thr_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca2 ha2 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+Xmhcb2 hb2s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4
+Xmhan2 hax2 thr_2 ha2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas2 vtn thr_7 hax2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap2 vtp thb2 ha2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq2 vtp thrb ha2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp2 hbx2 thr_2 hb2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs2 vtp thrb hbx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn2 vtn thb2 hb2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq2 vtn thr_7 hb2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 3
+Xmhib3 thb3 thr_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip3 thb3 thr_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca3 ha3 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+Xmhcb3 hb3s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8
+Xmhan3 hax3 thr_3 ha3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas3 vtn thr_7 hax3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap3 vtp thb3 ha3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq3 vtp thrb ha3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp3 hbx3 thr_3 hb3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs3 vtp thrb hbx3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn3 vtn thb3 hb3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq3 vtn thr_7 hb3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 4
+Xmhib4 thb4 thr_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip4 thb4 thr_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca4 ha4 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
+Xmhcb4 hb4s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16
+Xmhan4 hax4 thr_4 ha4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas4 vtn thr_7 hax4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap4 vtp thb4 ha4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq4 vtp thrb ha4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp4 hbx4 thr_4 hb4s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs4 vtp thrb hbx4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn4 vtn thb4 hb4s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq4 vtn thr_7 hb4s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 5
+Xmhib5 thb5 thr_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip5 thb5 thr_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca5 ha5 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
+Xmhcb5 hb5s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32 mult=32
+Xmhan5 hax5 thr_5 ha5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas5 vtn thr_7 hax5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap5 vtp thb5 ha5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq5 vtp thrb ha5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp5 hbx5 thr_5 hb5s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs5 vtp thrb hbx5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn5 vtn thb5 hb5s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq5 vtn thr_7 hb5s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 6
+Xmhib6 thb6 thr_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhip6 thb6 thr_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xmhca6 ha6 nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
+Xmhcb6 hb6s nb_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=64 mult=64
+Xmhan6 hax6 thr_6 ha6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhas6 vtn thr_7 hax6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhap6 vtp thb6 ha6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhaq6 vtp thrb ha6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbp6 hbx6 thr_6 hb6s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbs6 vtp thrb hbx6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbn6 vtn thb6 hb6s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmhbq6 vtn thr_7 hb6s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends rx_slicer

@@ -45,9 +45,9 @@ The bench sinks 100 uA out of ``iref`` into ``rx_bias``. Each of
 ``nb_ctle``, ``nb_sum`` and ``nb_dac`` is the gate voltage at which an
 ``nfet_01v8`` of w=2 l=0.5 (one finger) in saturation carries 25 uA at the
 typical corner. A block sets its currents by mirroring with l=0.5 and a
-width in proportion. The slicer's threshold DAC is the exception: its unit
-of about 4 uA uses w=0.42 l=0.8, because a shorter unit of that current would
-be below the kit's minimum width.
+width in proportion. The slicer's threshold DAC is the exception: its half
+leg of about 0.68 uA uses w=0.42 l=6, because a unit of that current at l=0.5
+would be below the kit's minimum width.
 
 Codes and signs
 ---------------
@@ -66,7 +66,7 @@ Codes are sign and magnitude with the sign bit on top.
        lowers ``outp - outn`` by the magnitude times the tap step and a 0
        raises it, so sign 0 cancels a positive post-cursor
    * - ``trim[5:0]``
-     - sign 0 acts as a positive voltage added to ``inp - inn``
+     - sign 0 moves the trip point up, as a larger ``inn`` would
    * - ``thr[7:0]``
      - sign 0 with magnitude m moves the decision threshold to
        ``inp - inn = +m`` steps; the data slicers hold it at zero
@@ -132,37 +132,88 @@ Slicer timing
 The slicer bench drives the slicer from 300 ohm at the summer's output common
 mode, taken from a replica of one summer load that carries the summer's
 current from the same mirrors. At ss with 20 mV of overdrive the slicer decides
-in 199.0 ps and the SR latch takes 77.4 ps, against 200 and 80 ps of the tap-1
+in 181.1 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
 budget (bench ``slicer``, schematic). The bench prints both as ``decision_ps``
-and ``latch_ps``, with the common mode as ``input_cm_mv``. The faster input
-pair (w=6 l=0.18) moves the trip point less for each DAC unit, so the trim unit
-is about 11 uA and the threshold unit about 10 uA, with wider switches on the
-upper bits.
+and ``latch_ps``, with the common mode as ``input_cm_mv``. The trim is a
+current DAC into the StrongARM's integrating nodes with a unit of about 11 uA,
+and wider switches on the upper bits.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
      - ff
    * - Decision at 20 mV (ps)
-     - 199.0
-     - 95.4
+     - 134.9
+     - 181.1
+     - 92.2
    * - SR latch (ps)
-     - 77.4
-     - 42.7
+     - 59.9
+     - 77.6
+     - 42.9
    * - Trim range, smaller sign (mV)
-     - 217.6
-     - 88.6
+     - 186.5
+     - 246.5
+     - 91.7
    * - Mean trim step (mV)
-     - 7.05
-     - 2.92
-   * - Threshold range at code 127 (mV)
-     - 332.1
-     - 255.2
+     - 6.11
+     - 7.98
+     - 3.05
+   * - Threshold at code +127 (mV)
+     - 375.2
+     - 428.9
+     - 338.8
+   * - Mean threshold step (mV)
+     - 2.96
+     - 3.39
+     - 2.67
+   * - Slicer and SR latch supply current (uA)
+     - 513
+     - 489
+     - 551
 
-The trim range follows the corner by a factor of 2.5, because ``nb_dac`` is a
+The trim range follows the corner by a factor of 2.7, because ``nb_dac`` is a
 plain mirror and not a replica of the slicer's input pair.
+
+Threshold DAC
+-------------
+
+The error slicer must reach above the largest data level that the LMS can
+ask for, which is about 230 mV on the cable and 370 mV on the board hop at tt.
+A current DAC into the integrating nodes could not do this with even steps:
+the trip point grew faster than the current as the input pair steered, so the
+first cut reached 335 mV at tt and 255 mV at ff in the slicer bench, with steps
+of about 0.3 mV near zero.
+
+We now set the threshold as a voltage. A second pair, a copy of the input pair,
+shares the tail and drains into ``xp`` and ``xn``, with its gates on ``vtp``
+and ``vtn``. The currents balance where ``inp - inn`` equals ``vtn - vtp``, and
+since both pairs see the same source and about the same common mode they
+compress alike, so the trip point follows the DAC voltage up to full scale. The
+voltage comes from two 2.34 kohm loads below a shared 1.2 kohm resistor from
+``vdd``. Bit k has two half legs of 2^k units of 0.68 uA. At a bit of 0 one
+half leg goes to each load, and at a bit of 1 both go to the load that the sign
+selects, so the total load current is constant (174 uA) and the common mode
+stays about 0.42 V below ``vdd`` at every code. Each gate node has only 35 fF
+of MIM capacitance against kickback, because a new code must settle within one
+clock in the model's block runs (the time constant is about 0.1 ns). The price
+is the 174 uA of each slicer, also in the data slicers, and the drain
+capacitance of the second pair on ``xp`` and ``xn``. The second pair's current
+discharges the integrating nodes sooner, so the decision is faster than with the
+input pair alone.
+
+For example code +64 moves the second half leg of bit 6 from ``vtn`` to
+``vtp``, so ``vtp`` carries 128 units more than ``vtn``. That is
+128 x 0.68 uA x 2.34 kohm = 204 mV, so the slicer should trip at
+``inp - inn`` = +204 mV. The model's block runs, which drive the slicer from 400 ohm and 50 fF
+and move the input every clock, find the threshold at code 127 at 412, 501 and
+339 mV at tt, ss and ff, against 375, 429 and 339 mV in the slicer bench. The
+threshold therefore depends by up to 17 % on how the input is driven, and the
+lane's own summer drive decides which figure holds. On the board hop the LMS
+holds dLev at 108 to 114 codes at tt and ff, so full scale sits about 12 %
+above the largest data level in the model.
 
 Hold and offset benches
 -----------------------

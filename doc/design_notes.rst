@@ -512,3 +512,54 @@ and a looser reltol with it was slower at ff, so the step stays at 20 ps. The
 280 compared bits are now split over two runs of 222 UI side by side, whose
 victims start 64 bits apart in PRBS7, so each run carries its own lead-in and
 settling and the wall time is about two thirds of one long run.
+
+Threshold DAC could not reach the data level
+--------------------------------------------
+
+On the model every CTLE code was rejected with dLev at full scale on both
+links. The current DAC into the StrongARM's integrating nodes compressed as
+the input pair steered, so it reached only 167 mV at tt and 127 mV at ff, with
+steps of about 0.3 mV near zero, while the data level at the summer output is
+about 200 mV on the cable and 360 mV on the board hop. The threshold is now
+set by a second input pair, a copy of the first on the same tail, whose gates
+sit on a voltage DAC of two res_high_po loads steered by binary current legs.
+Both pairs see the same source and common mode and compress alike, so the
+threshold is linear to full scale: 375, 429 and 339 mV at tt, ss and ff in
+steps of 2.7 to 3.4 mV (bench slicer). The second pair also made the decision
+at ss faster (181 against 199 ps). The DAC costs 174 uA a slicer.
+
+Slicer bench read the trim range negative
+-----------------------------------------
+
+After the trim sign was turned round, the slicer bench's search still assumed
+the old sign and printed a trim range of -120 mV. The bench's search centres,
+refinement and range now follow the new sign.
+
+DAC gate capacitance and the model's threshold table
+----------------------------------------------------
+
+The block runs allow one clock to settle after a threshold code change. With
+130 fF on each DAC gate node the model's table read 458 mV at code 127 (tt)
+against the bench's 413 mV, and with 0.5 pF the search at ss ran off its
+window. With 35 fF (about 0.1 ns) the bench and the block runs agree at ff
+(339 mV both). At tt and ss they still differ by up to 17 % (375 against 412,
+429 against 501 mV), because the slicer's input is driven differently in the
+two decks.
+
+Cable eye at 1e-12 closed at the lowest CTLE code
+-------------------------------------------------
+
+Both links train to LOCK at every corner, and the cable locks at CTLE code 0
+with a margin of 8 to 16 codes over the floor, but its statistical eye at
+1e-12 is closed there, so hmargin_cable reads 0. The cable's pulse at code 0
+keeps a long tail beyond tap 3: its cursors from h4 on add up to 205 mV
+against an h0 of 227 mV at tt (187 against 199 mV at ff). The margin scan sees
+only a few thousand samples, in which that tail sums to far less than its
+worst case, so it reads an inner edge of about 90 mV and the sequencer keeps
+code 0. At codes 5 to 7 the tail is less than half as large and the model's
+eye opens (0.36 UI at code 7, ff). No floor value separates the codes, since
+the scan's inner edges at codes 0 and 7 differ by only a few codes. A
+low-frequency shelf in the CTLE at its lowest code (a zero at 30 to 60 MHz
+with 2 to 4 dB, within the 2 dB peaking row at 800 MHz) took the code-0 half
+eye to 120 to 160 mV in a filter check on the tt pulse, and has not been
+tried in transistors.
