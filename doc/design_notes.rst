@@ -560,6 +560,6 @@ code 0. At codes 5 to 7 the tail is less than half as large and the model's
 eye opens (0.36 UI at code 7, ff). No floor value separates the codes, since
 the scan's inner edges at codes 0 and 7 differ by only a few codes. A
 low-frequency shelf in the CTLE at its lowest code (a zero at 30 to 60 MHz
-with 2 to 4 dB, within the 2 dB peaking row at 800 MHz) took the code-0 half
-eye to 120 to 160 mV in a filter check on the tt pulse, and has not been
-tried in transistors.
+with 2 to 4 dB) took the code-0 half eye to 120 to 160 mV in a filter check on
+the tt pulse. It adds to that code's peaking at 800 MHz over DC, now -0.3 dB at
+ss against at most 2 dB, and has not been tried in transistors.
