@@ -267,3 +267,9 @@ The summer and loop benches drive the summer at a fixed 1.375 V, so these runs
 do not show what the CTLE's output common mode costs. It leaves the summer's
 1.3 to 1.45 V input window at ss (1.278 V) and ff (1.570 V), and it is left as
 it is until a block or lane run shows a cost.
+
+The slicer changed after these runs: its threshold now comes from a second
+input pair on a voltage DAC. That changes the slicer's decision time and its
+kickback, so the slicer and ``dfe_loop`` figures above are those of the
+earlier slicer, and ``make corners`` has not been rerun on the present one.
+Each open item stands in ``signoff/pending``.

@@ -168,3 +168,57 @@ in the architecture and in ``doc/logic.rst``, and the logic bench (bench
        training in the current mode, which is locked while training runs.
      - Logic bench cases for a start after a short-mode write and a
        restart from FAIL.
+
+Review of the first lane
+------------------------
+
+The first lane (every block in transistors, PRBS7 over the cable with both
+aggressors, codes picked by hand) was read netlist by netlist with its block
+runs and its CI figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``dfe_tap3_settled`` read 96.6, 70.8 and 94.5 % at tt, ss and ff. The
+       deck separated a 20 mV tap-3 step with a reference summer whose own
+       slicers sat near zero and kicked back unlike the loop's, and the old
+       ``rx_dff`` also switched late with outputs that crossed low.
+     - Blocks ``eye_summer_slow``
+     - The deck takes half the difference of two copies with tap 3 at +6
+       and -6 on a larger cursor; ``rx_dff`` has a faster slave and strong
+       pull-ups.
+     - Row ``dfe_tap3_settled`` at every corner (bench ``dfe_loop``).
+   * - L2
+     - Tap full scales of 143, 71 and 46 mV at ff against cable cursors of
+       144, 81 and 46 mV at CTLE code 0, so every tap sat at full scale at ff.
+     - Costs eye at ff
+     - A lower summer load (gain down 1.3 dB) and larger tap units.
+     - Rows ``tap1_headroom``, ``tap2_headroom`` and ``tap3_headroom``
+       (bench ``model``, full scale over the cursor at every corner, at
+       least 1.25) and ``tap2_range``, ``tap3_range`` (bench ``summer``).
+   * - L3
+     - The slicer decided in 232 ps and the SR latch took 84 ps at ss,
+       against 200 and 80 ps of the tap-1 budget.
+     - Blocks ``dfe_tap1_settled`` at the crossed corners
+     - A shorter input pair, wider tail, latch and buffers, and stronger SR
+       latch pull-downs.
+     - Rows ``slicer_decision_slow`` and ``srlatch_slow`` (bench
+       ``slicer``); ``dfe_tap1_settled``; the crossed corners of
+       ``doc/crossed_corners.rst``.
+   * - L4
+     - The bench clock sat at the centre of the raw pulse, about 70 ps late
+       for the DFE summer.
+     - Costs eye
+     - The model places the clock at the centre of the equalised eye (the
+       largest h0 less every cursor outside the taps' reach) and moves it to
+       the bathtub's centre where the eye at 1e-12 is open; the lane uses
+       that phase.
+     - The lane bench prints ``sampling_delay_ps``; ``model_agreement`` at
+       every corner.
