@@ -563,3 +563,15 @@ low-frequency shelf in the CTLE at its lowest code (a zero at 30 to 60 MHz
 with 2 to 4 dB) took the code-0 half eye to 120 to 160 mV in a filter check on
 the tt pulse. It adds to that code's peaking at 800 MHz over DC, now -0.3 dB at
 ss against at most 2 dB, and has not been tried in transistors.
+
+Slicer offset after trim with the threshold pair
+------------------------------------------------
+
+With the threshold pair in the slicer, the bench's 30 mismatch samples at tt
+left sample 23 at 13.7 mV after trim (raw offset -39.4 mV, trim code 12,
+7.0 mV steps there) and sample 21 at 11.6 mV, against 12 mV; the row read
+1.88 mV before. The second pair adds its own mismatch, and the raw offsets
+reach 39 mV against about 20 mV before. A residual above half a step also
+means that the search or the trim's steps at mid codes are not what the bench
+assumes. The cause is not traced yet, and the row stands in
+``signoff/pending``.

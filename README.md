@@ -3,77 +3,125 @@
 Pohdri is the receive half of a 1.6 Gb/s NRZ SerDes lane in SKY130 at 1.8 V
 (±5 %, −40 to 125 °C), built as IP for an accelerator chip that links boards
 over a 1.5 m twinax cable and neighbouring chips over a short board hop. It
-takes the pad pair to the deserialised bits at 200 Mb/s on sixteen lines,
-with half-rate clocking at 800 MHz from a bench clock. The analog path is
-hand-written ngspice subcircuits on the SKY130 PDK, one block a file in
-`circuits/`. The training logic, the bit-by-bit model and the layout of the
-summer come later; their rows stand in `signoff/pending`.
+takes the pad pair to a 16-bit word at 100 MHz, with half-rate clocking at
+800 MHz from a bench clock. The analog path is hand-written ngspice
+subcircuits on the SKY130 PDK, one block a file in `circuits/`. The logic that
+finishes the deserialisation and trains the lane is SystemVerilog in `rtl/`,
+and a bit-by-bit C++ model in `model/` runs around the Verilated logic. The
+layout of the summer, the stock-flow run of the logic, short mode on
+transistors and the datasheet come later; their rows stand in
+`signoff/pending`.
 
-Equalisation is DFE-first. The CTLE starts at its lowest boost and the three
-DFE taps cancel the post-cursors, so the CTLE adds only the boost that the
-taps can't give.
+Equalisation is DFE-first. The sequencer starts at the lowest CTLE code and
+keeps the first code whose adapted margin is positive, so the three DFE taps
+cancel the post-cursors and the CTLE adds only the boost that the taps can't
+give.
 
 ```
  padp -- rx_pad --+                        +-- rx_summer E --+-- rx_slicer DE -- rx_srlatch --+-- tap-1 to summer O, tap-2 to E
  padn -- rx_pad --+-- rx_term -- rx_ctle --+                 +-- rx_slicer EE -- rx_srlatch   +-- rx_dff (ck_e) -- tap-3 to O
                                            +-- rx_summer O --+-- rx_slicer DO -- rx_srlatch --+-- (the same, phases swapped)
                                                              +-- rx_slicer EO -- rx_srlatch
- 4 slicer streams, 800 Mb/s -- rx_des2 x4 (stage A, 400 MHz) -- rx_des2 x8 (stage B, 200 MHz) -- 16 lines to the logic
+ 4 slicer streams, 800 Mb/s -- rx_des2 x4 (stage A, 400 MHz) -- rx_des2 x8 (stage B, 200 MHz) -- rx_ctrl: last 1:2, 8:16 gearbox, training
  ckp/ckn (800 MHz, bench) -- rx_clkbuf -- ck_e, ck_o -- rx_div2 -- 400, 200 and 100 MHz clocks
  iref (100 uA, bench) -- rx_bias -- every block
 ```
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) in the CI run
-of `make check` on a clean clone, in the bench named in the last column.
-The lane rows are on the cable with two aggressor pairs and hand-picked codes.
-The lane is a noiseless transient of 360 UI, so its zero errors prove no
-error rate: they are 280 compared bits at each corner. A dash marks a corner
-at which the row is not run.
+Every figure comes from the last CI run of `make check` on a clean clone,
+in the bench named in the table. "Schematic" figures are ngspice runs of the
+transistor netlists (no block is drawn yet); "model" figures come from the
+bit-by-bit model on the block runs of the same corner. The lane rows are on
+the cable with both aggressor pairs, with the codes that the logic found on
+the model at that corner. The lane is a noiseless transient of two runs of
+222 UI side by side, so its zero errors prove no error rate: they are 288
+compared bits at each corner. The model's margins are estimates at 1e-12 with
+the noise and jitter stated below. A dash marks a corner at which the row is
+not judged.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | `lane` |
-| Bits compared | at least 254 | 280 | 280 | 280 | `lane` |
-| Vertical eye at the summer output (mVppd) | at least 80 at ss | 203.1 | 233.6 | 147.7 | `lane` |
-| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 9.41 | 8.50 | 10.26 | `lane` |
-| Mean differential pad voltage (mV) | at most 10 | 1.98 | 2.13 | 1.83 | `lane` |
-| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | – | 9.03 | – | `ctle` |
-| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | – | -0.30 | – | `ctle` |
-| CTLE DC gain, lowest code (dB) | at least 0 at ss | – | 4.33 | – | `ctle` |
-| Tap-1 range (mV) | at least 120 | 160.5 | 171.0 | 143.1 | `summer` |
-| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | `summer` |
-| Summer output pole (GHz) | at least 4 at ss | 8.03 | 6.38 | 10.02 | `summer` |
-| Tap-1 settled 210 ps after the latch edge (%) | at least 98 | 98.96 | 98.74 | 99.12 | `summer` |
-| Summer common mode, cal against use (mV) | at most 20 | 3.4 | 8.3 | 1.2 | `summer` |
-| Slicer trim range (mV) | at least 50 | 112.4 | 149.2 | 64.4 | `slicer` |
-| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 1.88 | – | – | `slicer` |
-| Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | `term` |
-| Stage A least setup or hold margin (ps) | at least 200 | 469.0 | 427.3 | 497.8 | `stage_a` |
-| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.80 | 98.26 | 98.93 | `dfe_loop` |
-| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 96.57 | 70.78 | 94.51 | `dfe_loop`, missed |
-| Horizontal margins, model agreement, DFT, logic and flow | | | | | pending |
+| Row | Limit | tt | ss | ff | Bench | From |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | `lane` | schematic |
+| Bits compared | at least 254 | 288 | 288 | 288 | `lane` | schematic |
+| Vertical eye at the summer output (mVppd) | at least 80 at ss | 168.4 | 185.5 | 121.5 | `lane` | schematic |
+| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 11.35 | 10.29 | 12.35 | `lane` | schematic |
+| Mean differential pad voltage (mV) | at most 10 | 2.03 | 2.18 | 1.87 | `lane` | schematic |
+| Eye of the model against the lane (%) | at most 20 | 32.7 | 30.4 | 57.5 | `lane` | model and schematic |
+| Horizontal margin at 1e-12, cable (UI) | at least 0.15 | 0.000 | 0.000 | 0.000 | `model` | model |
+| Horizontal margin at 1e-12, board hop, short mode (UI) | at least 0.15 | 0.856 | 0.851 | 0.848 | `model` | model |
+| Training words, the longer link | at most 20,000 (stretch) | 1009 | 1025 | 1042 | `model` | model |
+| Links trained to LOCK on the model | 2 | 2 | 2 | 2 | `model` | model |
+| Tap-1 full scale over h1 at code 0 | at least 1.25 | 1.65 | 1.57 | 1.60 | `model` | schematic |
+| Tap-2 full scale over h2 at code 0 | at least 1.25 | 1.74 | 1.74 | 1.65 | `model` | schematic |
+| Tap-3 full scale over h3 at code 0 | at least 1.25 | 1.55 | 1.57 | 1.53 | `model` | schematic |
+| Bessel channel, loss at Nyquist over half-Nyquist after post-cursor removal (dB) | 5.3 to 7.3 (published 6.3) | 6.21 | – | – | `dft` | model |
+| Failed checks of the logic bench | 0 | 0 | – | – | `logic` | model and RTL |
+| Cases of the logic bench | at least 6 | 16 | – | – | `logic` | model and RTL |
+| Outputs unknown after reset (Icarus) | 0 | 0 | – | – | `logic` | RTL |
+| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | – | 9.04 | – | `ctle` | schematic |
+| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | – | -0.29 | – | `ctle` | schematic |
+| CTLE DC gain, lowest code (dB) | at least 0 at ss | – | 4.33 | – | `ctle` | schematic |
+| Tap-1 range (mV) | at least 120 | 201.2 | 208.7 | 171.1 | `summer` | schematic |
+| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | `summer` | schematic |
+| Tap-2 range (mV) | at least 92.8 | 121.0 | 129.9 | 100.5 | `summer` | schematic |
+| Tap-3 range (mV) | at least 51.8 | 66.3 | 71.4 | 57.3 | `summer` | schematic |
+| Summer output pole (GHz) | at least 4 at ss | 8.61 | 6.80 | 10.81 | `summer` | schematic |
+| Tap-1 settled 210 ps after the latch edge (%) | at least 98 | 98.73 | 98.85 | 98.40 | `summer` | schematic |
+| Summer common mode, cal against use (mV) | at most 20 | 0.41 | 0.38 | 1.07 | `summer` | schematic |
+| Slicer trim range (mV) | at least 50 | 186.5 | 246.5 | 91.7 | `slicer` | schematic |
+| Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 13.70 | – | – | `slicer` | schematic |
+| Slicer decision at 20 mV overdrive (ps) | at most 200 at ss | 134.9 | 181.1 | 92.2 | `slicer` | schematic |
+| SR latch delay (ps) | at most 80 at ss | 59.9 | 77.6 | 42.9 | `slicer` | schematic |
+| Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | `term` | schematic |
+| Stage A least setup or hold margin (ps) | at least 200 | 438.5 | 383.6 | – | `stage_a` | schematic |
+| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.68 | 99.52 | – | `dfe_loop` | schematic |
+| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 99.69 | 99.13 | – | `dfe_loop` | schematic |
+| rx_dff hold margin at 300 mV overdrive (ps) | at least 0 at ff | – | – | 91 | `dff_hold` | schematic |
+| Offset after calibration, CTLE, summer and slicer, worst of 30 samples (mV) | at most 12 | 6.4 | – | – | `offset_chain` | schematic |
 
 ![Summer-output eye at tt](doc/plots/lane_eye_tt.png)
 
 The eye above is the differential summer output around each phase's sampling
-instant over the 280 compared bits of `make lane` at tt (schematic, made by
-`doc/plots/eye.py` from the lane's `eye.csv`). The channels' loss and FEXT
-are in `doc/plots/channel_loss.png` (from `make plots`).
+instant over the 288 compared bits of both lane runs at tt, with the trained
+codes (schematic, CI run of `make check`, made by `doc/plots/eye.py` from the
+lane's `eye.csv`). The channels' loss and FEXT are in
+`doc/plots/channel_loss.png`, the DFT before and after post-cursor removal in
+`doc/plots/dft.png` (bench `dft`), and the training trace and the bathtub of
+both links in `doc/plots/training.png` and `doc/plots/bathtub.png` (model on
+`tests/cases/tt.params`, the block runs at tt).
+
+![Bathtub of both links, model at tt](doc/plots/bathtub.png)
+
+### What is not met
+
+The cable trains to LOCK at CTLE code 0 at every corner, where its eye at
+1e-12 is closed (`hmargin_cable` reads 0). The cursors beyond tap 3 add up to
+about 205 mV against an h0 of 227 mV at tt, and the margin scan sees too few
+samples to tell code 0 from the higher codes that open the eye. The model's
+eye also lies 30 to 58 % above the transistor lane's (`model_agreement`),
+with the lane's data level about 9 % below the model's h0. Calibration leaves
+up to 17.5 mV of offset when the CTLE's own pair is included (R4), the
+slicer's offset after trim reaches 13.7 mV in one of its 30 mismatch samples
+since the threshold pair was added, and two rows miss at crossed corners. Each stands in `signoff/pending` with its
+figure, and `doc/design_notes.rst` gives what is known of the cause.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs what the project uses, builds the programs, runs the whole transistor lane at the typical corner and prints bits, errors, eye and energy. It writes an eye plot to `build/lane_eye_tt.png`. |
-| `make check` | The test command. Installs and builds, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
-| `make plots` | Remakes the committed channel plot. |
+| `make lane` | Installs what the project uses, builds the programs, runs the lane bench at the typical corner and prints the training on the model, then the transistor lane's bits, errors, eye, model agreement and energy. It writes an eye plot to `build/lane_eye_tt.png`. |
+| `make check` | The test command. Installs and builds, lints the logic, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
+| `make logic` | The logic bench around the model, the Icarus unit tests and the Icarus reset test, on `tests/cases/tt.params`. |
+| `make cases` | Remakes `tests/cases/tt.params` from the model bench's block runs at tt. Run it after any circuit change. |
+| `make corners` | Each block's shortest bench at the crossed corners of `doc/crossed_corners.rst` (not part of CI). |
+| `make plots`, `make model_plots PARAMS=FILE` | Remake the committed channel plot, and the training and bathtub plots from a parameter file. |
 | `make clean` | Removes `build/`. |
 
-Both commands install apt and pip packages on a fresh machine (after
-`apt-get update`), so they run as root. ngspice and `signoff` are tools of the
-machine image, and setup fails if either is missing.
+Both `make lane` and `make check` install apt and pip packages on a fresh
+machine (after `apt-get update`), so they run as root. ngspice, Verilator,
+Icarus Verilog and `signoff` are tools of the machine image, and setup fails
+if one is missing. FFTW and Eigen come from Debian's packages.
 
 ## Sign-off
 
@@ -84,15 +132,46 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of unmet rows and unbuilt parts, with a
 reason for each.
 
-## Codes of the lane run
+## How the lane is trained
 
-Until the training logic and the model exist, the lane program `rxlane` picks
-the codes itself from its own block runs at each corner, as a designer would.
-It takes the lowest CTLE code, zero-forces taps 1 to 3 from the pulse
-response at the summer output, sets the error-slicer threshold to the cursor
-and leaves the trims at zero. The specification asks for the codes that the
-logic finds on the model, so this is a stand-in, and it is said so in the
-lane's log.
+At each corner the lane bench (`rxlane lane`) and the model bench
+(`rxlane model`) first run the block simulations through signoff's netlists:
+the pulse response at the summer output for every CTLE code on the cable and
+on the board hop in short mode, the victim's response to each aggressor, the
+tap, trim and threshold DAC tables, the slicers' trip points and decision
+time, the share of each tap step settled at the sampling edge and the clock
+buffer's delay. The model then resets the Verilated `rx_ctrl`, writes start
+(and short mode on the board hop) and feeds it word by word until LOCK or
+FAIL. The lane takes the codes that the logic holds at LOCK and the clock
+phase at the centre of the model's bathtub, runs the transistor lane, and the
+model replays that exact run with noise and jitter off, so that one routine
+measures both eyes on the same bits (`eye_error_pct`).
+
+## The model's assumptions
+
+The model's eye and margins are estimates, not measurements. It assumes
+2 mV rms Gaussian noise at each slicer input, 1.5 ps rms Gaussian clock
+jitter applied through the slope of the signal, and a minimum latch overdrive
+of 20 mV, inside which a data decision is taken as wrong. Noise, jitter and
+the aggressors' bits come from fixed seeds. The front end is represented by
+its pulse responses, which the block runs take from small-signal runs with a
+large-signal correction measured at four CTLE codes. The statistical eye
+leaves out DFE error propagation and the slicers' kickback on the summer.
+`doc/model.rst` gives the equations.
+
+## Lane length and CI time
+
+The lane bench runs its 288 compared bits as two runs of 222 UI side by side,
+each with a 32 UI lead-in at zero differential, about 12 UI of channel delay
+and 32 UI for the taps and stage B to fill. The victims start 64 bits apart in
+PRBS7, so together the two runs cover every bit of the pattern at least
+twice. The decks run on KLU with a 20 ps step limit. On the same tt deck KLU
+gave the SPARSE solver's eye to the last digit in half the CPU time, and a
+40 ps step moved the eye by 2.8 %. A timed 82 UI run at ss (32 UI lead-in and
+50 pattern UI) took 217 s of CPU, and pattern UIs cost 2.6 s each at ss and
+3.4 s at ff. Before sign-off the whole lane chain at ff (block runs, training
+and both runs) took 27 minutes of wall time on this 8-core machine while
+other runs shared it, so the bench is given 55 minutes. CITIME
 
 ## Layout of the repository
 
@@ -100,22 +179,11 @@ lane's log.
 |---|---|
 | `circuits/` | One block a file, and `rx_lane.sp` that joins them with estimated wire loads |
 | `benches/` | ngspice decks of the blocks, each rerunnable by hand |
-| `model/` | Channels, the lane program `rxlane` and its measurement code, with unit tests |
-| `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `pending` |
-| `doc/` | Block interfaces, deserialiser, design review, design notes and plots with their generators |
-| `tests/` | `bringup/` (behavioural stand-ins for closing the lane), `cases/`, `fixtures/` and `faults/` |
+| `rtl/` | The logic, one module a file |
+| `tb/` | The logic bench around the model, the Icarus reset test and unit tests |
+| `model/` | Channels, DFT, block runs, the bit-by-bit model and statistical eye, the lane program `rxlane`, with unit tests |
+| `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `summer.limits.toml`, and `pending` |
+| `doc/` | Block interfaces, deserialiser, logic, model, crossed corners, design review, design notes and plots with their generators |
+| `tests/` | `cases/` (inputs the project writes), `faults/` (the planted patches) and `bringup/` (behavioural stand-ins used to close the first lane) |
 | `tools/` | Set-up and CI scripts |
-
-## Lane length and CI time
-
-The lane runs 360 UI: a 32 UI lead-in at zero differential, 32 UI for the
-taps and the deserialiser to settle, and 280 compared bits, a little over the
-254 (two PRBS7 periods) that the specification asks for. A timed 50 UI run of
-the lane deck at ss took 113 s of CPU time with the 20 ps step limit, so the
-whole lane is about 14 minutes of CPU at ss. In two CI runs on 8 cores the
-lane at ff, the longest chain, took 19.7 and 21.5 minutes of wall time (about
-1200 s of CPU), so the bench is given 45 minutes, about twice that. The whole
-CI run on a clean clone took 20.5 minutes on 8 cores, within the 30 minutes
-aimed at. The lane program prints its own CPU seconds (`cpu_s` and
-`cpu_s_per_bit`), and `make check` prints each bench's wall time after the
-verdict.
+| `mk/` | Make rules of the logic and the crossed corners |
