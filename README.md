@@ -103,8 +103,9 @@ eye also lies 30 to 58 % above the transistor lane's (`model_agreement`),
 with the lane's data level about 9 % below the model's h0. Calibration leaves
 up to 17.5 mV of offset when the CTLE's own pair is included (R4), the
 slicer's offset after trim reaches 13.7 mV in one of its 30 mismatch samples
-since the threshold pair was added, and two rows miss at crossed corners. Each stands in `signoff/pending` with its
-figure, and `doc/design_notes.rst` gives what is known of the cause.
+since the threshold pair was added, and two rows miss at crossed corners.
+Each stands in `signoff/pending` with its figure, and `doc/design_notes.rst`
+gives what is known of the cause.
 
 ## Commands
 
@@ -142,8 +143,10 @@ tap, trim and threshold DAC tables, the slicers' trip points and decision
 time, the share of each tap step settled at the sampling edge and the clock
 buffer's delay. The model then resets the Verilated `rx_ctrl`, writes start
 (and short mode on the board hop) and feeds it word by word until LOCK or
-FAIL. The lane takes the codes that the logic holds at LOCK and the clock
-phase at the centre of the model's bathtub, runs the transistor lane, and the
+FAIL. The lane takes the codes that the logic holds at LOCK and the model's
+clock phase, which is the centre of the equalised pulse (the largest h0 less
+every cursor outside the taps' reach), moved to the bathtub's centre where the
+eye at 1e-12 is open. It runs the transistor lane, and the
 model replays that exact run with noise and jitter off, so that one routine
 measures both eyes on the same bits (`eye_error_pct`).
 
@@ -167,7 +170,7 @@ and 32 UI for the taps and stage B to fill. The victims start 64 bits apart in
 PRBS7, so together the two runs cover every bit of the pattern at least
 twice. The decks run on KLU with a 20 ps step limit. On the same tt deck KLU
 gave the SPARSE solver's eye to the last digit in half the CPU time, and a
-40 ps step moved the eye by 2.8 %. A timed 82 UI run at ss (32 UI lead-in and
+40 ps step moved the eye of a 120 UI run by 2.8 %. A timed 82 UI run at ss (32 UI lead-in and
 50 pattern UI) took 217 s of CPU, and pattern UIs cost 2.6 s each at ss and
 3.4 s at ff. Before sign-off the whole lane chain at ff (block runs, training
 and both runs) took 27 minutes of wall time on this 8-core machine while
