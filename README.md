@@ -74,11 +74,11 @@ not judged.
 | Slicer decision at 20 mV overdrive (ps) | at most 200 at ss | 134.9 | 181.1 | 92.2 | `slicer` | schematic |
 | SR latch delay (ps) | at most 80 at ss | 59.9 | 77.6 | 42.9 | `slicer` | schematic |
 | Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | `term` | schematic |
-| Stage A least setup or hold margin (ps) | at least 200 | 438.5 | 383.6 | – | `stage_a` | schematic |
-| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.68 | 99.52 | – | `dfe_loop` | schematic |
-| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 99.69 | 99.13 | – | `dfe_loop` | schematic |
+| Stage A least setup or hold margin (ps) | at least 200 | 438.5 | 383.6 | 475.1 | `stage_a` | schematic |
+| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.68 | 99.52 | 99.52 | `dfe_loop` | schematic |
+| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 99.69 | 99.13 | 99.24 | `dfe_loop` | schematic |
 | rx_dff hold margin at 300 mV overdrive (ps) | at least 0 at ff | – | – | 91 | `dff_hold` | schematic |
-| Offset after calibration, CTLE, summer and slicer, worst of 30 samples (mV) | at most 12 | 6.4 | – | – | `offset_chain` | schematic |
+| Offset after calibration, CTLE, summer and slicer, worst of 30 samples (mV) | at most 12 | 29.2 | – | – | `offset_chain` | schematic |
 
 ![Summer-output eye at tt](doc/plots/lane_eye_tt.png)
 
@@ -101,7 +101,8 @@ about 205 mV against an h0 of 227 mV at tt, and the margin scan sees too few
 samples to tell code 0 from the higher codes that open the eye. The model's
 eye also lies 30 to 58 % above the transistor lane's (`model_agreement`),
 with the lane's data level about 9 % below the model's h0. Calibration leaves
-up to 17.5 mV of offset when the CTLE's own pair is included (R4), the
+up to 29.2 mV of offset when the CTLE's own pair is included (R4, 10 of 30
+samples above 12 mV), the
 slicer's offset after trim reaches 13.7 mV in one of its 30 mismatch samples
 since the threshold pair was added, and two rows miss at crossed corners.
 Each stands in `signoff/pending` with its figure, and `doc/design_notes.rst`
