@@ -575,3 +575,11 @@ reach 39 mV against about 20 mV before. A residual above half a step also
 means that the search or the trim's steps at mid codes are not what the bench
 assumes. The cause is not traced yet, and the row stands in
 ``signoff/pending``.
+
+Stale fault patch
+-----------------
+
+The tap-1 leg fault was written before ``mult=N`` joined ``m=N`` in the
+summer, so in the first full run its patch no longer applied and signoff
+counted the fault as an error. The patch is now made against the present
+summer, and on a copy it takes ``tap1_bits`` from 5 to 0 (bench summer, tt).
