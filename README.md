@@ -180,9 +180,9 @@ other runs shared it, so the bench is given 55 minutes.
 The whole CI run is well over the 30 minutes aimed at. In the CI run of this
 release on a clean clone (8 cores), setup and build took about 6 minutes and
 signoff's spec check 47 minutes (2,815 s) of wall time, with the lanes at
-about 20 to 27 minutes each beside the slicer bench's and the offset chain's
+up to 28 minutes each (ff) beside the slicer bench's and the offset chain's
 30 mismatch samples, which take several minutes of CPU each. The faults then
-rerun the logic bench, the summer deck and the model bench. The whole run's
+rerun the logic bench, the summer deck and the model bench (618 s). The whole run's
 CPU does not fit 120 minutes on a 2-core machine, and this stands in
 `signoff/pending`. The lane program prints its own CPU seconds (`cpu_s`), and
 `make check` prints each bench's wall time after the verdict.
