@@ -47,9 +47,8 @@ constexpr std::array<long, 2> aggressor_offsets{0, 300};
 // stage B latency and leaves the DFE a few bits to fill its taps
 constexpr int skip_ui = 32;
 
-// Aggressor phases against the victim's bit edges, the same in the model's replay
-constexpr double aggressor1_offset_ui = 0.37;
-constexpr double aggressor2_offset_ui = 0.71;
+// Aggressor phases against the victim's bit edges, as the model's statistical eye takes them
+const Transmitters transmitters{};
 
 double cpu_seconds() {
     double total = 0;
@@ -91,7 +90,7 @@ struct LaneHalf {
     double pad_mean = 0;
 };
 
-// Bits order .. of a PRBS from its offset'th bit on
+// count bits of a PRBS from its bit number offset on
 std::vector<int> prbs_from(int order, long offset, long count) {
     auto bits = prbs(order, static_cast<std::size_t>(offset + count));
     return {bits.begin() + offset, bits.end()};
@@ -241,9 +240,9 @@ int lane() {
         bench.victim.bits = prbs_from(7, victim_offsets[h], half_ui);
         bench.victim.start = pattern_start;
         bench.aggressor1.bits = prbs_from(9, aggressor_offsets[h], half_ui);
-        bench.aggressor1.start = pattern_start + aggressor1_offset_ui * ui;
+        bench.aggressor1.start = pattern_start + transmitters.aggressor1_offset_ui * ui;
         bench.aggressor2.bits = prbs_from(11, aggressor_offsets[h], half_ui);
-        bench.aggressor2.start = pattern_start + aggressor2_offset_ui * ui;
+        bench.aggressor2.start = pattern_start + transmitters.aggressor2_offset_ui * ui;
 
         // ckp crosses so that the slicers resolve at the model's sampling instant
         bench.clock_crossing = pattern_start + trained.ckp_delay;
