@@ -93,10 +93,10 @@ cck400i ck400i 0 20f
 cck400q ck400q 0 20f
 
 * wire loads as in the lane
-cw_sep sep 0 15f
-cw_sen sen 0 15f
-cw_sop sop 0 15f
-cw_son son 0 15f
+cw_sep sep 0 5f
+cw_sen sen 0 5f
+cw_sop sop 0 5f
+cw_son son 0 5f
 cw_qde qde 0 15f
 cw_qdeb qdeb 0 15f
 cw_qdo qdo 0 15f

@@ -78,6 +78,10 @@ let which = 0
 let qd_now = 0
 let qe_now = 0
 let first = vector(2)
+let nbis = 0
+let reuse = 0
+let data_mid = vector(9)
+let error_q = vector(9)
 
 * trim search with cal asserted
 * Both slicers are searched at once for the code where the decision at zero input
@@ -146,29 +150,47 @@ end
 * trip points at the summer input with cal released
 * Bisection on the offset source, 9 steps over +-60 mV for each slicer in turn.
 * A positive mid raises the summer input, so a one means the trip point is lower.
+* The data slicer's runs also keep the error slicer's decision. The error slicer's
+* search takes it for as long as it visits the same offsets, since a second run
+* there would be the same circuit at the same input.
 alter vcal dc = 0
 let which = 0
 while which lt 2
   let lov = -0.06
   let hiv = 0.06
-  repeat 9
+  let nbis = 0
+  while nbis lt 9
     let mid = (lov + hiv) / 2
-    let bit = -mid / 2
-    alter vofp dc = bit
-    alter vofn dc = bit
-    tran 5p 1.1n
-    if which eq 0
-      meas tran qfound find v(qd) at=1.05n
-    else
-      meas tran qfound find v(qe) at=1.05n
+    let reuse = 0
+    if which eq 1
+      if mid eq data_mid[nbis]
+        let reuse = 1
+      end
     end
-    let qlast = qfound
-    destroy
+    if reuse eq 1
+      let qlast = error_q[nbis]
+    else
+      let bit = -mid / 2
+      alter vofp dc = bit
+      alter vofn dc = bit
+      tran 5p 1.1n
+      if which eq 0
+        meas tran qfound find v(qd) at=1.05n
+        meas tran qother find v(qe) at=1.05n
+        let data_mid[nbis] = mid
+        let error_q[nbis] = qother
+      else
+        meas tran qfound find v(qe) at=1.05n
+      end
+      let qlast = qfound
+      destroy
+    end
     if qlast gt half
       let hiv = mid
     else
       let lov = mid
     end
+    let nbis = nbis + 1
   end
   let resid[which] = (lov + hiv) / 2
   let which = which + 1

@@ -63,6 +63,9 @@ xlat sn rn q qb vdd vss rx_srlatch
 cq q 0 30f
 cqb qb 0 30f
 
+* the kit's switch, 1 in a mismatch sample
+.csparam mismatch = mc_mm_switch
+
 .control
 set num_threads=1
 let vsupply = @vsup[dc]
@@ -85,6 +88,9 @@ let step = 0
 let best = 0
 let bestoff = 1
 let npass = 0
+let passes = 10
+let measured = 0 * vector(10)
+let seen = 0
 let nbis = 0
 let decision_ps = 0
 let latch_ps = 0
@@ -106,7 +112,14 @@ let tcode[1] = 31
 let tcode[2] = -31
 let hcode[7] = 127
 let hcode[8] = -127
-while npass lt 10
+
+* A sample is judged on the trimmed offset alone, so it stops after the trim
+* passes and leaves the threshold and delay runs to the corner runs.
+if mismatch gt 0
+  let passes = 7
+end
+
+while npass lt passes
   if npass = 1
     let centre[1] = thresh[0] + 0.08
     let centre[2] = thresh[0] - 0.08
@@ -211,6 +224,29 @@ while npass lt 10
       end
     end
   end
+
+  * repeated code
+  * Passes 3 to 6 bisect the same window at threshold code 0, so a trim code that
+  * one of them has measured takes that trip point in place of a second, identical
+  * bisection.
+  if npass ge 4
+    if npass lt 7
+      if nbis lt 12
+        let seen = 3
+        while seen lt npass
+          if measured[seen] gt 0
+            if tcode[seen] eq tcode[npass]
+              let lo = thresh[seen]
+              let hi = thresh[seen]
+              let nbis = 12
+            end
+          end
+          let seen = seen + 1
+        end
+      end
+    end
+  end
+
   while nbis lt 12
     let mid = (lo + hi) / 2
     alter vctr dc = mid
@@ -224,6 +260,7 @@ while npass lt 10
       let lo = mid
     end
     let nbis = nbis + 1
+    let measured[npass] = 1
   end
   let thresh[npass] = (lo + hi) / 2
 
@@ -245,16 +282,20 @@ let offset_trimmed_mv = 1000 * abs(bestoff)
 let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
 let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])
 print thresh tcode
-echo "input_cm_mv = $&input_cm_mv"
-echo "decision_ps = $&decision_ps"
-echo "latch_ps = $&latch_ps"
-echo "slicer_current_ua = $&slicer_current_ua"
+if mismatch eq 0
+  echo "input_cm_mv = $&input_cm_mv"
+  echo "decision_ps = $&decision_ps"
+  echo "latch_ps = $&latch_ps"
+  echo "slicer_current_ua = $&slicer_current_ua"
+end
 echo "offset_raw_mv = $&offset_raw_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_code = $&best"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
-echo "thr_step_mv = $&thr_step_mv"
-echo "thr_range_mv = $&thr_range_mv"
+if mismatch eq 0
+  echo "thr_step_mv = $&thr_step_mv"
+  echo "thr_range_mv = $&thr_range_mv"
+end
 .endc
 .end

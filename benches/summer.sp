@@ -65,9 +65,9 @@ xdut inp inn outp outn d1p d1n d2p d2n d3p d3n
 * two slicers, clock held low so the load is the precharge-phase input
 xsl1 outp outn vss sl1 rl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
 xsl2 outp outn vss sl2 rl2 vss vss vss vss vss vss vss vss vss vss vss vss vss vss nb_dac vdd vss rx_slicer
-* wiring to the slicers
-cwp outp vss 15f
-cwn outn vss 15f
+* route from the summer's pins to the slicers, about 40 um of metal 3
+cwp outp vss 5f
+cwn outn vss 5f
 
 .control
 set num_threads=1

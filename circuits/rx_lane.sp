@@ -84,10 +84,12 @@ cw_inp inp vss 10f
 cw_inn inn vss 10f
 cw_ctp ctp vss 25f
 cw_ctn ctn vss 25f
-cw_sep sep vss 15f
-cw_sen sen vss 15f
-cw_sop sop vss 15f
-cw_son son vss 15f
+* Summer outputs: the drawn summer carries its own wiring, so only the route from its
+* pins to the two slicers stays, about 40 um of metal 3.
+cw_sep sep vss 5f
+cw_sen sen vss 5f
+cw_sop sop vss 5f
+cw_son son vss 5f
 cw_qde qde vss 15f
 cw_qdeb qdeb vss 15f
 cw_qdo qdo vss 15f

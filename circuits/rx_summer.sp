@@ -68,15 +68,16 @@ xm_tap1n outn tap1_gn tap1_tail vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=
 * through the outputs.
 xm_tap1_sign_inv_n tap1_5b tap1_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm_tap1_sign_inv_p tap1_5b tap1_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 1 and 2 um, about 10 ps into the pair gate
-xm_tap1_gp_sn tap1_gp tap1_5b d1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tap1_gp_sp tap1_gp tap1_5 d1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tap1_gp_xn tap1_gp tap1_5 d1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tap1_gp_xp tap1_gp tap1_5b d1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tap1_gn_sn tap1_gn tap1_5b d1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tap1_gn_sp tap1_gn tap1_5 d1n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tap1_gn_xn tap1_gn tap1_5 d1p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_tap1_gn_xp tap1_gn tap1_5b d1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 and 4 um, because the drawn pair gate carries about 8 fF of wiring on top of
+* its own gate and 1 and 2 um left the tap-1 step 93.6 % settled at tt (extracted)
+xm_tap1_gp_sn tap1_gp tap1_5b d1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tap1_gp_sp tap1_gp tap1_5 d1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_tap1_gp_xn tap1_gp tap1_5 d1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tap1_gp_xp tap1_gp tap1_5b d1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_tap1_gn_sn tap1_gn tap1_5b d1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tap1_gn_sp tap1_gn tap1_5 d1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_tap1_gn_xn tap1_gn tap1_5 d1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tap1_gn_xp tap1_gn tap1_5b d1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tap-1 cascode and cal
 * w=8 keeps the tail node small for settling. At ss the cascode runs near
@@ -123,6 +124,8 @@ xm_tap2p outp tap2_gp tap2_tail vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=
 xm_tap2n outn tap2_gn tap2_tail vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * tap-2 sign
+* 1 and 2 um, because the same latch drives tap 1 of the other summer, and 2 and
+* 4 um here took that tap's loop from 98.6 to 97.6 % settled at ss (extracted)
 xm_tap2_sign_inv_n tap2_4b tap2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm_tap2_sign_inv_p tap2_4b tap2_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm_tap2_gp_sn tap2_gp tap2_4b d2p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

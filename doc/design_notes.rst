@@ -583,3 +583,69 @@ The tap-1 leg fault was written before ``mult=N`` joined ``m=N`` in the
 summer, so in the first full run its patch no longer applied and signoff
 counted the fault as an error. The patch is now made against the present
 summer, and on a copy it takes ``tap1_bits`` from 5 to 0 (bench summer, tt).
+
+Dummies that LVS kept
+---------------------
+
+The first drawing closed the input pair and the DAC diffusions with dummy
+fingers whose gates went to ``vss`` while their sources and drains sat on the
+tail or a leg node. LVS drops only a device that is shorted on every terminal,
+so it counted four extra transistors. Each dummy's gate now joins its own
+diffusion (the tail, or the leg node at the end of a DAC), which holds it off
+just the same.
+
+Capacitor stacks that touched
+-----------------------------
+
+The ``dump_gate`` and ``cas`` capacitors reach their nets through a via stack
+down to the net's lowest track, and both nets have that track in the same
+channel. With both stacks at one x, the two ``met3`` risers overlapped and
+shorted the nets, which LVS reported as a missing capacitor. Each capacitor now
+has its own stack column.
+
+Summer outputs on the first drawing
+-----------------------------------
+
+The first drawing gave every net a track in each channel it touched, sorted by
+name, and took every net between channels on a ``met3`` column at the right
+edge. The extraction gave ``outp`` and ``outn`` 57 fF of wiring each, 18.7 fF
+of it between the two, and 92 fF on each tap-1 pair gate. The columns now stand
+near their pins, nets whose spans don't overlap share a track, and the critical
+nets get their own tracks beside their row with wider spacing. The outputs now
+carry about 25 to 28 fF each and the tap gates about 8 to 10 fF (extracted,
+``signoff extract signoff/summer.toml``).
+
+Tap steps slowed by the drawn gate wiring
+-----------------------------------------
+
+On the schematic the tap-1 step of the summer bench is 98.8 % settled 210 ps
+after the latch edge at tt. The first extraction of the drawn summer gave
+87 %, with the output 13 % past its final value at the sample and a slow tail
+behind it. Taking the wiring capacitance off chosen nets in a copy of the
+extracted netlist (summer bench, tt) put the cause on the tap-1 pair gates:
+without their wiring the step settles to 98.3 %, without the outputs' wiring it
+stays at 87.5 %. The sign gates drive those gates through about 3 to 5 kohm,
+and the drawn gate net carries wiring of the same size as the pair's own gate.
+
+Attempts, each on the extracted summer at tt (summer bench) unless stated:
+
+1. Metal 3 columns beside the pins instead of at the block's edge, and shared
+   tracks: 14.5 fF on the tap-1 gate, 91.3 %.
+2. The n half of each sign gate in the core row beside its pair and the p half
+   in the row below at the same place, both wired on their gate side: 8 to
+   9 fF, 93.6 %.
+3. Tap-1 sign gate doubled (n 2 um, p 4 um): 97.0 %, and tripled: 97.5 %. In
+   the loop bench at tt the tap-1 step then settles to 98.1 % and the tap-3
+   step to 96.9 %.
+4. The p half of each sign gate in an n-well pocket inside the core row, so
+   that each pair gate stays in one channel: the core row grew, the outputs
+   rose to 34 fF and the gates kept 9 to 10 fF, so it was dropped.
+
+Doubling the tap-2 and tap-3 sign gates as well cost the tap-1 loop at ss
+(97.6 % against 98.6 % with them at 1 and 2 um), because the latch that
+drives tap 1 of one summer drives tap 2 of the other. The release keeps the
+tap-1 sign gate doubled and the others as they were. The summer bench's
+``summer_settled`` and the loop bench's tap-3 row stay missed on the extracted
+summer and stand in ``signoff/pending`` with their figures. The next step is a
+circuit change rather than a drawing one, for example a sign applied at the
+latch outputs so that the pair gates need no switch.

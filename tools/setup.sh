@@ -11,10 +11,14 @@ python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root
 
 # Tools of the machine image that nothing here can install
 missing=0
-for tool in ngspice signoff g++ make verilator iverilog; do
+for tool in ngspice signoff g++ make verilator iverilog magic netgen klayout; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is missing" >&2
         missing=1
     fi
 done
+if ! "${PYTHON_EXE:-python3}" -c "import klayout.db, klayout.lay" 2>/dev/null; then
+    echo "setup: ${PYTHON_EXE:-python3} has no klayout module for the layout script" >&2
+    missing=1
+fi
 exit $missing

@@ -8,9 +8,10 @@ takes the pad pair to a 16-bit word at 100 MHz, with half-rate clocking at
 subcircuits on the SKY130 PDK, one block a file in `circuits/`. The logic that
 finishes the deserialisation and trains the lane is SystemVerilog in `rtl/`,
 and a bit-by-bit C++ model in `model/` runs around the Verilated logic. The
-layout of the summer, the stock-flow run of the logic, short mode on
-transistors and the datasheet come later; their rows stand in
-`signoff/pending`.
+summer is drawn (`layout/rx_summer.py`, `doc/layout.rst`), and every bench
+that holds a summer simulates its extracted layout. The stock-flow run of the
+logic, short mode on transistors and the datasheet come later; their rows
+stand in `signoff/pending`.
 
 Equalisation is DFE-first. The sequencer starts at the lowest CTLE code and
 keeps the first code whose adapted margin is positive, so the three DFE taps
@@ -89,7 +90,9 @@ lane's `eye.csv`). The channels' loss and FEXT are in
 `doc/plots/channel_loss.png`, the DFT before and after post-cursor removal in
 `doc/plots/dft.png` (bench `dft`), and the training trace and the bathtub of
 both links in `doc/plots/training.png` and `doc/plots/bathtub.png` (model on
-`tests/cases/tt.params`, the block runs at tt).
+`tests/cases/tt.params`, the block runs at tt). The drawn summer is in
+`doc/plots/summer_layout.png`, which `doc/plots/layout.py` makes from the GDS
+of `make layout` (`make layout_plot`).
 
 ![Bathtub of both links, model at tt](doc/plots/bathtub.png)
 
@@ -113,9 +116,10 @@ gives what is known of the cause.
 | Command | What it does |
 |---|---|
 | `make lane` | Installs what the project uses, builds the programs, runs the lane bench at the typical corner and prints the training on the model, then the transistor lane's bits, errors, eye, model agreement and energy. It writes an eye plot to `build/lane_eye_tt.png`. |
-| `make check` | The test command. Installs and builds, lints the logic, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. |
+| `make check` | The test command. Installs and builds, draws the summer, lints the logic, runs the unit tests, runs `signoff run` on both configurations in `signoff/` side by side and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR of either. |
 | `make logic` | The logic bench around the model, the Icarus unit tests and the Icarus reset test, on `tests/cases/tt.params`. |
 | `make cases` | Remakes `tests/cases/tt.params` from the model bench's block runs at tt. Run it after any circuit change. |
+| `make layout`, `make layout_plot` | Draw the summer into `build/layout/rx_summer.gds`, and remake `doc/plots/summer_layout.png` from it. |
 | `make corners` | Each block's shortest bench at the crossed corners of `doc/crossed_corners.rst` (not part of CI). |
 | `make plots`, `make model_plots PARAMS=FILE` | Remake the committed channel plot, and the training and bathtub plots from a parameter file. |
 | `make clean` | Removes `build/`. |
@@ -133,6 +137,13 @@ to the specification. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, the one list of unmet rows and unbuilt parts, with a
 reason for each.
+
+There are two configurations. `signoff/rx.toml` holds every row of the
+receiver. `signoff/summer.toml` judges the drawn summer alone: DRC with the
+kit's KLayout deck and Magic's full rules, LVS with netgen after Magic's
+extraction, the tap-1 range on the extracted netlist at tt, ss and ff, and a
+planted layout fault that LVS must catch. It prints the summer's area and
+wiring capacitance.
 
 ## How the lane is trained
 
@@ -196,8 +207,9 @@ CPU does not fit 120 minutes on a 2-core machine, and this stands in
 | `rtl/` | The logic, one module a file |
 | `tb/` | The logic bench around the model, the Icarus reset test and unit tests |
 | `model/` | Channels, DFT, block runs, the bit-by-bit model and statistical eye, the lane program `rxlane`, with unit tests |
-| `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `summer.limits.toml`, and `pending` |
-| `doc/` | Block interfaces, deserialiser, logic, model, crossed corners, design review, design notes and plots with their generators |
+| `signoff/` | `rx.toml` and `summer.toml`, the locked `rx.limits.toml` and `summer.limits.toml`, and `pending` |
+| `layout/` | The summer's layout script |
+| `doc/` | Block interfaces, deserialiser, logic, model, summer layout, crossed corners, design review, design notes and plots with their generators |
 | `tests/` | `cases/` (inputs the project writes), `faults/` (the planted patches) and `bringup/` (behavioural stand-ins used to close the first lane) |
 | `tools/` | Set-up and CI scripts |
-| `mk/` | Make rules of the logic and the crossed corners |
+| `mk/` | Make rules of the logic, the summer layout and the crossed corners |
