@@ -95,7 +95,7 @@ check: $(SETUP_STAMP) all layout
 	$(MAKE) --no-print-directory lint
 	$(MAKE) --no-print-directory unit
 	@status=0; \
-	signoff run signoff/summer.toml > $(BUILD)/summer_signoff.log 2>&1 & summer=$$!; \
+	signoff run signoff/summer.toml -v > $(BUILD)/summer_signoff.log 2>&1 & summer=$$!; \
 	signoff run signoff/rx.toml || status=$$?; \
 	wait $$summer || status=$$?; \
 	echo "== signoff run signoff/summer.toml"; cat $(BUILD)/summer_signoff.log; \
