@@ -644,7 +644,10 @@ Attempts, each on the extracted summer at tt (summer bench) unless stated:
 Doubling the tap-2 and tap-3 sign gates as well cost the tap-1 loop at ss
 (97.6 % against 98.6 % with them at 1 and 2 um), because the latch that
 drives tap 1 of one summer drives tap 2 of the other. The release keeps the
-tap-1 sign gate doubled and the others as they were. The summer bench's
+tap-1 sign gate doubled and the others as they were. In the CI run on a clean
+clone the summer bench's tap-1 step is 96.4, 97.6 and 96.8 % settled at tt, ss
+and ff, and the loop bench gives 98.5, 98.6 and 98.1 % for tap 1 and 98.2,
+82.1 and 99.3 % for tap 3 (extracted summer, the other blocks schematic). The summer bench's
 ``summer_settled`` and the loop bench's tap-3 row stay missed on the extracted
 summer and stand in ``signoff/pending`` with their figures. The next step is a
 circuit change rather than a drawing one, for example a sign applied at the

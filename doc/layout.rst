@@ -72,11 +72,11 @@ Wiring
 Inside the rows, source and drain strips carry ``li`` and a ``met1`` stub to the
 channel on their side, and gates join in poly bars with one contact each. Where
 two neighbouring bars would come closer than the poly spacing, the second bar
-is raised by one contact pitch. In the channels every net runs on ``met2``
-tracks, nets whose spans don't overlap share a track, and the nets that set the
-summer's pole and the tap loops (``outp``, ``outn``, the tap gates, ``d1p`` and
-``d1n``, ``inp`` and ``inn``) get tracks of their own next to their row with
-wider spacing. A net that leaves its channel climbs a ``met3`` column placed
+is raised by 0.54 um. In the channels every net runs on ``met2``
+tracks, and nets whose spans don't overlap share a track. The nets that set
+the summer's pole and the tap loops (``outp``, ``outn``, the tap gates, ``d1p``
+and ``d1n``, ``inp`` and ``inn``) take the tracks next to their row, with wider
+spacing, and share them only with one another. A net that leaves its channel climbs a ``met3`` column placed
 near its pins, and those columns keep a free column either side of a critical
 net. ``vss`` and ``vdd`` run on wide columns on the left and right edges.
 

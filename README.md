@@ -31,9 +31,13 @@ give.
 ## Results
 
 Every figure comes from the last CI run of `make check` on a clean clone,
-in the bench named in the table. "Schematic" figures are ngspice runs of the
-transistor netlists (no block is drawn yet); "model" figures come from the
-bit-by-bit model on the block runs of the same corner. The lane rows are on
+in the bench named in the table. "Extracted layout" figures are ngspice runs
+of the drawn summer as Magic extracts it (capacitance only). "Schematic,
+summer extracted" figures are runs of the transistor netlists in which the
+summer is that extracted netlist and every other block its schematic, and
+"schematic" figures come from benches that hold no summer. "Model" figures
+come from the bit-by-bit model on the block runs of the same corner, which
+take the extracted summer too. The lane rows are on
 the cable with both aggressor pairs, with the codes that the logic found on
 the model at that corner. The lane is a noiseless transient of two runs of
 222 UI side by side, so its zero errors prove no error rate: they are 288
@@ -43,43 +47,48 @@ not judged.
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | `lane` | schematic |
-| Bits compared | at least 254 | 288 | 288 | 288 | `lane` | schematic |
-| Vertical eye at the summer output (mVppd) | at least 80 at ss | 168.4 | 185.5 | 121.5 | `lane` | schematic |
-| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 11.35 | 10.29 | 12.35 | `lane` | schematic |
-| Mean differential pad voltage (mV) | at most 10 | 2.03 | 2.18 | 1.87 | `lane` | schematic |
-| Eye of the model against the lane (%) | at most 20 | 32.7 | 30.4 | 57.5 | `lane` | model and schematic |
-| Horizontal margin at 1e-12, cable (UI) | at least 0.15 | 0.000 | 0.000 | 0.000 | `model` | model |
-| Horizontal margin at 1e-12, board hop, short mode (UI) | at least 0.15 | 0.856 | 0.851 | 0.848 | `model` | model |
-| Training words, the longer link | at most 20,000 (stretch) | 1009 | 1025 | 1042 | `model` | model |
-| Links trained to LOCK on the model | 2 | 2 | 2 | 2 | `model` | model |
-| Tap-1 full scale over h1 at code 0 | at least 1.25 | 1.65 | 1.57 | 1.60 | `model` | schematic |
-| Tap-2 full scale over h2 at code 0 | at least 1.25 | 1.74 | 1.74 | 1.65 | `model` | schematic |
-| Tap-3 full scale over h3 at code 0 | at least 1.25 | 1.55 | 1.57 | 1.53 | `model` | schematic |
+| PRBS7 errors, lane on transistors | 0 | 0 | 0 | 0 | `lane` | schematic, summer extracted |
+| Bits compared | at least 254 | 288 | 288 | 288 | `lane` | schematic, summer extracted |
+| Vertical eye at the summer output (mVppd) | at least 80 at ss | 160.7 | 181.6 | 133.7 | `lane` | schematic, summer extracted |
+| Energy, cable mode, clock buffers included (pJ/bit) | at most 28 at tt | 11.43 | 10.33 | 12.47 | `lane` | schematic, summer extracted |
+| Mean differential pad voltage (mV) | at most 10 | 2.03 | 2.18 | 1.87 | `lane` | schematic, summer extracted |
+| Eye of the model against the lane (%) | at most 20 | 36.6 | 29.6 | 43.6 | `lane` | model and schematic, summer extracted |
+| Horizontal margin at 1e-12, cable (UI) | at least 0.15 | 0.000 | 0.000 | 0.000 | `model` | model, summer extracted |
+| Horizontal margin at 1e-12, board hop, short mode (UI) | at least 0.15 | 0.852 | 0.842 | 0.851 | `model` | model, summer extracted |
+| Training words, the longer link | at most 20,000 (stretch) | 1044 | 1018 | 1038 | `model` | model, summer extracted |
+| Links trained to LOCK on the model | 2 | 2 | 2 | 2 | `model` | model, summer extracted |
+| Tap-1 full scale over h1 at code 0 | at least 1.25 | 1.71 | 1.59 | 1.65 | `model` | schematic, summer extracted |
+| Tap-2 full scale over h2 at code 0 | at least 1.25 | 1.80 | 1.76 | 1.70 | `model` | schematic, summer extracted |
+| Tap-3 full scale over h3 at code 0 | at least 1.25 | 1.61 | 1.60 | 1.58 | `model` | schematic, summer extracted |
 | Bessel channel, loss at Nyquist over half-Nyquist after post-cursor removal (dB) | 5.3 to 7.3 (published 6.3) | 6.21 | – | – | `dft` | model |
 | Failed checks of the logic bench | 0 | 0 | – | – | `logic` | model and RTL |
 | Cases of the logic bench | at least 6 | 16 | – | – | `logic` | model and RTL |
 | Outputs unknown after reset (Icarus) | 0 | 0 | – | – | `logic` | RTL |
-| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | – | 9.04 | – | `ctle` | schematic |
-| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | – | -0.29 | – | `ctle` | schematic |
-| CTLE DC gain, lowest code (dB) | at least 0 at ss | – | 4.33 | – | `ctle` | schematic |
-| Tap-1 range (mV) | at least 120 | 201.2 | 208.7 | 171.1 | `summer` | schematic |
-| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | `summer` | schematic |
-| Tap-2 range (mV) | at least 92.8 | 121.0 | 129.9 | 100.5 | `summer` | schematic |
-| Tap-3 range (mV) | at least 51.8 | 66.3 | 71.4 | 57.3 | `summer` | schematic |
-| Summer output pole (GHz) | at least 4 at ss | 8.61 | 6.80 | 10.81 | `summer` | schematic |
-| Tap-1 settled 210 ps after the latch edge (%) | at least 98 | 98.73 | 98.85 | 98.40 | `summer` | schematic |
-| Summer common mode, cal against use (mV) | at most 20 | 0.41 | 0.38 | 1.07 | `summer` | schematic |
+| CTLE peaking at 800 MHz, top code (dB) | at least 7 at ss | – | 8.97 [1] | – | `ctle` | schematic, summer extracted |
+| CTLE peaking at 800 MHz, lowest code (dB) | at most 2 at ss | – | -0.36 [1] | – | `ctle` | schematic, summer extracted |
+| CTLE DC gain, lowest code (dB) | at least 0 at ss | – | 4.33 [1] | – | `ctle` | schematic, summer extracted |
+| Tap-1 range (mV) | at least 120 | 200.4 | 204.2 | 171.3 | `summer` | extracted layout |
+| Tap-1 resolution (bits) | at least 5 | 5 | 5 | 5 | `summer` | extracted layout |
+| Tap-2 range (mV) | at least 92.8 | 120.7 | 126.9 | 100.7 | `summer` | extracted layout |
+| Tap-3 range (mV) | at least 51.8 | 66.4 | 70.0 | 57.6 | `summer` | extracted layout |
+| Summer output pole (GHz) | at least 4 at ss | 6.50 | 5.32 | 7.95 | `summer` | extracted layout |
+| Tap-1 settled 210 ps after the latch edge (%) | at least 98 | 96.44 | 97.59 | 96.84 | `summer` | extracted layout |
+| Summer common mode, cal against use (mV) | at most 20 | 0.66 | 0.57 | 0.84 | `summer` | extracted layout |
 | Slicer trim range (mV) | at least 50 | 186.5 | 246.5 | 91.7 | `slicer` | schematic |
 | Slicer offset after trim, worst of 30 samples (mV) | at most 12 | 13.70 | – | – | `slicer` | schematic |
 | Slicer decision at 20 mV overdrive (ps) | at most 200 at ss | 134.9 | 181.1 | 92.2 | `slicer` | schematic |
 | SR latch delay (ps) | at most 80 at ss | 59.9 | 77.6 | 42.9 | `slicer` | schematic |
 | Differential return loss to 800 MHz (dB) | at least 10 | 30.1 | 20.8 | 21.4 | `term` | schematic |
 | Stage A least setup or hold margin (ps) | at least 200 | 438.5 | 383.6 | 475.1 | `stage_a` | schematic |
-| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 99.68 | 99.52 | 99.52 | `dfe_loop` | schematic |
-| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 99.69 | 99.13 | 99.24 | `dfe_loop` | schematic |
+| Tap-1 settled at the sampling edge, latch loop (%) | at least 98 | 98.53 | 98.58 | 98.08 | `dfe_loop` | schematic, summer extracted |
+| Tap-3 settled at the sampling edge, latch loop (%) | at least 98 | 98.17 | 82.14 | 99.32 | `dfe_loop` | schematic, summer extracted |
 | rx_dff hold margin at 300 mV overdrive (ps) | at least 0 at ff | – | – | 91 | `dff_hold` | schematic |
-| Offset after calibration, CTLE, summer and slicer, worst of 30 samples (mV) | at most 12 | 29.2 | – | – | `offset_chain` | schematic |
+| Offset after calibration, CTLE, summer and slicer, worst of 30 samples (mV) | at most 12 | 29.41 | – | – | `offset_chain` | schematic, summer extracted |
+
+[1] The CTLE's ss run of the last CI run was killed by the kernel for want of
+memory while a second CI run shared the machine, so these three figures come
+from the CI run before it, on the same circuits and layout. Every figure of
+the table that both runs reached came out the same in both.
 
 ![Summer-output eye at tt](doc/plots/lane_eye_tt.png)
 
@@ -102,14 +111,18 @@ The cable trains to LOCK at CTLE code 0 at every corner, where its eye at
 1e-12 is closed (`hmargin_cable` reads 0). The cursors beyond tap 3 add up to
 about 205 mV against an h0 of 227 mV at tt, and the margin scan sees too few
 samples to tell code 0 from the higher codes that open the eye. The model's
-eye also lies 30 to 58 % above the transistor lane's (`model_agreement`),
-with the lane's data level about 9 % below the model's h0. Calibration leaves
-up to 29.2 mV of offset when the CTLE's own pair is included (R4, 10 of 30
+eye also lies 30 to 44 % above the transistor lane's (`model_agreement`),
+with the lane's data level about 9 % below the model's h0 on the schematic summer. Calibration leaves
+up to 29.4 mV of offset when the CTLE's own pair is included (R4, 11 of 30
 samples above 12 mV), the
 slicer's offset after trim reaches 13.7 mV in one of its 30 mismatch samples
 since the threshold pair was added, and two rows miss at crossed corners.
-Each stands in `signoff/pending` with its figure, and `doc/design_notes.rst`
-gives what is known of the cause.
+On the drawn summer the tap steps settle more slowly than on the schematic:
+the summer bench's tap-1 step is 96.4 to 97.6 % settled at the sample against
+98 %, and the loop bench's tap-3 step misses at ss. The pair gates carry 6 to
+10 fF of wiring, and four layout attempts are recorded. Each stands in
+`signoff/pending` with its figure, and `doc/design_notes.rst` gives what is
+known of the cause.
 
 ## Commands
 
@@ -188,15 +201,19 @@ gave the SPARSE solver's eye to the last digit in half the CPU time, and a
 and both runs) took 27 minutes of wall time on this 8-core machine while
 other runs shared it, so the bench is given 55 minutes.
 
-The whole CI run is well over the 30 minutes aimed at. In the CI run of this
-release on a clean clone (8 cores), setup and build took about 6 minutes and
-signoff's spec check 47 minutes (2,815 s) of wall time, with the lanes at
-up to 28 minutes each (ff) beside the slicer bench's and the offset chain's
-30 mismatch samples, which take several minutes of CPU each. The faults then
-rerun the logic bench, the summer deck and the model bench (618 s). The whole run's
-CPU does not fit 120 minutes on a 2-core machine, and this stands in
-`signoff/pending`. The lane program prints its own CPU seconds (`cpu_s`), and
-`make check` prints each bench's wall time after the verdict.
+The whole CI run is well over the 30 minutes aimed at. In the last CI run on
+a clean clone (8 cores, with a second CI run sharing the machine for its
+first 12 minutes), signoff's spec check took 73 minutes (4,354 s) of wall
+time. The lanes, the loop bench and the offset chain's 30 mismatch samples
+all simulate the extracted summer now, which costs more than its schematic
+did. The summer's own configuration ran beside it and took 13 minutes, most
+of it the summer bench at three corners. A mismatch sample of the slicer
+bench now stops after its trim passes, and the offset chain reuses the
+decisions that its two slicers share, which saved a quarter of those
+benches' CPU with every figure unchanged. The whole run's CPU does not fit
+120 minutes on a 2-core machine, and this stands in `signoff/pending`. The
+lane program prints its own CPU seconds (`cpu_s`), and `make check` prints
+each bench's wall time after the verdict.
 
 ## Layout of the repository
 
