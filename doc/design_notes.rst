@@ -652,3 +652,16 @@ and ff, and the loop bench gives 98.5, 98.6 and 98.1 % for tap 1 and 98.2,
 summer and stand in ``signoff/pending`` with their figures. The next step is a
 circuit change rather than a drawing one, for example a sign applied at the
 latch outputs so that the pair gates need no switch.
+
+Trip point of a slicer held far off
+-----------------------------------
+
+With the trim-sign fault planted and the summer extracted, the model bench
+stopped at tt instead of failing its margin row. The block run of the data
+slicer at trim -31 saw it decide 0 at 73.4 mV and 1 at 72.7 mV, because each
+decision starts from the state the previous one left, and ``trip_point()``
+threw on any such overlap. Signoff counts a stopped bench as no catch. An
+overlap of up to 2 mV now gives the middle of the two inputs, and a wider one
+still throws. No run of the unfaulted circuits had met an overlap, so their
+figures are unchanged. In a faults-only signoff run after the change, the
+planted fault took ``hmargin_board_short`` to 0 UI at tt and ss.

@@ -1358,7 +1358,11 @@ double trip_point(const std::vector<double>& inputs, const std::vector<int>& dec
     if (!zero || !one)
         throw std::runtime_error(std::string("every decision was ") + (zero ? "0" : "1") +
                                  ", so the trip point lies outside the searched inputs");
-    if (highest_zero > lowest_one)
+    // A slicer held far off by its trim can decide both ways within a millivolt of its trip
+    // point, because each decision starts from the state the previous one left. An overlap that
+    // small is taken as the trip point, and a wider one is an error.
+    const double overlap_limit = 2e-3;
+    if (highest_zero - lowest_one > overlap_limit)
         throw std::runtime_error("decisions of 0 above decisions of 1 (" + number(highest_zero * 1e3) + " mV against " +
                                  number(lowest_one * 1e3) + " mV)");
     return (highest_zero + lowest_one) / 2;

@@ -129,7 +129,8 @@ void trip_points() {
     check::near(trip_point({2e-3, -1e-3, 1e-3, -3e-3}, {1, 0, 1, 0}), 0.0, 1e-12, "the same in the other order");
     check::near(trip_point({10e-3, 14e-3, 12e-3, 13e-3}, {0, 1, 0, 1}), 12.5e-3, 1e-12, "above zero");
     check::throws([] { trip_point({1e-3, 2e-3}, {1, 1}); }, "all decisions one throws");
-    check::throws([] { trip_point({1e-3, 2e-3}, {1, 0}); }, "a 0 above a 1 throws");
+    check::near(trip_point({1e-3, 2e-3}, {1, 0}), 1.5e-3, 1e-12, "a 0 within 2 mV above a 1 gives the middle");
+    check::throws([] { trip_point({1e-3, 5e-3}, {1, 0}); }, "a 0 further above a 1 throws");
     check::throws([] { trip_point({1e-3, 2e-3}, {0, 2}); }, "a decision that is not a bit throws");
     check::throws([] { trip_point({1e-3}, {0, 1}); }, "unequal lengths throw");
 }
