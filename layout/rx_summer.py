@@ -177,7 +177,6 @@ class Row:
         for island in self.islands:
             (gate if island.gate_side else diffusion).update(island.strips)
             gate.update(island.gates)
-            diffusion.update(getattr(island, "extra", set()))
         return (gate, diffusion) if self.flip else (diffusion, gate)
 
     def places(self):
@@ -229,33 +228,6 @@ def ring(x1, y1, x2, y2, kind, supply, channel):
         rect("mcon", cx - CUT / 2, y1 + 0.06, cx + CUT / 2, y1 + 0.06 + CUT)
         rect("met1", cx - TRACK / 2, y1, cx + TRACK / 2, y1 + RING)
         net(supply).pin(channel, cx, y1)
-
-
-class Pocket:
-    """A p-channel island in its own n-well and well-tap ring, inside a row of n-channel devices."""
-
-    MARGIN = 0.4
-    LIFT = 1.0
-
-    def __init__(self, island):
-        self.island = island
-        self.strips, self.gates, self.gate_side = island.strips, island.gates, island.gate_side
-        self.at, self.to_gates = island.at, island.to_gates
-        self.w = island.w + 2.6
-        self.extra = {"vdd"}
-
-    def width(self):
-        return self.island.width() + 2 * (0.18 + RING + self.MARGIN)
-
-    def draw(self, x0, y0, down, up):
-        x1 = x0 + 0.18
-        y1 = y0 + self.LIFT - self.MARGIN - RING
-        x2 = x0 + self.width() - 0.18
-        y2 = y0 + self.LIFT + self.island.w + 1.06 + self.MARGIN + RING
-        self.island.draw(x1 + RING + self.MARGIN, y0 + self.LIFT, down, up)
-        ring(x1, y1, x2, y2, "p", "vdd", down)
-        rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
-        return x0 + self.width()
 
 
 # poly resistors
