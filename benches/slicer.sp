@@ -89,23 +89,31 @@ let best = 0
 let bestoff = 1
 let npass = 0
 let passes = 10
-let measured = 0 * vector(10)
-let seen = 0
 let nbis = 0
 let decision_ps = 0
 let latch_ps = 0
 let slicer_current_ua = 0
 let input_cm_mv = 0
 
-* passes: raw, trim +31 and -31, computed code, three refinements, thr +127 and -127,
-* then the delay run at the chosen code
+* walk of the trim towards the crossing, as the offset calibration steps it
+let walk = 1
+let walks = 0
+let walks_max = 12
+let below = 0
+let above = 32
+let next = 0
+let latest = 0
+let crossed = 0
+let trim_done = 0
+let trim_saturated = 0
+let trim_unfinished = 0
+
+* passes: raw, trim +31 and -31, the trim walk (pass 3, repeated), the trip point at the
+* code where it stops, thr +127 and -127, then the delay run at the chosen code
 let halfspan[0] = 0.25
 let halfspan[1] = 0.2
 let halfspan[2] = 0.2
-let halfspan[3] = 0.1
 let halfspan[4] = 0.1
-let halfspan[5] = 0.1
-let halfspan[6] = 0.1
 let halfspan[7] = 0.3
 let halfspan[8] = 0.3
 let tcode[1] = 31
@@ -113,10 +121,12 @@ let tcode[2] = -31
 let hcode[7] = 127
 let hcode[8] = -127
 
-* A sample is judged on the trimmed offset alone, so it stops after the trim
-* passes and leaves the threshold and delay runs to the corner runs.
+* A sample is judged on the trimmed offset alone, so it walks from code 0 as the
+* calibration does, without the full-scale passes, and leaves the ranges and the
+* delay to the corner runs.
 if mismatch gt 0
   let passes = 7
+  let walks_max = 32
 end
 
 while npass lt passes
@@ -124,17 +134,34 @@ while npass lt passes
     let centre[1] = thresh[0] + 0.08
     let centre[2] = thresh[0] - 0.08
   end
+
+  * The calibration walks from code 0 towards the crossing and stops at the first
+  * code whose trip point has crossed zero. Codes are counted along that walk
+  * (walk = +1 raises the trip point), below is the furthest code not yet crossed and
+  * above the nearest crossed one. The walk starts at the code that the average step
+  * predicts, then steps one code at a time until below and above are adjacent.
   if npass = 3
-    let step = (thresh[1] - thresh[2]) / 62
-    let tcode[3] = floor(-thresh[0] / step + 0.5)
-  end
-  if npass eq 4
-    let tcode[4] = best - floor(bestoff / step + 0.5)
-  end
-  * The first code of either sign moves the threshold by several steps, so the
-  * last refinements walk one code at a time from the best code so far.
-  if npass ge 5
-    let tcode[npass] = best - 1 + 2 * (bestoff lt 0)
+    if walks = 0
+      let walk = 1 - 2 * (thresh[0] gt 0)
+      let next = 1
+      if mismatch eq 0
+        let step = (thresh[1] - thresh[2]) / 62
+        let next = floor(abs(thresh[0]) / step + 0.5)
+      end
+    else
+      if latest gt below
+        let next = above - 1
+      else
+        let next = below + 1
+      end
+    end
+    if next le below
+      let next = below + 1
+    end
+    if next ge above
+      let next = above - 1
+    end
+    let tcode[3] = walk * next
   end
   if npass ge 7
     let tcode[npass] = 0
@@ -147,12 +174,6 @@ while npass lt passes
     if npass lt 9
       let centre[npass] = thresh[0] + 0.4 * (1 - 2 * (hcode[npass] lt 0))
     end
-  end
-  if tcode[npass] gt 31
-    let tcode[npass] = 31
-  end
-  if tcode[npass] lt -31
-    let tcode[npass] = -31
   end
 
   * sign and magnitude onto the code sources
@@ -206,47 +227,28 @@ while npass lt passes
     destroy
   end
 
+  * A walk step needs only the decision at zero input, as the calibration sees it.
+  if npass eq 3
+    alter vctr dc = 0
+    tran 5p 3.7n
+    meas tran qlast find v(q) at=3.65n
+    let qend = qlast
+    destroy
+    let crossed = ((qend gt half) ne (thresh[0] lt 0))
+  end
+
   * bisection on the third decision of a three-cycle run
   let lo = centre[npass] - halfspan[npass]
   let hi = centre[npass] + halfspan[npass]
   let nbis = 0
+  if npass eq 3
+    let nbis = 12
+  end
   if npass eq 9
     let nbis = 12
     let lo = bestoff
     let hi = bestoff
   end
-  if npass ge 4
-    if npass lt 7
-      if abs(bestoff) lt step / 2
-        let nbis = 12
-        let lo = bestoff
-        let hi = bestoff
-      end
-    end
-  end
-
-  * repeated code
-  * Passes 3 to 6 bisect the same window at threshold code 0, so a trim code that
-  * one of them has measured takes that trip point in place of a second, identical
-  * bisection.
-  if npass ge 4
-    if npass lt 7
-      if nbis lt 12
-        let seen = 3
-        while seen lt npass
-          if measured[seen] gt 0
-            if tcode[seen] eq tcode[npass]
-              let lo = thresh[seen]
-              let hi = thresh[seen]
-              let nbis = 12
-            end
-          end
-          let seen = seen + 1
-        end
-      end
-    end
-  end
-
   while nbis lt 12
     let mid = (lo + hi) / 2
     alter vctr dc = mid
@@ -260,19 +262,69 @@ while npass lt passes
       let lo = mid
     end
     let nbis = nbis + 1
-    let measured[npass] = 1
   end
   let thresh[npass] = (lo + hi) / 2
 
-  if npass ge 3
-    if npass lt 7
-      if abs(thresh[npass]) lt abs(bestoff)
-        let bestoff = thresh[npass]
-        let best = tcode[npass]
+  * A raw trip point of exactly zero needs no trim.
+  if npass = 0
+    if thresh[0] = 0
+      let trim_done = 1
+      let bestoff = 0
+    end
+  end
+
+  * walk bookkeeping
+  if npass = 3
+    let walks = walks + 1
+    let latest = next
+    if crossed
+      let above = next
+    else
+      let below = next
+    end
+    if above - below le 1
+      let trim_done = 1
+      let best = walk * above
+    end
+    if below ge 31
+      let trim_done = 1
+      let trim_saturated = 1
+      let best = walk * 31
+    end
+    if trim_done = 0
+      if walks ge walks_max
+        let trim_unfinished = 1
+        let trim_done = 1
+        let best = walk * latest
       end
     end
   end
+  if npass = 4
+    let bestoff = thresh[4]
+  end
+
+  * the trip point is bisected once, at the code where the walk stops
   let npass = npass + 1
+  if npass = 1
+    if mismatch gt 0
+      let npass = 3
+    end
+  end
+  if npass = 3
+    if trim_done
+      let npass = 7
+    end
+  end
+  if npass = 4
+    if trim_done
+      let tcode[4] = best
+    else
+      let npass = 3
+    end
+  end
+  if npass = 5
+    let npass = 7
+  end
 end
 
 let offset_raw_mv = 1000 * thresh[0]
@@ -281,7 +333,7 @@ let trim_range_mv = 1000 * min(thresh[1] - thresh[0], thresh[0] - thresh[2])
 let offset_trimmed_mv = 1000 * abs(bestoff)
 let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
 let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])
-print thresh tcode
+print thresh tcode walks below above
 if mismatch eq 0
   echo "input_cm_mv = $&input_cm_mv"
   echo "decision_ps = $&decision_ps"
@@ -289,10 +341,19 @@ if mismatch eq 0
   echo "slicer_current_ua = $&slicer_current_ua"
 end
 echo "offset_raw_mv = $&offset_raw_mv"
-echo "trim_step_mv = $&trim_step_mv"
-echo "trim_range_mv = $&trim_range_mv"
+if mismatch eq 0
+  echo "trim_step_mv = $&trim_step_mv"
+  echo "trim_range_mv = $&trim_range_mv"
+end
 echo "trim_code = $&best"
-echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "trim_walks = $&walks"
+if trim_saturated
+  echo "trim_saturated = 1"
+end
+* an unfinished walk leaves the row without a figure
+if trim_unfinished eq 0
+  echo "offset_trimmed_mv = $&offset_trimmed_mv"
+end
 if mismatch eq 0
   echo "thr_step_mv = $&thr_step_mv"
   echo "thr_range_mv = $&thr_range_mv"

@@ -26,7 +26,7 @@ Signal levels
    * - pads, CTLE input
      - common mode set by ``rx_term`` at VCM, about 1.2 V
    * - CTLE output, summer input
-     - common mode 1.3 to 1.45 V
+     - common mode 1.425 V at tt, 1.278 V at ss and 1.570 V at ff, inside the summer's own input window at each corner (design notes, "CTLE output common mode over corners")
    * - summer output, slicer input
      - common mode 0.37 V (ff) to 0.47 V (ss) below vdd
    * - slicer ``sn``, ``rn``
@@ -42,12 +42,16 @@ Bias
 ----
 
 The bench sinks 100 uA out of ``iref`` into ``rx_bias``. Each of
-``nb_ctle``, ``nb_sum`` and ``nb_dac`` is the gate voltage at which an
-``nfet_01v8`` of w=2 l=0.5 (one finger) in saturation carries 25 uA at the
-typical corner. A block sets its currents by mirroring with l=0.5 and a
-width in proportion. The slicer's threshold DAC is the exception: its half
-leg of about 0.68 uA uses w=0.42 l=6, because a unit of that current at l=0.5
-would be below the kit's minimum width.
+``nb_ctle`` and ``nb_sum`` is the gate voltage at which an ``nfet_01v8`` of
+w=2 l=0.5 (one finger) in saturation carries 25 uA at the typical corner, and
+``nb_dac`` is set the same way at about 24 uA. Five eighths of the ``nb_dac``
+current come from the mirror and the rest from a replica of the slicer input
+pair, so it is 0.80 of the plain mirror's at ss and 1.22 at ff, and the
+slicer's trim step stays between 5.2 and 6.0 mV at every corner. The summer's
+tap DACs share ``nb_dac`` and follow it. A block sets its currents by
+mirroring with l=0.5 and a width in proportion. The slicer's threshold DAC is
+the exception: its half leg of about 0.68 uA uses w=0.42 l=6, because a unit
+of that current at l=0.5 would be below the kit's minimum width.
 
 Codes and signs
 ---------------
@@ -132,7 +136,7 @@ Slicer timing
 The slicer bench drives the slicer from 300 ohm at the summer's output common
 mode, taken from a replica of one summer load that carries the summer's
 current from the same mirrors. At ss with 20 mV of overdrive the slicer decides
-in 181.1 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
+in 180.2 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
 budget (bench ``slicer``, schematic). The bench prints both as ``decision_ps``
 and ``latch_ps``, with the common mode as ``input_cm_mv``. The trim is a
 current DAC into the StrongARM's integrating nodes with a unit of about 11 uA,
@@ -147,35 +151,36 @@ and wider switches on the upper bits.
      - ff
    * - Decision at 20 mV (ps)
      - 134.9
-     - 181.1
+     - 180.2
      - 92.2
    * - SR latch (ps)
      - 59.9
      - 77.6
-     - 42.9
+     - 42.8
    * - Trim range, smaller sign (mV)
-     - 186.5
-     - 246.5
-     - 91.7
+     - 168.9
+     - 160.5
+     - 185.5
    * - Mean trim step (mV)
-     - 6.11
-     - 7.98
-     - 3.05
+     - 5.54
+     - 5.23
+     - 6.04
    * - Threshold at code +127 (mV)
-     - 375.2
-     - 428.9
-     - 338.8
+     - 368.3
+     - 372.8
+     - 369.9
    * - Mean threshold step (mV)
-     - 2.96
-     - 3.39
-     - 2.67
+     - 2.90
+     - 2.95
+     - 2.91
    * - Slicer and SR latch supply current (uA)
-     - 513
-     - 489
-     - 551
+     - 509
+     - 471
+     - 578
 
-The trim range follows the corner by a factor of 2.7, because ``nb_dac`` is a
-plain mirror and not a replica of the slicer's input pair.
+The trim step moves by 15 % over the corners, because ``nb_dac`` comes partly
+from a replica of the slicer's input pair. With a plain mirror it moved by a
+factor of 2.6.
 
 Threshold DAC
 -------------

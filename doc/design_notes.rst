@@ -35,9 +35,83 @@ against 0.85 V in the bias diode. The CTLE now draws 1.98 mA at tt.
 CTLE output common mode over corners
 ------------------------------------
 
-The output is 1.425 V at tt but 1.278 V at ss and 1.570 V at ff (bench
-``ctle``), because the load resistors and vdd move together. The summer input
-window of 1.3 to 1.45 V is met at tt only. This is still open.
+The CTLE output sits one load drop (1 mA in 380 ohm) below vdd, so it follows
+vdd and the resistor corner rather than the tail. It reads 1.425 V at tt,
+1.278 V at ss and 1.570 V at ff (bench ``ctle``, schematic CTLE loaded by the
+extracted summers). That is outside the 1.3 to 1.45 V design target at ss and
+ff, but that target was the summer's input range at tt only. We measured the
+summer's own window at each corner instead. The CTLE output lies inside it
+with at least 56 mV to spare, so ``rx_ctle`` is unchanged.
+
+A copy of the ``summer`` bench sweeps the input common mode from 0.9 to
+1.875 V in 25 mV steps, with every other source as in the bench. At each step
+it reads the bench figures that a common mode can move. A step is inside the
+window when all of the following hold:
+
+- DC gain with every tap at full scale within 0.5 dB of the best gain of the
+  sweep at that corner
+- tap-1 range of both signs at least 120 mV, tap-2 at least 92.8 mV and tap-3
+  at least 51.8 mV, as in their rows
+- output pole at least 4 GHz (the ss row, applied at every corner)
+- output common mode in cal within 20 mV of the one in use
+- output common mode within 20 mV of its value at the bench's 1.375 V input
+
+The last item stands for the slicers. The slicer bench takes its input common
+mode from a replica of a summer load that matches the summer bench at 1.375 V,
+so the slicer figures hold at that common mode. 20 mV is the difference that
+the calibration row already accepts at the slicer inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window, schematic summer (V)
+     - Window, extracted summer (V)
+     - CTLE output (V)
+     - Margin, schematic / extracted (mV)
+   * - tt
+     - 1.137 to vdd
+     - 1.157 to vdd
+     - 1.425
+     - 288 / 267
+   * - ss
+     - 1.196 to 1.651
+     - 1.222 to 1.716
+     - 1.278
+     - 81 / 56
+   * - ff
+     - 1.087 to vdd
+     - 1.124 to vdd
+     - 1.570
+     - 483 / 446
+
+The margin is the distance from the CTLE output to the nearer edge. Every low
+edge is set by the output common mode, except the extracted one at ff, where
+the gain limit comes 26 mV above the common-mode one. Near the low edge at ss
+the summer tail has only 0.24 V left (1.2 V input), so the summer current
+falls and its output common mode rises. The gain holds for another 95 to
+117 mV below that edge. The high edge at ss comes from the gain, because the
+input pair's drain-source voltage falls to 0.62 to 0.64 V there and its output
+conductance loads the output. At tt and ff the gain is still within 0.3 dB of
+its best at vdd. Inside the windows the tap ranges move by less than 6 mV, the
+pole by less than 0.5 GHz (8.4 GHz at ss on the schematic, 5.3 GHz extracted)
+and the cal shift stays under 1.2 mV, so none of them sets an edge.
+
+With the CTLE's own output at its input, the summer's output common mode
+differs from the summer bench's by -1.8, +7.7 and -4.7 mV at tt, ss and ff
+(-1.9, +9.9 and -4.8 mV extracted), and its gain differs from the bench's by
+less than 0.1 dB.
+
+The tap-1 step was also run at 1.15, 1.2, 1.278, 1.425 and 1.57 V input, with
+the measurement of the summer bench. It settles to 98.85 % at tt, 99.17 to
+99.24 % at ss and 98.44 % at ff on the schematic, and to 97.58 to 97.59 % at
+ss extracted, so the common mode does not move it. The extracted figure is
+the one that already misses its row at 1.375 V.
+
+What was run: ``ctle`` at tt, ss and ff for the CTLE output, and the sweep and
+the step at every corner on the schematic summer and on the summer extracted
+from the present drawing (the step extracted at ss only). The crossed corners
+were not swept.
 
 Summer dump pair shunted the outputs
 ------------------------------------
@@ -568,13 +642,24 @@ Slicer offset after trim with the threshold pair
 ------------------------------------------------
 
 With the threshold pair in the slicer, the bench's 30 mismatch samples at tt
-left sample 23 at 13.7 mV after trim (raw offset -39.4 mV, trim code 12,
-7.0 mV steps there) and sample 21 at 11.6 mV, against 12 mV; the row read
-1.88 mV before. The second pair adds its own mismatch, and the raw offsets
-reach 39 mV against about 20 mV before. A residual above half a step also
-means that the search or the trim's steps at mid codes are not what the bench
-assumes. The cause is not traced yet, and the row stands in
-``signoff/pending``.
+left sample 23 at 13.7 mV after trim (raw offset -39.4 mV, trim code 12) and
+sample 21 at 11.6 mV, against 12 mV. The residual was the bench's, not the
+slicer's. The bench took the code that the average step of the whole trim
+range predicts, refined it once and walked two codes, then kept the best trip
+point it had seen. Near code 0 a code moves the trip point by only a third of
+the average step, so a large raw offset needs many more codes than predicted,
+and the bench stopped well short of the crossing. The offset calibration
+walks one code at a time from code 0 and stops at the first code whose trip
+point has crossed zero. The bench now does exactly that. A sample walks from
+code 0, with one decision at zero input for each code, and the trip point is
+bisected only at the code where the walk stops. A corner run starts its walk
+at the predicted code, since it also needs the full-scale passes for the trim
+range. Sample 23 now ends at code 18 with 0.95 mV, and sample 21 at code -18
+with 1.29 mV. All 30 samples now lie between 0.02 and 2.42 mV (sample 22),
+against 12 mV (bench ``slicer`` at tt through ``signoff sim``, on the
+``rx_bias`` of the plain nb_dac mirror).
+A walk that has not crossed after 32 codes prints no figure, so the row fails
+as unmeasured.
 
 Stale fault patch
 -----------------
@@ -665,3 +750,454 @@ overlap of up to 2 mV now gives the middle of the two inputs, and a wider one
 still throws. No run of the unfaulted circuits had met an overlap, so their
 figures are unchanged. In a faults-only signoff run after the change, the
 planted fault took ``hmargin_board_short`` to 0 UI at tt and ss.
+
+Model eye above the lane's: summer input compression
+----------------------------------------------------
+
+The model's eye was 36.6, 29.6 and 43.6 % above the transistor lane's at tt,
+ss and ff (bench ``lane``, extracted summer, CI run of commit ab270a5). We
+replayed that run's tt lane folder bit by bit (the saved ``lane1.dat`` and
+``lane2.dat``, the same training on its ``params.txt``, which gave the same
+sampling instant of 7516.05 ps) and set each of the 288 summer samples against
+the model's replay and against the model's channel sum x before the taps.
+
+The gap sits on the long runs only. Grouped by the signed x of the sample
+(model minus lane, towards the bit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - x (mV of summer output)
+     - samples
+     - mean gap (mV)
+   * - -100 to 0
+     - 24
+     - -7.1
+   * - 0 to 100
+     - 51
+     - -5.8
+   * - 100 to 200
+     - 57
+     - -4.5
+   * - 200 to 300
+     - 72
+     - 6.1
+   * - 300 to 400
+     - 51
+     - 35.9
+   * - 400 to 500
+     - 29
+     - 82.1
+   * - 500 to 600
+     - 3
+     - 143.6
+
+By run length the mean gap is -3.3 mV on bits after a change, 12.0 mV on the
+second bit of a run, 38.5 mV on the third and 68 to 133 mV on the fourth to
+seventh. Isolated bits agree within a few millivolts, with the lane slightly
+larger. Both samples that set the lane's inner eye (its lowest 1 at 78.0 mV
+and its highest 0 at -82.7 mV) are the fourth bit of a run, with x at 336 and
+-354 mV, where the model reads 107.8 and -121.9 mV. So the lane's summer loses
+the level of a long run before the taps subtract their full value.
+
+A dc sweep of the front end shows the limit. A deck of our own from the lane's
+front end (pads, termination, CTLE at code 0, both summers with their taps at
+zero, slicers and wire loads as in the pulse block run) was driven at the pads
+with ±1 V differential around the termination's common mode. The pad to summer
+gain at zero is 1.783, and the summer output, against the output that gain
+would give, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - linear output (mV)
+     - summer output (mV)
+     - CTLE output (mV), linear in brackets
+   * - 178
+     - 173
+     - 149 (150)
+   * - 357
+     - 312
+     - 296 (299)
+   * - 535
+     - 374
+     - 436 (449)
+   * - 713
+     - 384
+     - 563 (599)
+
+The CTLE stays within 3 % up to 450 mV, so the limit is the summer's input
+pair, which saturates at ±388.6 mV. The same sweep run as a current into the
+termination in the tap block run gives the same table (1 dB down at 334 mV,
+0.3 dB at 196 mV).
+
+Applied offline to the CI replay, with the table from the block run and
+nothing taken from the lane:
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - eye (mV)
+     - eye_error_pct
+   * - linear, as in CI
+     - 219.6
+     - 36.6
+   * - whole sum through the table, C(x)
+     - 147.9
+     - 8.0
+   * - part beyond the main cursor through the table, C_h0(x)
+     - 166.8
+     - 3.8
+   * - lane (transistors)
+     - 160.7
+     -
+
+These figures keep the CI run's trained codes, so they check the equations and
+are not lane figures.
+
+The whole sum through C counts an isolated bit's loss twice, because the pulses
+at codes 0, 2, 5 and 7 carry a transient correction. On the cable it is small
+(transient peak 225.9 against 229.5 mV small-signal at code 0, while
+C(217.4 mV) at the sampling instant is 207.9 mV), but on the board hop the
+transient peak is 351 mV against 487 mV small-signal, already below
+C(487 mV) = 365 mV, and C would take it to 308 mV again. The model now passes a
+sum within ±h0 unchanged and takes only the part beyond it through the table's
+slope (doc/model.rst, "Front-end compression"). The table comes from a dc
+sweep added to the tap block run at every corner, and the bit-by-bit model,
+the replay and the statistical eye use it alike.
+
+Training on the compressing model changes the codes: at tt on the CI block
+runs it locks at CTLE code 0 with taps 15, 6, 7 (even) and 15, 7, 7 (odd),
+thresholds 59 and 57, against 18, 9, 9 and 18, 8, 10 on the linear model,
+because the long runs no longer call for the full post-cursors.
+
+Lane runs
+~~~~~~~~~
+
+Attempt 1, the whole sum through C (``signoff sim signoff/rx.toml lane
+--corner tt``): stopped during its pulse block runs, before any lane run, once
+the double count above was seen. Its block runs printed the same summer, slicer
+and loop figures as CI (and a 1 dB point of 0.0 mV, a fault of the printout
+since fixed). On the CI block runs with its table, that model trained to taps
+15, 7, 7 and 14, 7, 6 (offline, no lane run).
+
+Attempt 2, the part beyond the main cursor through C, same command (worktree
+at HEAD 329dbf0 with the change, extracted summer, tt): the training locked
+after 769 words at CTLE code 0 with the codes above, at the same sampling
+instant of 7516.05 ps, and both lane runs gave 144 bits each with no errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - CI (linear model)
+     - attempt 2
+   * - eye_summer_mv (lane)
+     - 160.73
+     - 188.78
+   * - eye_model_mv
+     - 219.62
+     - 172.78
+   * - eye_error_pct
+     - 36.6
+     - 8.48
+   * - train_words
+     - 929
+     - 769
+   * - margin codes at lock
+     - 8
+     - 3
+   * - energy_pj_bit
+     - 11.43
+     - 11.45
+   * - cpu_s
+     - 2770
+     - 2349
+
+After this run the change gained ``passed_cursors``, the code and short-mode
+checks of the compressed bathtub and the logic bench's expected codes. None of
+these touch what the lane bench computes, and the unit tests were run again on
+the final code.
+
+The lane's own eye opened by 28 mV, because the smaller taps no longer
+overshoot the compressed long runs. The model now sits 8.5 % below the lane.
+Replayed bit by bit (signed, model minus lane towards the bit), the long runs
+now agree and what is left is a few millivolts on the bits that the taps hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - x (mV of summer output)
+     - samples
+     - mean gap (mV)
+   * - -100 to 0
+     - 24
+     - -6.4
+   * - 0 to 100
+     - 51
+     - -4.7
+   * - 100 to 200
+     - 57
+     - -3.0
+   * - 200 to 300
+     - 79
+     - 2.5
+   * - 300 to 400
+     - 76
+     - 4.3
+
+Both samples that set the inner eye, in the lane and the model alike, are
+bits after a change whose channel sum opposes them (bit 139 of the first run
+at 101.1 mV in the lane against 92.6 mV in the model, bit 127 at -87.7 against
+-80.2 mV), so the remaining 8.5 % is the 7 to 8 mV by which the lane's summer
+reads higher than the model where the taps carry the level. Its cause is not
+traced.
+
+The ss and ff corners were not run on the lane with the change. The same
+offline check on the CI lane folders, with tap-deck sweeps at ss and ff from
+the CI decks (CI codes kept, so not lane figures), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - limit (mV)
+     - 1 dB (mV)
+     - lane eye (mV)
+     - linear
+     - C(x)
+     - C_h0(x)
+   * - tt
+     - 388.6
+     - 334
+     - 160.7
+     - 36.6 %
+     - 8.0 %
+     - 3.8 %
+   * - ss (1.71 V, 125 C)
+     - 463.8
+     - 384
+     - 181.6
+     - 29.6 %
+     - 6.3 %
+     - 3.2 %
+   * - ff (1.89 V, -40 C)
+     - 317.7
+     - 274
+     - 133.7
+     - 43.6 %
+     - 10.8 %
+     - 4.4 %
+
+The ff corner, with the lowest limit, had the largest gap, as compression
+would have it.
+
+Model bench and logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 9 % by which the lane's mean data level sat below the model's h0 at tt is
+what the compression predicts: the mean summer input of a sent 1 through the
+table is 197.9 mV against an h0 of 217.4 mV at the trained phase, and the
+post-cursors as the front end passes them are 98.6, 54.2 and 33.3 mV against
+the linear 117.3, 66.9 and 41.3 mV (``passed_cursors`` on the model bench's
+block runs at tt). The trained taps lie within a code of these and dLev within
+two codes.
+
+``make cases`` (model bench at tt, worktree with the change) gave
+hmargin_cable_ui 0 (as before, the cable eye at 1e-12 stays closed at code 0),
+hmargin_board_short_ui 0.850 against 0.852 in CI, train_words 1065 against
+1044, and the cable locked after 769 words with a margin of 3 codes against 8.
+Its parameters replace ``tests/cases/tt.params``.
+
+The logic bench on the new parameters first failed 3 checks of
+``cable_lock``: it expected the taps and dLev at the linear cursors (taps
+18/8/9, dLev 65) and the logic settled at 15/6/7 and 14/6/7 with dLev 60. The
+bench now takes its expected codes from ``passed_cursors`` (taps 15/7/7,
+dLev 59 on the cable, 5/0/0 and 103 on the board hop), and all 16 cases pass.
+
+Cost
+~~~~
+
+The dc sweep (801 points, ±10 mA in 25 uA steps) adds 3 to 5 s of CPU to the
+tap deck: side by side at tt, 19.0 and 20.1 s without it against 22.2 and
+24.7 s with it. In the bench runs, under a load of 13 on 8 cores, the tap deck
+reported 141 and 116 s of CPU (lane and model bench) against 24 s in CI. The
+lane bench at tt took 2349 s of CPU in all against 2770 s in CI.
+
+DAC bias from a slicer input-pair replica
+-----------------------------------------
+
+``nb_dac`` now takes three eighths of its current at tt from a replica of
+the slicer input pair and the rest from the plain mirror, which brings the
+slicer's trim step to 5.23 to 6.04 mV at every corner. With the plain mirror
+it ran from 3.05 mV at ff to 7.98 mV at ss.
+
+Before the change
+~~~~~~~~~~~~~~~~~
+
+With ``nb_dac`` a plain 50 uA mirror, the slicer bench gave these figures
+(bench ``slicer``, schematic, no mismatch). The trim step is the bench's
+average over codes -31 to +31.
+
+===========================  ======  ======  ======
+Figure                       tt      ss      ff
+===========================  ======  ======  ======
+Trim step (mV)               6.11    7.98    3.05
+Trim range (mV)              186.5   246.5   91.7
+Threshold range (mV)         375.2   428.9   338.8
+Decision time (ps)           134.9   181.1   92.2
+===========================  ======  ======  ======
+
+Trim step against the DAC current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We first scaled the plain mirror and looked at the slicer alone. For these
+runs we used a short copy of the slicer bench, with the trim refinements and
+the delay run left out and the same models and ngspice settings. It gives
+exactly the bench's ff figures with the old bias (3.05, 91.67 and 338.84 mV).
+
+The step does not follow the current. At ff, 1.25 times the mirror current
+(``xmdac`` at m=10) took the step from 3.05 to 6.36 mV. With the bench's
+input common mode fed from a second, unchanged bias block it gave 6.25 mV,
+so the common mode is not the cause. Two currents at each corner fit a
+straight line that crosses zero at a unit-leg current of about 9.5 uA at ff,
+7.5 uA at tt and 5.0 uA at ss. With the plain mirror the unit leg carries
+12.3, 11.6 and 10.9 uA, so at ff only about a quarter of the leg current
+moves the trip point. We take the offset to be the charge that the legs pull
+off ``dacp`` or ``dacn`` before the clock switch conducts, which costs the
+most of the short integration at ff. No waveform has confirmed this yet.
+
+For equal steps the DAC current must be the offset plus a part that tracks
+the pair's gain, so the ratios it needs are smaller than those of the pair's
+own current. To hold a 6.1 mV step it needs about 0.87 of the present
+current at ss and 1.23 at ff.
+
+The replica
+~~~~~~~~~~~
+
+The replica is one seventh of an input device (w=0.84 l=0.18) on one seventh
+of its share of the tail switch (w=0.56 l=0.15, a quarter of w=16 over
+seven). Its gate sits on a copy of the summer output common mode, a
+res_high_po of w=0.69 l=32 (1/48 of a summer load) with 25 uA from
+``nb_sum``. That node sits 403, 473 and 345 mV below vdd at tt, ss and ff,
+against 405, 475 and 347 mV for the slicer bench's input (own DC runs). The
+replica carries 91, 49 and 157 uA, and a pfet diode on its drain mirrors it
+into ``nb_dac``. The drain sits at 0.61 V at tt, so the device runs near the
+edge of triode, and the ratio of its current over the corners is what we use.
+The bias block draws about 115 uA more at tt.
+
+Attempts
+~~~~~~~~
+
+The replica's share was set by the summer, whose tap DACs share ``nb_dac``.
+The summer figures at ss allow no less than about 0.74 of the old tap current
+(tap-3 range 70.0 mV against 51.8 mV, bench ``summer``, extracted summer).
+
+=======================  =====================  ======================  =================
+nb_dac                   Unit leg, uA           Trim step, mV           Outcome
+                         (tt, ss, ff)           (tt, ss, ff)
+=======================  =====================  ======================  =================
+Plain mirror             11.6, 10.9, 12.3       6.11, 7.98, 3.05        before
+Whole replica            10.6, 5.2, 19.2        not simulated           dropped
+Half replica             11.1, 8.1, 15.8        5.35, 4.12, 6.61        dropped
+Three eighths replica    11.2, 8.7, 15.1        5.54, 5.23, 6.04        kept
+=======================  =====================  ======================  =================
+
+The unit-leg currents come from own DC runs, the steps of the last two rows
+from the short copy of the slicer bench, and the kept design's ss and ff
+steps from the slicer bench itself. The DC runs of the first two replica rows
+were made without signoff's ngspice settings, which moves the kept design's
+leg currents by about 1 %. The straight lines above predicted 5.54, 5.09 and
+5.82 mV for the kept design.
+
+The whole replica follows the pair's current (0.50 of tt at ss and 1.82 at
+ff), which overshoots what the trim needs and leaves the summer taps at ss
+with 0.48 of their current, so tap 2 would fall to about 61 mV against
+92.8 mV. It was dropped on the DC figures alone. Half from the replica
+(four mirror units and four sixteenths of the replica) overshot at ss, where
+the step fell to 4.12 mV, and scaling the ss summer figures by its leg
+current puts tap 3 at about 51.7 mV against 51.8 mV. That summer run was not
+made. Three eighths (five mirror units and three sixteenths of the replica)
+was kept.
+
+Figures of the kept design
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slicer bench, schematic, no mismatch. The tt figures come from the nominal
+run of the mismatch run below, and they match the short copy of the bench.
+
+===========================  ======  ======  ======  =========
+Figure                       tt      ss      ff      Limit
+===========================  ======  ======  ======  =========
+Trim step (mV)               5.54    5.23    6.04
+Trim range (mV)              168.9   160.5   185.5   >= 50
+Threshold step (mV)          2.90    2.95    2.91
+Threshold range (mV)         368.3   372.8   369.9
+Decision time (ps)           134.9   180.2   92.2    <= 200 ss
+SR latch delay (ps)          59.9    77.6    42.8    <= 80 ss
+Input below vdd (mV)         398.7   429.5   383.2
+===========================  ======  ======  ======  =========
+
+The slicer's input common mode follows the taps in the bench's summer copy,
+so it sits 46 mV higher at ss and 37 mV lower at ff than before. The
+threshold range also evens out, from 339 to 429 mV before to 368 to
+373 mV now, because the threshold is a voltage across res_high_po and the
+replica's current falls where the resistors are high. At tt it lost 7 mV,
+and 368.3 mV is just under the data level of about 370 mV on the board hop
+that the error slicer must reach (Block interfaces, "Threshold DAC"). The
+model reads its own threshold table, which gave 412 mV at tt before the
+change, and the model bench was not rerun.
+
+Summer bench, extracted summer:
+
+===========================  ================  ================  ================  =========
+Figure                       tt                ss                ff                Limit
+===========================  ================  ================  ================  =========
+Tap-1 range (mV)             195.0 (200.4)     186.3 (204.2)     203.2 (171.3)     >= 120
+Tap-1 bits                   5 (5)             5 (5)             5 (5)             >= 5
+Tap-2 range (mV)             117.3 (120.7)     114.3 (126.9)     119.9 (100.7)     >= 92.8
+Tap-3 range (mV)             64.5 (66.4)       61.2 (70.0)       68.6 (57.6)       >= 51.8
+Output pole (GHz)            6.52 (6.50)       5.33 (5.32)       7.85 (7.95)       >= 4 ss
+Cal common-mode shift (mV)   0.59 (0.66)       0.20 (0.57)       1.16 (0.84)       <= 20
+Tap-1 settled (%)            96.25 (96.44)     96.29 (97.59)     97.17 (96.84)     >= 98
+===========================  ================  ================  ================  =========
+
+Figures in brackets are those of the plain mirror. The smallest tap ranges
+now fall at ss instead of ff. The tap-1 settling row was already missed at
+every corner on the extracted summer, and the change costs it 1.3 points at
+ss, where the taps carry 0.8 of their old current. It gains 0.3 points at ff.
+The overshoot at the sampling instant grew from 10.7 to 15.3 mV at ss, which
+points at the tap tail node refilling more slowly on less current, as in the
+entry "Tap-1 overshoot from the DAC legs". This was not traced further.
+
+Offset after trim
+~~~~~~~~~~~~~~~~~
+
+The slicer bench's 30 mismatch samples at tt (schematic) leave sample 19 at
+19.31 mV after trim against 12 mV, and every other sample at 10.23 mV or
+less (sample 24). Before the change the worst was 13.70 mV (sample 23).
+The samples are not the same draws as before, because the replica adds
+devices ahead of the slicer in the netlist and every later device draws
+another number. Sample 19 has a raw offset of 55.8 mV, against 39.4 mV at
+most in the earlier run. Its search ends at code -20, where the trim has
+moved the trip point by only 36 mV, although code -31 moves it by 153 mV.
+The small codes move it little and the upper bits a lot, as the offset in
+the step suggests, and the bench's three refinements of one code each can't
+close such a gap.
+
+To tell the bias from the draws, we reran samples 19 and 24 from the
+bench's own decks with the old bias in the new netlist, that is the mirror
+at eight units and the replica's mirror leg drained to ground, so that every
+device draws the same numbers. Sample 19 then ends at 20.63 mV (raw offset
+55.4 mV, code -18) and sample 24 at 9.64 mV (raw offset 22.8 mV), against
+19.31 and 10.23 mV with the replica. The miss is the draw and the search,
+not the bias, and the row stays pending.
+
+Not run
+~~~~~~~
+
+The offset chain, DFE loop, stage A, lane and model benches all take their
+bias from this block and were not rerun. The DFE loop's tap-1 settling at ss
+may move as the summer's did, and the model's tap headroom at ss now rests on
+tap ranges 0.87 to 0.91 of the old ones.

@@ -75,6 +75,62 @@ their codes. In cal the summer inputs are at zero differential and the taps are
 steered equally into both loads, so y = 0 and every slicer sees only its own
 offset and the noise.
 
+Front-end compression
+---------------------
+
+The pulses are taken with the taps at zero and a single 1 on the line, but a
+run of PRBS drives the summer's input pair much further. On the cable at CTLE
+code 0 the last bit of a run of four or more equal bits has a linear sum x_n of
+330 to 520 mV of summer output (model replay of the bench lane at tt), while
+the pair limits at about 390 mV, so the taps then take their full value off a
+level that never arrived. The model passes the channel's sum through the front
+end's static transfer C before the taps:
+
+.. math::
+
+   y_n = C_{h_0}(x_n) - t_1\big(f_1 \hat s_{n-1} + (1-f_1)\hat s_{n-3}\big) - \ldots
+
+with the tap terms as above and
+
+.. math::
+
+   C_{h_0}(x) = \begin{cases}
+      x & |x| \le |h_0| \\
+      |h_0| + C(x) - C(|h_0|) & x > |h_0| \\
+      -|h_0| + C(x) - C(-|h_0|) & x < -|h_0|
+   \end{cases}
+
+The pulses at codes 0, 2, 5 and 7 carry a transient correction, so they
+already hold what an isolated bit loses, and only the part of a sum beyond the
+main cursor is taken through the table's slope. Taking the whole sum through C
+would count the pulse's own loss twice. On the board hop this matters: its
+transient peak at code 0 is 351 mV against a small-signal 487 mV, already below
+C(487 mV) = 365 mV, and C(351 mV) would take it down to 308 mV again (block
+runs at tt, extracted summer).
+
+C comes from a dc sweep in the tap block run: a differential current into the
+termination drives the CTLE at code 0 and the summer with its taps at zero, and
+the summer output is tabled against the output that its small-signal gain at
+zero would give, so C has a slope of 1 at zero and holds its end values beyond
+the sweep. The sweep must reach the limit on both sides and must never fall.
+At tt the table is 1 dB down at 334 mV and limits at ±388.6 mV (tap block run
+of the lane bench, extracted summer).
+
+Because the loops see the compressed sum, the taps and dLev settle on the
+cursors as the front end passes them (``passed_cursors``): half the difference
+of the mean summer input between s_{n-k} = +1 and -1, and the mean level of a
+sent 1. At tt on the cable at the trained phase these are 98.6, 54.2 and
+33.3 mV against the linear 117.3, 66.9 and 41.3 mV, and a level of 197.9 mV
+against an h_0 of 217.4 mV, 9 % lower (model bench block runs, extracted
+summer).
+
+C is one table a corner, taken at CTLE code 0, where the cable trains. At the
+other codes the CTLE adds its peaking ahead of the same summer, and the table
+is applied to their pulses' sum unchanged. The bit-by-bit model, the replay and
+the statistical eye all use it, each with h_0 of the code at its sampling
+instant. An empty table is a linear front end, which only synthetic parameters
+hold.
+
 Slicers, noise, jitter and the latch limit
 ------------------------------------------
 
@@ -166,6 +222,13 @@ every probability positive and exact to its own precision. For the same reason
 the model needs no FFTW or Eigen, which remain in the build for the channel
 code.
 
+With the compression, the five decisions that the taps see are taken pattern
+by pattern. For each of the 32 patterns of s_{n-1} .. s_{n-5} their cursors
+and the taps are known, the distribution P(w) of every other cursor is built as
+above, and a 1 is read at C_{h_0}(h_0 + Σ_{k=1..5} s_k h[k] + w) less the
+pattern's taps, a 0 likewise from -h_0. A table that stays linear over the eye gives the
+same bathtub as the plain sum.
+
 These rates are estimates that rest on the noise, jitter and overdrive above.
 The PRBS patterns are approximated as independent, equiprobable bits, and
 decision errors do not propagate through the taps in the statistical eye.
@@ -228,7 +291,8 @@ Assumptions
    * - Random draws
      - ``std::mt19937_64``, seed 1
    * - Channel
-     - linear superposition of the block runs' pulses, zero outside their span
+     - linear superposition of the block runs' pulses, zero outside their span,
+       then the static compression of the front end before the taps
    * - Tap settling
      - the block runs' settled share at the sampling edge, the rest on the
        replaced decision
@@ -255,6 +319,12 @@ How the code maps to the equations
      - ``CursorSet`` from ``sample_response`` (``link_model.hpp``)
    * - x_n, x'_n
      - ``LinkModel::State::channel``
+   * - C(x) and C_{h_0}(x)
+     - ``Compression::at`` and ``Compression::beyond`` (``block_params.hpp``),
+       the table from ``read_compression``
+   * - cursors the loops settle on
+     - ``passed_cursors`` (``stat_eye.hpp``)
+       (``block_runs.hpp``)
    * - taps with settled shares
      - ``Taps::subtracted``
    * - trip points, noise, overdrive

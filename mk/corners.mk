@@ -30,8 +30,8 @@ $(CORNERS_CONFIG): signoff/rx.toml mk/corners.mk
 	} > $@
 	@signoff validate $@ > /dev/null || { echo "corners: signoff can't read $@"; exit 1; }
 
-# Three ngspice runs at a time, nominal devices only (the mismatch rows run at tt in CI)
+# Two ngspice runs at a time, nominal devices only (the mismatch rows run at tt in CI)
 corners: $(CORNERS_CONFIG)
-	signoff sim $(CORNERS_CONFIG) $(CORNERS_BENCHES) --corner $(CORNERS_NAMES) --samples 0 -j 3 \
+	signoff sim $(CORNERS_CONFIG) $(CORNERS_BENCHES) --corner $(CORNERS_NAMES) --samples 0 -j 2 \
 		--out $(CORNERS_BUILD)/run
 	@echo "corners: figures in $(CORNERS_BUILD)/run/spec/table.md and values.csv"

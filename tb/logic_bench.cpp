@@ -14,6 +14,7 @@
 #include "block_params.hpp"
 #include "link_model.hpp"
 #include "logic_port.hpp"
+#include "stat_eye.hpp"
 #include "synthetic_params.hpp"
 
 using namespace pohdri;
@@ -253,13 +254,13 @@ int nearest_code(const std::vector<double>& table, double level) {
 
 // Trained codes against the cursors of the kept CTLE code and the slicer offsets
 void check_trained(Case& c, const BlockParams& params, Link link, double delay, const LaneCodes& codes) {
-    const Sampled& pulse = link_responses(params, link).victim[static_cast<std::size_t>(codes.boost)];
-    const double ui = params.ui;
+    // The loops settle on the cursors as the front end's compression passes them
+    const PassedCursors passed = passed_cursors(params, link, codes.boost, delay);
     const bool short_mode = link == Link::board_short;
-    const int want_tap1 = nearest_code(short_mode ? params.tap1_short : params.tap1, response_at(pulse, delay + ui));
-    const int want_tap2 = short_mode ? 0 : nearest_code(params.tap2, response_at(pulse, delay + 2 * ui));
-    const int want_tap3 = short_mode ? 0 : nearest_code(params.tap3, response_at(pulse, delay + 3 * ui));
-    const int want_dlev = nearest_code(params.thr, response_at(pulse, delay));
+    const int want_tap1 = nearest_code(short_mode ? params.tap1_short : params.tap1, passed.post[0]);
+    const int want_tap2 = short_mode ? 0 : nearest_code(params.tap2, passed.post[1]);
+    const int want_tap3 = short_mode ? 0 : nearest_code(params.tap3, passed.post[2]);
+    const int want_dlev = nearest_code(params.thr, passed.level);
     c.note("taps " + text(want_tap1) + "/" + text(want_tap2) + "/" + text(want_tap3) + " dLev " + text(want_dlev) +
            " expected, even " + text(codes.even.tap1) + "/" + text(codes.even.tap2) + "/" + text(codes.even.tap3) + " " +
            text(codes.even.threshold) + ", odd " + text(codes.odd.tap1) + "/" + text(codes.odd.tap2) + "/" +

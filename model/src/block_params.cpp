@@ -172,6 +172,26 @@ void check_tables(BlockParams& writable, const char* who) {
 
 }  // namespace
 
+double Compression::at(double linear) const {
+    if (output.empty())
+        return linear;
+    double position = (linear - first) / step;
+    if (!(position > 0))
+        return output.front();
+    std::size_t i = static_cast<std::size_t>(position);
+    if (i + 1 >= output.size())
+        return output.back();
+    double fraction = position - static_cast<double>(i);
+    return output[i] + fraction * (output[i + 1] - output[i]);
+}
+
+double Compression::beyond(double linear, double main_cursor) const {
+    double knee = std::fabs(main_cursor);
+    if (output.empty() || std::fabs(linear) <= knee)
+        return linear;
+    return linear > 0 ? knee + at(linear) - at(knee) : -knee + at(linear) - at(-knee);
+}
+
 void write_params(const std::string& path, const BlockParams& params) {
     BlockParams fields = params;
     check_tables(fields, "write_params");
@@ -203,6 +223,13 @@ void write_params(const std::string& path, const BlockParams& params) {
             text << ' ' << number(v);
         text << '\n';
     }
+
+    const Compression& compression = params.compression;
+    text << "compression " << number(compression.first) << ' ' << number(compression.step) << ' '
+         << compression.output.size();
+    for (double v : compression.output)
+        text << ' ' << number(v);
+    text << '\n';
 
     std::ofstream file(path);
     file << text.str();
@@ -256,6 +283,23 @@ BlockParams read_params(const std::string& path) {
         for (std::size_t i = 0; i < size; ++i)
             values[i] = reader.value(line, 1 + i, name);
     }
+
+    // An empty table stands for a linear front end, which only a synthetic file should hold
+    const Line& line = reader.take_all("compression");
+    if (line.fields.size() < 3)
+        reader.fail(line.number, "compression", "lacks first, step and a point count");
+    Compression& compression = params.compression;
+    compression.first = reader.value(line, 0, "compression");
+    compression.step = reader.value(line, 1, "compression");
+    std::size_t points = reader.count(line, 2, "compression");
+    if (line.fields.size() != 3 + points)
+        reader.fail(line.number, "compression",
+                    "has " + std::to_string(line.fields.size() - 3) + " points, wants " + std::to_string(points));
+    if (points == 1 || (points > 1 && !(compression.step > 0)))
+        reader.fail(line.number, "compression", "needs two points or more on a positive step");
+    compression.output.resize(points);
+    for (std::size_t i = 0; i < points; ++i)
+        compression.output[i] = reader.value(line, 3 + i, "compression");
 
     reader.finish();
     return params;

@@ -13,6 +13,22 @@ struct Sampled {
     std::vector<double> value;
 };
 
+// Static transfer of the front end from its input to the summer output, taken at CTLE code 0 with
+// the taps at zero and scaled so that its small-signal slope at zero is 1: output[i] (V) is the
+// summer output where a linear front end would give first + i * step. The end values hold beyond
+// the table, and an empty table is a linear front end.
+struct Compression {
+    double first = 0;
+    double step = 0;
+    std::vector<double> output;
+
+    double at(double linear) const;
+
+    // A channel sum through the front end. The pulses already carry what an isolated bit loses, so
+    // a sum within +-main_cursor passes unchanged and only its part beyond follows the table.
+    double beyond(double linear, double main_cursor) const;
+};
+
 // Differential responses at the summer output, taps at zero, to a one-UI pulse of the bench
 // transmitter (800 mVppd open circuit into 50 ohm a side, 80 ps edges) launched at t = 0 on one
 // pair of the channel. victim is the pulse on the victim pair; fext1 and fext2 are the victim's
@@ -49,6 +65,9 @@ struct BlockParams {
     // Trip points of a data slicer and an error slicer at trim and threshold code 0
     double offset_data = 0;
     double offset_error = 0;
+
+    // Large-signal limit of the summer input, applied to the channel's sum before the taps
+    Compression compression;
 
     // Share of each tap's step settled at the sampling edge of the summer that it feeds
     double tap1_settled = 1;

@@ -40,6 +40,10 @@ constexpr double kick_lead = 20e-12;
 constexpr double kick_span = 280e-12;
 constexpr double ac_step = 10e6;
 
+// Front-end compression: input current into the termination, about 1 V across it at the ends
+constexpr double compression_current = 10e-3;
+constexpr double compression_current_step = 25e-6;
+
 // Slicer runs
 constexpr double overdrive = 20e-3;
 constexpr double aperture_slope = 0.25e9;  // V/s at the slicer input
@@ -683,6 +687,13 @@ std::string tap_deck(const BlockRunSetup& setup, const std::string& netlist) {
     text << "let in_zero = v(ctp) - v(ctn)\nlet out_zero = v(sp) - v(sn)\nprint ctle_cm summer_cm in_zero out_zero\n";
     text << "alter iinj dc = 100u\nop\nlet in_step = v(ctp) - v(ctn)\nlet out_step = v(sp) - v(sn)\n";
     text << "print in_step out_step\nalter iinj dc = 0\n";
+
+    // Large-signal transfer of the front end, well past the summer's limit
+    text << "dc iinj " << number(-compression_current) << ' ' << number(compression_current) << ' '
+         << number(compression_current_step) << "\n";
+    text << "let out_dc = v(sp) - v(sn)\n";
+    text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
+    text << "wrdata " << setup.folder << "/taps_dc.dat out_dc\ndestroy all\n";
 
     // Every tap input at 1 (s = +1); full scale is taken again with the input at 0
     auto table = [&](const std::string& mode, const std::string& tap, int bits) {
@@ -1483,6 +1494,18 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     require_range(point.gain, "summer dc gain", 0.5, 5);
     require_range(point.ctle_cm, "CTLE output common mode", 0.5, setup.vdd);
     require_range(point.summer_cm, "summer output common mode", 0.5, setup.vdd);
+    params.compression = read_compression(setup.folder + "/taps_dc.dat");
+    {
+        const Compression& table = params.compression;
+        double down_1db = 0;
+        for (std::size_t i = 0; i < table.output.size() && down_1db == 0; ++i) {
+            double linear = table.first + table.step * static_cast<double>(i);
+            if (linear > table.step && table.output[i] < 0.891 * linear)
+                down_1db = linear;
+        }
+        std::fprintf(stderr, "block runs: front end 1 dB compressed at %.1f mV of linear summer output, limits %.1f and "
+                     "%.1f mV\n", down_1db * 1e3, table.output.back() * 1e3, table.output.front() * 1e3);
+    }
     params.tap1 = tap_table(values, "cable_tap1", 32);
     params.tap2 = tap_table(values, "cable_tap2", 16);
     params.tap3 = tap_table(values, "cable_tap3", 16);
@@ -1547,6 +1570,56 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     // Pulses
     pulse_responses(setup, netlist, params);
     return params;
+}
+
+Compression read_compression(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("compression: cannot read " + path);
+    std::string line;
+    if (!std::getline(file, line) || line.find("i-sweep") == std::string::npos)
+        throw std::runtime_error("compression: " + path + " is not a current sweep");
+    std::vector<double> current, output;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        double i = 0, v = 0;
+        std::string rest;
+        if (!(fields >> i >> v) || (fields >> rest) || !std::isfinite(i) || !std::isfinite(v))
+            throw std::runtime_error("compression: unparsed line '" + line + "' in " + path);
+        current.push_back(i);
+        output.push_back(v);
+    }
+    std::size_t count = current.size();
+    if (count < 101)
+        throw std::runtime_error("compression: " + std::to_string(count) + " points in " + path);
+    double step = (current.back() - current.front()) / static_cast<double>(count - 1);
+    if (!(step > 0))
+        throw std::runtime_error("compression: the sweep in " + path + " does not rise");
+    std::size_t zero = static_cast<std::size_t>(std::lround(-current.front() / step));
+    if (zero < 1 || zero + 1 >= count || std::fabs(current[zero]) > 0.01 * step)
+        throw std::runtime_error("compression: the sweep in " + path + " has no point at zero");
+    double gain = (output[zero + 1] - output[zero - 1]) / (current[zero + 1] - current[zero - 1]);
+    if (!(gain > 0))
+        throw std::runtime_error("compression: the front end inverts at zero");
+
+    Compression table;
+    table.first = gain * current.front();
+    table.step = gain * step;
+    for (double v : output)
+        table.output.push_back(v - output[zero]);
+
+    // In saturation the solver's rounding can step back by a few nanovolts, which is held flat
+    for (std::size_t i = 1; i < count; ++i) {
+        if (table.output[i] < table.output[i - 1] - 1e-6)
+            throw std::runtime_error("compression: the front end's output falls at point " + std::to_string(i));
+        table.output[i] = std::max(table.output[i], table.output[i - 1]);
+    }
+
+    // The table must reach the limit on both sides, or the model would extrapolate a flat end too early
+    double end_slope = std::max(table.output[1] - table.output[0], table.output[count - 1] - table.output[count - 2]);
+    if (!(end_slope < 0.2 * table.step))
+        throw std::runtime_error("compression: the sweep ends before the summer's limit");
+    return table;
 }
 
 }  // namespace pohdri

@@ -74,6 +74,8 @@ std::string lane_instance(const LaneBench& bench, const std::map<std::string, in
             node = level->second ? "hi" : "0";
         else if (port == "vdd")
             node = "vdd_lane";
+        else if (port.rfind("vdd_", 0) == 0)
+            node = port;
         else if (port == "vss")
             node = "0";
         text << (count > 0 && count % 10 == 0 ? "\n+ " : " ") << node;
@@ -141,6 +143,14 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     return ports;
 }
 
+std::vector<std::string> supply_groups(const std::string& lane_text) {
+    std::vector<std::string> groups;
+    for (const auto& port : subckt_ports(lane_text, "rx_lane"))
+        if (port.size() > 4 && port.rfind("vdd_", 0) == 0)
+            groups.push_back(port.substr(4));
+    return groups;
+}
+
 std::map<std::string, int> code_levels(const LaneCodes& codes) {
     std::map<std::string, int> levels;
     auto bus = [&](const std::string& prefix, const std::vector<int>& bits) {
@@ -201,6 +211,8 @@ std::string lane_bench_text(const LaneBench& bench) {
 
     text << "* supplies, reference current, reset and codes\n";
     text << "vlane vdd_lane 0 {vdd}\n";
+    for (const auto& group : supply_groups(bench.lane_text))
+        text << "vsup_" << group << " vdd_lane vdd_" << group << " 0\n";
     text << "vhi hi 0 {vdd}\n";
     text << "iref iref 0 100u\n";
     text << "vrst rst 0 pwl(0 {vdd} " << picoseconds(bench.reset_end) << " {vdd} "
@@ -225,6 +237,9 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     for (const std::string bus : {"bde", "bdo"})
         for (int i = 0; i < 4; ++i)
             text << " v(" << bus << "_" << i << ")";
+    auto groups = supply_groups(bench.lane_text);
+    for (const auto& group : groups)
+        text << " i(vsup_" << group << ")";
     text << "\n";
     text << "tran 1p " << picoseconds(bench.stop) << " 0 " << picoseconds(bench.max_step) << "\n";
     text << "let pad = v(padp) - v(padn)\n";
@@ -232,11 +247,15 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     text << "let ck_e = v(xlane.ck_e)\n";
     text << "let ck_o = v(xlane.ck_o)\n";
     text << "let ilane = -i(vlane)\n";
+    for (const auto& group : groups)
+        text << "let i_" << group << " = i(vsup_" << group << ")\n";
     text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
     text << "wrdata " << data_file << " pad sep sen sop son ck_e ck_o ilane ck100";
     for (const std::string bus : {"bde", "bdo"})
         for (int i = 0; i < 4; ++i)
             text << " " << bus << "_" << i;
+    for (const auto& group : groups)
+        text << " i_" << group;
     text << "\n";
     text << ".endc\n.end\n";
     return text.str();

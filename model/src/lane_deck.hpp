@@ -24,6 +24,10 @@ std::string pwl_points(const Transmitter& transmitter, double stop);
 // Ports of .subckt name in a netlist text, in order, with continuation lines joined
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& name);
 
+// Supply groups of rx_lane, the <group> of every port vdd_<group> in port order. The lane deck
+// feeds each from the lane supply through its own 0 V source, whose current is column i_<group>.
+std::vector<std::string> supply_groups(const std::string& lane_text);
+
 // Level (0 or 1) of every code port of rx_lane for these codes
 std::map<std::string, int> code_levels(const LaneCodes& codes);
 

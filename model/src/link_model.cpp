@@ -172,6 +172,17 @@ const ChannelResponses& link_responses(const BlockParams& params, Link link) {
                                             " mV, over 0.5 % of its " + std::to_string(peak * 1e3) +
                                             " mV peak, so its record is too short or off its baseline");
     }
+    // The front end's transfer must rise, or a larger input would read as a smaller one
+    const Compression& compression = params.compression;
+    if (!compression.output.empty()) {
+        if (compression.output.size() < 2 || !(compression.step > 0) || !std::isfinite(compression.first))
+            throw std::invalid_argument("block params: the compression table needs two points or more on a positive step");
+        for (std::size_t i = 0; i < compression.output.size(); ++i)
+            if (!std::isfinite(compression.output[i]) || (i > 0 && compression.output[i] < compression.output[i - 1]))
+                throw std::invalid_argument("block params: the compression table falls or is not finite at point " +
+                                            std::to_string(i));
+    }
+
     // A step may overshoot a little, but a share in percent or of the wrong sign is refused
     for (double f : {params.tap1_settled, params.tap2_settled, params.tap3_settled})
         if (!(f > 0 && f <= 1.2))
@@ -287,7 +298,9 @@ struct LinkModel::State {
             std::array<int, 6> s{};
             for (int k = 1; k <= 5; ++k)
                 s[static_cast<std::size_t>(k)] = decided[static_cast<std::size_t>(n - k)];
-            y = x + jitter * slope - summer_taps(params, phase, codes.short_mode).subtracted(s);
+            double main_cursor = cursors.victim[static_cast<std::size_t>(codes.boost)].at(0);
+            y = params.compression.beyond(x + jitter * slope, main_cursor) -
+                summer_taps(params, phase, codes.short_mode).subtracted(s);
         }
         last[odd ? 1 : 0] = y;
 
@@ -515,10 +528,13 @@ std::vector<double> replay_summer(const BlockParams& params, Link link, const Re
             sum += (bits[static_cast<std::size_t>(m)] ? 1.0 : -1.0) * response_at(p, t - start - m * ui);
         return sum;
     };
+    const double main_cursor = response_at(responses.victim[boost], stimulus.sampling_delay);
     auto channel = [&](double t) {
-        return transmitted(responses.victim[boost], stimulus.victim_bits, stimulus.victim_start, t) +
-               transmitted(responses.fext1[boost], stimulus.aggressor1_bits, stimulus.aggressor1_start, t) +
-               transmitted(responses.fext2[boost], stimulus.aggressor2_bits, stimulus.aggressor2_start, t);
+        return params.compression.beyond(
+            transmitted(responses.victim[boost], stimulus.victim_bits, stimulus.victim_start, t) +
+                transmitted(responses.fext1[boost], stimulus.aggressor1_bits, stimulus.aggressor1_start, t) +
+                transmitted(responses.fext2[boost], stimulus.aggressor2_bits, stimulus.aggressor2_start, t),
+            main_cursor);
     };
 
     const Taps taps_even = summer_taps(params, codes.even, codes.short_mode);

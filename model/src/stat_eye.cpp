@@ -1,6 +1,7 @@
 #include "stat_eye.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <stdexcept>
 
@@ -225,6 +226,117 @@ EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const L
     return cursors;
 }
 
+namespace {
+
+// Every cursor of the victim but h0 to h5, and those of both aggressors
+std::vector<double> beyond_taps(const ChannelResponses& responses, std::size_t code, const CursorSet& victim,
+                                double sampling_delay, double ui, const Transmitters& transmitters) {
+    std::vector<double> rest;
+    int last = victim.first + static_cast<int>(victim.h.size()) - 1;
+    for (int k = std::min(victim.first, -1); k <= last; ++k)
+        if (k < 0 || k > 5)
+            rest.push_back(victim.at(k));
+    if (transmitters.aggressors) {
+        for (const auto& [fext, offset] :
+             {std::pair<const Sampled&, double>{responses.fext1[code], transmitters.aggressor1_offset_ui},
+              {responses.fext2[code], transmitters.aggressor2_offset_ui}}) {
+            CursorSet set = sample_response(fext, sampling_delay - offset * ui, ui);
+            rest.insert(rest.end(), set.h.begin(), set.h.end());
+        }
+    }
+    return rest;
+}
+
+// Error rates of one summer with the front end's compression before the taps. The decisions that
+// the taps see (s1 to s5) are taken pattern by pattern, because the compression acts on their
+// cursors before the taps take them off again; every other cursor goes into one distribution.
+SlicerErrors compressed_errors(const BlockParams& params, Link link, const LaneCodes& codes, bool odd,
+                               double sampling_delay, const Transmitters& transmitters, double trip,
+                               const Impairments& impairments, double bin) {
+    const ChannelResponses& responses = link_responses(params, link);
+    if (codes.boost < 0 || codes.boost > 7)
+        throw std::out_of_range("compressed_errors: CTLE code " + std::to_string(codes.boost));
+    if (codes.short_mode != responses.short_mode)
+        throw std::invalid_argument("compressed_errors: the codes' short mode differs from the responses'");
+    const std::size_t code = static_cast<std::size_t>(codes.boost);
+    const double ui = params.ui;
+    const PhaseCodes& phase = odd ? codes.odd : codes.even;
+    double tap1 = signed_value(codes.short_mode ? params.tap1_short : params.tap1, phase.tap1, "tap1");
+    double tap2 = codes.short_mode ? 0.0 : signed_value(params.tap2, phase.tap2, "tap2");
+    double tap3 = codes.short_mode ? 0.0 : signed_value(params.tap3, phase.tap3, "tap3");
+    double f1 = params.tap1_settled, f2 = params.tap2_settled, f3 = params.tap3_settled;
+
+    CursorSet victim = sample_response(responses.victim[code], sampling_delay, ui);
+    Distribution isi = symbol_sum(beyond_taps(responses, code, victim, sampling_delay, ui, transmitters), bin);
+
+    // Beyond 38 sigma the tail is below 1e-300
+    const double sigma = impairments.noise_rms;
+    auto tail_of = [&](double margin) {
+        if (sigma > 0)
+            return margin > 38 * sigma ? 0.0 : q_function(margin / sigma);
+        return margin > 0 ? 0.0 : margin < 0 ? 1.0 : 0.5;
+    };
+    SlicerErrors errors;
+    const double h0 = victim.at(0);
+    for (unsigned pattern = 0; pattern < 32; ++pattern) {
+        std::array<int, 6> s{};
+        double before = 0;
+        for (int k = 1; k <= 5; ++k) {
+            s[static_cast<std::size_t>(k)] = ((pattern >> (k - 1)) & 1u) ? 1 : -1;
+            before += s[static_cast<std::size_t>(k)] * victim.at(k);
+        }
+        double taps = tap1 * (f1 * s[1] + (1 - f1) * s[3]) + tap2 * (f2 * s[2] + (1 - f2) * s[4]) +
+                      tap3 * (f3 * s[3] + (1 - f3) * s[5]);
+        for (std::size_t i = 0; i < isi.probability.size(); ++i) {
+            double p = isi.probability[i];
+            if (p < 1e-300)
+                continue;
+            double v = isi.value(i) + before;
+            double one = params.compression.beyond(h0 + v, h0) - taps;
+            double zero = params.compression.beyond(-h0 + v, h0) - taps;
+            errors.ones += p / 32 * tail_of(one - trip - impairments.overdrive);
+            errors.zeros += p / 32 * tail_of(trip - zero - impairments.overdrive);
+        }
+    }
+    return errors;
+}
+
+}  // namespace
+
+PassedCursors passed_cursors(const BlockParams& params, Link link, int boost, double sampling_delay,
+                             const Transmitters& transmitters, double bin) {
+    const ChannelResponses& responses = link_responses(params, link);
+    if (boost < 0 || boost > 7)
+        throw std::out_of_range("passed_cursors: CTLE code " + std::to_string(boost));
+    const std::size_t code = static_cast<std::size_t>(boost);
+    CursorSet victim = sample_response(responses.victim[code], sampling_delay, params.ui);
+    PassedCursors passed;
+    const double h0 = victim.at(0);
+    if (params.compression.output.empty()) {
+        passed.level = h0;
+        for (int k = 1; k <= 5; ++k)
+            passed.post[static_cast<std::size_t>(k - 1)] = victim.at(k);
+        return passed;
+    }
+
+    Distribution isi = symbol_sum(beyond_taps(responses, code, victim, sampling_delay, params.ui, transmitters), bin);
+    for (unsigned pattern = 0; pattern < 32; ++pattern) {
+        std::array<int, 6> s{};
+        double before = 0;
+        for (int k = 1; k <= 5; ++k) {
+            s[static_cast<std::size_t>(k)] = ((pattern >> (k - 1)) & 1u) ? 1 : -1;
+            before += s[static_cast<std::size_t>(k)] * victim.at(k);
+        }
+        double mean = 0;
+        for (std::size_t i = 0; i < isi.probability.size(); ++i)
+            mean += isi.probability[i] * params.compression.beyond(h0 + before + isi.value(i), h0);
+        passed.level += mean / 32;
+        for (int k = 1; k <= 5; ++k)
+            passed.post[static_cast<std::size_t>(k - 1)] += s[static_cast<std::size_t>(k)] * mean / 32;
+    }
+    return passed;
+}
+
 Bathtub link_bathtub(const BlockParams& params, Link link, const LaneCodes& codes, double centre,
                      const Impairments& impairments, const EyeSettings& settings, const Transmitters& transmitters) {
     if (settings.points_per_ui < 8 || !(settings.span_ui > 0) || !(settings.target > 0))
@@ -240,11 +352,18 @@ Bathtub link_bathtub(const BlockParams& params, Link link, const LaneCodes& code
         double delay = centre + i * step;
         phase.push_back(delay);
         for (bool is_odd : {false, true}) {
-            EqualisedCursors cursors = equalised_cursors(params, link, codes, is_odd, delay, transmitters);
             const PhaseCodes& phase_codes = is_odd ? codes.odd : codes.even;
             double trip = params.offset_data + signed_value(params.trim, phase_codes.trim_data, "trim");
-            Distribution isi = symbol_sum(cursors.residual, settings.bin);
-            double rate = slicer_errors(isi, cursors.h0, trip, impairments.noise_rms, impairments.overdrive).rate();
+            double rate = 0;
+            if (params.compression.output.empty()) {
+                EqualisedCursors cursors = equalised_cursors(params, link, codes, is_odd, delay, transmitters);
+                Distribution isi = symbol_sum(cursors.residual, settings.bin);
+                rate = slicer_errors(isi, cursors.h0, trip, impairments.noise_rms, impairments.overdrive).rate();
+            } else {
+                rate = compressed_errors(params, link, codes, is_odd, delay, transmitters, trip, impairments,
+                                         settings.bin)
+                           .rate();
+            }
             (is_odd ? odd : even).push_back(rate);
         }
     }

@@ -1,5 +1,6 @@
 // Statistical eye, bathtub and horizontal margin of the equalised link
 #pragma once
+#include <array>
 #include <vector>
 
 #include "link_model.hpp"
@@ -68,6 +69,17 @@ struct EqualisedCursors {
 };
 EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const LaneCodes& codes, bool odd,
                                    double sampling_delay, const Transmitters& transmitters = {});
+
+// Cursors of the victim as the front end's compression passes them, the level that the error
+// slicer tracks and the post-cursors that the taps settle on: level is the mean summer input for a
+// sent 1 before the taps, and post[k - 1] half the difference of that mean between s(n - k) = +1
+// and -1, for k = 1 to 5. Without a compression table they are h0 and h1 to h5.
+struct PassedCursors {
+    double level = 0;
+    std::array<double, 5> post{};
+};
+PassedCursors passed_cursors(const BlockParams& params, Link link, int boost, double sampling_delay,
+                             const Transmitters& transmitters = {}, double bin = 0.1e-3);
 
 // Bathtub of the trained link over span_ui around centre (sampling delays after launch), each
 // summer on its own and their worse, with the jitter folded in

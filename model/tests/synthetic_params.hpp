@@ -33,6 +33,18 @@ inline std::vector<double> steps(std::size_t count, double step) {
     return table;
 }
 
+// Front end of slope gain that clips at +-limit, tabled on 1 mV steps over +-1 V
+inline pohdri::Compression clipping(double limit, double gain = 1.0) {
+    pohdri::Compression table;
+    table.first = -1.0;
+    table.step = 1e-3;
+    for (int i = 0; i <= 2000; ++i) {
+        double linear = gain * (table.first + i * table.step);
+        table.output.push_back(linear > limit ? limit : linear < -limit ? -limit : linear);
+    }
+    return table;
+}
+
 // Cable: h-1 15 mV, h0 rising with the CTLE code, a post-cursor tail the taps can cancel up to h3.
 // Board hop in short mode: a tall h0 and a small h1. FEXT of a few mV on both.
 inline pohdri::BlockParams params() {

@@ -9,6 +9,7 @@
 
 #include "block_runs.hpp"
 #include "check.hpp"
+#include "lane_run.hpp"
 
 using namespace pohdri;
 
@@ -192,6 +193,39 @@ void fits() {
     check::throws([&] { least_squares(rows, values); }, "too few rows throw");
 }
 
+// Sweep of a tanh front end, 2 V/A at zero into a 0.4 V limit, from -1 to 1 A
+std::string tanh_sweep(const std::string& name, double offset, double limit_current = 1.0) {
+    std::string text = " i-sweep out_dc\n";
+    for (int k = -200; k <= 200; ++k) {
+        double i = k * 5e-3 * limit_current;
+        text += " " + std::to_string(i) + " " + std::to_string(offset + 0.4 * std::tanh(5 * i)) + "\n";
+    }
+    return scratch(name, text);
+}
+
+void compression_tables() {
+    Compression table = read_compression(tanh_sweep("tanh.dat", 0.01));
+    check::near(table.first, -2.0, 1e-3, "the table starts at the linear output of the first current");
+    check::near(table.step, 0.01, 1e-5, "the step is the gain times the current step");
+    check::near(table.at(0), 0, 1e-9, "the offset at zero is taken off");
+    check::near(table.at(0.02), 0.4 * std::tanh(0.05), 1e-5, "small signal: a slope of 1");
+    check::near(table.at(0.8), 0.4 * std::tanh(2.0), 1e-4, "large signal: compressed as the sweep");
+    check::near(table.at(-5), -0.4 * std::tanh(5.0), 1e-5, "the end value holds beyond the table");
+
+    check::throws([] { read_compression("build/tests/block_runs_absent.dat"); }, "a missing sweep throws");
+    check::throws([] { read_compression(tanh_sweep("short_sweep.dat", 0, 0.1)); },
+                  "a sweep that ends before the limit throws");
+    std::string text = " i-sweep out_dc\n";
+    for (int k = -100; k <= 100; ++k)
+        text += " " + std::to_string(k * 1e-3) + " " + std::to_string(k > 50 ? 0.1 - k * 1e-3 : 0.4 * std::tanh(k * 0.05)) + "\n";
+    check::throws([&] { read_compression(scratch("falling.dat", text)); }, "a falling output throws");
+    text = read_text(tanh_sweep("garbled_sweep.dat", 0));
+    text.replace(text.find(" 0.000000 0.000000\n"), 19, " 0.000000 0.0x\n");
+    check::throws([&] { read_compression(scratch("garbled_sweep.dat", text)); }, "a garbled row throws");
+    check::throws([] { read_compression(scratch("time_sweep.dat", " time out_dc\n 0 0\n 1 0\n")); },
+                  "a table that is not a current sweep throws");
+}
+
 }  // namespace
 
 int main() {
@@ -204,5 +238,6 @@ int main() {
     tables();
     level_fills();
     fits();
+    compression_tables();
     return check::finish("test_block_runs");
 }

@@ -1,6 +1,8 @@
 // Unit tests of the model agreement: the shared eye routine and the model's replay of a lane run
 #include <cmath>
+#include <algorithm>
 #include <cstdio>
+#include <string>
 #include <vector>
 
 #include "check.hpp"
@@ -104,6 +106,25 @@ void test_replay() {
     auto b = replay_summer(doubled, Link::cable, plain);
     check::near(a[150], 2 * b[150], 1e-12, "aggressor in phase doubles the summer output");
 
+    // A front end that clips at 120 mV before the taps: a run of ones reaches 174 mV linear, so
+    // its last bit reads 120 - 74 = 46 mV after the taps
+    BlockParams clipped = p;
+    clipped.compression = synthetic::clipping(120e-3);
+    auto clipped_summer = replay_summer(clipped, Link::cable, stimulus);
+    worst = 0;
+    for (long m = 5; m < static_cast<long>(victim.size()); ++m) {
+        double linear = s(m) * 100e-3 + s(m - 1) * 48e-3 + s(m - 2) * 18e-3 + s(m - 3) * 8e-3;
+        double held = std::max(-120e-3, std::min(120e-3, linear));
+        double subtracted = 48e-3 * s(m - 1) + 18e-3 * s(m - 2) + 8e-3 * s(m - 3);
+        worst = std::max(worst, std::fabs(clipped_summer[static_cast<std::size_t>(m)] - (held - subtracted)));
+    }
+    check::near(worst, 0, 1e-9, "replay clips the channel before the taps");
+    double lowest_one = 1;
+    for (long m = 5; m < static_cast<long>(victim.size()); ++m)
+        if (victim[static_cast<std::size_t>(m)])
+            lowest_one = std::min(lowest_one, clipped_summer[static_cast<std::size_t>(m)]);
+    check::near(lowest_one, 46e-3, 1e-9, "a long run of ones ends at 46 mV after clipping");
+
     // Refused stimuli
     auto bad = stimulus;
     bad.samples[10].odd = !bad.samples[10].odd;
@@ -122,9 +143,10 @@ void test_replay() {
     check::throws([&] { replay_summer(p, Link::cable, bad); }, "short mode on the cable's responses is refused");
 }
 
-void test_replay_matches_model() {
+void replay_matches_model(const Compression& compression, const std::string& what) {
     // The replay and the bit-by-bit model are the same equations: noiseless, the same bits give the same samples
     BlockParams p = synthetic::params();
+    p.compression = compression;
     Impairments quiet;
     quiet.noise_rms = quiet.jitter_rms = quiet.overdrive = 0;
     double delay = synthetic::peak + 0.1 * synthetic::ui;
@@ -166,8 +188,13 @@ void test_replay_matches_model() {
     double worst = 0;
     for (std::size_t i = 20; i < replayed.size(); ++i)
         worst = std::max(worst, std::fabs(replayed[i] - model_samples[i]));
-    check::near(worst, 0, 1e-12, "replay equals the bit-by-bit model, noiseless, aggressors on");
-    check::expect(model.bit_errors() == 0, "no errors at these codes");
+    check::near(worst, 0, 1e-12, "replay equals the bit-by-bit model, noiseless, aggressors on" + what);
+    check::expect(model.bit_errors() == 0, "no errors at these codes" + what);
+}
+
+void test_replay_matches_model() {
+    replay_matches_model(Compression{}, "");
+    replay_matches_model(synthetic::clipping(150e-3), ", front end clipping at 150 mV");
 }
 
 void test_counted_errors() {

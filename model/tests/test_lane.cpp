@@ -1,4 +1,5 @@
 // Unit tests of the lane program's code picking, deck text and word assembly
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <string>
@@ -196,6 +197,59 @@ void test_deck() {
 
     check::expect(deck.find("option klu\n") != std::string::npos && deck.find("option klu") < deck.find("tran "),
                   "KLU set before the transient");
+    check::expect(supply_groups(small_lane).empty() && deck.find("vsup_") == std::string::npos,
+                  "one vdd pin, no sense sources");
+}
+
+const char* grouped_lane =
+    "* lane\n"
+    ".subckt rx_lane padp padn ckp ckn iref rst short cal\n"
+    "+ boost_2 boost_1 boost_0\n"
+    "+ bde_0 ck100\n"
+    "+ vdd_ctle vdd_clocks vss\n"
+    "x1 a b c\n"
+    ".ends rx_lane\n";
+
+void test_supply_groups() {
+    check::expect(supply_groups(grouped_lane) == std::vector<std::string>{"ctle", "clocks"}, "groups in port order");
+
+    LaneBench bench;
+    bench.header = "/abs/header.spice";
+    bench.netlist = "/abs/netlist.spice";
+    bench.lane_file = "/abs/circuits/rx_lane.sp";
+    bench.lane_text = grouped_lane;
+    bench.channel_name = "board";
+    bench.channel_text = ".subckt board in1p in1n in2p in2n in3p in3n out1p out1n out2p out2n out3p out3n\n.ends board\n";
+    bench.codes.short_mode = true;
+    bench.stop = 30e-9;
+    std::string deck = lane_deck(bench, "/abs/lane.dat");
+
+    check::expect(deck.find("vlane vdd_lane 0 {vdd}\nvsup_ctle vdd_lane vdd_ctle 0\nvsup_clocks vdd_lane vdd_clocks 0\n") !=
+                      std::string::npos,
+                  "a 0 V source from the lane supply to each group");
+    auto begin = deck.find("\nxlane ");
+    auto end = deck.find(" rx_lane\n", begin);
+    std::string instance = deck.substr(begin + 1, end - begin - 1);
+    for (auto wrap = instance.find("\n+"); wrap != std::string::npos; wrap = instance.find("\n+"))
+        instance.erase(wrap, 2);
+    check::expect(instance.find("rst hi 0 0 0 0 bde_0 ck100 vdd_ctle vdd_clocks 0") != std::string::npos,
+                  "short high and group pins on their own nodes: " + instance);
+    check::expect(deck.find(" i(vsup_ctle) i(vsup_clocks)\n") != std::string::npos, "group currents saved");
+    check::expect(deck.find("let i_ctle = i(vsup_ctle)\nlet i_clocks = i(vsup_clocks)\n") != std::string::npos,
+                  "group currents into the lane");
+    check::expect(deck.find("bdo_3 i_ctle i_clocks\n") != std::string::npos, "group currents written");
+
+    // Every block of the real lane on a group pin, and no pin left on the old shared supply
+    std::string lane_text = read_text("circuits/rx_lane.sp");
+    check::expect(supply_groups(lane_text) == std::vector<std::string>{"pads_term", "bias", "ctle", "summers", "slicers",
+                                                                       "tap3_ff", "clocks", "deser"},
+                  "eight supply groups of rx_lane");
+    auto ports = subckt_ports(lane_text, "rx_lane");
+    check::expect(std::find(ports.begin(), ports.end(), "vdd") == ports.end(), "no shared vdd pin");
+    std::istringstream lines(lane_text);
+    std::string line;
+    while (std::getline(lines, line))
+        check::expect((" " + line + " ").find(" vdd ") == std::string::npos, "no block on vdd: " + line);
 }
 
 void test_words() {
@@ -256,6 +310,7 @@ int main() {
     test_code_levels();
     test_pwl();
     test_deck();
+    test_supply_groups();
     test_words();
     test_logs();
     return check::finish("test_lane");

@@ -75,6 +75,36 @@ void test_round_trip(const std::string& dir) {
     check::expect(read.board_short.short_mode && !read.cable.short_mode, "short mode flags read back");
     check::expect(read.board_short.channel == "board", "channel name reads back");
     check::expect(read.tap1_settled == 0.98 && read.aperture_delay == 10e-12, "settled share and aperture read back");
+    check::expect(read.compression.output.empty(), "a linear front end reads back as an empty table");
+
+    written.compression.first = -1.5;
+    written.compression.step = 0.01;
+    for (int i = 0; i <= 300; ++i)
+        written.compression.output.push_back(0.4 * std::tanh((-1.5 + 0.01 * i) / 0.4));
+    write_params(dir + "/compressed.txt", written);
+    read = read_params(dir + "/compressed.txt");
+    check::expect(read.compression.first == -1.5 && read.compression.step == 0.01 &&
+                      read.compression.output == written.compression.output,
+                  "the compression table reads back");
+}
+
+void test_compression() {
+    Compression table;
+    check::near(table.beyond(0.7, 0.2), 0.7, 1e-15, "an empty table is linear");
+
+    table.first = -1.0;
+    table.step = 0.01;
+    for (int i = 0; i <= 200; ++i)
+        table.output.push_back(0.4 * std::tanh((-1.0 + 0.01 * i) / 0.4));
+    check::near(table.at(0.105), 0.5 * (table.output[110] + table.output[111]), 1e-12, "the table is interpolated");
+    check::near(table.at(3.0), table.output.back(), 1e-15, "the end value holds beyond the table");
+    check::near(table.beyond(0.15, 0.2), 0.15, 1e-15, "a sum within the main cursor passes");
+    check::near(table.beyond(-0.2, 0.2), -0.2, 1e-15, "and so does the main cursor itself");
+    check::near(table.beyond(0.5, 0.2), 0.2 + table.at(0.5) - table.at(0.2), 1e-15, "beyond it the table acts");
+    check::near(table.beyond(-0.5, -0.2), -0.2 + table.at(-0.5) - table.at(-0.2), 1e-15,
+                "on both sides, whatever the cursor's sign");
+    check::expect(table.beyond(0.5, 0.2) < 0.5 && table.beyond(0.5, 0.2) > table.at(0.5),
+                  "less compressed than the plain table");
 }
 
 void test_refused(const std::string& dir) {
@@ -98,6 +128,12 @@ void test_refused(const std::string& dir) {
             "long pulse refused");
     refused(edited(good, "board_short.short_mode", [](const std::string&) { return std::string("board_short.short_mode yes"); }),
             "garbled flag refused");
+    refused(edited(good, "compression", [](const std::string&) { return std::string(); }),
+            "missing compression table refused");
+    refused(edited(good, "compression", [](const std::string&) { return std::string("compression -1 0.01 2 0"); }),
+            "compression table short of its count refused");
+    refused(edited(good, "compression", [](const std::string&) { return std::string("compression -1 0 2 -0.4 0.4"); }),
+            "compression table on a zero step refused");
     refused(good + "tap4 0\n", "unknown key refused");
     refused(good + "vdd 1.7\n", "repeated key refused");
     refused(good.substr(0, good.size() / 2), "file cut in half refused");
@@ -117,6 +153,7 @@ void test_refused(const std::string& dir) {
 int main() {
     const std::string dir = folder();
     test_round_trip(dir);
+    test_compression();
     test_refused(dir);
     std::system(("rm -rf " + dir).c_str());
     return check::finish("test_params");

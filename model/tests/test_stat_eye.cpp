@@ -267,6 +267,83 @@ void test_bathtub() {
     check::throws([&] { link_bathtub(triangle, Link::cable, wrong_mode, synthetic::peak); }, "short mode on the cable's responses refused");
 }
 
+void test_compressed_bathtub() {
+    const double a = 200e-3, sigma = 2e-3, overdrive = 20e-3;
+    EyeSettings settings;
+    settings.points_per_ui = 512;
+    settings.span_ui = 2.0;
+    const double x = q_inverse(2e-12);
+
+    // The pulses carry an isolated bit's own loss, so a lone pulse passes a front end that clips
+    // below its main cursor, and the worst sum of the triangle's two cursors stays within it
+    BlockParams triangle = synthetic::single_pulse({0, a}, 1);
+    Bathtub plain = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
+                                 impairments(sigma, 0, overdrive), settings, alone());
+    triangle.compression = synthetic::clipping(100e-3);
+    Bathtub clipped = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
+                                   impairments(sigma, 0, overdrive), settings, alone());
+    check::near(clipped.width_ui(), plain.width_ui(), 1e-4, "a lone pulse passes whatever the table");
+    check::near(clipped.width_ui(), 1 - (overdrive + x * sigma) / a, 0.002, "and keeps the triangle's width");
+
+    // Beyond the main cursor the table acts, and the taps come after it: at the centre, h1 of
+    // 60 mV on h0 of 200 mV reaches 260 mV, held at 220 mV, so with tap 1 at 60 mV a one reads
+    // 160 mV after a one and 200 mV after a zero
+    BlockParams post = synthetic::single_pulse({0, a, 60e-3}, 1);
+    post.compression = synthetic::clipping(220e-3);
+    LaneCodes taps;
+    taps.even.tap1 = taps.odd.tap1 = 15;
+    const double noisy = 40e-3;
+    Bathtub tub = link_bathtub(post, Link::cable, taps, synthetic::peak, impairments(noisy, 0, overdrive), settings,
+                               alone());
+    double want = 0.5 * q_function((160e-3 - overdrive) / noisy) + 0.5 * q_function((200e-3 - overdrive) / noisy);
+    check::near(tub.rate_even[tub.rate.size() / 2] / want, 1, 1e-6, "taps after the compression, rate at the centre");
+
+    // A front end that stays linear over the eye gives the linear bathtub, aggressors and taps on
+    BlockParams cable = synthetic::params();
+    LaneCodes codes;
+    codes.boost = 3;
+    for (PhaseCodes* phase : {&codes.even, &codes.odd}) {
+        phase->tap1 = 17;
+        phase->tap2 = 8;
+        phase->tap3 = 6;
+    }
+    EyeSettings coarse;
+    coarse.points_per_ui = 64;
+    Bathtub linear = link_bathtub(cable, Link::cable, codes, synthetic::peak, Impairments{}, coarse);
+    cable.compression = synthetic::clipping(1.0);
+    Bathtub tabled = link_bathtub(cable, Link::cable, codes, synthetic::peak, Impairments{}, coarse);
+    check::expect(linear.opening.open, "synthetic cable eye is open");
+    check::near(tabled.width_ui(), linear.width_ui(), 0.005, "a linear table gives the linear bathtub's width");
+    check::near(tabled.opening.centre, linear.opening.centre, 2e-12, "and its centre");
+
+    // Cursors as the front end passes them: after a one the sum of 260 mV is held at 220 mV, after
+    // a zero 140 mV passes, so the level is 180 mV and h1 40 mV
+    PassedCursors passed = passed_cursors(post, Link::cable, 0, synthetic::peak, alone());
+    check::near(passed.level, 180e-3, 1e-9, "passed level of a clipped h1");
+    check::near(passed.post[0], 40e-3, 1e-9, "passed h1 of a clipped h1");
+    check::near(passed.post[1], 0, 1e-9, "no h2 to pass");
+    BlockParams open = post;
+    open.compression = Compression{};
+    passed = passed_cursors(open, Link::cable, 0, synthetic::peak, alone());
+    check::near(passed.level, a, 1e-12, "without a table the level is h0");
+    check::near(passed.post[0], 60e-3, 1e-12, "and h1 is as sampled");
+    PassedCursors linear_table = passed_cursors(cable, Link::cable, 3, synthetic::peak);
+    cable.compression = Compression{};
+    PassedCursors no_table = passed_cursors(cable, Link::cable, 3, synthetic::peak);
+    check::near(linear_table.level, no_table.level, 1e-6, "a linear table passes h0, aggressors on");
+    check::near(linear_table.post[2], no_table.post[2], 1e-6, "and h3");
+    cable.compression = synthetic::clipping(1.0);
+    check::throws([&] { passed_cursors(cable, Link::cable, 8, synthetic::peak); }, "CTLE code 8 refused");
+
+    BlockParams falling = cable;
+    falling.compression.output[1500] = falling.compression.output[1499] - 1e-3;
+    check::throws([&] { link_bathtub(falling, Link::cable, codes, synthetic::peak); }, "a falling table refused");
+    LaneCodes wrong_mode = codes;
+    wrong_mode.short_mode = true;
+    check::throws([&] { link_bathtub(cable, Link::cable, wrong_mode, synthetic::peak); },
+                  "short mode on the cable's responses refused with a table");
+}
+
 }  // namespace
 
 int main() {
@@ -276,5 +353,6 @@ int main() {
     test_worst_of();
     test_opening();
     test_bathtub();
+    test_compressed_bathtub();
     return check::finish("test_stat_eye");
 }

@@ -34,7 +34,7 @@ namespace {
 constexpr double ui = 625e-12;
 constexpr double bit_rate = 1.6e9;
 
-// Each of the two lane runs: a 32 UI lead-in at zero, about 12 UI of channel delay, 32 UI for
+// Each of the two lane runs: a 32 UI lead-in at zero, up to 12 UI of channel delay, 32 UI for
 // the taps and stage B to fill, 140 compared bits and a short tail (README, "Lane length and CI
 // time"). The victims start 64 bits apart, so the two runs together cover every bit of PRBS7
 // twice; the aggressors start far apart in their own longer patterns.
@@ -87,6 +87,7 @@ struct LaneHalf {
     std::vector<double> model_samples;
     std::vector<EyePoint> eye_points;
     double current = 0;
+    std::vector<double> group_currents;
     double pad_mean = 0;
 };
 
@@ -117,8 +118,8 @@ void run_both(LaneHalf& first, LaneHalf& second) {
         std::rethrow_exception(failure);
 }
 
-void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams& params, const Channel& cable,
-                  double vdd, std::size_t first_trace) {
+void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams& params, const Channel& channel,
+                  const std::vector<std::string>& groups, double vdd, std::size_t first_trace) {
     const LaneBench& bench = half.bench;
     Waveform wave = read_wrdata(half.data);
     if (wave.time.back() < bench.stop * 0.999)
@@ -186,31 +187,45 @@ void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams&
     replay.aggressor2_start = bench.aggressor2.start;
     replay.codes = bench.codes;
     replay.sampling_delay = trained.sampling_delay;
-    half.model_samples = replay_summer(params, Link::cable, replay);
+    half.model_samples = replay_summer(params, trained.link, replay);
 
     // Energy and pad mean over the compared span; the pad sees each bit a channel delay after launch
     double t0 = pattern_start + trained.sampling_delay + first_bit * ui;
     double t1 = pattern_start + trained.sampling_delay + last_bit * ui;
     half.current = mean_over(wave, "ilane", t0, t1);
-    double pad_shift = delay_s(cable) - trained.sampling_delay;
+    for (const auto& group : groups)
+        half.group_currents.push_back(mean_over(wave, "i_" + group, t0, t1));
+    double pad_shift = delay_s(channel) - trained.sampling_delay;
     half.pad_mean = mean_over(wave, "pad", t0 + pad_shift, t1 + pad_shift);
 }
 
-int lane() {
+// The cable in normal mode, or the board hop in short mode with taps 2 and 3 off
+int lane(Link link) {
     double start_cpu = cpu_seconds();
     BlockRunSetup setup = signoff_setup();
     double vdd = setup.vdd;
     const std::string& dir = setup.folder;
+    const bool short_mode = link == Link::board_short;
+    const Channel& channel = short_mode ? setup.board : setup.cable;
+    const std::string channel_name = short_mode ? "board" : "cable";
+    const std::string where = setup.corner + (short_mode ? " board_short" : "");
 
-    // Block runs and training on the model, cable mode
+    std::vector<std::string> groups = supply_groups(setup.lane_text);
+    if (groups.empty())
+        throw std::runtime_error("rx_lane has no vdd_<group> supply pins, so energy by block can't be measured");
+
+    // Block runs and training on the model
     BlockParams params = run_block_runs(setup);
     write_params(dir + "/params.txt", params);
-    TrainedLink trained = train_link(params, Link::cable);
+    TrainedLink trained = train_link(params, link);
     const Training& training = trained.training;
+    LaneCodes codes = training.codes;
+    codes.cal = false;
+    codes.short_mode = short_mode;
     std::fprintf(stderr, "rxlane: %s training on the model %s after %ld words at code %d, margin %d codes\n",
-                 setup.corner.c_str(), training.locked ? "locked" : "failed", training.words_model,
-                 training.codes.boost, training.margin_codes);
-    std::fprintf(stderr, "rxlane: trained codes: %s\n", describe(training.codes).c_str());
+                 where.c_str(), training.locked ? "locked" : "failed", training.words_model, training.codes.boost,
+                 training.margin_codes);
+    std::fprintf(stderr, "rxlane: trained codes: %s\n", describe(codes).c_str());
     std::fprintf(stderr, "rxlane: sampling %.1f ps after launch, ck_e %.1f ps, ckp %.1f ps\n",
                  trained.sampling_delay * 1e12, trained.ck_e_delay * 1e12, trained.ckp_delay * 1e12);
     figure("train_locked", training.locked ? 1 : 0);
@@ -229,11 +244,9 @@ int lane() {
         bench.netlist = setup.netlist;
         bench.lane_file = fs::absolute("circuits/rx_lane.sp").lexically_normal().string();
         bench.lane_text = setup.lane_text;
-        bench.channel_name = "cable";
-        bench.channel_text = channel_subckt(setup.cable, "cable");
-        bench.codes = training.codes;
-        bench.codes.cal = false;
-        bench.codes.short_mode = false;
+        bench.channel_name = channel_name;
+        bench.channel_text = channel_subckt(channel, channel_name);
+        bench.codes = codes;
 
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
@@ -261,8 +274,9 @@ int lane() {
     std::vector<EyePoint> eye_points;
     std::size_t compared = 0, errors = 0;
     double current = 0, pad_mean = 0;
+    std::vector<double> group_currents(groups.size(), 0.0);
     for (LaneHalf& half : halves) {
-        measure_half(half, trained, params, setup.cable, vdd, eye_points.size() / 65);
+        measure_half(half, trained, params, channel, groups, vdd, eye_points.size() / 65);
         samples.insert(samples.end(), half.samples.begin(), half.samples.end());
         model_samples.insert(model_samples.end(), half.model_samples.begin(), half.model_samples.end());
         bits.insert(bits.end(), half.bits.begin(), half.bits.end());
@@ -270,6 +284,8 @@ int lane() {
         compared += half.alignment.bits;
         errors += half.alignment.errors;
         current += half.current / halves.size();
+        for (std::size_t g = 0; g < groups.size(); ++g)
+            group_currents[g] += half.group_currents[g] / halves.size();
         pad_mean += half.pad_mean / halves.size();
     }
     write_eye_csv(dir + "/eye.csv", eye_points);
@@ -288,12 +304,28 @@ int lane() {
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxlane: no eye_error_pct: %s\n", error.what());
     }
-    figure("energy_pj_bit", energy_pj_per_bit(current, vdd, bit_rate));
+    double energy = energy_pj_per_bit(current, vdd, bit_rate);
+    figure("energy_pj_bit", energy);
+
+    // Energy by block group, each through its own supply pin of rx_lane
+    double group_sum = 0;
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        double group_energy = energy_pj_per_bit(group_currents[g], vdd, bit_rate);
+        figure("energy_" + groups[g] + "_pj_bit", group_energy);
+        group_sum += group_energy;
+    }
+    figure("energy_sum_pj_bit", group_sum);
+
     // magnitude, so a negative mean can't pass the row's lone max
     figure("pad_mean_mv", std::fabs(pad_mean) * 1e3);
     figure("align_offset_1", halves[0].alignment.offset);
     figure("align_offset_2", halves[1].alignment.offset);
     figure("cpu_s", cpu);
+
+    // The groups share the lane supply and nothing else, so a gap means a block fed some other way
+    if (std::fabs(group_sum - energy) > 0.01 * energy)
+        throw std::runtime_error("energy by block adds up to " + std::to_string(group_sum) + " pJ/bit against " +
+                                 std::to_string(energy) + " pJ/bit from the lane supply");
     return 0;
 }
 
@@ -301,8 +333,8 @@ int lane() {
 
 int main(int argc, char** argv) {
     std::string command = argc == 2 ? argv[1] : "";
-    if (command != "lane" && command != "model" && command != "dft") {
-        std::fprintf(stderr, "usage: rxlane lane|model|dft\n");
+    if (command != "lane" && command != "lane_short" && command != "model" && command != "dft") {
+        std::fprintf(stderr, "usage: rxlane lane|lane_short|model|dft\n");
         return 2;
     }
     try {
@@ -310,7 +342,7 @@ int main(int argc, char** argv) {
             return run_dft_bench();
         if (command == "model")
             return run_model_bench();
-        return lane();
+        return lane(command == "lane_short" ? Link::board_short : Link::cable);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxlane: %s\n", error.what());
         return 1;
