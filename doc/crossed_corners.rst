@@ -5,8 +5,7 @@ The signed-off corners move temperature, supply and passives together with the
 process. Here each block's shortest bench runs once at four crossings that
 separate them. ``make corners`` writes ``build/corners/crossed.toml``, which
 includes the project's configuration and adds only these corners, so every
-figure is judged against its own row. Mismatch samples are left out. All
-figures are from the schematic.
+figure is judged against its own row. Mismatch samples are left out.
 
 .. list-table::
    :header-rows: 1
@@ -37,239 +36,284 @@ figures are from the schematic.
      - -40
      - high
 
-The figures below come from two partial runs of the same configuration, one
-for ``summer``, ``slicer``, ``ctle`` and ``term`` and one for ``dfe_loop``.
-The ``dfe_loop`` run used the slicer before its last change (tail w=14, the
-narrower DAC legs), which decides about 2 ps faster at ss than the final one.
-``stage_a`` and ``dff_hold`` have not been run at the crossings.
+Results
+-------
 
-Termination
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss_cold
-     - ff_hot
-     - ss_passive_low
-     - ff_passive_high
-   * - ``return_loss_db``
-     - at least 10
-     - 23.8
-     - 24.6
-     - 24.0
-     - 23.6
-
-CTLE
-----
+Every figure below comes from one run of ``make corners`` on commit 329dbf0,
+with the benches ``term``, ``ctle``, ``summer``, ``slicer``, ``stage_a``,
+``dfe_loop`` and ``dff_hold`` at all four crossings. The summer is its extracted
+layout in every bench that holds it (``ctle``, ``summer`` and ``dfe_loop``), and
+every other block is the schematic. signoff's own table of the run marks each
+row "on the schematic", because each bench also holds schematic blocks. Every
+row is judged at all four crossings, including the rows that the signed-off
+corners judge at ss or ff alone. The slicer's ``offset_after_trim`` needs
+mismatch samples and was not run, and neither were the lane, model and offset
+chain benches. A missed figure is in bold. Commit 971fb29, which came after
+this run, takes ``nb_dac`` partly from a slicer input-pair replica. That moves
+the current of the summer's DAC legs and of the slicer's trim, so the summer,
+slicer and loop figures here are those of the plain mirror.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
+     - Bench
      - Limit
-     - ss_cold
-     - ff_hot
-     - ss_passive_low
-     - ff_passive_high
-   * - ``peak_top_db``
-     - at least 7
-     - 10.07
-     - 7.54
-     - 7.22
-     - 10.45
-   * - ``peak_lowest_db``
-     - at most 2
-     - -0.27
-     - -0.16
-     - -0.16
-     - -0.26
-   * - ``dc_gain_lowest_db``
-     - at least 0
+     - ``ss_cold``
+     - ``ff_hot``
+     - ``ss_passive_low``
+     - ``ff_passive_high``
+     - Status
+   * - ``return_loss``
+     - ``term``
+     - at least 10 dB
+     - 23.80
+     - 24.63
+     - 23.96
+     - 23.60
+     - met
+   * - ``ctle_peak_top``
+     - ``ctle``
+     - at least 7 dB
+     - 10.00
+     - 7.49
+     - 7.18
+     - 10.37
+     - met
+   * - ``ctle_peak_lowest``
+     - ``ctle``
+     - at most 2 dB
+     - -0.33
+     - -0.20
+     - -0.20
+     - -0.32
+     - met
+   * - ``ctle_dc_gain_lowest``
+     - ``ctle``
+     - at least 0 dB
      - 4.99
      - 3.13
      - 3.11
      - 5.04
-
-Low passives cost the CTLE most of its peaking margin. With both the
-degeneration resistors and capacitors low, the zero moves up and the boost at
-800 MHz falls.
-
-Summer
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss_cold
-     - ff_hot
-     - ss_passive_low
-     - ff_passive_high
-   * - ``tap1_range_mv``
-     - at least 120
-     - 150.6
-     - 184.5
-     - 161.9
-     - 217.2
+     - met
+   * - ``tap1_range``
+     - ``summer``
+     - at least 120 mV
+     - 134.5
+     - 186.0
+     - 158.0
+     - 217.9
+     - met
    * - ``tap1_bits``
-     - at least 5
+     - ``summer``
+     - at least 5 bits
      - 5
      - 5
      - 5
      - 5
-   * - ``pole_ghz``
-     - at least 4
-     - 7.79
-     - 9.22
-     - 9.62
-     - 7.61
-   * - ``settled_pct``
-     - at least 98
-     - 99.47
-     - **97.93**
-     - 98.56
-     - 98.63
-   * - ``cm_shift_mv``
-     - at most 20
-     - 6.1
-     - 1.5
-     - 0.2
-     - 1.2
-   * - ``gain_db``
-     - none
-     - 4.57
-     - 0.58
-     - 0.01
-     - 5.17
-   * - ``tap2_range_mv``
-     - none
-     - 97.8
-     - 109.4
-     - 101.0
-     - 127.1
-   * - ``tap3_range_mv``
-     - none
-     - 53.9
-     - 60.9
-     - 55.6
-     - 72.2
+     - met
+   * - ``tap2_range``
+     - ``summer``
+     - at least 92.8 mV
+     - **87.9**
+     - 110.2
+     - 98.4
+     - 127.6
+     - missed
+   * - ``tap3_range``
+     - ``summer``
+     - at least 51.8 mV
+     - **51.57**
+     - 61.26
+     - 54.52
+     - 72.86
+     - missed
+   * - ``summer_pole``
+     - ``summer``
+     - at least 4 GHz
+     - 6.00
+     - 6.88
+     - 7.41
+     - 5.67
+     - met
+   * - ``summer_settled``
+     - ``summer``
+     - at least 98 %
+     - **96.58**
+     - **95.08**
+     - **96.39**
+     - **96.71**
+     - missed
+   * - ``summer_cal_cm``
+     - ``summer``
+     - at most 20 mV
+     - 8.95
+     - 1.51
+     - 0.62
+     - 0.86
+     - met
+   * - ``trim_range``
+     - ``slicer``
+     - at least 50 mV
+     - 259.5
+     - 217.5
+     - 239.8
+     - 99.2
+     - met
+   * - ``slicer_decision_slow``
+     - ``slicer``
+     - at most 200 ps
+     - 171.6
+     - 130.6
+     - 178.8
+     - 92.6
+     - met
+   * - ``srlatch_slow``
+     - ``slicer``
+     - at most 80 ps
+     - 79.57
+     - 57.33
+     - 77.65
+     - 42.79
+     - met
+   * - ``stage_a_margin``
+     - ``stage_a``
+     - at least 200 ps
+     - 377.1
+     - 445.5
+     - 383.0
+     - 475.2
+     - met
+   * - ``dfe_tap1_settled``
+     - ``dfe_loop``
+     - at least 98 %
+     - 99.01
+     - 98.73
+     - 98.99
+     - **97.77**
+     - missed
+   * - ``dfe_tap3_settled``
+     - ``dfe_loop``
+     - at least 98 %
+     - **88.57**
+     - **94.66**
+     - **83.02**
+     - 99.24
+     - missed
+   * - ``dff_hold_fast``
+     - ``dff_hold``
+     - at least 0 ps
+     - 188.3
+     - 125.1
+     - 189.3
+     - 91.4
+     - met
 
-The tap-1 step misses ``summer_settled`` at ``ff_hot`` (97.93 %). The summer's
-gain falls to 0.6 dB there and to 0 dB at ``ss_passive_low``, where the load
-resistors are low and the pair is hot. The tap full scales follow the same
-load, while the cursors also fall with the pair's gm, so the ratio of each
-full scale to its cursor does not shrink. The cursors themselves have not been
-measured at the crossings.
+Five rows are missed, and ``make corners`` ends with an error for that reason.
+Two of them, ``summer_settled`` and ``dfe_tap3_settled``, are already missed at
+the signed-off corners on the extracted summer. The others are new at the
+crossings: the tap-2 and tap-3 ranges at ``ss_cold`` and the tap-1 loop at
+``ff_passive_high``.
 
-Slicer
-------
+Summer tap-1 step
+-----------------
+
+``summer_settled`` is missed at every crossing, worst at ``ff_hot``
+(95.08 %). In each case the output at the sample is past its final value, so
+the step overshoots and then creeps back. At ``ff_hot`` the falling step of
+428 mV is 21 mV beyond its final value 210 ps after the latch edge, and at
+``ss_cold`` the rising step of 296 mV is 10 mV beyond. This is the miss of the
+signed-off corners (see "Tap steps slowed by the drawn gate wiring" in the
+design notes).
+
+Tap-2 and tap-3 ranges at ss_cold
+---------------------------------
+
+At ``ss_cold`` the tap-2 full scale is 87.9 mV against 92.8 mV and the tap-3
+full scale 51.57 mV against 51.8 mV. Tap 1 is lowest there too (134.5 mV) but
+keeps 14.5 mV above its row.
+
+The DAC legs run out of headroom there. We checked this with a DC operating
+point of the summer bench's circuit, built from the cells of this run
+(extracted summer, every tap at full scale), at ``ss_cold`` and at ss:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Limit
-     - ss_cold
-     - ff_hot
-     - ss_passive_low
-     - ff_passive_high
-   * - ``decision_ps``
-     - 200 (budget)
-     - 177.3
-     - 140.3
-     - 190.2
-     - 97.7
-   * - ``latch_ps``
-     - 80 (budget)
-     - 79.4
-     - 57.2
-     - 77.4
-     - 42.7
-   * - ``trim_range_mv``
-     - at least 50
-     - 237.2
-     - 213.6
-     - 216.0
-     - 104.9
-   * - ``trim_step_mv``
-     - none
-     - 7.66
-     - 6.94
-     - 7.00
-     - 3.45
-   * - ``thr_range_mv``
-     - none
-     - 297.5
-     - 364.5
-     - 332.5
-     - 266.3
-   * - ``input_cm_mv``
-     - none
-     - 440
-     - 367
-     - 361
-     - 456
+     - ``ss_cold``
+     - ss
+   * - ``dump_gate`` and ``cas`` (V)
+     - 1.017
+     - 1.250
+   * - Tap sum nodes (V)
+     - 0.10 to 0.13
+     - 0.26 to 0.31
+   * - Drains of the largest DAC legs (mV)
+     - 72 to 95
+     - 181 to 213
+   * - Summer supply current (mA)
+     - 1.92
+     - 2.19
+   * - Tap-2 full scale (mV)
+     - 88.1
+     - 127.3
 
-The SR latch reads 79.4 ps at ``ss_cold``, within 0.6 ps of its budget.
+The cascode gate is one p-channel lvt diode below vdd, and that diode drops
+0.69 V at -40 C against 0.46 V at 125 C with ss devices. The lvt cascodes take
+0.89 to 0.99 V from gate to source at both corners, so with the gate 233 mV
+lower the sum nodes fall to about 0.1 V and the legs below them leave
+saturation. The summer then draws 0.27 mA less with every tap at full scale.
+The cal common-mode shift also rises to 8.95 mV here, within its 20 mV but
+well above the other crossings.
 
-DFE loop
---------
+The cursors the taps cancel do not shrink at ``ss_cold``. The CTLE's DC gain at
+the lowest code (4.99 dB) and the summer's gain (4.08 dB) are among the highest
+of the crossings, so the ratio of full scale to cursor is likely at its lowest
+here. The model bench, whose headroom rows judge that ratio, was not run at the
+crossings.
 
-.. list-table::
-   :header-rows: 1
+Tap-1 loop at ff_passive_high
+-----------------------------
 
-   * - Figure
-     - Limit
-     - ss_cold
-     - ff_hot
-     - ss_passive_low
-     - ff_passive_high
-   * - ``tap1_settled_pct``
-     - at least 98
-     - 98.91
-     - 98.98
-     - 99.48
-     - **97.52**
-   * - ``tap3_settled_pct``
-     - at least 98
-     - 99.33
-     - 99.96
-     - 99.37
-     - 98.97
-   * - ``overdrive_min_mv``
-     - none
-     - 17.9
-     - 17.2
-     - 18.6
-     - 16.6
-   * - ``dff_hold_ps``
-     - none
-     - 216.4
-     - 178.5
-     - 250.1
-     - 114.9
+``dfe_tap1_settled`` reads 97.77 % at ``ff_passive_high`` and 98.73 to
+99.01 % at the other crossings. The tap-1 share at the sampling edge is past
+its settled level, by 2.4 mV of a 107.0 mV step at the worst edge (56.0 mV
+against 53.6 mV) and by 0.6 mV on the other polarity. We ran the same deck at
+the same crossing with the schematic summer (as ``signoff sim --schematic``
+writes it, with the cells of the same commit). It reads 99.53 %, and there the
+share is 0.5 mV short of its settled level on a 108.3 mV step, so the miss
+comes with the drawn summer. It looks like the overshoot of the summer bench,
+seen here about 0.5 ns after the latch edge rather than 210 ps, but what holds
+it that long has not been traced.
 
-The closed tap-1 loop misses ``dfe_tap1_settled`` at ``ff_passive_high``
-(97.52 %). At the signed-off ff corner the same row reads 98.29 %.
+Tap-3 loop
+----------
 
-Open
-----
+``dfe_tap3_settled`` is missed at ``ss_cold`` (88.57 %), ``ff_hot``
+(94.66 %) and ``ss_passive_low`` (83.02 %), and met only at
+``ff_passive_high`` (99.24 %). As with tap 1, the tap-3 share at the sampling
+edge is past its settled level, by 8.2 mV of a 48.1 mV step at
+``ss_passive_low``. The two hot crossings and both ss crossings miss, so slow
+devices and heat each cost the tap-3 step. This is the miss of the
+signed-off ss corner (see "Tap steps slowed by the drawn gate wiring" in the
+design notes).
 
-Two rows fail at the crossings and are not mended yet: ``summer_settled`` at
-``ff_hot`` and ``dfe_tap1_settled`` at ``ff_passive_high``. Both concern the
-tap-1 step with fast devices, and their cause has not been traced yet.
+Close to the limits
+-------------------
+
+The SR latch reads 79.57 ps at ``ss_cold``, 0.43 ps inside its 80 ps. The
+CTLE's top-code peaking is 7.18 dB at ``ss_passive_low`` and 7.49 dB at
+``ff_hot``, the two crossings with low passives, against 10.00 and 10.37 dB
+with high ones. The tap-3 range keeps 2.7 mV at ``ss_passive_low``.
+
+What the crossings leave out
+----------------------------
 
 The summer and loop benches drive the summer at a fixed 1.375 V, so these runs
-do not show what the CTLE's output common mode costs. It leaves the summer's
-1.3 to 1.45 V input window at ss (1.278 V) and ff (1.570 V), and it is left as
-it is until a block or lane run shows a cost.
+do not show what the CTLE's output common mode costs. The ``ctle`` bench puts
+that common mode at 1.311, 1.369, 1.384 and 1.465 V at ``ss_cold``,
+``ff_hot``, ``ss_passive_low`` and ``ff_passive_high``, so it leaves the
+summer's 1.3 to 1.45 V input window at ``ff_passive_high``.
 
-The slicer changed after these runs: its threshold now comes from a second
-input pair on a voltage DAC. That changes the slicer's decision time and its
-kickback, so the slicer and ``dfe_loop`` figures above are those of the
-earlier slicer, and ``make corners`` has not been rerun on the present one.
-Each open item stands in ``signoff/pending``.
+Each missed row is listed as pending in the sign-off, with its figures.
