@@ -1201,3 +1201,29 @@ The offset chain, DFE loop, stage A, lane and model benches all take their
 bias from this block and were not rerun. The DFE loop's tap-1 settling at ss
 may move as the summer's did, and the model's tap headroom at ss now rests on
 tap ranges 0.87 to 0.91 of the old ones.
+
+Tap-3 step at ss on the drawn summer
+------------------------------------
+
+On the extracted summer the loop bench's tap-3 share at ss is 82.1 % settled
+at the sampling edge (CI run of commit ab270a5) and 79.5 % with the replica
+bias of ``nb_dac``, against 99.1 % on the schematic summer. The flip-flop's
+outputs drive the tap-3 sign gates and about 12 fF of drawn wiring on
+``d3p``, and the pair gate carries about 8 fF more. We tried the output stage
+of ``rx_dff``, since it is the one part of that path outside the drawing.
+Each attempt is ``signoff sim`` of ``dfe_loop`` at ss with the summer
+extracted, the replica bias and only ``rx_dff`` changed (its output
+pull-downs are w=1.5 and its pull-ups w=6 in the release):
+
+1. Both stronger (pull-downs w=2.5, pull-ups w=10): 71.4 %.
+2. Weaker pull-downs (w=1.0, pull-ups w=6): 86.1 %.
+3. Weaker pull-ups (w=4, pull-downs w=1.5): 73.7 %.
+
+The tap-1 share stayed at 98.5 to 98.6 % in all three. Stronger outputs and
+a slower rising edge made the share worse, and only a slower falling edge
+helped, which suggests that the share at the sample depends on where ``q``
+and ``qb`` cross rather than on how hard they drive the wiring. This has not
+been traced further. None of the three reaches 98 %, and the release
+keeps the output stage as it was. The next step is to move the flip-flop's
+launch, for example to the other phase with a latch, so that the tap-3 step
+settles a full UI before the sample.

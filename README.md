@@ -168,6 +168,7 @@ wiring capacitance.
 | `make logic` | The logic bench around the model, the Icarus unit tests and the Icarus reset test, on `tests/cases/tt.params`. |
 | `make cases` | Remakes `tests/cases/tt.params` from the model bench's block runs at tt. Run it after any circuit change. |
 | `make layout`, `make layout_plot` | Draw the summer into `build/layout/rx_summer.gds`, and remake `doc/plots/summer_layout.png` from it. |
+| `make flow`, `make flow_test` | The logic through the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners, with its figures, and the test that a report folder missing one corner's report makes the figures fail (run by `make check` on the reports in `tests/cases/flow/`). |
 | `make corners` | Each block's shortest bench at the crossed corners of `doc/crossed_corners.rst` (not part of CI). |
 | `make plots`, `make model_plots PARAMS=FILE` | Remake the committed channel plot, and the training and bathtub plots from a parameter file. |
 | `make clean` | Removes `build/`. |
@@ -219,9 +220,10 @@ twice. The decks run on KLU with a 20 ps step limit. On the same tt deck KLU
 gave the SPARSE solver's eye to the last digit in half the CPU time, and a
 40 ps step moved the eye of a 120 UI run by 2.8 %. A timed 82 UI run at ss (32 UI lead-in and
 50 pattern UI) took 217 s of CPU, and pattern UIs cost 2.6 s each at ss and
-3.4 s at ff. Before sign-off the whole lane chain at ff (block runs, training
-and both runs) took 27 minutes of wall time on this 8-core machine while
-other runs shared it, so the bench is given 55 minutes.
+3.4 s at ff. In the CI run of commit ab270a5 on a clean clone the lane chain at ff
+(block runs, training and both runs) took 50 minutes of wall time beside the
+other benches, so the lane bench is given 100 minutes and `lane_short`, which
+took 40 minutes at tt on a loaded machine, 80 minutes.
 
 The whole CI run is well over the 30 minutes aimed at. In the last CI run on
 a clean clone (8 cores, with a second CI run sharing the machine for its
