@@ -94,6 +94,7 @@ lane: $(SETUP_STAMP) all
 check: $(SETUP_STAMP) all layout
 	$(MAKE) --no-print-directory lint
 	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory flow_test
 	@status=0; \
 	signoff run signoff/summer.toml -v > $(BUILD)/summer_signoff.log 2>&1 & summer=$$!; \
 	signoff run signoff/rx.toml || status=$$?; \
