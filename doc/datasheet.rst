@@ -643,10 +643,9 @@ from the schematic (W x L x m of each transistor, the body of each
 diode), computed by ``tools/device_area.py``. That sum is a lower bound on
 the block's area, because it leaves out spacing, wiring, wells, guard rings
 and resistor heads. The summer shows how far apart the two can be, since
-its drawing is about 16 times the sum of its devices. The logic's area will
-come from the stock flow. A Yosys synthesis to the ``ss_100C_1v60`` Liberty
-followed by OpenROAD's ``repair_design``, without placement, gave about
-54,000 um² of cells ("Lane logic", section "Timing").
+its drawing is about 16 times the sum of its devices. The logic's area is
+the standard-cell area and the core area that the stock flow reports after
+routing (bench ``flow``).
 
 .. include:: results.rst
    :start-after: .. begin area

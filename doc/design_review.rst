@@ -105,15 +105,17 @@ First review
        two-stage synchroniser.
      - Logic bench case releasing reset just before the first ``ck100``
        edge, and the Icarus reset test (row ``reset_unknowns``). Recovery
-       and removal slack come with the flow, pending as
-       ``review_r9_recovery_slack``.
+       and removal slack at the slow and fast Liberty corners, rows
+       ``recovery_slack_slow``, ``removal_slack_slow``,
+       ``recovery_slack_fast`` and ``removal_slack_fast`` (bench ``flow``).
    * - R10
      - The stock flow timed only the typical corner.
      - Blocks the slack rows
      - The flow script sets ``CORNERS = slow fast`` with the kit's slow and
        fast Liberty and a 5 % derate, and fails on a missing report.
-     - The four slack rows; pending with the flow as
-       ``review_r10_flow_corners``.
+     - The four slack rows (bench ``flow``), and ``make flow_test``, whose
+       copies of the reports without the slow or the fast one make the
+       figures fail.
    * - R11
      - Repeated block runs and the faults made the CI run 25 to 40
        minutes at ss.

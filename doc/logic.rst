@@ -185,10 +185,168 @@ cycle after it picks the smallest edge. The sequencer compares its word count
 with the limit a cycle ahead, and it starts the other modules with registered
 pulses, so it ignores their reports for the first four words of a state.
 
-A Yosys synthesis to the ``ss_100C_1v60`` Liberty followed by OpenROAD's
-``repair_design`` (no placement, no flow script) gave about 54,000 um² of cells
-and a worst register-to-register setup slack of +1.4 ns at 100 MHz. The stock
-flow at the slow and fast corners has not been run on this logic yet.
+The stock flow below times the routed logic at the slow and fast corners.
+
+Stock flow
+----------
+
+``flow/run.sh`` takes ``rx_ctrl`` through the stock OpenROAD flow scripts
+(``$FLOW_HOME``) on the sky130hd platform, from ``rtl/`` (package first,
+read by Yosys' built-in slang frontend) to a routed, filled layout. It copies
+``flow/`` and ``rtl/`` into ``build/flow/design`` and runs the flow there with
+two threads, so nothing is written beside the sources. The same script is the
+command bench ``flow``, and ``make flow`` runs it and then the corner test
+below on the reports that it wrote.
+
+The platform loads only its typical Liberty, so ``flow/config.mk`` sets
+``CORNERS = slow fast`` with the kit's ``ss_100C_1v60`` and ``ff_n40C_1v95``
+Liberty, and every repair step of the flow works on both. Hold is repaired to
+0.1 ns (``HOLD_SLACK_MARGIN``) and setup to 0.1 ns where it can be. Three
+settings differ from the platform's defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - ``ADDER_MAP_FILE``
+     - empty
+     - Mapped to the kit's full-adder cells, the 16-bit popcount of the PRBS
+       checker missed the period by 1.3 ns at the slow corner in the
+       synthesised netlist. With ABC's own adders the worst register path
+       there has 2.2 ns to spare.
+   * - ``FASTROUTE_TCL``
+     - ``flow/fastroute.tcl``
+     - Global routing leaves half of met1 free (0.5 instead of 0.2), because
+       most of the detailed router's first shorts were on met1.
+   * - ``POST_GLOBAL_ROUTE_TCL``
+     - ``flow/antenna.tcl``
+     - Diodes on every net above half of its antenna ratio. Without them the
+       flow's repair after detailed routing, which reruns pin access and
+       routing, had not converged after three rounds.
+
+Utilisation is 40 % with a placement density of 0.5, and the seed is fixed
+(``OR_SEED = 1``). The flow's ``make lvs`` fails as installed and is not run,
+and no DRC deck is run on its GDS, so the routing figure below is the
+detailed router's own count.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/rx_ctrl.sdc`` has one clock, ``ck100`` at 10 ns, with 0.2 ns of setup
+and 0.05 ns of hold uncertainty. Every cell and net delay is derated by 5 %
+(0.95 early, 1.05 late), clock paths included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Input or output delay (ns)
+     - Reason
+   * - ``bde``, ``bdo``, ``bee``, ``beo``
+     - 1.5 to 3.5 after both edges of ``ck100``
+     - Stage B launches on the rising edge of ``ck200``, in the middle of
+       each half period of ``ck100``. The chain testbench of the
+       deserialiser (see "Clocking and deserialiser", Results) saw the lines
+       change 2.45 to 2.57 ns after every edge at tt and ss, and we allow
+       1 ns either side for ff and the wiring.
+   * - ``addr``, ``wdata``, ``wr``, ``rd``
+     - 0.1 to 2.0 after the rising edge
+     - Register port, 20 % of the period outside the block
+   * - every output
+     - 2.0 before, 0.0 after the rising edge
+     - The same budget. ``rdata`` is combinational from ``addr`` and ``rd``,
+       so that path has 6 ns.
+   * - ``rst_n``
+     - 8.0 to 9.55 after the rising edge
+     - The chip reset also holds the dividers, so ``ck100`` stands still
+       while ``rst_n`` is low and its first edge comes 0.45 to 2 ns after
+       the release (see "Design review", R9).
+
+Inputs are driven by a ``buf_2`` and outputs carry 20 fF, both estimates.
+The reset synchroniser's output is an ordinary register path, so recovery
+and removal are checked at all 946 registers, and the ``rst_n`` budget gives
+the synchroniser's own two registers a real check as well.
+
+Timing at each corner
+~~~~~~~~~~~~~~~~~~~~~
+
+The flow's own last report mixes both corners in one session. The figures
+therefore come from ``flow/slack.tcl``, which reads ``6_final.odb`` and the
+flow's extracted ``6_final.spef`` with one Liberty loaded, the SDC above and
+propagated clocks, and writes the worst setup, hold, recovery and removal
+slack over every endpoint (port checks included) into ``slack_slow.rpt`` and
+``slack_fast.rpt``. The same parasitics serve both corners, because the
+platform has one set of extraction rules. ``flow/design.tcl`` counts the
+cells (fill and tap cells left out) and checks antennas again on the final
+database. ``flow/figures.py`` turns the reports into the bench's figures and
+exits non-zero with one line when a report is missing, lacks a check, holds
+an unparsed line or names the wrong Liberty, so a missing slack is never
+printed as a figure.
+
+``make flow_test`` (``flow/test_corners.sh``) runs ``flow/figures.py`` on
+copies of the reports in ``tests/cases/flow/`` (written by
+``make flow_cases`` from the last run). It expects each corner's own values
+on the untouched copy and two router violations counted as two, and a
+refusal when the slow or the fast report is removed, when the slow report
+stands in for the fast one, when the fast report has no recovery checks,
+when a hold slack is garbled, and when the router or design report is
+missing.
+
+Results
+~~~~~~~
+
+Run of bench ``flow`` through ``signoff sim`` at tt, on the routed layout
+with the flow's own RC extraction. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (``ss_100C_1v60``)
+     - Fast (``ff_n40C_1v95``)
+   * - setup slack
+     - 0.515 ns
+     - 1.523 ns
+   * - hold slack
+     - 0.408 ns
+     - 0.135 ns
+   * - recovery slack
+     - 1.465 ns
+     - 0.708 ns
+   * - removal slack
+     - 0.313 ns
+     - 0.118 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - router violations after detailed routing
+     - 0
+   * - antenna violations on the final database
+     - 0
+   * - cells (without fill and tap cells, 99 antenna diodes included)
+     - 7,101
+   * - cell area
+     - 65,398 um²
+   * - core area
+     - 147,663 um²
+   * - flow wall time (``flow_seconds``)
+     - 1,813 s
+
+At the slow corner setup binds on ``addr`` to ``rdata`` (0.515 ns). At the
+fast corner hold binds on the gearbox registers behind ``rx_deser``
+(0.135 ns), removal on the synchroniser's output to the ``rx_deser``
+registers (0.118 ns), and recovery on ``rst_n`` at the synchroniser itself
+(0.708 ns). The flow's own multi-corner report gave the same setup slack and
+a worst hold slack of 0.108 ns, 10 ps below the single-corner figures.
+
+The whole bench took 30.5 minutes of wall time and 55 minutes of CPU on a
+shared 8-core machine, 21 minutes of it in detailed routing (two rounds,
+the second after the flow's own antenna repair had added two diodes).
 
 PRBS checker
 ------------

@@ -58,7 +58,35 @@ else
     for name in $names; do
         grep -q "^$name = -\{0,1\}[0-9][0-9.]*\$" "$work/untouched.out" || missing="$missing $name"
     done
-    if [ -n "$missing" ]; then verdict untouched "no figure for$missing"; else verdict untouched pass; fi
+    # Each corner's figures are that corner's own values
+    wrong=""
+    for corner in slow fast; do
+        for check in setup hold recovery removal; do
+            value=$(sed -n "s/^${check}_slack_ns = //p" "$reports/slack_$corner.rpt")
+            expected=$(printf '%.3f' "$value")
+            grep -q "^${check}_slack_${corner}_ns = $expected\$" "$work/untouched.out" ||
+                wrong="$wrong ${check}_slack_${corner}_ns"
+        done
+    done
+    if [ -n "$missing" ]; then
+        verdict untouched "no figure for$missing"
+    elif [ -n "$wrong" ]; then
+        verdict untouched "figures differ from the reports:$wrong"
+    else
+        verdict untouched pass
+    fi
+fi
+
+# Two router violations are counted as two
+fresh route_two
+for net in 1 2; do
+    printf 'violation type: Short\n\tsrcs: net:a%s net:b%s\n\tbbox = (0, 0) - (1, 1) on Layer met1\n' \
+        "$net" "$net" >> "$work/route_two/5_route_drc.rpt"
+done
+if $figures "$work/route_two" 2>&1 | grep -q '^route_violations = 2$'; then
+    verdict route_two pass
+else
+    verdict route_two "route_violations is not 2"
 fi
 
 # One corner's report removed

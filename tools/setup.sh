@@ -21,4 +21,23 @@ if ! "${PYTHON_EXE:-python3}" -c "import klayout.db, klayout.lay" 2>/dev/null; t
     echo "setup: ${PYTHON_EXE:-python3} has no klayout module for the layout script" >&2
     missing=1
 fi
+
+# Stock flow and the kit's slow and fast Liberty of the logic's flow
+for tool in openroad yosys; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is missing" >&2
+        missing=1
+    fi
+done
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+    echo "setup: no stock OpenROAD flow at FLOW_HOME=${FLOW_HOME:-(unset)}" >&2
+    missing=1
+fi
+for corner in ss_100C_1v60 ff_n40C_1v95; do
+    lib=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
+    if [ ! -f "$lib" ]; then
+        echo "setup: no $corner Liberty at $lib" >&2
+        missing=1
+    fi
+done
 exit $missing
