@@ -578,14 +578,14 @@ latch overdrive.
 Plots
 -----
 
-.. figure:: plots/lane_eye_tt.png
+.. figure:: plots/lane_eye_ss.png
    :width: 90%
 
    Differential summer output around each phase's sampling instant over the
-   288 compared bits of both lane runs at tt, with the trained codes. It is
-   the transistor lane with the schematic summer, from the CI run of
-   ``make check`` whose figures commit c03d01d records, before the summer was
-   drawn (inner eye 168.4 mVppd). ``doc/plots/eye.py`` made it from the lane
+   288 compared bits of both lane runs at ss, the corner of the eye row, with
+   the trained codes. It is the transistor lane with the extracted summer,
+   from the CI run of ``make check`` on a clean clone of commit f9a6fd6
+   (inner eye 217.0 mVppd). ``doc/plots/eye.py`` made it from the lane
    bench's ``eye.csv``.
 
 .. figure:: plots/channel_loss.png
@@ -602,9 +602,9 @@ Plots
 
    Training of the Verilated logic on the model, cable and board hop in short
    mode: CTLE code, taps, dLev and margin against words from the start.
-   Model, made by ``make model_plots`` on ``tests/cases/tt.params`` of commit
-   860886f, which holds the model bench's block runs at tt with the schematic
-   summer, before the summer was drawn.
+   Model, made by ``make model_plots`` on the model bench's block runs at tt
+   of the CI run of commit f9a6fd6 (summer extracted, front-end compression
+   in the model).
 
 .. figure:: plots/bathtub.png
    :width: 90%

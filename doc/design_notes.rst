@@ -1227,3 +1227,25 @@ been traced further. None of the three reaches 98 %, and the release
 keeps the output stage as it was. The next step is to move the flip-flop's
 launch, for example to the other phase with a latch, so that the tap-3 step
 settles a full UI before the sample.
+
+Value lines cut by ngspice's notes
+----------------------------------
+
+In the CI run of commit f9a6fd6 the model bench and the lane at ff stopped
+with "tap deck printed no short_tap1_5". The operating point of the next code
+needed dynamic gmin stepping at ff, and ngspice's notes about it, which go to
+stderr unbuffered, landed in the log between ``short_tap1_5 =`` and its value,
+where stdout's buffer had just been flushed. The value itself was sound. Each
+ngspice run now writes stderr to its own file beside the log (``.log.err``),
+and both are searched for failures, so a printed value line is never cut.
+
+Lane half stopped by the pad diode
+----------------------------------
+
+In the same run the first half of the lane at tt stopped at 33 ns with
+"Timestep too small" in the ESD diode of a pad, with the trapezoidal rule and
+KLU. The lane at ss, the board-hop lane at tt and an earlier tt run with the
+same deck but the older codes had finished. A half that stops this way is now
+run once more as a second deck with Gear integration
+(``lane1_gear.sp``), and the program says so on stderr. Any other failure
+still stops the bench.

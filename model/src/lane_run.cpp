@@ -39,15 +39,19 @@ std::string failure_line(const std::string& log_text) {
     return "";
 }
 
+// ngspice's notes go to stderr, which is unbuffered, so in one file they can land in the middle of
+// a printed value line once stdout's buffer fills. Each stream gets its own file.
 void run_ngspice(const std::string& deck, const std::string& log, const std::string& folder) {
-    std::string command = "ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    std::string command = "ngspice -b '" + deck + "' > '" + log + "' 2> '" + log + ".err'";
     if (!folder.empty())
         command = "cd '" + folder + "' && " + command;
     int status = std::system(command.c_str());
     if (status == -1 || !WIFEXITED(status))
         throw std::runtime_error("ngspice did not finish on " + deck);
     std::string text = read_text(log);
-    std::string failure = failure_line(text);
+    std::string failure = failure_line(read_text(log + ".err"));
+    if (failure.empty())
+        failure = failure_line(text);
     if (!failure.empty())
         throw std::runtime_error("ngspice failed on " + deck + ": " + failure);
     if (WEXITSTATUS(status) != 0)

@@ -98,17 +98,39 @@ std::vector<int> prbs_from(int order, long offset, long count) {
 }
 
 // Runs both decks at once, one ngspice a deck
+// A half that stops on "Timestep too small" is run once more with Gear integration, written as a
+// second deck beside the first. The trapezoidal rule stopped lane1 at tt in a pad diode at 33 ns.
+void run_half(const LaneHalf& half) {
+    try {
+        run_ngspice(half.deck, half.log);
+    } catch (const std::runtime_error& error) {
+        std::string what = error.what();
+        if (what.find("Timestep too small") == std::string::npos)
+            throw;
+        std::string text = read_text(half.deck);
+        std::size_t at = text.find("option klu\n");
+        if (at == std::string::npos)
+            throw;
+        text.insert(at, "option method=gear\n");
+        std::string stem = half.deck.substr(0, half.deck.size() - 3);
+        std::fprintf(stderr, "rxlane: %s\nrxlane: %s_gear.sp runs the same half with Gear integration\n",
+                     what.c_str(), stem.c_str());
+        write_text(stem + "_gear.sp", text);
+        run_ngspice(stem + "_gear.sp", stem + "_gear.log");
+    }
+}
+
 void run_both(LaneHalf& first, LaneHalf& second) {
     std::exception_ptr failure;
     std::thread other([&] {
         try {
-            run_ngspice(second.deck, second.log);
+            run_half(second);
         } catch (...) {
             failure = std::current_exception();
         }
     });
     try {
-        run_ngspice(first.deck, first.log);
+        run_half(first);
     } catch (...) {
         other.join();
         throw;

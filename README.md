@@ -108,17 +108,18 @@ from the project's root. It reads `build/signoff/rx` and
 `build/signoff/summer` (`--signoff` takes another folder), and it stops with
 an error if a report file is missing.
 
-![Summer-output eye at tt](doc/plots/lane_eye_tt.png)
+![Summer-output eye at ss](doc/plots/lane_eye_ss.png)
 
 The eye above is the differential summer output around each phase's sampling
-instant over the 288 compared bits of both lane runs at tt, with the trained
-codes. It comes from the CI run of `make check` before the summer was drawn,
-so its summer is the schematic (eye 168.4 mVppd), and `doc/plots/eye.py` made
-it from the lane's `eye.csv`. The channels' loss and FEXT are in
-`doc/plots/channel_loss.png`, the DFT before and after post-cursor removal in
-`doc/plots/dft.png` (bench `dft`), and the training trace and the bathtub of
-both links in `doc/plots/training.png` and `doc/plots/bathtub.png` (model on
-the block runs at tt of the schematic summer). The drawn summer is in
+instant over the 288 compared bits of both lane runs at ss, the corner of the
+eye row, with the trained codes and the extracted summer. It comes from the
+CI run of `make check` on a clean clone of commit f9a6fd6 (inner eye
+217.0 mVppd), and `doc/plots/eye.py` made it from that lane's `eye.csv`. The
+channels' loss and FEXT are in `doc/plots/channel_loss.png`, the DFT before
+and after post-cursor removal in `doc/plots/dft.png` (bench `dft`), and the
+training trace and the bathtub of both links in `doc/plots/training.png` and
+`doc/plots/bathtub.png` (model, `make model_plots` on the model bench's block
+runs at tt of the same CI run, summer extracted). The drawn summer is in
 `doc/plots/summer_layout.png`, which `doc/plots/layout.py` makes from the GDS
 of `make layout` (`make layout_plot`).
 
@@ -128,19 +129,18 @@ of `make layout` (`make layout_plot`).
 
 The cable trains to LOCK at CTLE code 0 at every corner, where its eye at
 1e-12 is closed (`hmargin_cable` reads 0). The cursors beyond tap 3 add up to
-about 205 mV against an h0 of 227 mV at tt, and the margin scan sees too few
-samples to tell code 0 from the higher codes that open the eye. The model's
-eye also lies 30 to 44 % above the transistor lane's (`model_agreement`),
-with the lane's data level about 9 % below the model's h0 on the schematic
-summer. Calibration leaves up to 29.4 mV of offset when the CTLE's own pair is
-included (11 of 30 samples above 12 mV), the slicer's offset after trim
-reaches 13.7 mV in one of its 30 mismatch samples since the threshold pair was
-added, and two rows miss at crossed corners. On the drawn summer the tap
+about as much as h0 there, and the margin scan sees too few samples to tell
+code 0 from the higher codes that open the eye. On the drawn summer the tap
 steps settle more slowly than on the schematic: the summer bench's tap-1 step
-is 96.4 to 97.6 % settled at the sample against 98 %, and the loop bench's
-tap-3 step misses at ss. The pair gates carry 6 to 10 fF of wiring, and four
-layout attempts are recorded. Each stands in `signoff/pending` with its
-figure, and the design notes give what is known of the cause.
+is 96 to 97 % settled at the sample against 98 %, and the loop bench's tap-3
+step misses at ss. The pair gates carry 6 to 10 fF of wiring, and four layout
+attempts and three attempts on the tap-3 flip-flop are recorded. Calibration
+leaves more than 12 mV of offset in some mismatch samples when the CTLE's own
+pair is included (`offset_chain_trimmed`), because the CTLE tail moves to its
+cal pair in calibration. At the crossed corners the tap-2 and tap-3 ranges
+miss at ss_cold and the tap-1 loop at ff_passive_high, and those figures
+predate the replica bias of `nb_dac`. Each stands in `signoff/pending` with
+its figure, and the design notes give what is known of the cause.
 
 ## Sign-off
 
