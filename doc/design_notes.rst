@@ -657,7 +657,9 @@ at the predicted code, since it also needs the full-scale passes for the trim
 range. Sample 23 now ends at code 18 with 0.95 mV, and sample 21 at code -18
 with 1.29 mV. All 30 samples now lie between 0.02 and 2.42 mV (sample 22),
 against 12 mV (bench ``slicer`` at tt through ``signoff sim``, on the
-``rx_bias`` of the plain nb_dac mirror).
+``rx_bias`` of the plain nb_dac mirror). With the replica bias, whose devices
+change every later draw, the CI run of commit f9a6fd6 gave 3.15 mV at worst
+(sample 18).
 A walk that has not crossed after 32 codes prints no figure, so the row fails
 as unmeasured.
 
