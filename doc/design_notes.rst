@@ -1250,4 +1250,7 @@ KLU. The lane at ss, the board-hop lane at tt and an earlier tt run with the
 same deck but the older codes had finished. A half that stops this way is now
 run once more as a second deck with Gear integration
 (``lane1_gear.sp``), and the program says so on stderr. Any other failure
-still stops the bench.
+still stops the bench. The lane bench at tt, rerun alone through
+``signoff sim`` on the mended program, met the same failure at the same
+instant, finished the half with Gear, and gave 0 errors in 288 bits, an eye
+of 188.8 mVppd, eye_error_pct 7.98 % and 11.48 pJ/bit.
