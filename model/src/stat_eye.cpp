@@ -4,6 +4,7 @@
 #include <array>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace pohdri {
 
@@ -180,21 +181,50 @@ Opening horizontal_opening(const std::vector<double>& phase, const std::vector<d
     return best;
 }
 
+namespace {
+
+// One summer's tap values and the share of each settled at the sample
+struct TapSet {
+    double tap1, tap2, tap3, f1, f2, f3;
+};
+
+// The responses of a link checked against the codes, and the code's index into them
+std::size_t checked_code(const char* who, const ChannelResponses& responses, const LaneCodes& codes) {
+    if (codes.boost < 0 || codes.boost > 7)
+        throw std::out_of_range(std::string(who) + ": CTLE code " + std::to_string(codes.boost));
+    if (codes.short_mode != responses.short_mode)
+        throw std::invalid_argument(std::string(who) + ": the codes' short mode differs from the responses'");
+    return static_cast<std::size_t>(codes.boost);
+}
+
+TapSet tap_set(const BlockParams& params, const LaneCodes& codes, bool odd) {
+    const PhaseCodes& phase = odd ? codes.odd : codes.even;
+    return {signed_value(codes.short_mode ? params.tap1_short : params.tap1, phase.tap1, "tap1"),
+            codes.short_mode ? 0.0 : signed_value(params.tap2, phase.tap2, "tap2"),
+            codes.short_mode ? 0.0 : signed_value(params.tap3, phase.tap3, "tap3"),
+            params.tap1_settled, params.tap2_settled, params.tap3_settled};
+}
+
+// Both aggressors' cursors at this sampling instant, appended to cursors
+void append_aggressors(std::vector<double>& cursors, const ChannelResponses& responses, std::size_t code,
+                       double sampling_delay, double ui, const Transmitters& transmitters) {
+    if (!transmitters.aggressors)
+        return;
+    for (const auto& [fext, offset] : {std::pair<const Sampled&, double>{responses.fext1[code], transmitters.aggressor1_offset_ui},
+                                       {responses.fext2[code], transmitters.aggressor2_offset_ui}}) {
+        CursorSet set = sample_response(fext, sampling_delay - offset * ui, ui);
+        cursors.insert(cursors.end(), set.h.begin(), set.h.end());
+    }
+}
+
+}  // namespace
+
 EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const LaneCodes& codes, bool odd,
                                    double sampling_delay, const Transmitters& transmitters) {
     const ChannelResponses& responses = link_responses(params, link);
-    if (codes.boost < 0 || codes.boost > 7)
-        throw std::out_of_range("equalised_cursors: CTLE code " + std::to_string(codes.boost));
-    if (codes.short_mode != responses.short_mode)
-        throw std::invalid_argument("equalised_cursors: the codes' short mode differs from the responses'");
-    const std::size_t code = static_cast<std::size_t>(codes.boost);
+    const std::size_t code = checked_code("equalised_cursors", responses, codes);
     const double ui = params.ui;
-    const PhaseCodes& phase = odd ? codes.odd : codes.even;
-
-    double tap1 = signed_value(codes.short_mode ? params.tap1_short : params.tap1, phase.tap1, "tap1");
-    double tap2 = codes.short_mode ? 0.0 : signed_value(params.tap2, phase.tap2, "tap2");
-    double tap3 = codes.short_mode ? 0.0 : signed_value(params.tap3, phase.tap3, "tap3");
-    double f1 = params.tap1_settled, f2 = params.tap2_settled, f3 = params.tap3_settled;
+    const auto [tap1, tap2, tap3, f1, f2, f3] = tap_set(params, codes, odd);
 
     CursorSet victim = sample_response(responses.victim[code], sampling_delay, ui);
     EqualisedCursors cursors;
@@ -216,13 +246,7 @@ EqualisedCursors equalised_cursors(const BlockParams& params, Link link, const L
         }
         cursors.residual.push_back(h);
     }
-    if (transmitters.aggressors) {
-        for (const auto& [fext, offset] : {std::pair<const Sampled&, double>{responses.fext1[code], transmitters.aggressor1_offset_ui},
-                                           {responses.fext2[code], transmitters.aggressor2_offset_ui}}) {
-            CursorSet set = sample_response(fext, sampling_delay - offset * ui, ui);
-            cursors.residual.insert(cursors.residual.end(), set.h.begin(), set.h.end());
-        }
-    }
+    append_aggressors(cursors.residual, responses, code, sampling_delay, ui, transmitters);
     return cursors;
 }
 
@@ -236,14 +260,7 @@ std::vector<double> beyond_taps(const ChannelResponses& responses, std::size_t c
     for (int k = std::min(victim.first, -1); k <= last; ++k)
         if (k < 0 || k > 5)
             rest.push_back(victim.at(k));
-    if (transmitters.aggressors) {
-        for (const auto& [fext, offset] :
-             {std::pair<const Sampled&, double>{responses.fext1[code], transmitters.aggressor1_offset_ui},
-              {responses.fext2[code], transmitters.aggressor2_offset_ui}}) {
-            CursorSet set = sample_response(fext, sampling_delay - offset * ui, ui);
-            rest.insert(rest.end(), set.h.begin(), set.h.end());
-        }
-    }
+    append_aggressors(rest, responses, code, sampling_delay, ui, transmitters);
     return rest;
 }
 
@@ -254,28 +271,16 @@ SlicerErrors compressed_errors(const BlockParams& params, Link link, const LaneC
                                double sampling_delay, const Transmitters& transmitters, double trip,
                                const Impairments& impairments, double bin) {
     const ChannelResponses& responses = link_responses(params, link);
-    if (codes.boost < 0 || codes.boost > 7)
-        throw std::out_of_range("compressed_errors: CTLE code " + std::to_string(codes.boost));
-    if (codes.short_mode != responses.short_mode)
-        throw std::invalid_argument("compressed_errors: the codes' short mode differs from the responses'");
-    const std::size_t code = static_cast<std::size_t>(codes.boost);
+    const std::size_t code = checked_code("compressed_errors", responses, codes);
     const double ui = params.ui;
-    const PhaseCodes& phase = odd ? codes.odd : codes.even;
-    double tap1 = signed_value(codes.short_mode ? params.tap1_short : params.tap1, phase.tap1, "tap1");
-    double tap2 = codes.short_mode ? 0.0 : signed_value(params.tap2, phase.tap2, "tap2");
-    double tap3 = codes.short_mode ? 0.0 : signed_value(params.tap3, phase.tap3, "tap3");
-    double f1 = params.tap1_settled, f2 = params.tap2_settled, f3 = params.tap3_settled;
+    const auto [tap1, tap2, tap3, f1, f2, f3] = tap_set(params, codes, odd);
 
     CursorSet victim = sample_response(responses.victim[code], sampling_delay, ui);
     Distribution isi = symbol_sum(beyond_taps(responses, code, victim, sampling_delay, ui, transmitters), bin);
 
     // Beyond 38 sigma the tail is below 1e-300
     const double sigma = impairments.noise_rms;
-    auto tail_of = [&](double margin) {
-        if (sigma > 0)
-            return margin > 38 * sigma ? 0.0 : q_function(margin / sigma);
-        return margin > 0 ? 0.0 : margin < 0 ? 1.0 : 0.5;
-    };
+    auto tail_of = [&](double margin) { return sigma > 0 && margin > 38 * sigma ? 0.0 : tail(margin, sigma); };
     SlicerErrors errors;
     const double h0 = victim.at(0);
     for (unsigned pattern = 0; pattern < 32; ++pattern) {
