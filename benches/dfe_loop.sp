@@ -80,6 +80,49 @@ xaee qee ck400q aee0 aee1 vdd vss rx_des2
 xado qdo ck400i ado0 ado1 vdd vss rx_des2
 xaeo qeo ck400i aeo0 aeo1 vdd vss rx_des2
 
+* defined start
+* The decision latches, tap-3 flip-flops and stage A cells start from the ones of
+* the lead-in. Left to the operating point, these bistable cells came up in a state
+* that depended on the matrix solver. The first decisions then kicked each summer's
+* nb_tap filter (about 16 ns) by a different amount, and the tt figures moved by up
+* to 0.3 points with the solver.
+.ic v(qde)={vdd}
+.ic v(qdeb)=0
+.ic v(qdo)={vdd}
+.ic v(qdob)=0
+.ic v(qee)={vdd}
+.ic v(qeeb)=0
+.ic v(qeo)={vdd}
+.ic v(qeob)=0
+.ic v(q3e)={vdd}
+.ic v(q3eb)=0
+.ic v(q3o)={vdd}
+.ic v(q3ob)=0
+.ic v(xf3e.xm)={vdd}
+.ic v(xf3e.xs)=0
+.ic v(xf3o.xm)={vdd}
+.ic v(xf3o.xs)=0
+.ic v(xade.xa)={vdd}
+.ic v(xade.xb)=0
+.ic v(xade.xc)={vdd}
+.ic v(xade.xe)=0
+.ic v(xade.xr)={vdd}
+.ic v(xaee.xa)={vdd}
+.ic v(xaee.xb)=0
+.ic v(xaee.xc)={vdd}
+.ic v(xaee.xe)=0
+.ic v(xaee.xr)={vdd}
+.ic v(xado.xa)={vdd}
+.ic v(xado.xb)=0
+.ic v(xado.xc)={vdd}
+.ic v(xado.xe)=0
+.ic v(xado.xr)={vdd}
+.ic v(xaeo.xa)={vdd}
+.ic v(xaeo.xb)=0
+.ic v(xaeo.xc)={vdd}
+.ic v(xaeo.xe)=0
+.ic v(xaeo.xr)={vdd}
+
 * stage B inputs and dividers, estimated
 cade0 ade0 0 5f
 cade1 ade1 0 5f
@@ -172,7 +215,12 @@ eshare3 share3 hb3 a3p a3n 0.5
 
 .control
 set num_threads=1
-tran 5p 18.5n
+option klu
+
+* The last measure is the fifth even edge after 12.2 ns (17.45 ns at ss), so the run
+* stops at 17.8 ns and keeps only the nets that the measures read.
+save v(vdd) v(ck_e) v(ck_o) v(out) v(qdo) v(q3o) v(share1) v(share3)
+tran 5p 17.8n
 
 let vh = v(vdd)[0] / 2
 let failed = 0

@@ -121,7 +121,13 @@ cpq24 pq24 0 15f
 
 .control
 set num_threads=1
-tran 2p 12.5n
+option klu
+
+* The last check falls 1.1 ns after the fifth ck_o edge from 4.5 ns (11.63 ns at ff), so
+* the run stops at 12 ns and keeps only the nets that the measures read.
+save v(vdd) v(ckns) v(ck_o) v(qdo) v(q3o)
+save v(pq0) v(pq1) v(pq2) v(pq3) v(pq4) v(pq5) v(pq6) v(pq7) v(pq8) v(pq9) v(pq10) v(pq11) v(pq12) v(pq13) v(pq14) v(pq15) v(pq16) v(pq17) v(pq18) v(pq19) v(pq20) v(pq21) v(pq22) v(pq23) v(pq24)
+tran 2p 12n
 
 let vh = v(vdd)[0] / 2
 let failed = 0

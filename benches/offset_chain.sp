@@ -58,6 +58,8 @@ cqeb qeb 0 30f
 
 .control
 set num_threads=1
+* KLU factors the extracted summer about three times faster than the default solver
+option klu
 let vsupply = @vsup[dc]
 let half = vsupply / 2
 

@@ -103,6 +103,9 @@ let below = 0
 let above = 32
 let next = 0
 let latest = 0
+let q_above = 0
+let q_below = 0
+let reuse = 0
 let crossed = 0
 let trim_done = 0
 let trim_saturated = 0
@@ -244,6 +247,13 @@ while npass lt passes
   if npass eq 3
     let nbis = 12
   end
+
+  * A sample starts its walk from the sign of the raw offset, which the first step gives
+  if npass eq 0
+    if mismatch gt 0
+      let nbis = 11
+    end
+  end
   if npass eq 9
     let nbis = 12
     let lo = bestoff
@@ -251,11 +261,27 @@ while npass lt passes
   end
   while nbis lt 12
     let mid = (lo + hi) / 2
-    alter vctr dc = mid
-    tran 5p 3.7n
-    meas tran qlast find v(q) at=3.65n
-    let qend = qlast
-    destroy
+
+    * The first step at the chosen code is the walk's run at zero input, so it takes
+    * that decision instead of running the same circuit again.
+    let reuse = 0
+    if npass eq 4 & nbis eq 0 & mid eq 0
+      if tcode[4] eq walk * above
+        let reuse = 1
+        let qend = q_above
+      end
+      if tcode[4] eq walk * below
+        let reuse = 1
+        let qend = q_below
+      end
+    end
+    if reuse eq 0
+      alter vctr dc = mid
+      tran 5p 3.7n
+      meas tran qlast find v(q) at=3.65n
+      let qend = qlast
+      destroy
+    end
     if qend gt half
       let hi = mid
     else
@@ -279,8 +305,10 @@ while npass lt passes
     let latest = next
     if crossed
       let above = next
+      let q_above = qend
     else
       let below = next
+      let q_below = qend
     end
     if above - below le 1
       let trim_done = 1
@@ -340,8 +368,8 @@ if mismatch eq 0
   echo "latch_ps = $&latch_ps"
   echo "slicer_current_ua = $&slicer_current_ua"
 end
-echo "offset_raw_mv = $&offset_raw_mv"
 if mismatch eq 0
+  echo "offset_raw_mv = $&offset_raw_mv"
   echo "trim_step_mv = $&trim_step_mv"
   echo "trim_range_mv = $&trim_range_mv"
 end

@@ -125,7 +125,12 @@ x300 inp300 inn300 ckp ckn rst nb_dac capde300 capee300 capdo300 capeo300 qde300
 
 .control
 set num_threads=1
-tran 5p 16n
+option klu
+
+* The last window closes near 14.2 ns at tt, so the run stops at 15 ns and keeps only the
+* nets that the measures read.
+save v(vdd) v(capde20) v(capee20) v(capdo20) v(capeo20) v(qde20) v(qee20) v(qdo20) v(qeo20) v(capde300) v(capee300) v(capdo300) v(capeo300) v(qde300) v(qee300) v(qdo300) v(qeo300)
+tran 5p 15n
 
 * Four captures a stream from 8 ns on. The window of a capture opens at the first data
 * crossing after the previous capture and closes at the first one after its own.

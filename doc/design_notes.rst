@@ -1254,3 +1254,78 @@ still stops the bench. The lane bench at tt, rerun alone through
 ``signoff sim`` on the mended program, met the same failure at the same
 instant, finished the half with Gear, and gave 0 errors in 288 bits, an eye
 of 188.8 mVppd, eye_error_pct 7.98 % and 11.48 pJ/bit.
+
+CI run past its two hours
+-------------------------
+
+The CI run of commit c830da4 on a clean clone was stopped at its 7,200 s
+limit. The run of commit f9a6fd6 before it had taken about 70 minutes on 8
+cores, but there the model bench and the lane at ff had stopped early and the
+trim-sign fault could not be judged, so it hid about a third of the work.
+Summed from that run's folders and the benches rerun alone afterwards, a whole
+run cost about 36,000 CPU seconds, against the 14,400 of two cores for 120
+minutes. Each bench was then cut on its own inputs and compared before and
+after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - CPU before and after
+     - Figures
+   * - ``flow``
+     - Global routing stores the pin access points and the router reuses
+       them (``-no_pin_access``), with the antenna round after routing run
+       from ``antenna.tcl``; met1 kept 0.8 free in global routing only; the
+       flow runs on jemalloc, as pin access spent about half its time in
+       malloc and free
+     - 3,430 to 2,145 s (stage logs)
+     - A different legal route: 0 route and antenna violations, slacks
+       moved by 0.035 ns at most
+   * - ``stage_a``, ``dff_hold``
+     - KLU, only the measured nets saved, the run stopped 0.4 to 0.7 ns after
+       the last measure at the slowest corner
+     - 600 to 256 s a corner (stage_a at tt), 198 to 149 s (dff_hold at ff)
+     - Identical
+   * - ``dfe_loop``
+     - Only the measured nets saved, an earlier stop, a defined start (below)
+       and KLU
+     - 2,678 to 1,208 s for tt, ss and ff
+     - Moved by the defined start (below)
+   * - ``slicer``
+     - The bisection at the final code takes its first decision from the
+       walk; a mismatch sample bisects its raw offset only for its sign,
+       which is all the walk needs, and no longer prints ``offset_raw_mv``
+     - 2,397 to 1,645 s for tt and the 30 samples
+     - Trimmed offset, code and walk length identical on all 30 samples
+   * - ``offset_chain``
+     - KLU
+     - 4,311 to 2,570 s for the 30 samples
+     - Identical on all 30 samples
+   * - ``lane``, ``lane_short``, ``model``
+     - A lane bench runs the pulse deck of its own link only; each half is
+       190 UI with a 16 UI lead-in and 128 compared bits (256 in all); every
+       half is integrated with Gear
+     - See "Lane length and CI time" in the README
+     - See there
+
+The trim-sign fault now fails ``trim_range`` on the slicer's own deck, which
+reads about -120 mV at tt, ss and ff with the fault planted (the bisection's
+lower edge, as the trip point at code +31 lies below it), where before it
+reran the model bench at three corners.
+
+Under KLU the loop bench first gave ``tap1_settled_pct`` 98.68 % at tt
+against 98.39 % under the default solver. The two operating points at t = 0
+differed by 1.8 V in the bistable cells: the decision latches, the tap-3
+flip-flops and stage A each have more than one DC solution, and the solver's
+pivoting picked one. The first decisions then kicked each summer's tap bias
+filter (``nb_tap``, about 16 ns) by a different amount, which still moved every
+share level by about 0.3 mV at the measured edges 12 to 17 ns later. Those
+cells now start in the state that the lead-in of ones leaves them (``.ic``),
+and both solvers give the same t = 0 solution within 0.16 mV and every figure
+identical at tt, ss and ff. The defined start moved the figures at every
+corner, since the old start also flipped the loop at its first edges: tap 1
+98.39, 98.49 and 98.81 % became 98.76, 98.65 and 99.05 % at tt, ss and ff, and
+tap 3 98.10, 79.55 and 99.35 % became 98.11, 79.53 and 99.36 % (``signoff sim``
+of the bench alone, extracted summer).

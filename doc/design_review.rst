@@ -120,8 +120,8 @@ First review
      - Repeated block runs and the faults made the CI run 25 to 40
        minutes at ss.
      - Costs time
-     - Batched block runs, only the model-row fault reruns a command
-       bench, the lane length set from a timed 50 UI run at ss.
+     - Batched block runs, every fault aimed at a block's own short
+       deck, the lane length set from a timed 50 UI run at ss.
      - The CI log prints each bench's CPU and wall time.
 
 Second review

@@ -349,7 +349,8 @@ Running it
 
 ``rxlane model`` is the signoff bench. It runs the block runs at the corner,
 keeps their parameters in ``params.txt`` in the bench folder and trains both
-links. ``build/bin/rxmodel PARAMS FOLDER`` does the same on a parameter file
+links. The lane benches run the pulse deck of their own link only, so they
+write no ``params.txt``. ``build/bin/rxmodel PARAMS FOLDER`` does the same on a parameter file
 without block runs. Both print ``hmargin_cable_ui``, ``hmargin_board_short_ui``
 and ``train_words`` (the longer training from the release of reset, with the
 WORDS register's count from start), with the

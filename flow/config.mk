@@ -29,6 +29,16 @@ export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/antenna.tcl
+
+# Detailed routing
+# Pin access takes about eight CPU minutes here. Global routing runs it and stores the access
+# points, and the router reuses them instead of running it again. The stock antenna round would
+# reroute with the same arguments and fail on its new diodes, so antenna.tcl runs that round.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+	-drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/antenna.tcl
 
 export OR_SEED = 1

@@ -27,8 +27,13 @@ mkdir -p "$design/rtl" || exit 1
 cp flow/config.mk flow/rx_ctrl.sdc flow/fastroute.tcl flow/antenna.tcl "$design/" && cp rtl/*.sv "$design/rtl/" || exit 1
 
 # Flow
+# Pin access spends about half of its time in malloc and free, so the flow runs on jemalloc
+# where the machine has it. Every database came out the same with either allocator.
+jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+preload=
+[ -f "$jemalloc" ] && preload=$jemalloc
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/$design/config.mk" WORK_HOME="$PWD/$run" \
+if ! LD_PRELOAD=$preload make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/$design/config.mk" WORK_HOME="$PWD/$run" \
         NUM_CORES=2 finish > "$run/flow.log" 2>&1; then
     tail -n 20 "$run/flow.log"
     echo "flow: the stock flow stopped, see $run/flow.log"

@@ -4,7 +4,7 @@ set -euo pipefail
 
 if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
     apt-get -o DPkg::Lock::Timeout=600 update -qq
-    DEBIAN_FRONTEND=noninteractive apt-get -o DPkg::Lock::Timeout=600 install -y -qq g++ make python3 libfftw3-dev libeigen3-dev >/dev/null
+    DEBIAN_FRONTEND=noninteractive apt-get -o DPkg::Lock::Timeout=600 install -y -qq g++ make python3 libfftw3-dev libeigen3-dev libjemalloc2 >/dev/null
 fi
 
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore matplotlib numpy

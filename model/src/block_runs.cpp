@@ -597,7 +597,12 @@ ChannelResponses leg_responses(const Waveform& wave, const PulseLeg& leg, const 
 }
 
 void pulse_responses(const BlockRunSetup& setup, const std::string& netlist, BlockParams& params) {
+    if (!setup.cable_pulses && !setup.board_pulses)
+        throw std::invalid_argument("block runs: no pulse run, so no clock-buffer delay");
+    bool clock_measured = false;
     for (bool board : {false, true}) {
+        if (!(board ? setup.board_pulses : setup.cable_pulses))
+            continue;
         PulseLeg leg = board ? pulse_leg("board", setup.board, true) : pulse_leg("cable", setup.cable, false);
         std::string stem = setup.folder + "/pulse_" + leg.name;
         run_deck(setup, "pulse_" + leg.name, pulse_deck(setup, netlist, leg, stem));
@@ -605,7 +610,8 @@ void pulse_responses(const BlockRunSetup& setup, const std::string& netlist, Blo
         if (wave.time.back() < leg.end() * 0.999)
             throw std::runtime_error("pulse run on the " + leg.name + " ended early");
 
-        if (!board) {
+        if (!clock_measured) {
+            clock_measured = true;
             auto clock = crossings(wave, "ckp", setup.vdd / 2, +1);
             auto buffered = crossings(wave, "ck_e", setup.vdd / 2, +1);
             auto first = std::upper_bound(clock.begin(), clock.end(), 3e-9);

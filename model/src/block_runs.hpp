@@ -20,10 +20,16 @@ struct BlockRunSetup {
     std::string lane_text;
     Channel cable;
     Channel board;
+
+    // Pulse runs to make. A lane bench needs only its own link's, and the clock-buffer delay is
+    // taken from the first leg that runs (the cable when both do).
+    bool cable_pulses = true;
+    bool board_pulses = true;
 };
 
 // Runs the pulse, tap, slicer and loop decks in setup.folder and returns every field of
-// BlockParams. Throws on a failed run, a missing measure or an implausible value.
+// BlockParams, less the responses of a link whose pulse run the setup leaves out. Throws on a
+// failed run, a missing measure or an implausible value.
 //
 // What comes from where: pulses are transient at CTLE codes 0, 2, 5 and 7 over their first few
 // UI and small-signal (ac) elsewhere, and the other codes take their own small-signal pulse with

@@ -34,12 +34,14 @@ namespace {
 constexpr double ui = 625e-12;
 constexpr double bit_rate = 1.6e9;
 
-// Each of the two lane runs: a 32 UI lead-in at zero, up to 12 UI of channel delay, 32 UI for
-// the taps and stage B to fill, 140 compared bits and a short tail (README, "Lane length and CI
-// time"). The victims start 64 bits apart, so the two runs together cover every bit of PRBS7
-// twice; the aggressors start far apart in their own longer patterns.
-constexpr int half_ui = 222;
-constexpr int lead_in_ui = 32;
+// Each of the two lane runs: a 16 UI lead-in at zero, up to 12 UI of channel delay, 32 UI for
+// the taps and stage B to fill, 128 compared bits (16 stage B words) and a short tail (README,
+// "Lane length and CI time"). Each run covers every bit of PRBS7 and the victims start 64 bits
+// apart; the aggressors start far apart in their own longer patterns. The lead-in is a whole
+// ck100 period shorter than the 32 UI it was, so stage B captures at the same point of the
+// pattern.
+constexpr int half_ui = 190;
+constexpr int lead_in_ui = 16;
 constexpr std::array<long, 2> victim_offsets{0, 64};
 constexpr std::array<long, 2> aggressor_offsets{0, 300};
 
@@ -98,26 +100,8 @@ std::vector<int> prbs_from(int order, long offset, long count) {
 }
 
 // Runs both decks at once, one ngspice a deck
-// A half that stops on "Timestep too small" is run once more with Gear integration, written as a
-// second deck beside the first. The trapezoidal rule stopped lane1 at tt in a pad diode at 33 ns.
 void run_half(const LaneHalf& half) {
-    try {
-        run_ngspice(half.deck, half.log);
-    } catch (const std::runtime_error& error) {
-        std::string what = error.what();
-        if (what.find("Timestep too small") == std::string::npos)
-            throw;
-        std::string text = read_text(half.deck);
-        std::size_t at = text.find("option klu\n");
-        if (at == std::string::npos)
-            throw;
-        text.insert(at, "option method=gear\n");
-        std::string stem = half.deck.substr(0, half.deck.size() - 3);
-        std::fprintf(stderr, "rxlane: %s\nrxlane: %s_gear.sp runs the same half with Gear integration\n",
-                     what.c_str(), stem.c_str());
-        write_text(stem + "_gear.sp", text);
-        run_ngspice(stem + "_gear.sp", stem + "_gear.log");
-    }
+    run_ngspice(half.deck, half.log);
 }
 
 void run_both(LaneHalf& first, LaneHalf& second) {
@@ -236,9 +220,11 @@ int lane(Link link) {
     if (groups.empty())
         throw std::runtime_error("rx_lane has no vdd_<group> supply pins, so energy by block can't be measured");
 
-    // Block runs and training on the model
+    // Block runs and training on the model, with the pulse run of this link alone. The params
+    // then lack the other link, so params.txt is left to the model bench, which has them all.
+    setup.cable_pulses = !short_mode;
+    setup.board_pulses = short_mode;
     BlockParams params = run_block_runs(setup);
-    write_params(dir + "/params.txt", params);
     TrainedLink trained = train_link(params, link);
     const Training& training = trained.training;
     LaneCodes codes = training.codes;

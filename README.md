@@ -184,10 +184,11 @@ if one is missing. FFTW and Eigen come from Debian's packages.
 
 ## How the lane is trained
 
-At each corner the lane bench (`rxlane lane`) and the model bench
-(`rxlane model`) first run the block simulations through signoff's netlists:
-the pulse response at the summer output for every CTLE code on the cable and
-on the board hop in short mode, the victim's response to each aggressor, the
+At each corner the model bench (`rxlane model`) and the lane benches
+(`rxlane lane`, `rxlane lane_short`) first run the block simulations through
+signoff's netlists: the pulse response at the summer output for every CTLE
+code on the cable and on the board hop in short mode (a lane bench runs its
+own link's only), the victim's response to each aggressor, the
 tap, trim and threshold DAC tables, the slicers' trip points and decision
 time, the share of each tap step settled at the sampling edge and the clock
 buffer's delay. The model then resets the Verilated `rx_ctrl`, writes start
@@ -216,18 +217,54 @@ The link model document (`doc/model.rst`) gives the equations.
 
 ## Lane length and CI time
 
-The lane bench runs its 288 compared bits as two runs of 222 UI side by side,
-each with a 32 UI lead-in at zero differential, about 12 UI of channel delay
-and 32 UI for the taps and stage B to fill. The victims start 64 bits apart in
-PRBS7, so together the two runs cover every bit of the pattern at least
-twice. The decks run on KLU with a 20 ps step limit. On the same tt deck KLU
-gave the SPARSE solver's eye to the last digit in half the CPU time, and a
-40 ps step moved the eye of a 120 UI run by 2.8 %. A timed 82 UI run at ss (32 UI lead-in and
-50 pattern UI) took 217 s of CPU, and pattern UIs cost 2.6 s each at ss and
-3.4 s at ff. In the CI run of commit ab270a5 on a clean clone the lane chain at ff
-(block runs, training and both runs) took 50 minutes of wall time beside the
-other benches, so the lane bench is given 100 minutes and `lane_short`, which
-took 40 minutes at tt on a loaded machine, 80 minutes.
+The lane bench runs its 256 compared bits as two runs of 190 UI side by side,
+each with a 16 UI lead-in at zero differential, about 12 UI of channel delay,
+32 UI for the taps and stage B to fill, 128 compared bits (16 stage B words)
+and a short tail. Each run covers every bit of PRBS7 once and the victims
+start 64 bits apart, so together the two runs cover every bit of the pattern
+twice. In the tt lane run the summer outputs come to rest within 3 ns of the
+end of reset and then move by less than 0.3 mV, so the lead-in is ample even
+for the board hop, whose first bit arrives soonest. We cut the lead-in from
+32 UI by exactly one ck100 period, so stage B still captures at the same
+point of the pattern. The decks run on KLU with a 20 ps step limit. On the
+same tt deck KLU gave the SPARSE solver's eye to the last digit in half the
+CPU time, and a 40 ps step moved the eye of a 120 UI run by 2.8 %.
+
+A lane bench runs the pulse deck of its own link only, so `lane_short` takes
+the clock-buffer delay from the board hop's pulse run (0.016 ps off the
+cable's at tt). The model bench still runs both and writes `params.txt`.
+
+Every half is integrated with Gear. With the trapezoidal rule a half could
+stop on Timestep too small in a pad's ESD diode, whose series resistance and
+junction capacitance make a picosecond time constant: at tt the cable's first
+half stopped at the end of the same victim edge (bit 21) with either lead-in,
+and the board hop's first half at 44.4 ns once the runs were shortened. The
+same cable deck cut to end at 34.5 ns ran past that edge, so the stop also
+depends on the step history, and a damped trapezoidal rule (`xmu` 0.45) moved
+the stop elsewhere. signoff voids a run whose output shows an ngspice error,
+so a rerun after such a stop does not rescue the rows.
+
+The table compares the tt lane bench run alone through `signoff sim` (schematic
+blocks with the extracted summer, CPU seconds of the whole bench from
+`/usr/bin/time`) by the program of commit 4a3f750, with 222 UI halves under the
+trapezoidal rule and the first half rerun with Gear, and by the present one.
+
+| | 222 UI halves | 190 UI halves, Gear |
+|---|---|---|
+| Whole bench | about 3,050 s | 2,493 s |
+| Bits, errors | 288, 0 | 256, 0 |
+| eye_summer_mv | 188.754 | 188.746 |
+| eye_model_mv | 173.699 | 173.699 |
+| eye_error_pct | 7.976 | 7.972 |
+| energy_pj_bit | 11.4764 | 11.4726 |
+| pad_mean_mv | 2.029 | 2.159 |
+
+The model eye is unchanged because its worst bits fall in both spans. The
+pad mean is now taken over exactly one PRBS7 period a half, where before the
+extra 17 bits of one part of the pattern were averaged in too. `lane_short`
+at tt compared 304 bits with 0 errors at 9.1647 pJ/bit and an eye of
+577.1 mVppd by the program of commit c830da4, and 272 bits with 0 errors at
+9.1588 pJ/bit and an eye of 573.0 mVppd by the present one (2,588 s of CPU).
 
 The whole CI run is well over the 30 minutes aimed at. In the last CI run on
 a clean clone (8 cores, with a second CI run sharing the machine for its
