@@ -566,7 +566,7 @@ same corner.
 
 The lane rows are on the cable with both aggressor pairs, with the codes that
 the logic found on the model at that corner. The lane is a noiseless
-transient of 288 compared bits at each corner, so its zero errors prove no
+transient of 256 compared bits at each corner, so its zero errors prove no
 error rate. The model's margins are estimates at 1e-12 that assume 2 mV rms
 noise at each slicer input, 1.5 ps rms clock jitter and 20 mV of minimum
 latch overdrive.
@@ -582,10 +582,10 @@ Plots
    :width: 90%
 
    Differential summer output around each phase's sampling instant over the
-   288 compared bits of both lane runs at ss, the corner of the eye row, with
+   256 compared bits of both lane runs at ss, the corner of the eye row, with
    the trained codes. It is the transistor lane with the extracted summer,
-   from the CI run of ``make check`` on a clean clone of commit f9a6fd6
-   (inner eye 217.0 mVppd). ``doc/plots/eye.py`` made it from the lane
+   from the CI run of ``make check`` on a clean clone of commit b5c9229
+   (inner eye 217.5 mVppd). ``doc/plots/eye.py`` made it from the lane
    bench's ``eye.csv``.
 
 .. figure:: plots/channel_loss.png
@@ -603,7 +603,7 @@ Plots
    Training of the Verilated logic on the model, cable and board hop in short
    mode: CTLE code, taps, dLev and margin against words from the start.
    Model, made by ``make model_plots`` on the model bench's block runs at tt
-   of the CI run of commit f9a6fd6 (summer extracted, front-end compression
+   of the CI run of commit b5c9229 (summer extracted, front-end compression
    in the model).
 
 .. figure:: plots/bathtub.png

@@ -1255,6 +1255,15 @@ still stops the bench. The lane bench at tt, rerun alone through
 instant, finished the half with Gear, and gave 0 errors in 288 bits, an eye
 of 188.8 mVppd, eye_error_pct 7.98 % and 11.48 pJ/bit.
 
+The retry did not save the rows, because signoff voids a run whose output
+shows an ngspice error, and the shorter halves made later stopped the board
+hop's first half at 44.4 ns as well. A damped trapezoidal rule (``xmu`` 0.45)
+moved the stop to 7.5 ns in that half. Every half is now integrated with
+Gear from the start and the retry is gone. The lane at tt on the 190 UI
+halves gave 0 errors in 256 bits, an eye of 188.75 mVppd, eye_error_pct
+7.97 % and 11.47 pJ/bit, and ``lane_short`` 0 errors in 272 bits at
+9.16 pJ/bit (``signoff sim`` of each bench alone, extracted summer).
+
 CI run past its two hours
 -------------------------
 

@@ -88,7 +88,7 @@ First review
        constant the eye sits 400 mV off centre.
      - Blocks the PRBS rows
      - Every transmitter is at zero differential for the operating point
-       and a 32 UI lead-in.
+       and a 16 UI lead-in.
      - Row ``lane_pad_mean`` (within 10 mV of zero).
    * - R8
      - The diagram loaded the even decision into ``rx_dff`` on ``ck_o``,
