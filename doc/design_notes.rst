@@ -1258,11 +1258,18 @@ of 188.8 mVppd, eye_error_pct 7.98 % and 11.48 pJ/bit.
 The retry did not save the rows, because signoff voids a run whose output
 shows an ngspice error, and the shorter halves made later stopped the board
 hop's first half at 44.4 ns as well. A damped trapezoidal rule (``xmu`` 0.45)
-moved the stop to 7.5 ns in that half. Every half is now integrated with
+moved the stop to 7.5 ns in that half. Every half was then integrated with
 Gear from the start and the retry is gone. The lane at tt on the 190 UI
 halves gave 0 errors in 256 bits, an eye of 188.75 mVppd, eye_error_pct
 7.97 % and 11.47 pJ/bit, and ``lane_short`` 0 errors in 272 bits at
-9.16 pJ/bit (``signoff sim`` of each bench alone, extracted summer).
+9.16 pJ/bit (``signoff sim`` of each bench alone, extracted summer). In the CI
+run of commit b5c9229 the lane at ss gave 0 errors in 256 bits, an eye of
+217.5 mVppd and 9.93 pJ/bit in 2,356 s of CPU, but each half at ff was still
+running after 65 minutes of CPU, where the trapezoidal rule had taken about
+40 minutes for the longer 222 UI halves at ff (CI run of commit ab270a5). Gear
+is now used at tt only, where the trapezoidal rule stopped, and ss and ff keep
+the trapezoidal rule, which has run clean there in every CI run. The
+trapezoidal ss and ff halves at 190 UI have not been run yet.
 
 CI run past its two hours
 -------------------------
@@ -1315,7 +1322,7 @@ after:
    * - ``lane``, ``lane_short``, ``model``
      - A lane bench runs the pulse deck of its own link only; each half is
        190 UI with a 16 UI lead-in and 128 compared bits (256 in all); every
-       half is integrated with Gear
+       half at tt is integrated with Gear
      - See "Lane length and CI time" in the README
      - See there
 

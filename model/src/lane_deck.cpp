@@ -230,10 +230,9 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     text << ".control\n";
     text << "set num_threads=1\n";
 
-    // KLU gives the same waveform as the default SPARSE solver in about half the time. The
-    // trapezoidal rule stopped halves with "Timestep too small" in the pad diodes, whose series
-    // resistance and junction capacitance make a picosecond time constant, so Gear integrates.
-    text << "option method=gear\n";
+    // KLU gives the same waveform as the default SPARSE solver in about half the time
+    if (bench.gear)
+        text << "option method=gear\n";
     text << "option klu\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";

@@ -48,6 +48,7 @@ struct LaneBench {
     double reset_end = 1e-9;
     double stop = 0;
     double max_step = 20e-12;
+    bool gear = false;
 };
 
 // Bench around one rx_lane instance, with no analysis

@@ -256,6 +256,12 @@ int lane(Link link) {
         bench.channel_text = channel_subckt(channel, channel_name);
         bench.codes = codes;
 
+        // At tt the trapezoidal rule stopped the first half of both links with "Timestep too
+        // small" in a pad diode, whose series resistance and junction capacitance make a
+        // picosecond time constant, so tt integrates with Gear. At ss and ff the trapezoidal
+        // rule has run clean in every CI run, and Gear took twice its time at ff.
+        bench.gear = setup.corner == "tt";
+
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
         bench.victim.bits = prbs_from(7, victim_offsets[h], half_ui);

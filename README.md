@@ -38,8 +38,8 @@ extracted" figures are runs of the transistor netlists in which the summer is
 that extracted netlist. "Model" figures come from the bit-by-bit model on the
 block runs of the same corner. The lane rows are on the cable with both
 aggressor pairs, with the codes that the logic found on the model at that
-corner. The lane is a noiseless transient of two runs of 222 UI side by side,
-so its zero errors prove no error rate: they are 288 compared bits at each
+corner. The lane is a noiseless transient of two runs of 190 UI side by side,
+so its zero errors prove no error rate: they are 256 compared bits at each
 corner. The model's margins are estimates at 1e-12 with the noise and jitter
 stated below.
 
@@ -115,10 +115,10 @@ an error if a report file is missing.
 ![Summer-output eye at ss](doc/plots/lane_eye_ss.png)
 
 The eye above is the differential summer output around each phase's sampling
-instant over the 288 compared bits of both lane runs at ss, the corner of the
+instant over the 256 compared bits of both lane runs at ss, the corner of the
 eye row, with the trained codes and the extracted summer. It comes from the
-CI run of `make check` on a clean clone of commit f9a6fd6 (inner eye
-217.0 mVppd), and `doc/plots/eye.py` made it from that lane's `eye.csv`. The
+CI run of `make check` on a clean clone of commit b5c9229 (inner eye
+217.5 mVppd), and `doc/plots/eye.py` made it from that lane's `eye.csv`. The
 channels' loss and FEXT are in `doc/plots/channel_loss.png`, the DFT before
 and after post-cursor removal in `doc/plots/dft.png` (bench `dft`), and the
 training trace and the bathtub of both links in `doc/plots/training.png` and
@@ -234,15 +234,20 @@ A lane bench runs the pulse deck of its own link only, so `lane_short` takes
 the clock-buffer delay from the board hop's pulse run (0.016 ps off the
 cable's at tt). The model bench still runs both and writes `params.txt`.
 
-Every half is integrated with Gear. With the trapezoidal rule a half could
-stop on Timestep too small in a pad's ESD diode, whose series resistance and
+The halves at tt are integrated with Gear and those at ss and ff with the
+trapezoidal rule. With the trapezoidal rule a half at tt could stop on
+Timestep too small in a pad's ESD diode, whose series resistance and
 junction capacitance make a picosecond time constant: at tt the cable's first
 half stopped at the end of the same victim edge (bit 21) with either lead-in,
 and the board hop's first half at 44.4 ns once the runs were shortened. The
 same cable deck cut to end at 34.5 ns ran past that edge, so the stop also
 depends on the step history, and a damped trapezoidal rule (`xmu` 0.45) moved
 the stop elsewhere. signoff voids a run whose output shows an ngspice error,
-so a rerun after such a stop does not rescue the rows.
+so a rerun after such a stop does not rescue the rows. At ff, Gear made each
+half take more than 65 minutes of CPU in the CI run of commit b5c9229, where
+the trapezoidal rule had taken about 40 minutes for the longer halves of
+commit ab270a5, and at ss and ff the trapezoidal rule has run clean in every
+CI run.
 
 The table compares the tt lane bench run alone through `signoff sim` (schematic
 blocks with the extracted summer, CPU seconds of the whole bench from
@@ -266,19 +271,17 @@ at tt compared 304 bits with 0 errors at 9.1647 pJ/bit and an eye of
 577.1 mVppd by the program of commit c830da4, and 272 bits with 0 errors at
 9.1588 pJ/bit and an eye of 573.0 mVppd by the present one (2,588 s of CPU).
 
-The whole CI run is well over the 30 minutes aimed at. In the last CI run on
-a clean clone (8 cores, with a second CI run sharing the machine for its
-first 12 minutes), signoff's spec check took 73 minutes (4,354 s) of wall
-time. The lanes, the loop bench and the offset chain's 30 mismatch samples
-all simulate the extracted summer now, which costs more than its schematic
-did. The summer's own configuration ran beside it and took 13 minutes, most
-of it the summer bench at three corners. A mismatch sample of the slicer
-bench now stops after its trim passes, and the offset chain reuses the
-decisions that its two slicers share, which saved a quarter of those
-benches' CPU with every figure unchanged. The whole run's CPU does not fit
-120 minutes on a 2-core machine, and this stands in `signoff/pending`. The
-lane program prints its own CPU seconds (`cpu_s`), and `make check` prints
-each bench's wall time after the verdict.
+The whole CI run is over the 30 minutes aimed at. The run of commit c830da4
+on a clean clone was stopped at its 7,200 s limit, with about 36,000 CPU
+seconds of benches. The flow, the loop bench, stage A, the slicer, the offset
+chain and the lanes were cut since, each measured before and after on the same
+inputs (design notes, "CI run past its two hours"). In the CI run of commit
+b5c9229 on a clean clone (8 cores) every bench but the lane at ff had finished
+within an hour, and the lane at ff, with Gear, was still running after 95
+minutes, which is why ss and ff went back to the trapezoidal rule. The whole
+run's CPU still does not fit 120 minutes on a 2-core machine, and this stands
+in `signoff/pending`. The lane program prints its own CPU seconds (`cpu_s`),
+and `make check` prints each bench's wall time after the verdict.
 
 ## Layout of the repository
 
