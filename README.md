@@ -277,8 +277,8 @@ seconds of benches. The flow, the loop bench, stage A, the slicer, the offset
 chain and the lanes were cut since, each measured before and after on the same
 inputs (design notes, "CI run past its two hours"). In the CI run of commit
 b5c9229 on a clean clone (8 cores) every bench but the lane at ff had finished
-within an hour, and the lane at ff, with Gear, was still running after 95
-minutes, which is why ss and ff went back to the trapezoidal rule. The whole
+within an hour, and the lane at ff, with Gear, reached the bench's 100-minute
+limit, which is why ss and ff went back to the trapezoidal rule. The whole
 run's CPU still does not fit 120 minutes on a 2-core machine, and this stands
 in `signoff/pending`. The lane program prints its own CPU seconds (`cpu_s`),
 and `make check` prints each bench's wall time after the verdict.
