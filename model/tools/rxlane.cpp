@@ -100,21 +100,17 @@ std::vector<int> prbs_from(int order, long offset, long count) {
 }
 
 // Runs both decks at once, one ngspice a deck
-void run_half(const LaneHalf& half) {
-    run_ngspice(half.deck, half.log);
-}
-
 void run_both(LaneHalf& first, LaneHalf& second) {
     std::exception_ptr failure;
     std::thread other([&] {
         try {
-            run_half(second);
+            run_ngspice(second.deck, second.log);
         } catch (...) {
             failure = std::current_exception();
         }
     });
     try {
-        run_half(first);
+        run_ngspice(first.deck, first.log);
     } catch (...) {
         other.join();
         throw;
