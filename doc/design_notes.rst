@@ -1345,3 +1345,22 @@ corner, since the old start also flipped the loop at its first edges: tap 1
 98.39, 98.49 and 98.81 % became 98.76, 98.65 and 99.05 % at tt, ss and ff, and
 tap 3 98.10, 79.55 and 99.35 % became 98.11, 79.53 and 99.36 % (``signoff sim``
 of the bench alone, extracted summer).
+
+Front-end sweep in HSPICE mode
+------------------------------
+
+The tap deck took 375 s of CPU at ff, 174 s at tt and 105 s at ss in the
+lane bench, and it runs in the lane, ``lane_short`` and model benches at
+each corner. Nearly all of it was the dc sweep of the front end (801 points,
+350 s at ff). signoff runs ngspice in its HSPICE mode for this kit, and in
+that mode every point of a dc sweep starts from scratch with junction
+initialisation instead of from the point before: 128 Newton iterations a
+point at ff, against about 23 outside that mode, with dynamic gmin stepping
+at a third of the points. A lone diode-connected pfet beside a swept resistor
+shows it too (7 iterations a point against 2).
+
+The current now ramps from -10 to +10 mA over 8 us after a 20 ns hold, in a
+transient sampled on the sweep's 25 uA grid (``linearize``). At ff the table
+differs from the dc sweep's by 0.027 mV at most of its 315.6 mV limit, and
+the ramp costs 6.3 s of CPU against about 350 s (ngspice in signoff's start-up
+file, the tap deck of the lane bench at ff).

@@ -108,8 +108,9 @@ transient peak at code 0 is 351 mV against a small-signal 487 mV, already below
 C(487 mV) = 365 mV, and C(351 mV) would take it down to 308 mV again (block
 runs at tt, extracted summer).
 
-C comes from a dc sweep in the tap block run: a differential current into the
-termination drives the CTLE at code 0 and the summer with its taps at zero, and
+C comes from a slow current ramp in the tap block run: a differential current
+into the termination, from -10 to +10 mA over 8 us and sampled every 25 uA,
+drives the CTLE at code 0 and the summer with its taps at zero, and
 the summer output is tabled against the output that its small-signal gain at
 zero would give, so C has a slope of 1 at zero and holds its end values beyond
 the sweep. The sweep must reach the limit on both sides and must never fall.

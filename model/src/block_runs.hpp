@@ -37,10 +37,10 @@ struct BlockRunSetup {
 // code, and aggressor 2 equals aggressor 1, which the channel couples alike (held to 2 % at code
 // 0). Trim and threshold tables are interpolated between measured codes, and keep the sign that
 // the circuit shows, so a trim that lowers the trip point for sign bit 0 gives a negative table.
-// The compression table is a dc sweep of the front end in the tap deck, at CTLE code 0.
+// The compression table is a slow current ramp into the front end in the tap deck, at CTLE code 0.
 BlockParams run_block_runs(const BlockRunSetup& setup);
 
-// Compression table from the tap deck's dc sweep (rows of input current and summer output): the
+// Compression table from the tap deck's current ramp (rows of input current and summer output): the
 // output against the linear output of its own small-signal gain at zero. Throws on a garbled row,
 // a sweep without a point at zero, a falling output or one that ends before the summer's limit.
 Compression read_compression(const std::string& path);

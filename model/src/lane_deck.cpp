@@ -230,10 +230,10 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     text << ".control\n";
     text << "set num_threads=1\n";
 
-    // KLU gives the same waveform as the default SPARSE solver in about half the time
     if (bench.gear)
         text << "option method=gear\n";
-    text << "option klu\n";
+    if (bench.klu)
+        text << "option klu\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";
     for (const std::string bus : {"bde", "bdo"})

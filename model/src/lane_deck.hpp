@@ -49,6 +49,7 @@ struct LaneBench {
     double stop = 0;
     double max_step = 20e-12;
     bool gear = false;
+    bool klu = true;
 };
 
 // Bench around one rx_lane instance, with no analysis

@@ -195,7 +195,7 @@ void fits() {
 
 // Sweep of a tanh front end, 2 V/A at zero into a 0.4 V limit, from -1 to 1 A
 std::string tanh_sweep(const std::string& name, double offset, double limit_current = 1.0) {
-    std::string text = " i-sweep out_dc\n";
+    std::string text = " i_ramp out_dc\n";
     for (int k = -200; k <= 200; ++k) {
         double i = k * 5e-3 * limit_current;
         text += " " + std::to_string(i) + " " + std::to_string(offset + 0.4 * std::tanh(5 * i)) + "\n";
@@ -215,7 +215,7 @@ void compression_tables() {
     check::throws([] { read_compression("build/tests/block_runs_absent.dat"); }, "a missing sweep throws");
     check::throws([] { read_compression(tanh_sweep("short_sweep.dat", 0, 0.1)); },
                   "a sweep that ends before the limit throws");
-    std::string text = " i-sweep out_dc\n";
+    std::string text = " i_ramp out_dc\n";
     for (int k = -100; k <= 100; ++k)
         text += " " + std::to_string(k * 1e-3) + " " + std::to_string(k > 50 ? 0.1 - k * 1e-3 : 0.4 * std::tanh(k * 0.05)) + "\n";
     check::throws([&] { read_compression(scratch("falling.dat", text)); }, "a falling output throws");

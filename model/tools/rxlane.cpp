@@ -258,6 +258,11 @@ int lane(Link link) {
         // rule has run clean in every CI run, and Gear took twice its time at ff.
         bench.gear = setup.corner == "tt";
 
+        // KLU halves the run at tt and ss with the waveform of the default solver. At ff it
+        // takes four times as many Newton iterations a timepoint, as its refactorisation keeps
+        // the old pivots, and the half ran four times as long, so ff keeps the default solver.
+        bench.klu = setup.corner != "ff";
+
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
         bench.victim.bits = prbs_from(7, victim_offsets[h], half_ui);
