@@ -1364,3 +1364,23 @@ transient sampled on the sweep's 25 uA grid (``linearize``). At ff the table
 differs from the dc sweep's by 0.027 mV at most of its 315.6 mV limit, and
 the ramp costs 6.3 s of CPU against about 350 s (ngspice in signoff's start-up
 file, the tap deck of the lane bench at ff).
+
+Lane at ff on KLU
+-----------------
+
+Each half of the lane at ff cost about 63 s of CPU for each simulated ns,
+against 6.6 s at tt and 4.8 s at ss, so the lane at ff ran past its bench's
+100 minutes in CI. The first 20 ns of a half at ff took 70,054 Newton
+iterations for 3,017 timepoints (23 a timepoint) under KLU, where tt and ss
+took 4 to 5. Removing cells from a copy of the lane pointed first at the
+stage B flip-flops, whose clock edges drew bursts of 3 ps steps, but neither a
+stronger ck200 driver, weaker keepers nor loads on the stage B outputs
+changed the count. The solver did: the same 20 ns on ngspice's default solver
+took 8,050 iterations for 1,488 timepoints and 327 s of CPU against 1,269 s.
+KLU refactorises each Newton step with the pivots of its first
+factorisation, and at ff those leave the solve inaccurate enough to slow the
+Newton loop. At tt KLU still wins (132 against 216 s for 20 ns), so the lane
+halves use KLU at tt and ss and the default solver at ff. The two solvers'
+waveforms at ff differ by up to 10 mV on the summer outputs, at edges where
+the steps differ (ngspice in signoff's start-up file, lane deck at ff with
+the codes of the lane bench).

@@ -226,9 +226,12 @@ twice. In the tt lane run the summer outputs come to rest within 3 ns of the
 end of reset and then move by less than 0.3 mV, so the lead-in is ample even
 for the board hop, whose first bit arrives soonest. We cut the lead-in from
 32 UI by exactly one ck100 period, so stage B still captures at the same
-point of the pattern. The decks run on KLU with a 20 ps step limit. On the
-same tt deck KLU gave the SPARSE solver's eye to the last digit in half the
-CPU time, and a 40 ps step moved the eye of a 120 UI run by 2.8 %.
+point of the pattern. The decks run with a 20 ps step limit, on KLU at tt and
+ss and on ngspice's default solver at ff. On the same tt deck KLU gave the
+default solver's eye to the last digit in half the CPU time, and a 40 ps step
+moved the eye of a 120 UI run by 2.8 %. At ff KLU took four times the Newton
+iterations of the default solver and four times its CPU (design notes, "Lane
+at ff on KLU").
 
 A lane bench runs the pulse deck of its own link only, so `lane_short` takes
 the clock-buffer delay from the board hop's pulse run (0.016 ps off the
