@@ -121,8 +121,11 @@ First review
        minutes at ss.
      - Costs time
      - Batched block runs, every fault aimed at a block's own short
-       deck, the lane length set from a timed 50 UI run at ss.
-     - The CI log prints each bench's CPU and wall time.
+       deck, and the lane's 256 compared bits split into two halves that
+       run side by side. The whole run is still over 30 minutes on 8 cores
+       and stands in the pending list (``ci_time``).
+     - The CI log prints each bench's wall time and the lane program's
+       CPU seconds.
 
 Second review
 -------------
