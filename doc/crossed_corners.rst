@@ -39,19 +39,18 @@ figure is judged against its own row. Mismatch samples are left out.
 Results
 -------
 
-Every figure below comes from one run of ``make corners`` on commit 329dbf0,
+Every figure below comes from one run of ``make corners`` on commit 1e84063,
 with the benches ``term``, ``ctle``, ``summer``, ``slicer``, ``stage_a``,
 ``dfe_loop`` and ``dff_hold`` at all four crossings. The summer is its extracted
 layout in every bench that holds it (``ctle``, ``summer`` and ``dfe_loop``), and
-every other block is the schematic. signoff's own table of the run marks each
-row "on the schematic", because each bench also holds schematic blocks. Every
-row is judged at all four crossings, including the rows that the signed-off
-corners judge at ss or ff alone. The slicer's ``offset_after_trim`` needs
-mismatch samples and was not run, and neither were the lane, model and offset
-chain benches. A missed figure is in bold. Commit 971fb29, which came after
-this run, takes ``nb_dac`` partly from a slicer input-pair replica. That moves
-the current of the summer's DAC legs and of the slicer's trim, so the summer,
-slicer and loop figures here are those of the plain mirror.
+every other block is the schematic. ``nb_dac`` comes partly from the slicer
+input-pair replica. signoff's own table of the run marks each row "on the
+schematic", because each bench also holds schematic blocks. Every row is judged
+at all four crossings, including the rows that the signed-off corners judge at
+ss or ff alone. The slicer's ``offset_after_trim`` needs mismatch samples and
+was not run, and neither were the lane, model and offset chain benches. A
+missed figure is in bold. An earlier run on commit 329dbf0, before the
+replica, is quoted where it adds a detail.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +77,7 @@ slicer and loop figures here are those of the plain mirror.
      - 10.00
      - 7.49
      - 7.18
-     - 10.37
+     - 10.38
      - met
    * - ``ctle_peak_lowest``
      - ``ctle``
@@ -99,143 +98,148 @@ slicer and loop figures here are those of the plain mirror.
    * - ``tap1_range``
      - ``summer``
      - at least 120 mV
-     - 134.5
-     - 186.0
-     - 158.0
-     - 217.9
+     - 133.62
+     - 178.12
+     - 148.04
+     - 241.84
      - met
    * - ``tap1_bits``
      - ``summer``
      - at least 5 bits
-     - 5
-     - 5
-     - 5
-     - 5
+     - 5.00
+     - 5.00
+     - 5.00
+     - 5.00
      - met
    * - ``tap2_range``
      - ``summer``
      - at least 92.8 mV
-     - **87.9**
-     - 110.2
-     - 98.4
-     - 127.6
+     - **86.29**
+     - 105.45
+     - **91.30**
+     - 141.89
      - missed
    * - ``tap3_range``
      - ``summer``
      - at least 51.8 mV
-     - **51.57**
-     - 61.26
-     - 54.52
-     - 72.86
+     - **49.43**
+     - 58.59
+     - **49.35**
+     - 81.05
      - missed
    * - ``summer_pole``
      - ``summer``
      - at least 4 GHz
      - 6.00
-     - 6.88
+     - 6.92
      - 7.41
-     - 5.67
+     - 5.49
      - met
    * - ``summer_settled``
      - ``summer``
      - at least 98 %
-     - **96.58**
-     - **95.08**
-     - **96.39**
-     - **96.71**
+     - **96.11**
+     - **94.76**
+     - **95.41**
+     - **96.94**
      - missed
    * - ``summer_cal_cm``
      - ``summer``
      - at most 20 mV
-     - 8.95
-     - 1.51
-     - 0.62
-     - 0.86
+     - 7.62
+     - 1.20
+     - 0.38
+     - 1.04
      - met
    * - ``trim_range``
      - ``slicer``
      - at least 50 mV
-     - 259.5
-     - 217.5
-     - 239.8
-     - 99.2
+     - 226.24
+     - 192.26
+     - 178.00
+     - 164.03
      - met
    * - ``slicer_decision_slow``
      - ``slicer``
      - at most 200 ps
-     - 171.6
-     - 130.6
-     - 178.8
-     - 92.6
+     - 174.41
+     - 130.72
+     - 180.19
+     - 93.51
      - met
    * - ``srlatch_slow``
      - ``slicer``
      - at most 80 ps
-     - 79.57
-     - 57.33
-     - 77.65
-     - 42.79
+     - 79.60
+     - 57.34
+     - 77.69
+     - 42.76
      - met
    * - ``stage_a_margin``
      - ``stage_a``
      - at least 200 ps
-     - 377.1
-     - 445.5
-     - 383.0
-     - 475.2
+     - 376.91
+     - 445.43
+     - 382.85
+     - 475.32
      - met
    * - ``dfe_tap1_settled``
      - ``dfe_loop``
      - at least 98 %
-     - 99.01
-     - 98.73
-     - 98.99
-     - **97.77**
-     - missed
+     - 98.74
+     - 98.64
+     - 98.93
+     - 98.59
+     - met
    * - ``dfe_tap3_settled``
      - ``dfe_loop``
      - at least 98 %
-     - **88.57**
-     - **94.66**
-     - **83.02**
-     - 99.24
+     - **86.78**
+     - **94.43**
+     - **81.13**
+     - 99.23
      - missed
    * - ``dff_hold_fast``
      - ``dff_hold``
      - at least 0 ps
-     - 188.3
-     - 125.1
-     - 189.3
-     - 91.4
+     - 188.33
+     - 125.14
+     - 189.25
+     - 91.40
      - met
 
-Five rows are missed, and ``make corners`` ends with an error for that reason.
+Four rows are missed, and ``make corners`` ends with an error for that reason.
 Two of them, ``summer_settled`` and ``dfe_tap3_settled``, are already missed at
 the signed-off corners on the extracted summer. The others are new at the
-crossings: the tap-2 and tap-3 ranges at ``ss_cold`` and the tap-1 loop at
-``ff_passive_high``.
+crossings: the tap-2 and tap-3 ranges at both ss crossings. The tap-1 loop,
+which missed at ``ff_passive_high`` with the plain mirror (97.77 % in the run
+on 329dbf0), now reads 98.59 % there.
 
 Summer tap-1 step
 -----------------
 
 ``summer_settled`` is missed at every crossing, worst at ``ff_hot``
-(95.08 %). In each case the output at the sample is past its final value, so
-the step overshoots and then creeps back. At ``ff_hot`` the falling step of
-428 mV is 21 mV beyond its final value 210 ps after the latch edge, and at
-``ss_cold`` the rising step of 296 mV is 10 mV beyond. This is the miss of the
-signed-off corners (see "Tap steps slowed by the drawn gate wiring" in the
-design notes).
+(94.76 %). In each case the output at the sample is past its final value, so
+the step overshoots and then creeps back. In the run on 329dbf0 the falling
+step of 428 mV at ``ff_hot`` was 21 mV beyond its final value 210 ps after the
+latch edge, and the rising step of 296 mV at ``ss_cold`` 10 mV beyond. This is
+the miss of the signed-off corners (see "Tap steps slowed by the drawn gate
+wiring" in the design notes).
 
 Tap-2 and tap-3 ranges at ss_cold
 ---------------------------------
 
-At ``ss_cold`` the tap-2 full scale is 87.9 mV against 92.8 mV and the tap-3
-full scale 51.57 mV against 51.8 mV. Tap 1 is lowest there too (134.5 mV) but
-keeps 14.5 mV above its row.
+At ``ss_cold`` the tap-2 full scale is 86.29 mV against 92.8 mV and the tap-3
+full scale 49.43 mV against 51.8 mV, and at ``ss_passive_low`` 91.30 and
+49.35 mV. Tap 1 is lowest at ``ss_cold`` too (133.6 mV) but keeps 13.6 mV above
+its row. With the plain mirror only ``ss_cold`` missed (87.9 and 51.57 mV in the
+run on 329dbf0). The replica leaves the tap legs about 0.8 of their current at
+ss, which takes ``ss_passive_low`` below the rows as well.
 
-The DAC legs run out of headroom there. We checked this with a DC operating
-point of the summer bench's circuit, built from the cells of this run
-(extracted summer, every tap at full scale), at ``ss_cold`` and at ss:
+The DAC legs run out of headroom at ``ss_cold``. We checked this with a DC
+operating point of the summer bench's circuit, built from the cells of the run
+on 329dbf0 (extracted summer, every tap at full scale), at ``ss_cold`` and at
+ss:
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +268,8 @@ The cascode gate is one p-channel lvt diode below vdd, and that diode drops
 0.89 to 0.99 V from gate to source at both corners, so with the gate 233 mV
 lower the sum nodes fall to about 0.1 V and the legs below them leave
 saturation. The summer then draws 0.27 mA less with every tap at full scale.
-The cal common-mode shift also rises to 8.95 mV here, within its 20 mV but
-well above the other crossings.
+The cal common-mode shift also rises to 7.62 mV at ``ss_cold``, within its
+20 mV but well above the other crossings.
 
 The cursors the taps cancel do not shrink at ``ss_cold``. The CTLE's DC gain at
 the lowest code (4.99 dB) and the summer's gain (4.08 dB) are among the highest
@@ -276,36 +280,30 @@ crossings.
 Tap-1 loop at ff_passive_high
 -----------------------------
 
-``dfe_tap1_settled`` reads 97.77 % at ``ff_passive_high`` and 98.73 to
-99.01 % at the other crossings. The tap-1 share at the sampling edge is past
-its settled level, by 2.4 mV of a 107.0 mV step at the worst edge (56.0 mV
-against 53.6 mV) and by 0.6 mV on the other polarity. We ran the same deck at
-the same crossing with the schematic summer (as ``signoff sim --schematic``
-writes it, with the cells of the same commit). It reads 99.53 %, and there the
-share is 0.5 mV short of its settled level on a 108.3 mV step, so the miss
-comes with the drawn summer. It looks like the overshoot of the summer bench,
-seen here about 0.5 ns after the latch edge rather than 210 ps, but what holds
-it that long has not been traced.
+In the run on 329dbf0 ``dfe_tap1_settled`` read 97.77 % at ``ff_passive_high``,
+the tap-1 share at the sampling edge 2.4 mV past its settled level on a
+107.0 mV step, and 99.53 % there with the schematic summer. With the replica
+bias it reads 98.59 % at that crossing and 98.64 to 98.93 % at the others.
 
 Tap-3 loop
 ----------
 
-``dfe_tap3_settled`` is missed at ``ss_cold`` (88.57 %), ``ff_hot``
-(94.66 %) and ``ss_passive_low`` (83.02 %), and met only at
-``ff_passive_high`` (99.24 %). As with tap 1, the tap-3 share at the sampling
-edge is past its settled level, by 8.2 mV of a 48.1 mV step at
-``ss_passive_low``. The two hot crossings and both ss crossings miss, so slow
-devices and heat each cost the tap-3 step. This is the miss of the
-signed-off ss corner (see "Tap steps slowed by the drawn gate wiring" in the
-design notes).
+``dfe_tap3_settled`` is missed at ``ss_cold`` (86.78 %), ``ff_hot``
+(94.43 %) and ``ss_passive_low`` (81.13 %), and met only at
+``ff_passive_high`` (99.23 %). As with tap 1, the tap-3 share at the sampling
+edge is past its settled level (by 8.2 mV of a 48.1 mV step at
+``ss_passive_low`` in the run on 329dbf0). The two hot crossings and both ss
+crossings miss, so slow devices and heat each cost the tap-3 step. This is the
+miss of the signed-off ss corner (see "Tap steps slowed by the drawn gate
+wiring" in the design notes).
 
 Close to the limits
 -------------------
 
-The SR latch reads 79.57 ps at ``ss_cold``, 0.43 ps inside its 80 ps. The
+The SR latch reads 79.60 ps at ``ss_cold``, 0.40 ps inside its 80 ps. The
 CTLE's top-code peaking is 7.18 dB at ``ss_passive_low`` and 7.49 dB at
-``ff_hot``, the two crossings with low passives, against 10.00 and 10.37 dB
-with high ones. The tap-3 range keeps 2.7 mV at ``ss_passive_low``.
+``ff_hot``, the two crossings with low passives, against 10.00 and 10.38 dB
+with high ones.
 
 What the crossings leave out
 ----------------------------

@@ -1383,4 +1383,8 @@ Newton loop. At tt KLU still wins (132 against 216 s for 20 ns), so the lane
 halves use KLU at tt and ss and the default solver at ff. The two solvers'
 waveforms at ff differ by up to 10 mV on the summer outputs, at edges where
 the steps differ (ngspice in signoff's start-up file, lane deck at ff with
-the codes of the lane bench).
+the codes of the lane bench). The lane bench at ff on the default solver,
+run alone through ``signoff sim`` beside other work on this machine, gave 0
+errors in 256 bits, an eye of 148.1 mVppd, eye_error_pct 6.58 % and
+13.45 pJ/bit in 4,549 s of CPU, block runs included, against more than 65
+minutes of CPU for each half before (extracted summer).

@@ -142,8 +142,8 @@ attempts and three attempts on the tap-3 flip-flop are recorded. Calibration
 leaves more than 12 mV of offset in some mismatch samples when the CTLE's own
 pair is included (`offset_chain_trimmed`), because the CTLE tail moves to its
 cal pair in calibration. At the crossed corners the tap-2 and tap-3 ranges
-miss at ss_cold and the tap-1 loop at ff_passive_high, and those figures
-predate the replica bias of `nb_dac`. Each stands in `signoff/pending` with
+miss at both ss crossings (`make corners` on commit 1e84063). The whole CI
+run is over the 30 minutes aimed at. Each stands in `signoff/pending` with
 its figure, and the design notes give what is known of the cause.
 
 ## Sign-off
