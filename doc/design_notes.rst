@@ -1388,3 +1388,143 @@ run alone through ``signoff sim`` beside other work on this machine, gave 0
 errors in 256 bits, an eye of 148.1 mVppd, eye_error_pct 6.58 % and
 13.45 pJ/bit in 4,549 s of CPU, block runs included, against more than 65
 minutes of CPU for each half before (extracted summer).
+
+Offset calibration with the CTLE input pair on
+----------------------------------------------
+
+In calibration the CTLE used to move its tail current to a matched cal pair
+with both gates at VCM. The trim then never saw the input pair's offset or the
+difference between the two tails, and ``offset_chain_trimmed`` read 22.85 mV
+worst of 30 samples at tt, with 11 above 12 mV (CI run of commit f9a6fd6). The
+fix tried here keeps the input pair on in cal. The cal pair and its four steering switches
+are gone and the tails drain straight into the pair's sources, so the CTLE
+carries the same currents in cal as in use and the trim cancels its offset
+along with the summer's and the slicer's. Two ways of holding the pair's
+inputs at zero differential were tried. Each was run on a working copy of
+commit 667c340 with only ``rx_ctle`` changed. The offset chain deck needed no
+change, since ``cal`` still means calibration.
+
+1. Form 1 places a pfet of 2 x 10 um across ``inp`` and ``inn``, on while cal
+   is asserted. It measures 443 ohm at tt and 472 ohm at ss and adds 7.5 fF
+   to each pad. An nfet would have about 0.6 V of gate drive at the
+   1.2 V input common mode.
+2. Form 2 opens the gates from the pads with a series pfet of 4 x 10 um on
+   each side (about 220 ohm in use), and a 5 um pfet on each gate ties it to
+   VCM in cal. The series switches carry no DC current, so their mismatch adds
+   no offset.
+
+Results
+~~~~~~~
+
+Every figure in the table is from ``signoff sim`` of one bench at one corner.
+The summer is extracted in the offset chain and every other block is the
+schematic. The ctle and term decks run on the schematic only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Form 1
+     - Form 2
+   * - ``offset_residual_mv`` at tt, worst of 30 (mV)
+     - 22.85 (sample 15)
+     - 3.16 (sample 16)
+     - 3.16 (sample 14)
+   * - samples above 12 mV
+     - 11
+     - 0
+     - 0
+   * - ``peak_top_db`` at ss / tt (dB)
+     - 8.970 / 9.001
+     - 9.158 / 8.907
+     - 9.218 / 9.006
+   * - ``peak_lowest_db`` at ss / tt (dB)
+     - -0.363 / -0.257
+     - -0.315 / -0.220
+     - -0.389 / -0.285
+   * - ``dc_gain_lowest_db`` at ss / tt (dB)
+     - 4.326 / 4.231
+     - 4.305 / 4.235
+     - 4.305 / 4.235
+   * - ``bw_lowest_ghz`` at ss / tt
+     - 3.155 / 3.734
+     - 3.109 / 3.692
+     - 2.659 / 3.085
+   * - ``ctle_current_ma`` at ss / tt
+     - 1.911 / 1.977
+     - 1.939 / 1.987
+     - 1.939 / 1.987
+   * - ``return_loss_db`` at tt (dB)
+     - 30.13
+     - 29.87
+     - 27.71
+   * - ``side_cap_ff`` at tt (fF)
+     - 247.3
+     - 254.8
+     - 327.7
+
+Both forms meet 12 mV with all 30 samples between 0.12 and 3.16 mV, close to
+half a trim step (5.2 to 6.0 mV). The figures of the two forms come from
+different draws, as are those before, because every added or removed device
+moves the seeded mismatch sequence. All three ctle rows and the return loss
+stay met in both forms. Without the steering switches and their 30 mV drop
+the tails sit higher, so the CTLE draws 0.5 to 1.5 % more current and its
+output common mode is 2 to 6 mV lower. The "before" ctle and term figures were run on the
+same copy with ``rx_ctle`` restored.
+
+A live line in cal
+~~~~~~~~~~~~~~~~~~
+
+Form 1 meets the row, but the short cannot hold the pair's inputs against a
+line that is still driven. The pads see the far end's 100 ohm in parallel
+with the 92 ohm termination, about 48 ohm differential, so a short of R passes
+R / (R + 48 ohm) of the signal. Against 443 ohm that is about 90 %. A 10 ohm
+short would take about 0.9 mm of pfet and 0.45 pF on each pad. An ac run of
+pads, termination and CTLE at code 0 (60 fF loads, tt, schematic; a scratch
+deck, not a project bench) gives the gain from the source to the CTLE output
+below. The old cal pair isolated the line because its gates sat at VCM, and
+the model also takes a zero input in cal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source to CTLE output (dB)
+     - 10 MHz
+     - 800 MHz
+   * - cal released
+     - -2.52
+     - -2.61 (form 1), -2.67 (form 2)
+   * - cal asserted, before
+     - -80.8
+     - -42.9
+   * - cal asserted, form 1
+     - -3.43
+     - -3.52
+   * - cal asserted, form 2
+     - -141.6
+     - -97.0
+
+With form 1 the trim sees the full data eye whenever the far end sends during
+calibration, and counting ones then tells it nothing about the offset. Form 2
+rejects the line even better than the cal pair did, and is the form to take
+forward. It costs bandwidth and pad capacitance. The series switches put about
+220 ohm ahead of the pair's gate, which takes the lowest code's bandwidth from
+3.73 to 3.09 GHz at tt and from 3.16 to 2.66 GHz at ss, and they add about
+80 fF to each pad. A wider series switch would trade part of the bandwidth
+back for more pad capacitance and has not been run.
+
+Not run
+~~~~~~~
+
+The offset chain was run at tt only, as its row asks. The ctle deck ran at ss
+and tt and the term deck at tt, and neither ran at ff or the crossed corners.
+The summer, slicer, loop, lane and model benches were not rerun. The lane and
+the model take the CTLE's pulse responses from their own block runs, so the
+lower bandwidth of form 2 reaches the eye rows there and has not been
+measured. The layout is unchanged, since the CTLE is not drawn.
+
+Form 2 is not yet in ``rx_ctle``. Its lower bandwidth and larger pad
+capacitance must first go through the lane and model benches at every
+corner, so ``offset_chain_trimmed`` stays pending with the figure of the
+product's CTLE.

@@ -141,7 +141,8 @@ step misses at ss. The pair gates carry 6 to 10 fF of wiring, and four layout
 attempts and three attempts on the tap-3 flip-flop are recorded. Calibration
 leaves more than 12 mV of offset in some mismatch samples when the CTLE's own
 pair is included (`offset_chain_trimmed`), because the CTLE tail moves to its
-cal pair in calibration. At the crossed corners the tap-2 and tap-3 ranges
+cal pair in calibration. A CTLE that keeps its input pair on in calibration
+met that row on its own bench and waits for the lane and model runs. At the crossed corners the tap-2 and tap-3 ranges
 miss at both ss crossings (`make corners` on commit 1e84063). The whole CI
 run is over the 30 minutes aimed at. Each stands in `signoff/pending` with
 its figure, and the design notes give what is known of the cause.
