@@ -1389,6 +1389,235 @@ errors in 256 bits, an eye of 148.1 mVppd, eye_error_pct 6.58 % and
 13.45 pJ/bit in 4,549 s of CPU, block runs included, against more than 65
 minutes of CPU for each half before (extracted summer).
 
+Cable eye at 1e-12: three attempts
+----------------------------------
+
+Training keeps the cable at CTLE code 0, where the cursors beyond tap 3 close
+the eye at 1e-12, and the margin scan can't tell that code from the ones that
+open it (see "Cable eye at 1e-12 closed at the lowest CTLE code"). We tried
+three changes, each on its own copy of commit 667c340. Every figure below is
+from the model (drawn summer extracted, the other blocks schematic) unless it
+is a ``ctle`` figure, which is from the schematic. A run is named by attempt
+and corner, for example run 2a-tt is ``signoff sim signoff/rx.toml model
+--corner tt`` on the copy with attempt 2a. The logic bench is
+``sh tb/logic.sh tests/cases/tt.params`` on the same copy.
+
+Before changing anything we walked all eight codes on the unchanged circuits
+with ``FLOOR`` at 127, so that every code is scanned and none is kept, and took
+the statistical eye of each code with the taps that it had adapted. This used
+the tt block-run parameters of run 1-tt and a throwaway driver around the
+model library, and is a check, not a bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Smaller inner edge, ``DWELL`` 16 (codes)
+     - Same, ``DWELL`` 32 (codes)
+     - Cursors from h4 on, sum of magnitudes at the starting instant (mV)
+     - Width at 1e-12 (UI)
+   * - 0
+     - 19
+     - 15
+     - 203
+     - 0
+   * - 1
+     - 23
+     - 23
+     - 191
+     - 0
+   * - 2
+     - 23
+     - 23
+     - 178
+     - 0
+   * - 3
+     - 23
+     - 22
+     - 163
+     - 0
+   * - 4
+     - 26
+     - 22
+     - 146
+     - 0
+   * - 5
+     - 27
+     - 25
+     - 127
+     - 0
+   * - 6
+     - 25
+     - 24
+     - 105
+     - 0.25 to 0.31
+   * - 7
+     - 28
+     - 23
+     - 79
+     - 0.45 to 0.51
+
+The scan's edges for codes 4 to 7 lie within 3 codes of each other and change
+order from one dwell to the other, because the victim is PRBS7 and the scan
+sees its 127 patterns whatever the dwell. At 1e-12 the tail counts as if every
+bit were random, which no dwell within the 512-word scan limit shows. A dwell
+of 128 words (1,848 words a scan, far over the limit) on the committed
+``tests/cases/tt.params`` spread the edges further (12 at code 0, 22 and 23 at
+codes 6 and 7), but still put code 2 over the floor.
+
+Attempt 1: keep the best scanned margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_seq`` walks all eight codes, notes the code with the largest positive
+margin (the lower code on a tie), then goes back to it, adapts and scans it
+again and locks if the margin is still positive. The walk costs about 4,300
+words on the cable. The worst case grows to 2,048 + 9 x 2,048 = 20,480 words,
+and the rule departs from the specification's "keeps the first whose margin is
+positive".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run 1-tt
+   * - hmargin_cable
+     - 0 UI (code 5, margin 9 codes), missed
+   * - hmargin_board_short
+     - 0.899 UI (code 5), met
+   * - train_words
+     - 4,730, met
+   * - tap1, tap2, tap3 headroom
+     - 1.66, 1.75, 1.56, met
+   * - model_links_locked
+     - 2, met
+
+The margins of the walk were 7, 3, -1, 9, 9, 10, 10 and 9 codes for codes 0
+to 7, so code 5 won by a tie with code 6 and one code over code 7. The eye at
+code 5 is still closed at 1e-12. The logic bench gave 23 failures in 4 of its
+16 cases (``cable_lock``, ``r9_release_before_edge``, ``s1_slip_1`` and
+``s2_code0_timeout``), all of them because those cases expect the first code
+with a positive margin to be kept. The attempt missed because the scan's
+margin is not a measure of the eye at 1e-12, so picking its largest value is
+picking among noise.
+
+Attempt 2: a low-frequency shelf in the CTLE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A MIM capacitor of about 6.6 pF (five 25.5 x 25.5 um units, about 3,300 um2)
+is placed in resistor leg 2, between its resistor and its switch. The leg is
+closed at codes 0 to 3, and below about 30 MHz it now opens, so those codes
+lose some 2 dB of low-frequency gain while their gain at 800 MHz stays as it
+was. Codes 4 to 7 are unchanged. The shelf takes off much of the long tail
+that the three taps can't reach. In 2a the capacitor stands alone and the
+shelf is 2.3 dB at ss. A ``res_high_po`` (w 2.85) across the capacitor keeps a
+little of the leg at DC and makes the shelf shallower: 5.2 kohm (l 46.5) in
+2b and 10.4 kohm (l 94.5) in 2c. An ac run of the ``ctle`` deck at ss for
+code 0 alone puts the half-way point of the 2c shelf near 25 MHz, with the
+gain flat from about 150 to 450 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 2a
+     - 2b
+     - 2c
+   * - ctle_peak_lowest, ss (at most 2 dB)
+     - 1.97 dB
+     - 1.69 dB
+     - 1.82 dB
+   * - ctle_peak_top, ss (at least 7 dB)
+     - 8.97 dB
+     - 8.98 dB
+     - 8.99 dB
+   * - ctle_dc_gain_lowest, ss (at least 0 dB)
+     - 2.01 dB
+     - 2.29 dB
+     - 2.16 dB
+   * - hmargin_cable, tt / ss / ff
+     - 0.467 / 0.451 / 0.378 UI
+     - 0.343 / 0.325 / 0.202 UI
+     - 0.392 / 0.359 / 0.249 UI
+   * - hmargin_board_short, tt / ss / ff
+     - 0.855 / 0.850 / 0.855 UI
+     - 0.863 / 0.862 / 0.868 UI
+     - 0.858 / 0.852 / 0.858 UI
+   * - train_words, tt / ss / ff
+     - 1,028 / 1,028 / 916
+     - 1,029 / 1,172 / 1,070
+     - 1,039 / 1,022 / 1,041
+   * - tap1, tap2, tap3 headroom, tt
+     - 1.87, 2.15, 2.21
+     - 1.87, 2.15, 2.18
+     - 1.88, 2.16, 2.20
+   * - model_links_locked, tt / ss / ff
+     - 2 / 2 / 2
+     - 2 / 2 / 2
+     - 2 / 2 / 2
+
+The ``ctle`` figures are from ``signoff sim signoff/rx.toml ctle --corner ss``
+on each copy, the others from runs 2a-tt to 2c-ff. The headroom rows hold at
+ss and ff as well (1.60 at least). The cable still trains at code 0 in every
+run, with 7 to 17 codes of margin. Codes 1 to 3 now peak at 2.7 to 3.1, 4.2 to
+4.6 and 6.1 to 6.7 dB at ss, so the peaking no longer rises monotonically
+across codes 3 and 4 (3.8 dB). Nothing relies on that order, since the
+sequencer keeps the first code with a positive margin. The logic bench passes
+with 0 failures in 16 cases, on ``tests/cases/tt.params`` and on the
+parameters of runs 2a-tt, 2b-tt and 2c-tt. Attempt 2 meets the row at tt, ss
+and ff in all three forms. 2a sits only 0.03 dB under the peaking limit at
+ss, and 2b leaves the cable only 0.05 UI over its limit at ff, so we prefer 2c,
+which keeps 0.18 dB and 0.10 UI of room.
+
+Not run with this change: the transistor lane (benches ``lane`` and
+``lane_short``) and so the model agreement, the offset chain, and ``make
+cases``, which must regenerate ``tests/cases/tt.params`` before the committed
+logic bench sees the new pulses.
+
+Attempt 3: scan the margin with taps 2 and 3 off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_ctrl`` holds taps 2 and 3 at zero while the sequencer is in MARGIN, so a
+code is kept only if its eye also carries h2 and h3. The idea is that the scan
+can't see the cursors beyond tap 3, but a code whose tail closes the eye also
+has large outer cursors, and those it does see. Short mode is unaffected,
+because its taps 2 and 3 are off anyway.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run 3-tt
+   * - hmargin_cable
+     - 0 UI (code 5, margin 1 code), missed
+   * - hmargin_board_short
+     - 0.847 UI (code 0), met
+   * - train_words
+     - 2,547, met
+   * - tap1, tap2, tap3 headroom
+     - 1.51, 1.64, 1.49, met
+   * - model_links_locked
+     - 2, met
+
+Codes 0 to 4 scanned -16, -16, -15, -9 and -9 codes, and code 5 passed with
+1 code, although its eye is closed at 1e-12. On the committed
+``tests/cases/tt.params`` the same logic kept code 6 (0.26 UI, through
+``build/bin/rxmodel``), so the choice
+between codes 5 and 6 is down to the scan's noise. The logic bench gave 8
+failures, all in ``r5_next_code_chosen``, whose synthetic code 1 has outer
+cursors that the scan now counts. Its own ``cable_lock`` case, with the
+bench's noise, kept code 5 with 1 code of margin. The attempt missed because
+h2 and h3 do shrink with the tail, but from code 5 (closed) to code 6 (open)
+they change the scanned margin by only a few threshold codes, no more than
+the scan's noise, so the floor falls between the two codes by chance.
+
+Attempt 2c is not yet in ``rx_ctle``. It must first run through the lane
+benches at every corner, where the model agreement is judged, and ``make
+cases`` must regenerate the logic bench's parameters. Both it and the offset
+calibration with the input pair on (below) change the CTLE, so they will be
+taken together. Until then ``hmargin_cable`` stays pending with the figure of
+the product's CTLE.
+
+
 Offset calibration with the CTLE input pair on
 ----------------------------------------------
 

@@ -134,7 +134,9 @@ of `make layout` (`make layout_plot`).
 The cable trains to LOCK at CTLE code 0 at every corner, where its eye at
 1e-12 is closed (`hmargin_cable` reads 0). The cursors beyond tap 3 add up to
 about as much as h0 there, and the margin scan sees too few samples to tell
-code 0 from the higher codes that open the eye. On the drawn summer the tap
+code 0 from the higher codes that open the eye. A low-frequency shelf in the
+CTLE's lower codes met that row in the model at every corner and waits for
+the lane runs. On the drawn summer the tap
 steps settle more slowly than on the schematic: the summer bench's tap-1 step
 is 96 to 97 % settled at the sample against 98 %, and the loop bench's tap-3
 step misses at ss. The pair gates carry 6 to 10 fF of wiring, and four layout
