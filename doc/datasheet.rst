@@ -584,8 +584,8 @@ Plots
    Differential summer output around each phase's sampling instant over the
    256 compared bits of both lane runs at ss, the corner of the eye row, with
    the trained codes. It is the transistor lane with the extracted summer,
-   from the CI run of ``make check`` on a clean clone of commit b5c9229
-   (inner eye 217.5 mVppd). ``doc/plots/eye.py`` made it from the lane
+   from the CI run of ``make check`` on a clean clone of commit fb53e20
+   (inner eye 217.0 mVppd). ``doc/plots/eye.py`` made it from the lane
    bench's ``eye.csv``.
 
 .. figure:: plots/channel_loss.png
@@ -603,7 +603,7 @@ Plots
    Training of the Verilated logic on the model, cable and board hop in short
    mode: CTLE code, taps, dLev and margin against words from the start.
    Model, made by ``make model_plots`` on the model bench's block runs at tt
-   of the CI run of commit b5c9229 (summer extracted, front-end compression
+   of the CI run of commit fb53e20 (summer extracted, front-end compression
    in the model).
 
 .. figure:: plots/bathtub.png

@@ -1268,8 +1268,10 @@ run of commit b5c9229 the lane at ss gave 0 errors in 256 bits, an eye of
 running after 65 minutes of CPU, where the trapezoidal rule had taken about
 40 minutes for the longer 222 UI halves at ff (CI run of commit ab270a5). Gear
 is now used at tt only, where the trapezoidal rule stopped, and ss and ff keep
-the trapezoidal rule, which has run clean there in every CI run. The
-trapezoidal ss and ff halves at 190 UI have not been run yet.
+the trapezoidal rule, which has run clean there in every CI run. In the CI
+run of commit fb53e20 the trapezoidal halves of 190 UI gave 0 errors in 256
+bits at ss (eye 217.0 mVppd) and at ff (eye 148.1 mVppd), the ff halves on
+the default solver (see "Lane at ff on KLU").
 
 CI run past its two hours
 -------------------------
