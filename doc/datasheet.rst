@@ -491,8 +491,8 @@ is 10 ns):
    ``PRBSERR``. One line error counts three mismatches.
 
 In the worst case every code is tried, which takes 2,048 + 8 x (1,536 + 512)
-= 18,432 words (184 us). In the CI run of commit ab270a5 both links locked
-at CTLE code 0 on the model at every corner, in 899 to 1,044 words (bench
+= 18,432 words (184 us). In the CI run of commit fb53e20 both links locked
+at CTLE code 0 on the model at every corner, in 888 to 1,058 words (bench
 ``model``). A new start from LOCK or FAIL repeats calibration and training.
 For example, a board-hop link is brought up by writing ``0x0003`` to CTRL,
 polling STATUS until bit 8 (lock) or bit 9 (fail) is set, and then writing
