@@ -1025,7 +1025,8 @@ The dc sweep (801 points, ±10 mA in 25 uA steps) adds 3 to 5 s of CPU to the
 tap deck: side by side at tt, 19.0 and 20.1 s without it against 22.2 and
 24.7 s with it. In the bench runs, under a load of 13 on 8 cores, the tap deck
 reported 141 and 116 s of CPU (lane and model bench) against 24 s in CI. The
-lane bench at tt took 2349 s of CPU in all against 2770 s in CI.
+lane bench at tt took 2349 s of CPU in all against 2770 s in CI. The sweep
+later became a slow current ramp (see "Front-end sweep in HSPICE mode").
 
 DAC bias from a slicer input-pair replica
 -----------------------------------------
