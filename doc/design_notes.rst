@@ -1380,9 +1380,9 @@ stage B flip-flops, whose clock edges drew bursts of 3 ps steps, but neither a
 stronger ck200 driver, weaker keepers nor loads on the stage B outputs
 changed the count. The solver did: the same 20 ns on ngspice's default solver
 took 8,050 iterations for 1,488 timepoints and 327 s of CPU against 1,269 s.
-KLU refactorises each Newton step with the pivots of its first
-factorisation, and at ff those leave the solve inaccurate enough to slow the
-Newton loop. At tt KLU still wins (132 against 216 s for 20 ns), so the lane
+KLU refactorises the matrix with the pivot order of an earlier
+factorisation, and a solve made inaccurate that way at ff is the likely reason
+for the slow Newton loop, which we have not traced further. At tt KLU still wins (132 against 216 s for 20 ns), so the lane
 halves use KLU at tt and ss and the default solver at ff. The two solvers'
 waveforms at ff differ by up to 10 mV on the summer outputs, at edges where
 the steps differ (ngspice in signoff's start-up file, lane deck at ff with

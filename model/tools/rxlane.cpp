@@ -259,8 +259,8 @@ int lane(Link link) {
         bench.gear = setup.corner == "tt";
 
         // KLU halves the run at tt and ss with the waveform of the default solver. At ff it
-        // takes four times as many Newton iterations a timepoint, as its refactorisation keeps
-        // the old pivots, and the half ran four times as long, so ff keeps the default solver.
+        // took four times as many Newton iterations a timepoint and the half ran four times
+        // as long, so ff keeps the default solver.
         bench.klu = setup.corner != "ff";
 
         double pattern_start = lead_in_ui * ui;
