@@ -233,8 +233,8 @@ point of the pattern. The decks run with a 20 ps step limit, on KLU at tt and
 ss and on ngspice's default solver at ff. On the same tt deck KLU gave the
 default solver's eye to the last digit in half the CPU time, and a 40 ps step
 moved the eye of a 120 UI run by 2.8 %. At ff KLU took four times the Newton
-iterations of the default solver and four times its CPU (design notes, "Lane
-at ff on KLU").
+iterations a timepoint of the default solver and four times its CPU (design
+notes, "Lane at ff on KLU").
 
 A lane bench runs the pulse deck of its own link only, so `lane_short` takes
 the clock-buffer delay from the board hop's pulse run (0.016 ps off the
