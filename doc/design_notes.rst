@@ -1760,3 +1760,43 @@ Form 2 is not yet in ``rx_ctle``. Its lower bandwidth and larger pad
 capacitance must first go through the lane and model benches at every
 corner, so ``offset_chain_trimmed`` stays pending with the figure of the
 product's CTLE.
+
+Both CTLE changes on the transistor lane
+----------------------------------------
+
+The shelf of attempt 2c and form 2 of the offset calibration both change
+``rx_ctle``, and their patches apply together. On a working copy of commit
+8c8995b with both, ``signoff sim`` of the lane benches (extracted summer)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Errors in bits
+     - Eye (mVppd)
+     - eye_error_pct
+     - Energy (pJ/bit)
+   * - ``lane`` tt
+     - 0 in 256
+     - 259.4 (188.7 without)
+     - 2.83 (7.97)
+     - 11.48 (11.47)
+   * - ``lane`` ss
+     - 0 in 256
+     - 286.6 (217.0)
+     - 2.83 (9.94)
+     - 9.95 (9.92)
+   * - ``lane_short`` tt
+     - 0 in 272
+     - 567.3 (573.0)
+     - not a row
+     - 9.16 (9.16)
+
+The figures in parentheses are those of the CI run of commit fb53e20 without
+the changes. The cable still trains at CTLE code 0, where the shelf now takes
+off most of the tail beyond tap 3, so the eye opens by about 70 mV and the
+model tracks the lane more closely. The lane at ff, the model bench at every
+corner, the offset chain, ``make cases`` and a whole CI run with both changes
+have not been run yet, so neither change is in ``rx_ctle``.
+
