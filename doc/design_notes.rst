@@ -1787,6 +1787,11 @@ gave:
      - 286.6 (217.0)
      - 2.83 (9.94)
      - 9.95 (9.92)
+   * - ``lane`` ff
+     - 0 in 256
+     - 236.3 (148.1)
+     - 2.14 (6.58)
+     - 13.43 (13.45)
    * - ``lane_short`` tt
      - 0 in 272
      - 567.3 (573.0)
@@ -1796,7 +1801,7 @@ gave:
 The figures in parentheses are those of the CI run of commit fb53e20 without
 the changes. The cable still trains at CTLE code 0, where the shelf now takes
 off most of the tail beyond tap 3, so the eye opens by about 70 mV and the
-model tracks the lane more closely. The lane at ff, the model bench at every
-corner, the offset chain, ``make cases`` and a whole CI run with both changes
-have not been run yet, so neither change is in ``rx_ctle``.
+model tracks the lane more closely. The model bench at every corner, the
+offset chain, ``make cases`` and a whole CI run with both changes have not
+been run yet, so neither change is in ``rx_ctle``.
 
