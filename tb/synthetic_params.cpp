@@ -105,6 +105,10 @@ BlockParams synthetic_params() {
     params.tap1_settled = 0.98;
     params.tap2_settled = 0.98;
     params.tap3_settled = 0.98;
+    // 2 mV rms at the slicers at every code, as the bench's own limits assume
+    for (auto* link : {&params.cable, &params.board_short})
+        link->noise.fill(1.8e-3);
+    params.slicer_noise = 0.87e-3;
     params.slicer_decision = 200e-12;
     params.clock_delay = 60e-12;
     params.aperture_delay = 20e-12;

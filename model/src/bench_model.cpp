@@ -8,6 +8,7 @@
 
 #include "lane_codes.hpp"
 #include "logic_port.hpp"
+#include "noise.hpp"
 
 namespace pohdri {
 
@@ -156,7 +157,13 @@ int run_model_bench(const BlockParams& params, const std::string& folder) {
         figure("sampling_" + name + "_ps", trained.sampling_delay * 1e12);
         figure("ckp_" + name + "_ps", trained.ckp_delay * 1e12);
         figure("margin_" + name + "_codes", training.margin_codes);
+
+        // Noise at the slicers at the code this link trained to
+        const ChannelResponses& responses = link_responses(params, trained.link);
+        figure("noise_fe_" + name + "_mv", responses.noise.at(static_cast<std::size_t>(training.codes.boost)) * 1e3);
+        figure("noise_total_" + name + "_mv", slicer_sigma(params, trained.link, training.codes.boost) * 1e3);
     }
+    figure("noise_slicer_mv", params.slicer_noise * 1e3);
     figure("train_words", static_cast<double>(longest));
     figure("links_locked", locked);
 

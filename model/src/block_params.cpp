@@ -61,6 +61,7 @@ std::vector<std::pair<std::string, double*>> scalars(BlockParams& params) {
         {"tap1_settled", &params.tap1_settled},
         {"tap2_settled", &params.tap2_settled},
         {"tap3_settled", &params.tap3_settled},
+        {"slicer_noise", &params.slicer_noise},
         {"slicer_decision", &params.slicer_decision},
         {"clock_delay", &params.clock_delay},
         {"aperture_delay", &params.aperture_delay},
@@ -115,6 +116,8 @@ public:
                  "has " + std::to_string(found->second.fields.size()) + " values, wants " + std::to_string(count));
         return found->second;
     }
+
+    bool has(const std::string& key) const { return lines_.count(key) != 0; }
 
     // The fields of key, however many
     const Line& take_all(const std::string& key) {
@@ -204,6 +207,10 @@ void write_params(const std::string& path, const BlockParams& params) {
     for (const auto& [name, link] : links(fields)) {
         text << name << ".channel " << word(link->channel, name + ".channel") << '\n';
         text << name << ".short_mode " << (link->short_mode ? 1 : 0) << '\n';
+        text << name << ".noise " << link->noise.size();
+        for (double v : link->noise)
+            text << ' ' << number(v);
+        text << '\n';
         for (const auto& [kind, set] : responses(*link))
             for (std::size_t code = 0; code < set->size(); ++code) {
                 const Sampled& wave = (*set)[code];
@@ -242,8 +249,13 @@ BlockParams read_params(const std::string& path) {
     BlockParams params;
 
     params.corner = reader.take("corner", 1).fields[0];
+    if (!reader.has("slicer_noise"))
+        throw std::runtime_error("read_params: " + path + " has no slicer_noise, the slicer's input-referred noise; "
+                                 "the file predates the referred noise and must be written again by the model bench");
     for (const auto& [key, value] : scalars(params))
         *value = reader.value(reader.take(key, 1), 0, key);
+    if (params.slicer_noise < 0)
+        throw std::runtime_error("read_params: " + path + ": slicer_noise is negative");
 
     for (const auto& [name, link] : links(params)) {
         link->channel = reader.take(name + ".channel", 1).fields[0];
@@ -252,6 +264,21 @@ BlockParams read_params(const std::string& path) {
         if (mode.fields[0] != "0" && mode.fields[0] != "1")
             reader.fail(mode.number, mode_key, "is '" + mode.fields[0] + "', not 0 or 1");
         link->short_mode = mode.fields[0] == "1";
+
+        const std::string noise_key = name + ".noise";
+        if (!reader.has(noise_key))
+            throw std::runtime_error("read_params: " + path + " has no " + noise_key +
+                                     ", the input noise at the summer output by CTLE code; the file predates the "
+                                     "referred noise and must be written again by the model bench");
+        const Line& noise = reader.take_all(noise_key);
+        if (noise.fields.empty() || reader.count(noise, 0, noise_key) != link->noise.size() ||
+            noise.fields.size() != link->noise.size() + 1)
+            reader.fail(noise.number, noise_key, "must hold its count, 8, and as many values");
+        for (std::size_t code = 0; code < link->noise.size(); ++code) {
+            link->noise[code] = reader.value(noise, 1 + code, noise_key);
+            if (link->noise[code] < 0)
+                reader.fail(noise.number, noise_key, "holds a negative rms");
+        }
 
         for (const auto& [kind, set] : responses(*link))
             for (std::size_t code = 0; code < set->size(); ++code) {

@@ -39,6 +39,9 @@ struct ChannelResponses {
     std::array<Sampled, 8> victim;
     std::array<Sampled, 8> fext1;
     std::array<Sampled, 8> fext2;
+
+    // Rms at the summer output of the input noise, by CTLE code
+    std::array<double, 8> noise{};
 };
 
 // The summer output is taken as y = x - sum_k sign(c_k) tap_k[|c_k|] s(n - k), with s = +1 for a
@@ -73,6 +76,9 @@ struct BlockParams {
     double tap1_settled = 1;
     double tap2_settled = 1;
     double tap3_settled = 1;
+
+    // Input-referred rms noise of one slicer
+    double slicer_noise = 0;
 
     // StrongARM decision with 20 mV overdrive, from ck to sn or rn at vdd/2
     double slicer_decision = 0;

@@ -16,6 +16,7 @@
 
 #include "lane_deck.hpp"
 #include "lane_run.hpp"
+#include "noise.hpp"
 #include "prbs.hpp"
 #include "waveform.hpp"
 
@@ -398,7 +399,7 @@ std::string pulse_deck(const BlockRunSetup& setup, const std::string& netlist, c
     text << ".control\n";
     text << "set num_threads=1\n";
     text << "option klu\n";
-    text << "save v(sep) v(sen) v(ckp) v(ck_e)\n";
+    text << "save v(sep) v(sen) v(ckp) v(ck_e) v(padp) v(padn)\n";
     text << "tran 1p " << picoseconds(leg.end() + 0.1e-9) << " 0 40p\n";
     text << "let sum_e = v(sep) - v(sen)\n";
     text << "let ckp = v(ckp)\nlet ck_e = v(ck_e)\n";
@@ -422,6 +423,11 @@ std::string pulse_deck(const BlockRunSetup& setup, const std::string& netlist, c
             text << "ac lin " << ac_points << ' ' << number(ac_step) << ' ' << number(ac_step * ac_points) << "\n";
             text << "let hr = real(v(sep) - v(sen))\nlet hi = imag(v(sep) - v(sen))\n";
             text << "wrdata " << stem << "_ac" << k << source << ".dat hr hi\n";
+            if (source == "v") {
+                text << "let nr = real((v(sep) - v(sen)) / (v(padp) - v(padn)))\n";
+                text << "let ni = imag((v(sep) - v(sen)) / (v(padp) - v(padn)))\n";
+                text << "wrdata " << stem << "_noise" << k << ".dat nr ni\n";
+            }
             text << "destroy all\n";
         }
     }
@@ -591,6 +597,15 @@ ChannelResponses leg_responses(const Waveform& wave, const PulseLeg& leg, const 
             throw std::runtime_error("FEXT on the " + leg.name + " is not small against the pulse");
         std::fprintf(stderr, "block runs: %s code %d pulse peak %.1f mV, FEXT peak %.2f mV\n", leg.name.c_str(), k,
                      *peak * 1e3, peak_magnitude(fext1) * 1e3);
+
+        // Input noise through the pads-to-summer transfer at this code
+        double noise = referred_noise(read_spectrum(stem + "_noise" + std::to_string(k) + ".dat"), input_noise_rms,
+                                      noise_bandwidth);
+        require_range(noise, "input noise at the summer output on the " + leg.name, 0.1 * input_noise_rms,
+                      20 * input_noise_rms);
+        std::fprintf(stderr, "block runs: %s code %d input noise %.2f mV rms at the summer output\n",
+                     leg.name.c_str(), k, noise * 1e3);
+        result.noise[static_cast<std::size_t>(k)] = noise;
 
         result.victim[static_cast<std::size_t>(k)] = victim;
         result.fext1[static_cast<std::size_t>(k)] = fext1;
@@ -1103,6 +1118,100 @@ SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist
 }
 
 // ----------------------------------------------------------------------------------------------
+// Slicer input noise
+
+// A StrongARM integrates its input pair's noise from the clock edge until its outputs have fallen
+// by one pfet threshold and the latch takes over. We take the input-referred density at the start
+// of that window from one instance with the clock held high and its pair drains held 0.1 V below
+// vdd (the latch nfets off), and the window's length from a second instance clocked as in the lane.
+std::string slicer_noise_deck(const BlockRunSetup& setup, const std::string& netlist, double common_mode,
+                              const std::string& stem) {
+    std::ostringstream text;
+    text << deck_head("slicer input noise at the start of its evaluation", setup);
+    auto bias = supply_nodes();
+    bias["iref"] = "iref";
+    bias["nb_ctle"] = "nb_ctle";
+    bias["nb_sum"] = "nb_sum";
+    bias["nb_dac"] = "nb_dac";
+    text << instance_line("xbias", "rx_bias", netlist, bias);
+    text << "vcm cm 0 dc " << number(common_mode) << "\n";
+    text << "vin din 0 dc 0 ac 1\nep inp cm din 0 0.5\nen inn cm din 0 -0.5\n\n";
+
+    // Test-bench resistors into internal nodes, noiseless so that only the slicer's own devices count
+    auto held = supply_nodes();
+    auto codes = slicer_codes(0, 0);
+    held.insert(codes.begin(), codes.end());
+    held["inp"] = "inp";
+    held["inn"] = "inn";
+    held["ck"] = "ck_held";
+    held["sn"] = "sn_held";
+    held["rn"] = "rn_held";
+    held["nb_dac"] = "nb_dac";
+    text << "* clock held high and the pair drains held just below vdd\n";
+    text << "vck_held ck_held 0 dc " << number(setup.vdd) << "\n";
+    text << instance_line("xheld", "rx_slicer", netlist, held);
+    text << "vdrain drain 0 dc " << number(setup.vdd - 0.1) << "\n";
+    text << "rdrainp drain xheld.xp 10 noisy=0\nrdrainn drain xheld.xn 10 noisy=0\n";
+    text << "csn_held sn_held 0 5f\ncrn_held rn_held 0 5f\n\n";
+
+    text << "* the same slicer clocked through the clock buffer, inputs balanced\n";
+    text << bench_clock(0.3e-9);
+    auto clock = supply_nodes();
+    clock["ckp"] = "ckp";
+    clock["ckn"] = "ckn";
+    clock["ck_e"] = "ck_e";
+    clock["ck_o"] = "ck_o";
+    text << instance_line("xclk", "rx_clkbuf", netlist, clock);
+    text << "* the other slicer, the flip-flop and the divider on ck_e, and two slicers on ck_o, estimated\n";
+    text << "cck_e ck_e 0 35f\ncck_o ck_o 0 65f\n";
+    text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o", "nb_dac"});
+    auto clocked = held;
+    clocked["inp"] = "cm";
+    clocked["inn"] = "cm";
+    clocked["ck"] = "ck_e";
+    clocked["sn"] = "sn_clocked";
+    clocked["rn"] = "rn_clocked";
+    text << instance_line("xclocked", "rx_slicer", netlist, clocked);
+    text << "csn_clocked sn_clocked 0 5f\ncrn_clocked rn_clocked 0 5f\n";
+
+    // KLU breaks .noise, so this deck runs on the default solver
+    text << "\n.control\nset num_threads=1\n";
+    text << "op\nlet vtp_latch = abs(@m.xclocked.xmlp_p.msky130_fd_pr__pfet_01v8[vth])\nprint vtp_latch\n";
+    text << "noise v(xheld.xp, xheld.xn) vin dec 20 1meg 1t\n";
+    text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
+    text << "setplot noise1\nwrdata " << stem << "_spectrum.dat inoise_spectrum\n";
+    text << "tran 1p 2.6n\n";
+    text << "let out_cm = (v(xclocked.op) + v(xclocked.on)) / 2\nlet ck_e = v(ck_e)\n";
+    text << "wrdata " << stem << "_window.dat out_cm ck_e\nrusage all\n.endc\n.end\n";
+    return text.str();
+}
+
+// Input-referred rms of one slicer: the held density through the window of the clocked instance
+double slicer_noise_run(const BlockRunSetup& setup, const std::string& netlist, double common_mode) {
+    std::string stem = setup.folder + "/slicer_noise";
+    run_deck(setup, "slicer_noise", slicer_noise_deck(setup, netlist, common_mode, stem));
+    double threshold = printed(printed_values(read_text(stem + ".log")), "vtp_latch", "slicer noise deck");
+    require_range(threshold, "latch pfet threshold", 0.2, 1.2);
+
+    // The second rising edge, after a whole precharge
+    Waveform wave = read_wrdata(stem + "_window.dat");
+    auto edges = crossings(wave, "ck_e", setup.vdd / 2, +1);
+    if (edges.size() < 2)
+        throw std::runtime_error("slicer noise deck: fewer than two ck_e edges");
+    auto falls = crossings(wave, "out_cm", setup.vdd - threshold, -1);
+    auto end = std::upper_bound(falls.begin(), falls.end(), edges[1]);
+    if (end == falls.end() || *end > edges[1] + ui)
+        throw std::runtime_error("slicer noise deck: the outputs did not fall by a threshold within a UI");
+    double window = *end - edges[1];
+
+    double sigma = window_noise(read_noise_spectrum(stem + "_spectrum.dat"), window);
+    std::fprintf(stderr, "block runs: slicer input noise %.2f mV rms over a %.1f ps window (latch pfet threshold "
+                 "%.3f V)\n", sigma * 1e3, window * 1e12, threshold);
+    require_range(sigma, "slicer input noise", 0.05e-3, 10e-3);
+    return sigma;
+}
+
+// ----------------------------------------------------------------------------------------------
 // Tap settling in a latch loop with a synthetic channel that matches the taps
 
 struct LoopPlan {
@@ -1575,6 +1684,8 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     params.aperture_delay = slicers.aperture;
     require_range(params.slicer_decision, "slicer decision time", 5e-12, ui);
     require_range(params.aperture_delay, "slicer aperture delay", -0.2e-9, 0.2e-9);
+
+    params.slicer_noise = slicer_noise_run(setup, netlist, point.summer_cm);
 
     // Loop
     LoopResults loop = loop_run(setup, netlist, point, params.tap1[loop_tap1], params.tap2[loop_tap2],

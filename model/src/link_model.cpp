@@ -6,6 +6,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "noise.hpp"
 #include "prbs.hpp"
 
 namespace pohdri {
@@ -249,8 +250,11 @@ struct LinkModel::State {
             if (table.size() != size)
                 throw std::invalid_argument(std::string("block params: table ") + name + " has " +
                                             std::to_string(table.size()) + " entries, wants " + std::to_string(size));
-        if (impairments.noise_rms < 0 || impairments.jitter_rms < 0 || impairments.overdrive < 0)
-            throw std::invalid_argument("link model: negative noise, jitter or overdrive");
+        if (impairments.jitter_rms < 0 || impairments.overdrive < 0)
+            throw std::invalid_argument("link model: negative jitter or overdrive");
+        if (impairments.noise)
+            for (int code = 0; code < 8; ++code)
+                slicer_sigma(params, link, code);
         place_cursors();
 
         // Decisions before the first sample count as zeros
@@ -306,8 +310,12 @@ struct LinkModel::State {
 
         double trip_data = data_trip(params, phase) + injected[odd ? 2u : 0u];
         double trip_error = error_trip(params, phase) + injected[odd ? 3u : 1u];
-        double z_data = y + impairments.noise_rms * normal(random);
-        double z_error = y + impairments.noise_rms * normal(random);
+        double z_data = y, z_error = y;
+        if (impairments.noise) {
+            double front_end = responses->noise.at(static_cast<std::size_t>(codes.boost)) * normal(random);
+            z_data += front_end + params.slicer_noise * normal(random);
+            z_error += front_end + params.slicer_noise * normal(random);
+        }
 
         // In cal the trim loop counts ones on a near-zero input and has time to resolve, so the
         // overdrive rule applies only outside cal. A data decision inside the band is an error. An

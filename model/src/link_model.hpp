@@ -69,9 +69,11 @@ constexpr int state_lock = 4;
 constexpr int state_fail = 5;
 }  // namespace reg
 
-// Noise, jitter and latch limit at the slicers, all drawn from one fixed seed
+// Noise, jitter and latch limit at the slicers, all drawn from one fixed seed. The noise at each
+// slicer is the block runs' own: the input noise through the front end at the current CTLE code
+// (common to the data and error slicers of a summer) and each slicer's input-referred noise.
 struct Impairments {
-    double noise_rms = 2e-3;
+    bool noise = true;
     double jitter_rms = 1.5e-12;
     double overdrive = 20e-3;
     std::uint64_t seed = 1;

@@ -6,6 +6,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "noise.hpp"
+
 namespace pohdri {
 
 Distribution symbol_sum(const std::vector<double>& amplitudes, double bin) {
@@ -279,7 +281,7 @@ SlicerErrors compressed_errors(const BlockParams& params, Link link, const LaneC
     Distribution isi = symbol_sum(beyond_taps(responses, code, victim, sampling_delay, ui, transmitters), bin);
 
     // Beyond 38 sigma the tail is below 1e-300
-    const double sigma = impairments.noise_rms;
+    const double sigma = impairments.noise ? slicer_sigma(params, link, codes.boost) : 0.0;
     auto tail_of = [&](double margin) { return sigma > 0 && margin > 38 * sigma ? 0.0 : tail(margin, sigma); };
     SlicerErrors errors;
     const double h0 = victim.at(0);
@@ -363,7 +365,8 @@ Bathtub link_bathtub(const BlockParams& params, Link link, const LaneCodes& code
             if (params.compression.output.empty()) {
                 EqualisedCursors cursors = equalised_cursors(params, link, codes, is_odd, delay, transmitters);
                 Distribution isi = symbol_sum(cursors.residual, settings.bin);
-                rate = slicer_errors(isi, cursors.h0, trip, impairments.noise_rms, impairments.overdrive).rate();
+                double sigma = impairments.noise ? slicer_sigma(params, link, codes.boost) : 0.0;
+                rate = slicer_errors(isi, cursors.h0, trip, sigma, impairments.overdrive).rate();
             } else {
                 rate = compressed_errors(params, link, codes, is_odd, delay, transmitters, trip, impairments,
                                          settings.bin)

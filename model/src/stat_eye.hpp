@@ -26,7 +26,7 @@ Distribution symbol_sum(const std::vector<double>& amplitudes, double bin);
 double q_function(double x);
 
 // Error rates of a data slicer given the sent bit: main cursor h0 (V), the ISI and crosstalk
-// distribution around it, the trip point, the input noise and the latch's minimum overdrive. A
+// distribution around it, the trip point, the rms noise at the slicer and the latch's minimum overdrive. A
 // sample within overdrive of the trip point counts as an error.
 struct SlicerErrors {
     double ones = 0;

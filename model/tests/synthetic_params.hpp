@@ -80,6 +80,9 @@ inline pohdri::BlockParams params() {
     p.tap1_settled = 0.98;
     p.tap2_settled = 1.0;
     p.tap3_settled = 1.0;
+    p.cable.noise.fill(2e-3);
+    p.board_short.noise.fill(2e-3);
+    p.slicer_noise = 0;
     p.slicer_decision = 150e-12;
     p.clock_delay = 200e-12;
     p.aperture_delay = 10e-12;

@@ -148,7 +148,8 @@ void replay_matches_model(const Compression& compression, const std::string& wha
     BlockParams p = synthetic::params();
     p.compression = compression;
     Impairments quiet;
-    quiet.noise_rms = quiet.jitter_rms = quiet.overdrive = 0;
+    quiet.noise = false;
+    quiet.jitter_rms = quiet.overdrive = 0;
     double delay = synthetic::peak + 0.1 * synthetic::ui;
     LinkModel model(p, Link::cable, delay, quiet);
     LaneCodes codes;
@@ -208,8 +209,8 @@ void test_counted_errors() {
         p.cable.fext2[code] = synthetic::cursor_pulse({0.5e-3, 2e-3, 1.5e-3}, 1);
     }
     p.offset_data = 5e-3;
+    p.cable.noise.fill(26e-3);
     Impairments loud;
-    loud.noise_rms = 26e-3;
     loud.jitter_rms = 0;
     Transmitters sources;
     sources.victim_order = 31;

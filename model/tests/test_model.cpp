@@ -66,7 +66,7 @@ private:
 
 Impairments quiet() {
     Impairments none;
-    none.noise_rms = 0;
+    none.noise = false;
     none.jitter_rms = 0;
     none.overdrive = 0;
     return none;
@@ -211,7 +211,7 @@ void test_slicers() {
     // In cal the slicers see their offsets and 2 mV of noise: ones when noise > trip
     auto cal_ones = [&](int trim, double injected) {
         Impairments noise = quiet();
-        noise.noise_rms = 2e-3;
+        noise.noise = true;
         noise.overdrive = 20e-3;
         LinkModel model(p, Link::cable, synthetic::peak, noise, alone());
         FakeLogic logic;

@@ -21,9 +21,13 @@ double q_inverse(double rate) {
     return 0.5 * (low + high);
 }
 
-Impairments impairments(double noise, double jitter, double overdrive) {
+// The noise goes into the params as the front end's at every code, with a silent slicer
+Impairments impairments(BlockParams& params, double noise, double jitter, double overdrive) {
+    for (auto* link : {&params.cable, &params.board_short})
+        link->noise.fill(noise);
+    params.slicer_noise = 0;
     Impairments values;
-    values.noise_rms = noise;
+    values.noise = noise > 0;
     values.jitter_rms = jitter;
     values.overdrive = overdrive;
     return values;
@@ -200,7 +204,7 @@ void test_bathtub() {
 
     // Triangle two UI wide: the eye is a (1 - 2|tau|/UI) against one cursor a |tau| / UI
     BlockParams triangle = synthetic::single_pulse({0, a}, 1);
-    Bathtub tub = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak, impairments(sigma, 0, overdrive),
+    Bathtub tub = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak, impairments(triangle, sigma, 0, overdrive),
                                settings, alone());
     double x = q_inverse(2e-12);
     double want = 1 - (overdrive + x * sigma) / a;
@@ -210,18 +214,18 @@ void test_bathtub() {
 
     // Twice the noise narrows it by 6.93 sigma / a
     Bathtub noisy = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
-                                 impairments(2 * sigma, 0, overdrive), settings, alone());
+                                 impairments(triangle, 2 * sigma, 0, overdrive), settings, alone());
     check::near(noisy.width_ui(), 1 - (overdrive + 2 * x * sigma) / a, 0.002, "triangle: twice the noise");
 
     // Jitter narrows it, by about its 7 sigma on each edge at most
     Bathtub jittered = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
-                                    impairments(sigma, 1.5e-12, overdrive), settings, alone());
+                                    impairments(triangle, sigma, 1.5e-12, overdrive), settings, alone());
     check::expect(jittered.width_ui() < tub.width_ui() && jittered.width_ui() > tub.width_ui() - 2 * 7.5 * 1.5e-12 / synthetic::ui,
                   "jitter narrows the eye by up to 7 sigma an edge");
 
     // Lopsided pulse: late, h-1 rises as h0 falls twice as fast, so the eye is a (1 - 3 tau / UI)
     BlockParams slanted = lopsided(a);
-    Bathtub lop = link_bathtub(slanted, Link::cable, LaneCodes{}, synthetic::peak, impairments(sigma, 0, overdrive),
+    Bathtub lop = link_bathtub(slanted, Link::cable, LaneCodes{}, synthetic::peak, impairments(slanted, sigma, 0, overdrive),
                                settings, alone());
     // Beyond half a UI early, h1 comes up on the falling edge: the eye is a (2 - 3|tau| / UI)
     double early = -(2 - (overdrive + x * sigma) / a) / 3 * synthetic::ui;
@@ -234,13 +238,13 @@ void test_bathtub() {
     LaneCodes trimmed;
     trimmed.odd.trim_data = 10;
     Bathtub odd_trimmed = link_bathtub(triangle, Link::cable, trimmed, synthetic::peak,
-                                       impairments(sigma, 0, overdrive), settings, alone());
+                                       impairments(triangle, sigma, 0, overdrive), settings, alone());
     check::near(odd_trimmed.width_ui(), 1 - (overdrive + 26e-3 + x * sigma) / a, 0.01, "odd trim of 26 mV narrows the eye");
     check::expect(odd_trimmed.rate_even == tub.rate_even, "odd trim leaves the even bathtub alone");
     LaneCodes even_trimmed;
     even_trimmed.even.trim_data = 10;
     Bathtub swapped = link_bathtub(triangle, Link::cable, even_trimmed, synthetic::peak,
-                                   impairments(sigma, 0, overdrive), settings, alone());
+                                   impairments(triangle, sigma, 0, overdrive), settings, alone());
     check::near(swapped.width_ui(), odd_trimmed.width_ui(), 1e-9, "the same trim on the even side gives the same worst");
 
     // DFE: h1 of 60 mV cancelled by tap1 code 15 leaves the triangle's eye at the centre
@@ -278,10 +282,10 @@ void test_compressed_bathtub() {
     // below its main cursor, and the worst sum of the triangle's two cursors stays within it
     BlockParams triangle = synthetic::single_pulse({0, a}, 1);
     Bathtub plain = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
-                                 impairments(sigma, 0, overdrive), settings, alone());
+                                 impairments(triangle, sigma, 0, overdrive), settings, alone());
     triangle.compression = synthetic::clipping(100e-3);
     Bathtub clipped = link_bathtub(triangle, Link::cable, LaneCodes{}, synthetic::peak,
-                                   impairments(sigma, 0, overdrive), settings, alone());
+                                   impairments(triangle, sigma, 0, overdrive), settings, alone());
     check::near(clipped.width_ui(), plain.width_ui(), 1e-4, "a lone pulse passes whatever the table");
     check::near(clipped.width_ui(), 1 - (overdrive + x * sigma) / a, 0.002, "and keeps the triangle's width");
 
@@ -293,7 +297,7 @@ void test_compressed_bathtub() {
     LaneCodes taps;
     taps.even.tap1 = taps.odd.tap1 = 15;
     const double noisy = 40e-3;
-    Bathtub tub = link_bathtub(post, Link::cable, taps, synthetic::peak, impairments(noisy, 0, overdrive), settings,
+    Bathtub tub = link_bathtub(post, Link::cable, taps, synthetic::peak, impairments(post, noisy, 0, overdrive), settings,
                                alone());
     double want = 0.5 * q_function((160e-3 - overdrive) / noisy) + 0.5 * q_function((200e-3 - overdrive) / noisy);
     check::near(tub.rate_even[tub.rate.size() / 2] / want, 1, 1e-6, "taps after the compression, rate at the centre");
