@@ -53,6 +53,7 @@ ChannelResponses synthetic_link(const std::string& name, bool short_mode,
         link.fext1[code] = silent;
         link.fext2[code] = silent;
     }
+    link.noise.fill(1.8e-3);
     return link;
 }
 
@@ -105,9 +106,7 @@ BlockParams synthetic_params() {
     params.tap1_settled = 0.98;
     params.tap2_settled = 0.98;
     params.tap3_settled = 0.98;
-    // 2 mV rms at the slicers at every code, as the bench's own limits assume
-    for (auto* link : {&params.cable, &params.board_short})
-        link->noise.fill(1.8e-3);
+    // With the links' 1.8 mV, 2 mV rms at the slicers at every code, as the bench's limits assume
     params.slicer_noise = 0.87e-3;
     params.slicer_decision = 200e-12;
     params.clock_delay = 60e-12;

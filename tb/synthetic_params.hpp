@@ -25,7 +25,8 @@ Sampled cursor_pulse(const CodeCursors& cursors, double ui);
 // Linear DAC tables: entry m is m * step
 std::vector<double> linear_table(std::size_t size, double step);
 
-// Eight codes of one link from a cursor function, aggressors silent
+// Eight codes of one link from a cursor function, aggressors silent, 1.8 mV rms of front-end
+// noise at every code
 ChannelResponses synthetic_link(const std::string& name, bool short_mode,
                                 const std::array<CodeCursors, 8>& codes, double ui);
 
