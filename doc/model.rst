@@ -143,7 +143,8 @@ slicer likewise against its threshold:
    v_\text{data} = v_\text{os,data} + \text{trim}(c_\text{trim}), \qquad
    v_\text{err} = v_\text{os,err} + \text{thr}(c_\text{thr}) + \text{trim}(c_\text{trim})
 
-Each slicer input gets its own Gaussian noise of 2 mV rms. Each sampling edge
+Each slicer input gets Gaussian noise of σ_c rms, described in the next
+section, which depends on the link and the CTLE code c. Each sampling edge
 gets a clock offset δ of 1.5 ps rms, applied through the slope of the channel
 output at that instant, x_n + δ x'_n, with the slope summed from the pulses'
 slopes in the same way as x_n. A data decision whose input lies within the
@@ -156,6 +157,142 @@ and a slow decision there still resolves by the sign of its input.
 All draws come from one ``std::mt19937_64`` with a fixed seed (1 by default),
 so a run repeats exactly. A test may inject an extra offset on any of the four
 slicers (``inject_offset``), for example one beyond the trim range.
+
+Noise at the slicers
+--------------------
+
+The specification's 2 mV rms is input noise. We apply it at the pads as a
+white density over a noise bandwidth B equal to the bit rate, 1.6 GHz, so the
+density is (2 mV)² / B = 2.5e-15 V²/Hz (50 nV/√Hz) for 0 < f < B and zero
+above. It reaches each summer output through the front end's small-signal
+transfer H_c(f) from the differential pad voltage to the summer output, at
+CTLE code c and in the link's own mode (cable mode for the cable, short mode
+for the board hop):
+
+.. math::
+
+   \sigma_\text{fe}(c)^2 = \frac{(2\,\text{mV})^2}{B} \int_0^B |H_c(f)|^2 \, df
+
+A boosted code lifts the noise with the signal, so the eye pays for its boost.
+For example, a flat gain of 2 gives 4 mV, and a single pole at f_p with a DC
+gain G gives G · 2 mV · sqrt(f_p atan(B / f_p) / B).
+
+H_c comes from the pulse decks, which already run an ac analysis of the victim
+at all eight codes. The same analysis writes the ratio of the summer output to
+the pad voltage (``pulse_cable_noise<c>.dat`` and ``pulse_board_noise<c>.dat``,
+10 MHz steps). :math:`|H_c|^2` is integrated by the trapezoidal rule up to B and held
+at its 10 MHz value down to 0 Hz. A table that is missing, empty, ragged or
+garbled stops the block runs, and so does a result outside 0.2 to 40 mV.
+
+Each slicer adds its own input-referred noise σ_sl. A StrongARM is a
+time-varying circuit, so a plain .noise run of it has no single operating
+point. We take the input pair's input-referred density at the start of
+evaluation and integrate it over the window in which the pair's noise is
+integrated on the latch nodes:
+
+.. math::
+
+   \sigma_\text{sl}^2 = \int S_\text{in}(f) \,
+      \left(\frac{\sin \pi f T_\text{int}}{\pi f T_\text{int}}\right)^2 df
+
+For a white S_in this is S_in / (2 T_int), the noise bandwidth of a boxcar of
+length T_int. The slicer noise deck (``slicer_noise.sp``, one deck on ngspice's
+default solver because KLU breaks .noise) holds two copies of ``rx_slicer`` at
+trim and threshold code 0, with the tap deck's summer common mode on their
+inputs:
+
+* The first has its clock held at vdd and its pair drains (``xp``, ``xn``)
+  held 0.1 V below vdd through noiseless 10 ohm test-bench resistors, so the
+  tail conducts, the latch nfets are off and the input and threshold pairs
+  carry their evaluation current. Its .noise run from 1 MHz to 1 THz gives
+  S_in, referred to the differential input from ``v(xp, xn)``.
+* The second is clocked through ``rx_clkbuf`` as in the lane, with balanced
+  inputs. T_int runs from the ck_e crossing at vdd/2 to the instant that the
+  mean of ``op`` and ``on`` has fallen by the latch pfet's threshold, where the
+  pfets turn on and regeneration takes over.
+
+Noise after T_int is divided by the gain built up in the window and is left
+out, as is flicker noise below 1 MHz, which appears as a slow offset drift.
+At tt the four devices of the input and threshold pairs give most of S_in,
+followed by the threshold ladder resistors and the threshold DAC legs.
+
+The total at a slicer is
+
+.. math::
+
+   \sigma_c = \sqrt{\sigma_\text{fe}(c)^2 + \sigma_\text{sl}^2}
+
+The bit-by-bit model draws the front-end part once per bit and summer, common
+to its data and error slicers, and the slicer part for each slicer on its own.
+The statistical eye uses σ_c at the trained code. Each bit's draw is
+independent. For a flat H_c this is exact, because white noise band-limited
+to the bit rate is uncorrelated at UI spacing, and the CTLE's mild peaking
+changes little. The same σ_c applies in cal, where we keep the 2 mV as the
+receiver's own input-referred noise.
+
+``params.txt`` carries σ_fe for each code and link (``cable.noise`` and
+``board_short.noise``, V rms) and σ_sl (``slicer_noise``). A parameter file
+without them is refused. The model bench prints, for each link at the code it
+trained to, ``noise_fe_<link>_mv`` and ``noise_total_<link>_mv``, and
+``noise_slicer_mv`` once.
+
+At tt the front end lifts the 2 mV to 3.42 mV at the summer output on the
+cable at code 0 and to 4.41 mV at code 7. The board hop in short mode gives
+2.96 to 3.67 mV. The slicer adds 0.89 mV over a T_int of 72.6 ps (latch pfet
+threshold 0.777 V), with an input-referred density √S_in of 20 nV/√Hz at
+100 MHz and 6.4 nV/√Hz at 10 GHz. Both links trained to code 0, where the slicers see 3.53 mV on the
+cable and 3.09 mV on the board hop. These are model figures from the model
+bench at tt, whose block runs use the extracted summer and the other blocks'
+schematics:
+
+.. list-table:: Noise at the slicers at tt (mV rms)
+   :header-rows: 1
+
+   * - CTLE code
+     - cable σ_fe
+     - cable σ_c
+     - board hop σ_fe
+     - board hop σ_c
+   * - 0
+     - 3.42
+     - 3.53
+     - 2.96
+     - 3.09
+   * - 1
+     - 3.40
+     - 3.52
+     - 2.95
+     - 3.09
+   * - 2
+     - 3.46
+     - 3.58
+     - 3.01
+     - 3.14
+   * - 3
+     - 3.60
+     - 3.70
+     - 3.11
+     - 3.23
+   * - 4
+     - 3.77
+     - 3.87
+     - 3.23
+     - 3.35
+   * - 5
+     - 3.97
+     - 4.07
+     - 3.37
+     - 3.49
+   * - 6
+     - 4.18
+     - 4.28
+     - 3.52
+     - 3.63
+   * - 7
+     - 4.41
+     - 4.49
+     - 3.67
+     - 3.78
 
 Training on the logic
 ---------------------
@@ -193,8 +330,8 @@ independent, equiprobable ±r terms, which is built by shift and add on a
 0.1 mV grid. An amplitude between two grid points is split between them, which
 keeps its mean and widens its spread slightly, on the pessimistic side.
 
-With Q(x) the upper tail of the unit normal, σ = 2 mV and V_od = 20 mV, the
-error rate of a data slicer with trip point v_t is
+With Q(x) the upper tail of the unit normal, σ = σ_c at the trained code and
+V_od = 20 mV, the error rate of a data slicer with trip point v_t is
 
 .. math::
 
@@ -203,7 +340,7 @@ error rate of a data slicer with trip point v_t is
       Q\!\left(\frac{h_0 - v + v_t - V_\text{od}}{\sigma}\right)\right]
 
 where the first term is a 1 read as a 0 and the second a 0 read as a 1. For
-example, with no ISI and the trip point at zero, a main cursor of
+example, with no ISI, the trip point at zero and σ = 2 mV, a main cursor of
 20 mV + 7.03 × 2 mV = 34.1 mV gives exactly 1e-12. The jitter is folded in
 afterwards by averaging BER(τ) over a Gaussian of 1.5 ps rms in τ, which treats
 a clock offset as common to every cursor of that bit. The average is taken on
@@ -283,8 +420,15 @@ Assumptions
 
    * - Item
      - Value in the model
+   * - Noise at the pads
+     - 2 mV rms, white from 0 to 1.6 GHz, through the front end's
+       small-signal transfer at the current CTLE code and mode
+   * - Noise of each slicer
+     - its input-referred density at the start of evaluation over its
+       integration window, from the block runs
    * - Noise at each slicer input
-     - 2 mV rms, Gaussian, independent per slicer and bit
+     - Gaussian, the root-sum-square of the two above, the front-end part
+       common to the data and error slicers of a summer, independent per bit
    * - Clock jitter
      - 1.5 ps rms, Gaussian, independent per sampling edge
    * - Minimum latch overdrive
@@ -328,6 +472,9 @@ How the code maps to the equations
        (``block_runs.hpp``)
    * - taps with settled shares
      - ``Taps::subtracted``
+   * - σ_fe(c), σ_sl and σ_c
+     - ``referred_noise``, ``window_noise`` and ``slicer_sigma``
+       (``noise.hpp``)
    * - trip points, noise, overdrive
      - ``LinkModel::State::sample``
    * - stage B lines, registers
@@ -362,7 +509,10 @@ PARAMS=file`` draws ``doc/plots/training.png`` and ``doc/plots/bathtub.png``
 from them.
 
 The unit tests (``test_params``, ``test_model``, ``test_stat_eye``,
-``test_eye`` and ``test_training``) use synthetic pulses with known cursors.
+``test_eye``, ``test_noise`` and ``test_training``) use synthetic pulses with
+known cursors. ``test_noise`` checks the referral on known transfers (a flat
+gain and a single pole against the closed forms above, to 0.1 %) and the
+window on a white density, and refuses missing, empty and garbled tables.
 On those pulses the Verilated logic locks on the cable at CTLE code 0 within a
 thousand words, with each tap within a code or two of its cursor (80, 35 and
 15 mV on steps of 4, 3 and 2 mV), and the statistical eye of the trained codes
