@@ -1193,17 +1193,7 @@ double slicer_noise_run(const BlockRunSetup& setup, const std::string& netlist, 
     double threshold = printed(printed_values(read_text(stem + ".log")), "vtp_latch", "slicer noise deck");
     require_range(threshold, "latch pfet threshold", 0.2, 1.2);
 
-    // The second rising edge, after a whole precharge
-    Waveform wave = read_wrdata(stem + "_window.dat");
-    auto edges = crossings(wave, "ck_e", setup.vdd / 2, +1);
-    if (edges.size() < 2)
-        throw std::runtime_error("slicer noise deck: fewer than two ck_e edges");
-    auto falls = crossings(wave, "out_cm", setup.vdd - threshold, -1);
-    auto end = std::upper_bound(falls.begin(), falls.end(), edges[1]);
-    if (end == falls.end() || *end > edges[1] + ui)
-        throw std::runtime_error("slicer noise deck: the outputs did not fall by a threshold within a UI");
-    double window = *end - edges[1];
-
+    double window = integration_window(read_wrdata(stem + "_window.dat"), setup.vdd, threshold, ui);
     double sigma = window_noise(read_noise_spectrum(stem + "_spectrum.dat"), window);
     std::fprintf(stderr, "block runs: slicer input noise %.2f mV rms over a %.1f ps window (latch pfet threshold "
                  "%.3f V)\n", sigma * 1e3, window * 1e12, threshold);

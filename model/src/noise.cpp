@@ -1,5 +1,6 @@
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <fstream>
@@ -119,6 +120,18 @@ double window_noise(const NoiseSpectrum& spectrum, double window) {
         }
     }
     return std::sqrt(integral);
+}
+
+double integration_window(const Waveform& wave, double vdd, double threshold, double limit) {
+    auto edges = crossings(wave, "ck_e", vdd / 2, +1);
+    if (edges.size() < 2)
+        throw std::runtime_error("integration window: fewer than two ck_e edges");
+    auto falls = crossings(wave, "out_cm", vdd - threshold, -1);
+    auto end = std::upper_bound(falls.begin(), falls.end(), edges[1]);
+    if (end == falls.end() || *end > edges[1] + limit)
+        throw std::runtime_error("integration window: the latch outputs did not fall by a threshold within " +
+                                 std::to_string(limit * 1e12) + " ps of the clock edge");
+    return *end - edges[1];
 }
 
 double slicer_sigma(const BlockParams& params, Link link, int boost) {

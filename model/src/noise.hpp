@@ -5,6 +5,7 @@
 
 #include "block_runs.hpp"
 #include "link_model.hpp"
+#include "waveform.hpp"
 
 namespace pohdri {
 
@@ -34,6 +35,12 @@ NoiseSpectrum read_noise_spectrum(const std::string& path);
 // of density^2 * sinc^2(f window) over the grid, where sinc(x) = sin(pi x) / (pi x), rooted. For a
 // white density S on a grid that reaches far above 1 / window this is S / sqrt(2 window).
 double window_noise(const NoiseSpectrum& spectrum, double window);
+
+// A StrongARM's integration window in a clocked run: from the second rising crossing of ck_e at
+// vdd/2 (the first follows no full precharge) to the first later fall of out_cm, the mean of its
+// latch outputs, through vdd - threshold. Throws on fewer than two edges and on a fall that does
+// not come within limit of the edge.
+double integration_window(const Waveform& wave, double vdd, double threshold, double limit);
 
 // Noise of one slicer at a CTLE code: the link's front-end noise at that code with the slicer's
 // own, root-sum-square. Throws when the link has no front-end figure for the code.

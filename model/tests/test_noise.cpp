@@ -1,9 +1,11 @@
 // Unit tests of the noise referral and the slicer's window noise
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "block_params.hpp"
 #include "block_runs.hpp"
@@ -127,6 +129,43 @@ void test_window() {
     check::throws([&] { window_noise(white, 0); }, "a window of zero");
 }
 
+// A clock that rises at 0.5, 1.75 and 3 ns over 60 ps, and latch outputs that fall from vdd at
+// 2 V/ns from fall_start after each edge
+Waveform clocked_run(double fall_start, bool falls) {
+    Waveform wave;
+    std::vector<double>& ck = wave.columns["ck_e"];
+    std::vector<double>& out = wave.columns["out_cm"];
+    for (int i = 0; i <= 4000; ++i) {
+        double t = i * 1e-12;
+        wave.time.push_back(t);
+        double clock = 0, output = 1.8;
+        for (double edge : {0.5e-9, 1.75e-9, 3.0e-9}) {
+            if (t >= edge - 30e-12 && t < edge + 0.6e-9)
+                clock = std::min(1.8, 1.8 * (t - edge + 30e-12) / 60e-12);
+            if (falls && t > edge + fall_start && t < edge + 0.6e-9)
+                output = std::max(0.6, 1.8 - 2e9 * (t - edge - fall_start));
+        }
+        ck.push_back(clock);
+        out.push_back(output);
+    }
+    return wave;
+}
+
+void test_integration_window() {
+    // A fall of 0.7 V at 2 V/ns takes 350 ps from its start
+    check::near(integration_window(clocked_run(20e-12, true), 1.8, 0.7, 625e-12), 370e-12, 0.5e-12,
+                "window from the second edge to the fall through vdd less the threshold");
+    check::near(integration_window(clocked_run(20e-12, true), 1.8, 0.35, 625e-12), 195e-12, 0.5e-12,
+                "half the threshold, half the fall");
+    check::throws([] { integration_window(clocked_run(20e-12, false), 1.8, 0.7, 625e-12); },
+                  "outputs that never fall");
+    check::throws([] { integration_window(clocked_run(400e-12, true), 1.8, 0.7, 625e-12); },
+                  "a fall later than the limit");
+    Waveform quiet = clocked_run(20e-12, true);
+    quiet.columns["ck_e"].assign(quiet.time.size(), 0.0);
+    check::throws([&] { integration_window(quiet, 1.8, 0.7, 625e-12); }, "a clock that never rises");
+}
+
 void test_total() {
     BlockParams p = synthetic::params();
     p.cable.noise.fill(3e-3);
@@ -209,6 +248,7 @@ int main() {
     test_single_pole();
     test_refused_transfer();
     test_window();
+    test_integration_window();
     test_total();
     test_params_file();
     return check::finish("test_noise");
