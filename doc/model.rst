@@ -472,9 +472,9 @@ How the code maps to the equations
        (``block_runs.hpp``)
    * - taps with settled shares
      - ``Taps::subtracted``
-   * - σ_fe(c), σ_sl and σ_c
-     - ``referred_noise``, ``window_noise`` and ``slicer_sigma``
-       (``noise.hpp``)
+   * - σ_fe(c), T_int, σ_sl and σ_c
+     - ``referred_noise``, ``integration_window``, ``window_noise`` and
+       ``slicer_sigma`` (``noise.hpp``)
    * - trip points, noise, overdrive
      - ``LinkModel::State::sample``
    * - stage B lines, registers
@@ -511,8 +511,9 @@ from them.
 The unit tests (``test_params``, ``test_model``, ``test_stat_eye``,
 ``test_eye``, ``test_noise`` and ``test_training``) use synthetic pulses with
 known cursors. ``test_noise`` checks the referral on known transfers (a flat
-gain and a single pole against the closed forms above, to 0.1 %) and the
-window on a white density, and refuses missing, empty and garbled tables.
+gain and a single pole against the closed forms above, to 0.1 %), the window
+on a white density and the integration window on a synthetic clocked run, and
+refuses missing, empty and garbled tables.
 On those pulses the Verilated logic locks on the cable at CTLE code 0 within a
 thousand words, with each tap within a code or two of its cursor (80, 35 and
 15 mV on steps of 4, 3 and 2 mV), and the statistical eye of the trained codes
