@@ -94,27 +94,24 @@ double window_noise(const NoiseSpectrum& spectrum, double window) {
     const auto& f = spectrum.frequency;
     if (!(window > 0) || f.size() < 2 || f.size() != spectrum.density.size())
         throw std::invalid_argument("window_noise: needs a positive window and two points or more");
-    auto weighted = [&](std::size_t i) {
-        double x = pi * f[i] * window;
+    auto weighted = [&](double frequency, double density) {
+        double x = pi * frequency * window;
         double sinc = x == 0 ? 1.0 : std::sin(x) / x;
-        return spectrum.density[i] * spectrum.density[i] * sinc * sinc;
+        return density * density * sinc * sinc;
     };
 
     // The log grid of a .noise run is coarse against the sinc's nulls, so each interval is split
     // into 16 with the density interpolated linearly
+    const int parts = 16;
     double integral = 0;
     for (std::size_t i = 1; i < f.size(); ++i) {
         if (!(f[i] > f[i - 1]) || !(f[i - 1] >= 0))
             throw std::invalid_argument("window_noise: the frequencies do not rise");
-        const int parts = 16;
-        double previous = weighted(i - 1);
+        double previous = weighted(f[i - 1], spectrum.density[i - 1]);
         for (int k = 1; k <= parts; ++k) {
             double share = static_cast<double>(k) / parts;
-            double frequency = f[i - 1] + share * (f[i] - f[i - 1]);
-            double density = spectrum.density[i - 1] + share * (spectrum.density[i] - spectrum.density[i - 1]);
-            double x = pi * frequency * window;
-            double sinc = x == 0 ? 1.0 : std::sin(x) / x;
-            double value = density * density * sinc * sinc;
+            double value = weighted(f[i - 1] + share * (f[i] - f[i - 1]),
+                                    spectrum.density[i - 1] + share * (spectrum.density[i] - spectrum.density[i - 1]));
             integral += 0.5 * (previous + value) * (f[i] - f[i - 1]) / parts;
             previous = value;
         }
