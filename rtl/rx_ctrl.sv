@@ -84,7 +84,7 @@ module rx_ctrl
   );
 
   // Registers
-  logic        start, short_request, prbs31, prbs_clear;
+  logic        start, short_request, prbs31, prbs_clear, prbs_sync_lost;
   logic [7:0]  margin_floor;
   logic [15:0] cal_limit, adapt_limit, margin_limit;
   logic [7:0]  lms_step, settle_window, dwell, cal_words;
@@ -144,6 +144,7 @@ module rx_ctrl
     .active_short_i    (active_short),
     .margin_i          (margin),
     .prbs_errors_i     (prbs_errors),
+    .prbs_sync_lost_i  (prbs_sync_lost),
     .words_i           (words),
     .reject_i          (reject),
     .live_boost_i      (boost),
@@ -268,7 +269,8 @@ module rx_ctrl
     .prbs31_i     (prbs31),
     .count_i      (locked),
     .clear_i      (prbs_clear),
-    .errors_o     (prbs_errors)
+    .errors_o     (prbs_errors),
+    .sync_lost_o  (prbs_sync_lost)
   );
 
   // Analog codes

@@ -44,6 +44,7 @@ module rx_regs
   input  logic              active_short_i,
   input  logic signed [9:0] margin_i,
   input  logic [15:0]       prbs_errors_i,
+  input  logic              prbs_sync_lost_i,
   input  logic [15:0]       words_i,
   input  logic [15:0]       reject_i,
   input  logic [2:0]        live_boost_i,
@@ -178,7 +179,7 @@ module rx_regs
   always_comb begin
     unique case (addr_i)
       AddrCtrl:        read_value = {9'd0, ctrl_q, 1'b0};
-      AddrStatus:      read_value = {2'd0, active_short_i, code_i, state_i == StFail,
+      AddrStatus:      read_value = {1'b0, prbs_sync_lost_i, active_short_i, code_i, state_i == StFail,
                                      state_i == StLock, cause_i, state_i};
       AddrMargin:      read_value = 16'(margin_i);
       AddrFloor:       read_value = {8'd0, floor_q};

@@ -44,6 +44,7 @@ module rx_units_tb;
   logic [15:0] check_word = '0;
   logic        check_valid = 1'b0, prbs31 = 1'b0, count = 1'b0, clear = 1'b0;
   logic [15:0] errors;
+  logic        sync_lost;
 
   rx_prbs_check u_check (
     .clk_i        (clk),
@@ -53,18 +54,68 @@ module rx_units_tb;
     .prbs31_i     (prbs31),
     .count_i      (count),
     .clear_i      (clear),
-    .errors_o     (errors)
+    .errors_o     (errors),
+    .sync_lost_o  (sync_lost)
   );
 
+  // Sources of checker words
+  localparam int FromPrbs7  = 0;
+  localparam int FromPrbs31 = 1;
+  localparam int FromWindow = 2;
+  localparam int StuckLow   = 3;
+  localparam int StuckHigh  = 4;
+
+  // True pattern around a chosen state, so that the rare long runs of PRBS31 are in reach. The
+  // state's bit 0 is placed at bit WindowState, and the recurrence fills both directions.
+  localparam int WindowBits  = 4096;
+  localparam int WindowState = 2048;
+  logic window_bits [WindowBits];
+
+  task automatic make_window(int order, logic [30:0] state);
+    int tap;
+    tap = (order == 31) ? 28 : 6;
+    for (int i = 0; i < order; i++) window_bits[WindowState + i] = state[i];
+    for (int n = WindowState + order; n < WindowBits; n++)
+      window_bits[n] = window_bits[n - order] ^ window_bits[n - tap];
+    for (int n = WindowState - 1; n >= 0; n--)
+      window_bits[n] = window_bits[n + order] ^ window_bits[n + order - tap];
+  endtask
+
+  // Longest runs of zeros and ones among the bits fed since reset_runs
+  int run_length = 0;
+  logic run_value = 1'b0;
+  int longest_run [2];
+
+  task automatic reset_runs();
+    run_length = 0;
+    longest_run[0] = 0;
+    longest_run[1] = 0;
+  endtask
+
   // Words of a stream from bit first, with the bits at offsets flips inverted
-  task automatic feed(bit use31, int first, int words, int flips[$]);
+  task automatic feed(int source, int first, int words, int flips[$]);
     logic [15:0] value;
     int          n;
     for (int w = 0; w < words; w++) begin
       for (int i = 0; i < 16; i++) begin
         n = first + 16 * w + i;
-        value[i] = use31 ? prbs31_bits[n] : prbs7_bits[n];
+        case (source)
+          FromPrbs7:  value[i] = prbs7_bits[n];
+          FromPrbs31: value[i] = prbs31_bits[n];
+          FromWindow: value[i] = window_bits[n];
+          StuckLow:   value[i] = 1'b0;
+          default:    value[i] = 1'b1;
+        endcase
         foreach (flips[f]) if (flips[f] == 16 * w + i) value[i] = ~value[i];
+
+        if (run_length > 0 && value[i] == run_value) begin
+          run_length++;
+        end else begin
+          run_value  = value[i];
+          run_length = 1;
+        end
+        if (run_value && run_length > longest_run[1]) longest_run[1] = run_length;
+        if (!run_value && run_length > longest_run[0]) longest_run[0] = run_length;
       end
       @(negedge clk);
       check_word  = value;
@@ -129,6 +180,77 @@ module rx_units_tb;
     expect_equal("count saturates", errors, 16'hFFFF);
     feed(1, 0, 4, none);
     expect_equal("count stays saturated", errors, 16'hFFFF);
+
+    run_tests();
+  endtask
+
+  // 64 words of a pattern around a state, after four words of lead-in and a clear, with the bit
+  // just after the state inverted when asked
+  task automatic true_window(int order, logic [30:0] state, bit invert_next);
+    int none[$];
+    none = {};
+    make_window(order, state);
+    if (invert_next) window_bits[WindowState + order] = ~window_bits[WindowState + order];
+    feed(FromWindow, WindowState - 576, 4, none);
+    clear_count();
+    reset_runs();
+    feed(FromWindow, WindowState - 512, 64, none);
+  endtask
+
+  // Stuck and true streams against the run limits (8 equal bits for PRBS7, 32 for PRBS31)
+  task automatic run_tests();
+    int none[$];
+    int order;
+    string name;
+    none = {};
+
+    for (int use31 = 0; use31 < 2; use31++) begin
+      prbs31 = use31[0];
+      order  = use31 ? 31 : 7;
+      name   = use31 ? "PRBS31" : "PRBS7";
+
+      // Stuck streams, too short to saturate the count by mismatches alone
+      for (int source = StuckLow; source <= StuckHigh; source++) begin
+        feed(use31 ? FromPrbs31 : FromPrbs7, 0, 4, none);
+        clear_count();
+        expect_equal($sformatf("%s clear drops sync_lost", name), sync_lost, 0);
+        feed(source, 0, 8, none);
+        expect_equal($sformatf("%s stuck at %0d sets sync_lost", name, source - StuckLow), sync_lost, 1);
+        expect_equal($sformatf("%s stuck at %0d saturates the count", name, source - StuckLow), errors,
+                     16'hFFFF);
+      end
+
+      // Nothing is set outside LOCK
+      count = 1'b0;
+      feed(use31 ? FromPrbs31 : FromPrbs7, 0, 4, none);
+      clear_count();
+      feed(StuckLow, 0, 8, none);
+      expect_equal($sformatf("%s stuck while count is low leaves sync_lost", name), sync_lost, 0);
+      count = 1'b1;
+
+      // True pattern through its longest run of ones, then through its longest run of zeros
+      true_window(order, '1, 1'b0);
+      expect_equal($sformatf("%s longest run of ones fed", name), longest_run[1], order);
+      expect_equal($sformatf("%s true pattern with its longest ones leaves sync_lost", name), sync_lost, 0);
+      expect_equal($sformatf("%s true pattern with its longest ones counts nothing", name), errors, 0);
+      true_window(order, 31'd1, 1'b0);
+      expect_equal($sformatf("%s longest run of zeros fed", name), longest_run[0], order - 1);
+      expect_equal($sformatf("%s true pattern with its longest zeros leaves sync_lost", name), sync_lost, 0);
+      expect_equal($sformatf("%s true pattern with its longest zeros counts nothing", name), errors, 0);
+
+      // The zero after the longest run of ones inverted, which gives a run of exactly the limit
+      true_window(order, '1, 1'b1);
+      expect_equal($sformatf("%s longest run fed with one bit inverted", name), longest_run[1], order + 1);
+      expect_equal($sformatf("%s run of the limit sets sync_lost", name), sync_lost, 1);
+      expect_equal($sformatf("%s run of the limit saturates the count", name), errors, 16'hFFFF);
+      feed(FromWindow, WindowState - 512, 4, none);
+      expect_equal($sformatf("%s sync_lost is sticky", name), sync_lost, 1);
+    end
+
+    prbs31 = 1'b0;
+    clear_count();
+    expect_equal("clear drops sync_lost", sync_lost, 0);
+    expect_equal("clear empties the count", errors, 0);
   endtask
 
   // Word path of rx_ctrl: stage B lines from the PRBS7 stream, error lines its inverse
