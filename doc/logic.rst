@@ -29,7 +29,7 @@ bit slip, leave on ``word`` and go to the PRBS checker.
    * - ``rx_margin``
      - Inner-edge scan of the upper and lower eyes
    * - ``rx_prbs_check``
-     - Self-synchronising PRBS7 and PRBS31 checker
+     - Self-synchronising PRBS7 and PRBS31 checker with a loss-of-sync flag
    * - ``rx_regs``
      - Register file
    * - ``rx_pkg``
@@ -180,7 +180,7 @@ Every path runs from ``ck100`` to ``ck100``. The falling-edge capture in
 5 ns. We keep one adder a cycle on the paths that could grow long: the LMS
 decides its steps in one cycle and applies them in the next, calibration
 decides a cycle after its last count, the PRBS checker adds a word's
-mismatches a cycle after counting them, and the margin subtracts the floor a
+mismatches and acts on a long run a cycle after finding them, and the margin subtracts the floor a
 cycle after it picks the smallest edge. The sequencer compares its word count
 with the limit a cycle ahead, and it starts the other modules with registered
 pulses, so it ignores their reports for the first four words of a state.
@@ -356,7 +356,24 @@ The checker predicts each bit of ``word`` from the bits 6 and 7 before it
 seed and is in step after two words. It counts mismatches while the sequencer
 is in LOCK, and the count holds at 0xFFFF. One line error gives three
 mismatches, at the bit itself and at the two later bits whose prediction it
-feeds. A write to ``PRBSERR`` clears the count.
+feeds.
+
+A stream of all zeros satisfies both recurrences, so mismatches alone would
+show a dead stage B as a clean link. The checker therefore also looks for runs
+of identical bits. PRBS7 holds at most 7 equal bits in a row (7 ones, 6 zeros)
+and PRBS31 at most 31 (31 ones, 30 zeros), so a run of 8 equal bits in PRBS7
+or 32 in PRBS31 can't come from the pattern. Such a run, of zeros or of ones,
+sets the sticky ``STATUS.sync_lost`` and puts the count at 0xFFFF. We test
+every window of 8 or 32 bits that ends in the current word, and because the
+checker keeps the last 31 bits, windows that cross a word boundary are seen
+without a run counter. Like the count, the flag is set only in LOCK and once
+two words have filled the history. A write to ``PRBSERR`` clears the count and
+the flag together.
+
+Note that one line error can set the flag as well, when it inverts the bit
+next to the longest run of ones (after the 7 ones of PRBS7 it makes a run of
+8). A single stuck line gives no long run, because it carries one bit in
+eight, but it breaks the recurrence and shows in the count.
 
 Ports
 -----
@@ -464,6 +481,11 @@ the override registers use the sign and magnitude form of the ports.
      - [13] short
      - 0
      - mode of the current run
+   * -
+     -
+     - [14] sync_lost
+     - 0
+     - the PRBS checker saw a run longer than its pattern allows in LOCK (sticky until ``PRBSERR`` is written)
    * - 0x02
      - MARGIN
      - [15:0]
@@ -478,7 +500,7 @@ the override registers use the sign and magnitude form of the ports.
      - PRBSERR
      - [15:0]
      - 0
-     - checker mismatches in LOCK, saturating (a write clears it)
+     - checker mismatches in LOCK, saturating, 0xFFFF after a loss of sync (a write clears it and ``STATUS.sync_lost``)
    * - 0x05
      - WORDS
      - [15:0]
@@ -593,6 +615,17 @@ Icarus unit tests with known answers: the PRBS checker counts 15 for 5 line
 errors in PRBS7 and 6 for 2 in PRBS31, many for the wrong polynomial, and holds
 at 0xFFFF, and ``word`` moves by exactly ``slip`` bits of the stream.
 
+The run test has its own unit cases for each polynomial. Eight words stuck at
+0, and eight stuck at 1, must set ``sync_lost`` and the count to 0xFFFF, where
+mismatches alone would give 0 and 128. A stuck stream while the count is off
+must leave the flag clear. The true pattern through its longest run of ones,
+and through its longest run of zeros, must set nothing and count nothing, and
+the testbench measures those runs as it feeds them (7 and 6, 31 and 30). The
+same stretch with the bit after the longest run of ones inverted holds a run
+of exactly 8 or 32, which must set the flag and keep it set. PRBS31 reaches its
+longest runs only once in 2^31 - 1 bits, so the testbench builds a stretch of
+the true pattern around a chosen state by running the recurrence both ways.
+
 ``make logic`` (or ``sh tb/logic.sh FILE``) runs the bench, the unit tests and
 the reset test on a parameter file (``tests/cases/tt.params`` unless given) and
 prints ``failures``, ``cases`` and ``reset_unknowns``. A missing or unreadable
@@ -610,10 +643,13 @@ cases:
      - Expected
    * - ``cable_lock``
      - LOCK, taps and dLev within 3 and 4 codes of the kept code's cursors, every
-       slicer trimmed within 1.5 trim steps (at least 3 mV), no bit or PRBS errors in 4,000
-       words after LOCK
+       slicer trimmed within 1.5 trim steps (at least 3 mV), no bit or PRBS errors and
+       no ``sync_lost`` in 4,000 words after LOCK. Then every stage B data line is held
+       low for 16 words: ``sync_lost`` is set and ``PRBSERR`` reads 0xFFFF, and once the
+       lines carry data again a ``PRBSERR`` write clears both, and they stay clear
+       for 64 words
    * - ``board_short_lock``
-     - the same on the board hop in short mode, taps 2 and 3 at 0
+     - the same on the board hop in short mode without the held lines, taps 2 and 3 at 0
    * - ``trim_beyond_range``
      - an offset of 2.5 times the trim range on DO ends in FAIL, trim saturated
    * - ``s3_restart_from_fail``

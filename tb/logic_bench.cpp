@@ -56,6 +56,7 @@ struct Status {
     bool fail = false;
     int code = 0;
     bool short_mode = false;
+    bool sync_lost = false;
 };
 
 Status decode(std::uint16_t value) {
@@ -66,6 +67,7 @@ Status decode(std::uint16_t value) {
     status.fail = (value >> 9) & 1;
     status.code = (value >> 10) & 7;
     status.short_mode = (value >> 13) & 1;
+    status.sync_lost = (value >> 14) & 1;
     return status;
 }
 
@@ -106,12 +108,42 @@ Impairments bench_impairments() {
     return impairments;
 }
 
+// Stage B lines on their way to rx_ctrl, with every data line held low on request (a dead stage B)
+class StageBGate : public Logic {
+public:
+    explicit StageBGate(LogicPort& port) : port_(port) {}
+
+    void hold_data_low(bool held) { held_ = held; }
+
+    void set_reset(bool asserted) override { port_.set_reset(asserted); }
+    void set_bus(int address, std::uint16_t wdata, bool write, bool read) override {
+        port_.set_bus(address, wdata, write, read);
+    }
+    void edge(const StageBLines& lines) override {
+        StageBLines passed = lines;
+        if (held_) {
+            passed.data_even = 0;
+            passed.data_odd = 0;
+        }
+        port_.edge(passed);
+    }
+
+    std::uint16_t rdata() const override { return port_.rdata(); }
+    std::uint16_t word() const override { return port_.word(); }
+    bool word_valid() const override { return port_.word_valid(); }
+    LaneCodes codes() const override { return port_.codes(); }
+
+private:
+    LogicPort& port_;
+    bool held_ = false;
+};
+
 // One Verilated rx_ctrl closing the loops of one link model
 class Rig {
 public:
     Rig(const BlockParams& params, Link link, double delay)
         : model_(params, link, delay, bench_impairments()) {
-        model_.attach(port_);
+        model_.attach(gate_);
     }
 
     void reset(long hold_words, long after_words) {
@@ -142,9 +174,11 @@ public:
 
     LinkModel& model() { return model_; }
     LogicPort& port() { return port_; }
+    StageBGate& gate() { return gate_; }
 
 private:
     LogicPort port_;
+    StageBGate gate_{port_};
     LinkModel model_;
 };
 
@@ -240,7 +274,9 @@ void check_lock(Case& c, Rig& rig, const Finish& f, bool short_mode) {
     unsigned prbs_errors = rig.read(reg::prbs_errors);
     c.check(errors == 0, "no bit errors in " + text(check_words) + " words after LOCK, model counts " + text(errors));
     c.check(prbs_errors == 0, "PRBS checker counts nothing after LOCK, read " + text(prbs_errors));
-    c.check(decode(rig.read(reg::status)).lock, "still LOCK after the error count");
+    Status after = decode(rig.read(reg::status));
+    c.check(after.lock, "still LOCK after the error count");
+    c.check(!after.sync_lost, "PRBS checker keeps sync on the pattern");
 }
 
 // Nearest code of a table to a level
@@ -353,6 +389,21 @@ struct Bench {
         have_reference = true;
         check_trained(c, tt, Link::cable, delay, f.codes);
         check_lock(c, rig, f, false);
+
+        // Dead stage B in LOCK, then alive again and the status cleared
+        rig.gate().hold_data_low(true);
+        rig.model().run_words(16);
+        Status dead = rig.status();
+        unsigned dead_errors = rig.read(reg::prbs_errors);
+        c.check(dead.lock && dead.sync_lost, "data lines held low in LOCK set STATUS.sync_lost");
+        c.check(dead_errors == 0xFFFF, "data lines held low in LOCK saturate PRBSERR, read " + hex(dead_errors));
+        rig.gate().hold_data_low(false);
+        rig.model().run_words(4);
+        rig.write(reg::prbs_errors, 0);
+        rig.model().run_words(64);
+        unsigned alive_errors = rig.read(reg::prbs_errors);
+        c.check(!rig.status().sync_lost, "a PRBSERR write clears STATUS.sync_lost once the lines carry data");
+        c.check(alive_errors == 0, "no PRBS errors after the lines carry data again, read " + text(alive_errors));
     }
 
     void board_short_lock(Case& c) {
