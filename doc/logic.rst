@@ -266,7 +266,7 @@ and 0.05 ns of hold uncertainty. Every cell and net delay is derated by 5 %
 
 Inputs are driven by a ``buf_2`` and outputs carry 20 fF, both estimates.
 The reset synchroniser's output is an ordinary register path, so recovery
-and removal are checked at all 946 registers, and the ``rst_n`` budget gives
+and removal are checked at all 948 registers, and the ``rst_n`` budget gives
 the synchroniser's own two registers a real check as well.
 
 Timing at each corner
@@ -297,8 +297,8 @@ missing.
 Results
 ~~~~~~~
 
-Run of bench ``flow`` through ``signoff sim`` at tt, on the routed layout
-with the flow's own RC extraction. Every row is met.
+Run of bench ``flow`` through ``signoff sim`` at tt on the RTL of commit 5c3623b, on the
+routed layout with the flow's own RC extraction. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -307,17 +307,17 @@ with the flow's own RC extraction. Every row is met.
      - Slow (``ss_100C_1v60``)
      - Fast (``ff_n40C_1v95``)
    * - setup slack
-     - 0.515 ns
-     - 1.523 ns
+     - 0.334 ns
+     - 1.531 ns
    * - hold slack
-     - 0.408 ns
-     - 0.135 ns
+     - 0.387 ns
+     - 0.143 ns
    * - recovery slack
-     - 1.465 ns
-     - 0.708 ns
+     - 1.478 ns
+     - 0.715 ns
    * - removal slack
-     - 0.313 ns
-     - 0.118 ns
+     - 0.314 ns
+     - 0.122 ns
 
 .. list-table::
    :header-rows: 1
@@ -328,25 +328,27 @@ with the flow's own RC extraction. Every row is met.
      - 0
    * - antenna violations on the final database
      - 0
-   * - cells (without fill and tap cells, 99 antenna diodes included)
-     - 7,101
+   * - cells (without fill and tap cells, 167 antenna diodes included)
+     - 7,496
    * - cell area
-     - 65,398 um²
+     - 68,109 um²
    * - core area
-     - 147,663 um²
+     - 154,048 um²
    * - flow wall time (``flow_seconds``)
-     - 1,813 s
+     - 1,746 s
 
-At the slow corner setup binds on ``addr`` to ``rdata`` (0.515 ns). At the
-fast corner hold binds on the gearbox registers behind ``rx_deser``
-(0.135 ns), removal on the synchroniser's output to the ``rx_deser``
-registers (0.118 ns), and recovery on ``rst_n`` at the synchroniser itself
-(0.708 ns). The flow's own multi-corner report gave the same setup slack and
-a worst hold slack of 0.108 ns, 10 ps below the single-corner figures.
+At the slow corner setup binds on ``addr`` to ``rdata`` (``addr[1]`` to
+``rdata[1]`` in the flow's own report, 0.334 ns). At the fast corner hold
+binds on the gearbox registers behind ``rx_deser`` (0.143 ns), removal on the
+synchroniser's output to the ``rx_deser`` registers (0.122 ns), and recovery
+on ``rst_n`` at the synchroniser itself (0.715 ns). The flow's own
+multi-corner report gave the same setup slack and 0.11 ns on its worst
+min-delay check, the removal path above, about 10 ps below the single-corner
+figure.
 
-The whole bench took 30.5 minutes of wall time and 55 minutes of CPU on a
-shared 8-core machine, 21 minutes of it in detailed routing (two rounds,
-the second after the flow's own antenna repair had added two diodes).
+The flow took 29 minutes of wall time on a shared 8-core machine, and its
+stage logs add up to 2,551 s of CPU, 1,650 s of it in detailed routing (two
+rounds, the second after the flow's own antenna repair).
 
 PRBS checker
 ------------
