@@ -615,7 +615,8 @@ reads every register. It prints ``reset_unknowns``, the number of the 18 output
 ports that ever held an X or Z at one of its checks. ``make logic_units`` runs
 Icarus unit tests with known answers: the PRBS checker counts 15 for 5 line
 errors in PRBS7 and 6 for 2 in PRBS31, many for the wrong polynomial, and holds
-at 0xFFFF, and ``word`` moves by exactly ``slip`` bits of the stream.
+at 0xFFFF on mismatches alone (PRBS7 checked as PRBS31, with no loss of sync),
+and ``word`` moves by exactly ``slip`` bits of the stream.
 
 The run test has its own unit cases for each polynomial. Eight words stuck at
 0, and eight stuck at 1, must set ``sync_lost`` and the count to 0xFFFF, where
@@ -624,9 +625,10 @@ must leave the flag clear. The true pattern through its longest run of ones,
 and through its longest run of zeros, must set nothing and count nothing, and
 the testbench measures those runs as it feeds them (7 and 6, 31 and 30). The
 same stretch with the bit after the longest run of ones inverted holds a run
-of exactly 8 or 32, which must set the flag and keep it set. PRBS31 reaches its
-longest runs only once in 2^31 - 1 bits, so the testbench builds a stretch of
-the true pattern around a chosen state by running the recurrence both ways.
+of exactly 8 or 32, which must set the flag and keep it set. Each of these
+runs starts 12 bits into a word, so it crosses a word boundary. PRBS31 reaches
+its longest runs only once in 2^31 - 1 bits, so the testbench builds a stretch
+of the true pattern around a chosen state by running the recurrence both ways.
 
 ``make logic`` (or ``sh tb/logic.sh FILE``) runs the bench, the unit tests and
 the reset test on a parameter file (``tests/cases/tt.params`` unless given) and

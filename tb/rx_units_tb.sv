@@ -145,22 +145,22 @@ module rx_units_tb;
     count = 1'b1;
 
     // Each stream runs for a few words before the count is cleared, so the history holds it
-    feed(0, 0, 64, none);
+    feed(FromPrbs7, 0, 64, none);
     expect_equal("PRBS7 without errors", errors, 0);
 
     clear_count();
-    feed(0, 64 * 16, 64, five);
+    feed(FromPrbs7, 64 * 16, 64, five);
     expect_equal("PRBS7 with 5 line errors, three mismatches each", errors, 15);
 
     prbs31 = 1'b1;
-    feed(1, 0, 4, none);
+    feed(FromPrbs31, 0, 4, none);
     clear_count();
-    feed(1, 4 * 16, 128, two);
+    feed(FromPrbs31, 4 * 16, 128, two);
     expect_equal("PRBS31 with 2 line errors", errors, 6);
 
-    feed(0, 0, 4, none);
+    feed(FromPrbs7, 0, 4, none);
     clear_count();
-    feed(0, 4 * 16, 64, none);
+    feed(FromPrbs7, 4 * 16, 64, none);
     checks++;
     if (errors < 100) begin
       failures++;
@@ -168,33 +168,37 @@ module rx_units_tb;
     end
 
     prbs31 = 1'b0;
-    feed(0, 0, 4, none);
+    feed(FromPrbs7, 0, 4, none);
     clear_count();
     count = 1'b0;
-    feed(0, 4 * 16, 16, five);
+    feed(FromPrbs7, 4 * 16, 16, five);
     expect_equal("nothing counted while count is low", errors, 0);
 
-    // PRBS31 words checked as PRBS7 hold the count at its top
-    count = 1'b1;
-    for (int round = 0; round < 6; round++) feed(1, 0, 2000, none);
+    // PRBS7 words checked as PRBS31 hold the count at its top, by mismatches alone
+    prbs31 = 1'b1;
+    count  = 1'b1;
+    for (int round = 0; round < 6; round++) feed(FromPrbs7, 0, 2000, none);
     expect_equal("count saturates", errors, 16'hFFFF);
-    feed(1, 0, 4, none);
+    expect_equal("count saturates with no loss of sync", sync_lost, 0);
+    feed(FromPrbs7, 0, 4, none);
     expect_equal("count stays saturated", errors, 16'hFFFF);
+    prbs31 = 1'b0;
 
     run_tests();
   endtask
 
   // 64 words of a pattern around a state, after four words of lead-in and a clear, with the bit
-  // just after the state inverted when asked
+  // just after the state inverted when asked. The state starts 12 bits into a word, so that its
+  // runs cross word boundaries.
   task automatic true_window(int order, logic [30:0] state, bit invert_next);
     int none[$];
     none = {};
     make_window(order, state);
     if (invert_next) window_bits[WindowState + order] = ~window_bits[WindowState + order];
-    feed(FromWindow, WindowState - 576, 4, none);
+    feed(FromWindow, WindowState - 588, 4, none);
     clear_count();
     reset_runs();
-    feed(FromWindow, WindowState - 512, 64, none);
+    feed(FromWindow, WindowState - 524, 64, none);
   endtask
 
   // Stuck and true streams against the run limits (8 equal bits for PRBS7, 32 for PRBS31)
