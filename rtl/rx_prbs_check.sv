@@ -1,11 +1,11 @@
 // Self-synchronising PRBS7 and PRBS31 checker on the output word
 //
-// Every received bit is predicted from the received bits 6 and 7 (PRBS7, x^7+x^6+1) or 28 and 31
-// (PRBS31, x^31+x^28+1) before it, so the checker needs no seed and locks after one word. One
-// line error gives three mismatches (at the bit and where it feeds the two later predictions),
-// and the count holds at its top value. A stream stuck at zero satisfies both recurrences, so a
-// run of identical bits that the pattern can't hold (8 for PRBS7, 32 for PRBS31) sets the sticky
-// sync_lost_o and drives the count to its top value.
+// Every received bit is predicted from the received bits 6 and 7 (PRBS7, x^7+x^6+1) or 28 and
+// 31 (PRBS31, x^31+x^28+1) before it, so the checker needs no seed and is in step after two
+// words. One line error gives three mismatches (at the bit and where it feeds the two later
+// predictions), and the count holds at its top value. A stream stuck at zero satisfies both
+// recurrences, so a run of identical bits that the pattern can't hold (8 for PRBS7, 32 for
+// PRBS31) sets the sticky sync_lost_o and drives the count to its top value.
 
 module rx_prbs_check (
   input  logic        clk_i,
