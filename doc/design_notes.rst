@@ -1805,3 +1805,185 @@ model tracks the lane more closely. The model bench at every corner, the
 offset chain, ``make cases`` and a whole CI run with both changes have not
 been run yet, so neither change is in ``rx_ctle``.
 
+Input noise charged to the CTLE boost
+-------------------------------------
+
+The model used to add 2 mV rms at each slicer input whatever the CTLE code,
+while the specification's 2 mV is input noise. Through a front end with a gain
+near 1.7 the summer output sees more, and a boosted code lifts the noise with
+the signal, which the model never charged.
+
+We now apply the 2 mV at the pads as a white density up to the bit rate
+(2.5e-15 V²/Hz up to 1.6 GHz) and carry it to the summer output through the
+ratio of the summer output to the pad voltage that the pulse decks' ac runs
+now also write, at every code and in each link's own mode. Each slicer adds
+its own noise from a .noise run of the slicer at the start of evaluation,
+integrated over its integration window (link model document, "Noise at the
+slicers").
+
+.. list-table:: Model bench (signoff sim signoff/rx.toml model) before, on commit e53ede4, and after, on commit ec5a746, drawn summer extracted, the other blocks schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss after
+     - ff after
+   * - Noise at the slicers, cable at its trained code (mV rms)
+     - 2
+     - 3.53
+     - 3.50
+     - 3.46
+   * - Noise at the slicers, board hop at its trained code (mV rms)
+     - 2
+     - 3.09
+     - 3.02
+     - 3.04
+   * - Slicer's own input noise (mV rms)
+     - –
+     - 0.89
+     - 1.03
+     - 0.87
+   * - Horizontal margin at 1e-12, board hop (UI)
+     - 0.847
+     - 0.844
+     - 0.839
+     - 0.841
+   * - Horizontal margin at 1e-12, cable (UI)
+     - 0
+     - 0
+     - 0
+     - 0
+
+Both links still train to CTLE code 0 at every corner run. The board hop loses
+a few thousandths of a UI, against 0.841 and 0.845 UI at ss and ff with the
+fixed 2 mV in the CI run of fb53e20. The cable's eye at 1e-12 stays closed by the
+cursors beyond tap 3, with its best rate at tt moving from 2.61e-5 to 2.73e-5.
+The figures of the CTLE shelf in "Cable eye at 1e-12: three attempts" were
+taken with the fixed 2 mV and must be taken again with the referred noise.
+
+Dead lane read as a clean link
+------------------------------
+
+The PRBS checker predicts every bit of ``word`` from the received bits 6 and 7
+(PRBS7) or 28 and 31 (PRBS31) before it. A stream stuck at zero satisfies both
+recurrences (0 xor 0 xor 0 = 0), so a stage B that stops in LOCK read as a
+clean link. The design review saw 0 errors for 1,000 all-zero words in Icarus
+with either polynomial. A stream stuck at one breaks the recurrence at every
+bit, so only the low case was hidden.
+
+We now look for runs of identical bits as well. PRBS7 holds at most 7 equal
+bits in a row (7 ones, 6 zeros) and PRBS31 at most 31 (31 ones, 30 zeros), so
+the checker trips on 8 equal bits in PRBS7 and on 32 in PRBS31, of either
+value. A trip sets the sticky ``STATUS.sync_lost`` (bit 14) and puts
+``PRBSERR`` at 0xFFFF. Both clear with a write to ``PRBSERR``, like the count
+before, and both are set only in LOCK. The checker already keeps the last 31
+bits, so every 8-bit or 32-bit window that ends in the current word is in
+view and runs across word boundaries need no counter. The result is registered
+and applied with the word's mismatches a cycle later.
+
+Note that one line error next to the longest run of ones also trips the flag
+(one inverted bit after the 7 ones of PRBS7 gives 8). A single stuck line
+carries one bit in eight, so it gives no long run, but it breaks the
+recurrence and shows in the count.
+
+The logic bench now holds every stage B data line low for 16 words after
+``cable_lock`` has locked (model with the Verilated RTL, ``tests/cases/tt.params``,
+noise seed 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - ``sync_lost``
+     - ``PRBSERR``
+     - Bench
+   * - before (commit e53ede4)
+     - 0
+     - 0x0003
+     - 2 failures in the 15 bench cases, both in ``cable_lock``
+   * - after (commit 5f56942)
+     - 1
+     - 0xFFFF
+     - 0 failures in 16 cases, ``reset_unknowns`` 0
+
+The Icarus unit cases run, for each polynomial, 8 words stuck at 0 and 8 stuck
+at 1 (mismatches alone give 0 and 128), a stuck stream with the count off, the
+true pattern through its longest run of ones and through its longest run of
+zeros, and the same stretch with the bit after the longest ones inverted,
+which makes a run of exactly the limit. Every run starts 12 bits into a word.
+The testbench measures the runs it feeds (7 and 6, 31 and 30, then 8 and 32),
+and it builds the PRBS31 stretches around a chosen state by running the
+recurrence both ways, because the longest runs come once in 2^31 - 1 bits. The
+count's own saturation is now tested with PRBS7 checked as PRBS31, which
+reaches 0xFFFF with no loss of sync. The unit test has 52 checks and passes.
+
+To see that the cases can fail, we changed the checker in a scratch copy and
+ran the unit testbench on each change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the checker
+     - Missed checks
+   * - ``sync_lost`` never set
+     - 8
+   * - count not driven to 0xFFFF on a trip
+     - 6
+   * - adder no longer saturating
+     - 3
+   * - PRBS7 limit 7 or 9 instead of 8
+     - 6 and 3
+   * - PRBS31 limit 31 or 33 instead of 32
+     - 2 and 3
+   * - runs of ones only (PRBS7) or of zeros only (PRBS31)
+     - 2 and 5
+   * - PRBS7 windows only inside the word
+     - 3
+   * - flag not sticky, or not cleared by ``PRBSERR``
+     - 4 and 12
+   * - count and flag no longer held off outside LOCK
+     - 3
+
+The flow took the RTL of commit 5c3623b (later commits change only comments
+in ``rtl/``). Bench ``flow`` through ``signoff sim`` at tt, routed layout with
+the flow's own extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - router and antenna violations
+     - 0 and 0
+     - 0 and 0
+   * - setup slack, slow and fast
+     - 0.515 and 1.523 ns
+     - 0.334 and 1.531 ns
+   * - hold slack, slow and fast
+     - 0.408 and 0.135 ns
+     - 0.387 and 0.143 ns
+   * - recovery slack, slow and fast
+     - 1.465 and 0.708 ns
+     - 1.478 and 0.715 ns
+   * - removal slack, slow and fast
+     - 0.313 and 0.118 ns
+     - 0.314 and 0.122 ns
+   * - cells, of them antenna diodes
+     - 7,101, 99
+     - 7,496, 167
+   * - cell and core area
+     - 65,398 and 147,663 um²
+     - 68,109 and 154,048 um²
+   * - registers
+     - 946
+     - 948
+   * - flow wall time
+     - 1,813 s
+     - 1,746 s
+
+Setup at the slow corner still binds on ``addr`` to ``rdata``, now at
+``rdata[1]``, a bit that the change does not touch, so we take the 0.18 ns
+lost there to be the new placement of a larger netlist. The "before" column
+is the run recorded in "Lane logic", "Stock flow", before this change.
