@@ -124,7 +124,8 @@ model_plots: $(SETUP_STAMP) $(BUILD)/bin/rxmodel
 	python3 doc/plots/bathtub.py $(MODEL_PLOTS)/model_bathtub.csv doc/plots/bathtub.png \
 		--title "Bathtub of the trained link, model statistical eye, $$corner block runs"
 
-# Parameter file of the logic bench: the model bench's block runs at tt, written into tests/cases
+# From one model bench run at tt, written into tests/cases: the logic bench's parameter file and
+# the codes that training kept on the cable, which the offset chain reads
 CASE_RUN := $(BUILD)/signoff/rx.sim.model/spec/model/tt
 cases: $(SETUP_STAMP) all
 	-signoff sim signoff/rx.toml model --corner tt
@@ -133,6 +134,7 @@ cases: $(SETUP_STAMP) all
 	  echo "# the other blocks schematic), copied"; \
 	  echo "# unchanged from its run folder. Regenerate after any change to the circuits."; \
 	  cat $(CASE_RUN)/params.txt; } > tests/cases/tt.params
+	python3 tools/trained_codes.py $(CASE_RUN)/command.log tests/cases/tt_codes.spice --corner tt
 
 # parts with rules of their own
 include $(wildcard mk/*.mk)

@@ -1,4 +1,15 @@
-Residual offset after calibration through CTLE, summer and slicers
+Residual offset after calibration through CTLE, summer and slicers, at the trained codes
+
+* codes that training kept on the cable at tt
+.include ../tests/cases/tt_codes.spice
+
+* code bits, sign apart from the magnitude
+.func code_bit(code, k) {floor(abs(code) / pow(2, k)) - 2 * floor(abs(code) / pow(2, k + 1))}
+.func code_sign(code) {code < 0 ? 1 : 0}
+.csparam boost_code = {trained_boost}
+.csparam tap1_code = {trained_tap1e}
+.csparam tap2_code = {trained_tap2e}
+.csparam tap3_code = {trained_tap3e}
 
 * supplies and bias
 vsup vdd 0 {vdd}
@@ -11,9 +22,12 @@ xterm inp inn vcm vdd vss rx_term
 cinp inp 0 200f
 cinn inn 0 200f
 
-* CTLE at its lowest boost
+* CTLE at the trained boost
 vcal cal 0 0
-xctle inp inn cp cn vss vss vss vss cal vcm nb_ctle vdd vss rx_ctle
+vboost2 boost_2 0 {vdd * code_bit(trained_boost, 2)}
+vboost1 boost_1 0 {vdd * code_bit(trained_boost, 1)}
+vboost0 boost_0 0 {vdd * code_bit(trained_boost, 0)}
+xctle inp inn cp cn boost_2 boost_1 boost_0 vss cal vcm nb_ctle vdd vss rx_ctle
 * both summers and the wiring
 ccp cp 0 40f
 ccn cn 0 40f
@@ -22,9 +36,33 @@ ccn cn 0 40f
 vofp cp sp dc 0
 vofn sn cn dc 0
 
-* even summer, taps at code 0 and decisions static
-xsum sp sn op on vdd vss vdd vss vdd vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+* even summer at the trained tap codes
+vtap1_5 tap1_5 0 {vdd * code_sign(trained_tap1e)}
+vtap1_4 tap1_4 0 {vdd * code_bit(trained_tap1e, 4)}
+vtap1_3 tap1_3 0 {vdd * code_bit(trained_tap1e, 3)}
+vtap1_2 tap1_2 0 {vdd * code_bit(trained_tap1e, 2)}
+vtap1_1 tap1_1 0 {vdd * code_bit(trained_tap1e, 1)}
+vtap1_0 tap1_0 0 {vdd * code_bit(trained_tap1e, 0)}
+vtap2_4 tap2_4 0 {vdd * code_sign(trained_tap2e)}
+vtap2_3 tap2_3 0 {vdd * code_bit(trained_tap2e, 3)}
+vtap2_2 tap2_2 0 {vdd * code_bit(trained_tap2e, 2)}
+vtap2_1 tap2_1 0 {vdd * code_bit(trained_tap2e, 1)}
+vtap2_0 tap2_0 0 {vdd * code_bit(trained_tap2e, 0)}
+vtap3_4 tap3_4 0 {vdd * code_sign(trained_tap3e)}
+vtap3_3 tap3_3 0 {vdd * code_bit(trained_tap3e, 3)}
+vtap3_2 tap3_2 0 {vdd * code_bit(trained_tap3e, 2)}
+vtap3_1 tap3_1 0 {vdd * code_bit(trained_tap3e, 1)}
+vtap3_0 tap3_0 0 {vdd * code_bit(trained_tap3e, 0)}
+
+* static decisions, set again for each read
+vd1p d1p 0 {vdd}
+vd1n d1n 0 0
+vd2p d2p 0 {vdd}
+vd2n d2n 0 0
+vd3p d3p 0 {vdd}
+vd3n d3n 0 0
+xsum sp sn op on d1p d1n d2p d2n d3p d3n
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap3_4 tap3_3 tap3_2 tap3_1 tap3_0
 + cal vss nb_sum nb_dac vdd vss rx_summer
 cop op 0 15f
 con on 0 15f
@@ -84,6 +122,46 @@ let nbis = 0
 let reuse = 0
 let data_mid = vector(9)
 let error_q = vector(9)
+let trip = 0 * vector(4)
+let side = 0
+let sense = 0
+let level = 0
+let history = 0 * vector(3)
+let best = 1e9
+let spread = 0
+let codes_valid = 1
+
+* codes inside their ranges
+if boost_code lt 0 | boost_code gt 7 | floor(boost_code) ne boost_code
+  let codes_valid = 0
+end
+if abs(tap1_code) gt 31 | floor(tap1_code) ne tap1_code
+  let codes_valid = 0
+end
+if abs(tap2_code) gt 15 | floor(tap2_code) ne tap2_code
+  let codes_valid = 0
+end
+if abs(tap3_code) gt 15 | floor(tap3_code) ne tap3_code
+  let codes_valid = 0
+end
+if codes_valid eq 0
+  echo "offset_chain: a trained code is outside its range or not whole"
+end
+
+* decision history
+* Taps 2 and 3 take the decisions that bring the three taps' sum nearest zero, with the
+* nominal steps at tt (6.3, 7.8 and 4.3 mV a code), so both trip points stay inside the search.
+let history[0] = 1
+foreach s2 1 -1
+  foreach s3 1 -1
+    let spread = abs(6.3 * tap1_code + $s2 * 7.8 * tap2_code + $s3 * 4.3 * tap3_code)
+    if spread lt best
+      let best = spread
+      let history[1] = $s2
+      let history[2] = $s3
+    end
+  end
+end
 
 * trim search with cal asserted
 * Both slicers are searched at once for the code where the decision at zero input
@@ -150,66 +228,105 @@ if hi[0] gt 31 | hi[1] gt 31
 end
 
 * trip points at the summer input with cal released
-* Bisection on the offset source, 9 steps over +-60 mV for each slicer in turn.
-* A positive mid raises the summer input, so a one means the trip point is lower.
-* The data slicer's runs also keep the error slicer's decision. The error slicer's
-* search takes it for as long as it visits the same offsets, since a second run
-* there would be the same circuit at the same input.
+* Each slicer is read at the history and at its complement, and its offset is the mean of
+* the two trip points. The tap adaptation takes up their difference but not their mean.
+* Bisection on the offset source, 9 steps over +-60 mV. A positive mid raises the summer
+* input, so a one means the trip point is lower. The data slicer's runs also keep the
+* error slicer's decision. The error slicer's search takes it for as long as it visits
+* the same offsets, since a second run there would be the same circuit at the same input.
 alter vcal dc = 0
-let which = 0
-while which lt 2
-  let lov = -0.06
-  let hiv = 0.06
-  let nbis = 0
-  while nbis lt 9
-    let mid = (lov + hiv) / 2
-    let reuse = 0
-    if which eq 1
-      if mid eq data_mid[nbis]
-        let reuse = 1
-      end
-    end
-    if reuse eq 1
-      let qlast = error_q[nbis]
-    else
-      let bit = -mid / 2
-      alter vofp dc = bit
-      alter vofn dc = bit
-      tran 5p 1.1n
-      if which eq 0
-        meas tran qfound find v(qd) at=1.05n
-        meas tran qother find v(qe) at=1.05n
-        let data_mid[nbis] = mid
-        let error_q[nbis] = qother
-      else
-        meas tran qfound find v(qe) at=1.05n
-      end
-      let qlast = qfound
-      destroy
-    end
-    if qlast gt half
-      let hiv = mid
-    else
-      let lov = mid
-    end
-    let nbis = nbis + 1
-  end
-  let resid[which] = (lov + hiv) / 2
-  let which = which + 1
-end
+let side = 0
+while side lt 2
+  let sense = 1 - 2 * side
+  let level = vsupply * (sense * history[0] gt 0)
+  alter vd1p dc = level
+  alter vd1n dc = vsupply - level
+  let level = vsupply * (sense * history[1] gt 0)
+  alter vd2p dc = level
+  alter vd2n dc = vsupply - level
+  let level = vsupply * (sense * history[2] gt 0)
+  alter vd3p dc = level
+  alter vd3n dc = vsupply - level
 
+  let which = 0
+  while which lt 2
+    let lov = -0.06
+    let hiv = 0.06
+    let nbis = 0
+    while nbis lt 9
+      let mid = (lov + hiv) / 2
+      let reuse = 0
+      if which eq 1
+        if mid eq data_mid[nbis]
+          let reuse = 1
+        end
+      end
+      if reuse eq 1
+        let qlast = error_q[nbis]
+      else
+        let bit = -mid / 2
+        alter vofp dc = bit
+        alter vofn dc = bit
+        tran 5p 1.1n
+        if which eq 0
+          meas tran qfound find v(qd) at=1.05n
+          meas tran qother find v(qe) at=1.05n
+          let data_mid[nbis] = mid
+          let error_q[nbis] = qother
+        else
+          meas tran qfound find v(qe) at=1.05n
+        end
+        let qlast = qfound
+        destroy
+      end
+      if qlast gt half
+        let hiv = mid
+      else
+        let lov = mid
+      end
+      let nbis = nbis + 1
+    end
+    let trip[2 * which + side] = (lov + hiv) / 2
+    let which = which + 1
+  end
+  let side = side + 1
+end
+let resid[0] = (trip[0] + trip[1]) / 2
+let resid[1] = (trip[2] + trip[3]) / 2
+
+let read_boost = boost_code
+let read_tap1 = tap1_code
+let read_tap2 = tap2_code
+let read_tap3 = tap3_code
+let history_tap2 = history[1]
+let history_tap3 = history[2]
 let trim_data_code = code[0]
 let trim_error_code = code[1]
+let trip_data_mv = 1000 * trip[0]
+let trip_data_complement_mv = 1000 * trip[1]
+let trip_error_mv = 1000 * trip[2]
+let trip_error_complement_mv = 1000 * trip[3]
 let resid_data_mv = 1000 * resid[0]
 let resid_error_mv = 1000 * resid[1]
 let offset_residual_mv = 1000 * max(abs(resid[0]), abs(resid[1]))
+let widest_trip_mv = 1000 * vecmax(abs(trip))
+echo "read_boost = $&read_boost"
+echo "read_tap1 = $&read_tap1"
+echo "read_tap2 = $&read_tap2"
+echo "read_tap3 = $&read_tap3"
+echo "history_tap2 = $&history_tap2"
+echo "history_tap3 = $&history_tap3"
 echo "trim_saturated = $&saturated"
 echo "trim_data_code = $&trim_data_code"
 echo "trim_error_code = $&trim_error_code"
+echo "trip_data_mv = $&trip_data_mv"
+echo "trip_data_complement_mv = $&trip_data_complement_mv"
+echo "trip_error_mv = $&trip_error_mv"
+echo "trip_error_complement_mv = $&trip_error_complement_mv"
 echo "resid_data_mv = $&resid_data_mv"
 echo "resid_error_mv = $&resid_error_mv"
-* A trip point at the edge of the search prints no figure, so the row fails.
-if saturated eq 0 & offset_residual_mv lt 59
+* A trip point at the edge of the search or a code out of range prints no figure, so the row fails.
+if saturated eq 0 & widest_trip_mv lt 59 & codes_valid eq 1
   echo "offset_residual_mv = $&offset_residual_mv"
 end
 .endc
