@@ -6,30 +6,35 @@
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=5.41 mult=2 m=2
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=5.41 mult=2 m=2
 
-* input pair
-* lvt at 40 um, l=0.15, to leave the tails 0.4 V under a 1.14 V input common mode at ss
-xm1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
+* input isolation
+* 4 x 10 um series pfets, about 220 ohm in use, open the gates from the pads in cal
+xmip inp cal gp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin inn cal gn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 um ties the open gates to vcm in cal, where they draw no current
+xmvp gp calb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2 outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
+xmvn gn calb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* cal pair
-* matched to the input pair with both gates at vcm
-xm3 outn vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
+* input pair
+* lvt at 40 um, l=0.15, to leave the tails 0.4 V under a 1.14 V input common mode at ss
+xm1 outn gp s1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4 outp vcm sc vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
+xm2 outp gn s2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tails
 * 1 mA a side in two halves of the w=2 l=0.5 unit, one on a gate that short grounds.
 * 42 units rather than 40 because the tail sits near 0.4 V against 0.85 V in the bias diode.
-xmt1a t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
+xmt1a s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt1b t1 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
+xmt1b s1 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2a t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
+xmt2a s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt2b t2 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
+xmt2b s2 nhalf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * short mode gate
@@ -37,17 +42,6 @@ xmhpass nbias shortb nhalf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmhoff nhalf short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* tail steering
-* 40 um for a 30 mV drop at 1 mA, placed below the degeneration so it adds no resistance there
-xms1 s1 calb t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xms2 s2 calb t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc1 sc cal t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc2 sc cal t2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * base degeneration
 * 2 x 350 ohm sets the top code, with every switched leg open
@@ -69,8 +63,19 @@ xsr1 r1p boostb_1 r1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrr2p s1 r2p vss sky130_fd_pr__res_high_po w=2.85 l=0.89
 xrr2n s2 r2n vss sky130_fd_pr__res_high_po w=2.85 l=0.89
-xsr2 r2p boostb_2 r2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
+xsr2 h2p boostb_2 h2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* shelf in leg 2
+* Leg 2 is closed at codes 0 to 3 only. Its capacitor opens the leg below about 30 MHz
+* and takes some 2 dB off those codes' low-frequency gain, which shortens the long
+* tail that the taps can't reach. The resistor across it sets the shelf's depth.
+* five 25.5 um units, 6.6 pF, for a shelf corner near 25 MHz
+xcs2p r2p h2p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
+xcs2n r2n h2n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
+* 10.4 kohm keeps a little of the leg at dc
+xrs2p r2p h2p vss sky130_fd_pr__res_high_po w=2.85 l=94.5
+xrs2n r2n h2n vss sky130_fd_pr__res_high_po w=2.85 l=94.5
 
 * capacitor legs
 * 330 fF a side per code, grounded through the switch so it gets full gate drive.
