@@ -2,10 +2,6 @@ Residual offset after calibration through CTLE, summer and slicers, at the train
 
 * codes that training kept on the cable at tt
 .include ../tests/cases/tt_codes.spice
-
-* code bits, sign apart from the magnitude
-.func code_bit(code, k) {floor(abs(code) / pow(2, k)) - 2 * floor(abs(code) / pow(2, k + 1))}
-.func code_sign(code) {code < 0 ? 1 : 0}
 .csparam boost_code = {trained_boost}
 .csparam tap1_code = {trained_tap1e}
 .csparam tap2_code = {trained_tap2e}
@@ -22,11 +18,11 @@ xterm inp inn vcm vdd vss rx_term
 cinp inp 0 200f
 cinn inn 0 200f
 
-* CTLE at the trained boost
+* CTLE, code 0 in cal and the trained boost after it
 vcal cal 0 0
-vboost2 boost_2 0 {vdd * code_bit(trained_boost, 2)}
-vboost1 boost_1 0 {vdd * code_bit(trained_boost, 1)}
-vboost0 boost_0 0 {vdd * code_bit(trained_boost, 0)}
+vboost2 boost_2 0 0
+vboost1 boost_1 0 0
+vboost0 boost_0 0 0
 xctle inp inn cp cn boost_2 boost_1 boost_0 vss cal vcm nb_ctle vdd vss rx_ctle
 * both summers and the wiring
 ccp cp 0 40f
@@ -36,23 +32,23 @@ ccn cn 0 40f
 vofp cp sp dc 0
 vofn sn cn dc 0
 
-* even summer at the trained tap codes
-vtap1_5 tap1_5 0 {vdd * code_sign(trained_tap1e)}
-vtap1_4 tap1_4 0 {vdd * code_bit(trained_tap1e, 4)}
-vtap1_3 tap1_3 0 {vdd * code_bit(trained_tap1e, 3)}
-vtap1_2 tap1_2 0 {vdd * code_bit(trained_tap1e, 2)}
-vtap1_1 tap1_1 0 {vdd * code_bit(trained_tap1e, 1)}
-vtap1_0 tap1_0 0 {vdd * code_bit(trained_tap1e, 0)}
-vtap2_4 tap2_4 0 {vdd * code_sign(trained_tap2e)}
-vtap2_3 tap2_3 0 {vdd * code_bit(trained_tap2e, 3)}
-vtap2_2 tap2_2 0 {vdd * code_bit(trained_tap2e, 2)}
-vtap2_1 tap2_1 0 {vdd * code_bit(trained_tap2e, 1)}
-vtap2_0 tap2_0 0 {vdd * code_bit(trained_tap2e, 0)}
-vtap3_4 tap3_4 0 {vdd * code_sign(trained_tap3e)}
-vtap3_3 tap3_3 0 {vdd * code_bit(trained_tap3e, 3)}
-vtap3_2 tap3_2 0 {vdd * code_bit(trained_tap3e, 2)}
-vtap3_1 tap3_1 0 {vdd * code_bit(trained_tap3e, 1)}
-vtap3_0 tap3_0 0 {vdd * code_bit(trained_tap3e, 0)}
+* even summer, taps at code 0 in cal and at the trained codes after it
+vtap1_5 tap1_5 0 0
+vtap1_4 tap1_4 0 0
+vtap1_3 tap1_3 0 0
+vtap1_2 tap1_2 0 0
+vtap1_1 tap1_1 0 0
+vtap1_0 tap1_0 0 0
+vtap2_4 tap2_4 0 0
+vtap2_3 tap2_3 0 0
+vtap2_2 tap2_2 0 0
+vtap2_1 tap2_1 0 0
+vtap2_0 tap2_0 0 0
+vtap3_4 tap3_4 0 0
+vtap3_3 tap3_3 0 0
+vtap3_2 tap3_2 0 0
+vtap3_1 tap3_1 0 0
+vtap3_0 tap3_0 0 0
 
 * static decisions, set again for each read
 vd1p d1p 0 {vdd}
@@ -225,6 +221,36 @@ end
 * a slicer that never changes its decision is out of trim range
 if hi[0] gt 31 | hi[1] gt 31
   let saturated = 1
+end
+
+* trained codes
+* The sequencer trims at CTLE code 0 with the taps cleared, and training then moves
+* both, so the codes change only once the trim is done.
+let mag = boost_code
+foreach k 0 1 2
+  let bit = vsupply * (floor(mag / 2^$k) - 2 * floor(mag / 2^($k + 1)))
+  alter vboost$k dc = $&bit
+end
+let mag = abs(tap1_code)
+let bit = vsupply * (tap1_code lt 0)
+alter vtap1_5 dc = bit
+foreach k 0 1 2 3 4
+  let bit = vsupply * (floor(mag / 2^$k) - 2 * floor(mag / 2^($k + 1)))
+  alter vtap1_$k dc = $&bit
+end
+let mag = abs(tap2_code)
+let bit = vsupply * (tap2_code lt 0)
+alter vtap2_4 dc = bit
+foreach k 0 1 2 3
+  let bit = vsupply * (floor(mag / 2^$k) - 2 * floor(mag / 2^($k + 1)))
+  alter vtap2_$k dc = $&bit
+end
+let mag = abs(tap3_code)
+let bit = vsupply * (tap3_code lt 0)
+alter vtap3_4 dc = bit
+foreach k 0 1 2 3
+  let bit = vsupply * (floor(mag / 2^$k) - 2 * floor(mag / 2^($k + 1)))
+  alter vtap3_$k dc = $&bit
 end
 
 * trip points at the summer input with cal released
