@@ -240,8 +240,13 @@ Two short decks cover what the block benches leave out.
        bound on a 20 ps grid.
    * - ``offset_chain``
      - ``offset_residual_mv``
-     - Termination, CTLE at its lowest code, the even summer and its data
-       and error slicers. Both slicers are trimmed with ``cal`` asserted by a
-       search over the trim code, then ``cal`` is released and the trip point
-       of each is found at the summer input. The figure is the larger of the
-       two, for one mismatch sample.
+     - Termination, CTLE, the even summer and its data and error slicers.
+       Both slicers are trimmed with ``cal`` asserted at CTLE code 0 and tap
+       code 0, as the sequencer does, by a search over the trim code. Then
+       ``cal`` is released, the CTLE and the taps take the codes that training
+       kept on the cable at tt (``tests/cases/tt_codes.spice``, written by
+       ``make cases``), and the trip point of each slicer is found at the
+       summer input with the decisions held static. Each is read at one
+       decision history and at its complement, and the slicer's offset is
+       the mean of the two. The figure is the larger of the two slicers'
+       offsets, for one mismatch sample.
