@@ -29,7 +29,7 @@ TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cp
 TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/tests/%,$(wildcard model/tests/test_*.cpp))
 LOGIC_TESTS := $(filter $(BUILD)/tests/test_training,$(TESTS))
 
-.PHONY: all lane check unit clean setup plots model_plots cases
+.PHONY: all lane check unit clean setup plots model_plots cases offset_chain_test
 
 all: $(SETUP_STAMP) $(TOOLS) $(TESTS)
 
@@ -135,6 +135,12 @@ cases: $(SETUP_STAMP) all
 	  echo "# unchanged from its run folder. Regenerate after any change to the circuits."; \
 	  cat $(CASE_RUN)/params.txt; } > tests/cases/tt.params
 	python3 tools/trained_codes.py $(CASE_RUN)/command.log tests/cases/tt_codes.spice --corner tt
+
+# Known offsets read back by the offset chain deck, on its nominal run at tt (three ngspice runs at a time)
+OFFSET_TEST_RUN := $(BUILD)/offset_chain_test
+offset_chain_test: $(SETUP_STAMP)
+	signoff sim signoff/rx.toml offset_chain --corner tt --samples 0 --out $(OFFSET_TEST_RUN)
+	python3 tests/offset_chain_known.py $(OFFSET_TEST_RUN) --jobs 3
 
 # parts with rules of their own
 include $(wildcard mk/*.mk)
