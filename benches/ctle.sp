@@ -41,6 +41,17 @@ xp5 ip5 in5 op5 on5 vdd 0 vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 xp6 ip6 in6 op6 on6 vdd vdd 0 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 xp7 ip7 in7 op7 on7 vdd vdd vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 
+* bandwidth reference
+* An ideal 6 dB shelf (10 and 20 MHz) ahead of a 2.00 GHz pole, read by the same measure
+* as code 0. Read from its dc gain it would give about 5 GHz.
+vref rin 0 dc 0 ac 1
+rref1 rin rshelf 1k
+cref1 rin rshelf 15.915p
+rref2 rshelf 0 1k
+eref rbuf 0 rshelf 0 1
+rref3 rbuf rout 1k
+cref3 rout 0 79.577f
+
 * cal and short mode at code 0
 vctlec vctlec 0 {vdd}
 vctles vctles 0 {vdd}
@@ -61,11 +72,13 @@ let ctle_current_short_ma = -i(vctles)*1000
 print out_cm_v in_cm_v ctle_current_ma
 print out_cm_cal_v cal_cm_shift_mv ctle_current_cal_ma ctle_current_short_ma
 
-ac dec 100 1e6 4e10
+* The shelf in leg 2 moves the gain from a few MHz up, so dc is read at 100 kHz. The gain
+* is taken at the ctle pins, where the coupling capacitors' 17 kHz corner does not enter.
+ac dec 100 1e5 4e10
 let k = 0
 while k < 8
   let gain = db((v(op{$&k})-v(on{$&k}))/(v(ip{$&k})-v(in{$&k})))
-  meas ac dc_db find gain at=1e6
+  meas ac dc_db find gain at=1e5
   meas ac hf_db find gain at=800e6
   let peak_code{$&k}_db = hf_db - dc_db
   let dc_gain_code{$&k}_db = dc_db
@@ -78,10 +91,18 @@ let peak_top_db = peak_code7_db
 let dc_gain_lowest_db = dc_gain_code0_db
 print peak_lowest_db peak_top_db dc_gain_lowest_db
 
-* code 0 has every capacitor leg open, so its -3 dB point is the output pole
-let gain0 = db((v(op0)-v(on0))/(v(ip0)-v(in0)))
-meas ac bw_lowest_hz when gain0=dc_gain_lowest_db-3 fall=1
-let bw_lowest_ghz = bw_lowest_hz/1e9
-print bw_lowest_ghz
+* bandwidth from the mid-band gain
+* Code 0 has every capacitor leg open, so above the shelf its gain is flat up to the input
+* and output poles. Mid-band is its largest gain below 2 GHz, and the dc gain would put
+* the -3 dB point up to a shelf's depth too high.
+let gain_lowest = db((v(op0)-v(on0))/(v(ip0)-v(in0)))
+let gain_reference = db(v(rout)/v(rin))
+foreach response lowest reference
+  meas ac mid_{$response}_db max gain_{$response} from=1e5 to=2e9
+  meas ac bw_{$response}_hz when gain_{$response}=mid_{$response}_db-3 fall=1
+  let bw_{$response}_ghz = bw_{$response}_hz/1e9
+end
+print mid_lowest_db bw_lowest_ghz
+print bw_reference_ghz
 .endc
 .end
