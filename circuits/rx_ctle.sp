@@ -67,15 +67,15 @@ xsr2 h2p boostb_2 h2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * shelf in leg 2
-* Leg 2 is closed at codes 0 to 3 only. Its capacitor opens the leg below about 30 MHz
-* and takes some 2 dB off those codes' low-frequency gain, which shortens the long
-* tail that the taps can't reach. The resistor across it sets the shelf's depth.
-* five 25.5 um units, 6.6 pF, for a shelf corner near 25 MHz
+* Leg 2 is closed at codes 0 to 3 only. Its capacitor opens the leg at low frequency, so
+* those codes lose about 2 dB of gain below roughly 50 MHz, which shortens the long tail
+* that the taps can't reach.
+* five 25.5 um units, 6.6 pF
 xcs2p r2p h2p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
 xcs2n r2n h2n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
-* 10.4 kohm keeps a little of the leg at dc
-xrs2p r2p h2p vss sky130_fd_pr__res_high_po w=2.85 l=94.5
-xrs2n r2n h2n vss sky130_fd_pr__res_high_po w=2.85 l=94.5
+* about 2.4 kohm sets the depth, shallow enough for code 0 to peak under 2 dB at ff
+xrs2p r2p h2p vss sky130_fd_pr__res_high_po w=2.85 l=20
+xrs2n r2n h2n vss sky130_fd_pr__res_high_po w=2.85 l=20
 
 * capacitor legs
 * 330 fF a side per code, grounded through the switch so it gets full gate drive.
