@@ -42,8 +42,8 @@ xp6 ip6 in6 op6 on6 vdd vdd 0 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 xp7 ip7 in7 op7 on7 vdd vdd vdd 0 0 nb_ctle nb_sum nb_dac vdd vdd 0 ctle_path
 
 * bandwidth reference
-* An ideal 6 dB shelf (10 and 20 MHz) ahead of a 2.00 GHz pole, read by the same measure
-* as code 0. Read from its dc gain it would give about 5 GHz.
+* An ideal 6 dB shelf (10 and 20 MHz) ahead of a 2.00 GHz pole goes through the same
+* measure as code 0. It must read 2.03 GHz, where a measure from its dc gain gives 5.3 GHz.
 vref rin 0 dc 0 ac 1
 rref1 rin rshelf 1k
 cref1 rin rshelf 15.915p
@@ -93,8 +93,8 @@ print peak_lowest_db peak_top_db dc_gain_lowest_db
 
 * bandwidth from the mid-band gain
 * Code 0 has every capacitor leg open, so above the shelf its gain is flat up to the input
-* and output poles. Mid-band is its largest gain below 2 GHz, and the dc gain would put
-* the -3 dB point up to a shelf's depth too high.
+* and output poles. Mid-band is its largest gain below 2 GHz. The dc gain sits a shelf's
+* depth lower and would put the -3 dB point far too high.
 let gain_lowest = db((v(op0)-v(on0))/(v(ip0)-v(in0)))
 let gain_reference = db(v(rout)/v(rin))
 foreach response lowest reference
