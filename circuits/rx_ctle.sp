@@ -12,7 +12,7 @@ xmip inp cal gp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmin inn cal gn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=4 mult=4
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 5 um ties the open gates to vcm in cal, where they draw no current
+* 5 um is plenty to hold the open gates at vcm in cal, as they draw no current
 xmvp gp calb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmvn gn calb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
