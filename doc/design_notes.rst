@@ -1987,3 +1987,424 @@ Setup at the slow corner still binds on ``addr`` to ``rdata``, now at
 ``rdata[1]``, a bit that the change does not touch, so we take the 0.18 ns
 lost there to be the new placement of a larger netlist. The "before" column
 is the run recorded in "Lane logic", "Stock flow", before this change.
+
+Both CTLE changes in rx_ctle
+----------------------------
+
+The shelf of attempt 2c and form 2 of the offset calibration are now in ``rx_ctle``
+(commit ce98368), rebuilt from "Cable eye at 1e-12: three attempts" and "Offset
+calibration with the CTLE input pair on". Leg 2 has five 25.5 x 25.5 um MIM units
+(6.6 pF) between its resistor and its switch, with a ``res_high_po`` across them, and the
+switch joins the two capacitor nodes. The cal pair and its four steering switches are
+gone. The tails drain into the input pair's sources, a 4 x 10 um pfet on each side opens
+the pair's gate from its pad while ``cal`` is high, and a 5 um pfet then ties the gate to
+VCM. The ports are unchanged.
+
+The rebuilt copy is close to the ones measured before but not identical. Attempt 2c read
+1.82 dB at ss for the lowest code without the series switches, and the copy rebuilt for
+the review read 1.86, 2.11 and 2.12 dB at ss, tt and ff ("Review of the receiver as
+built", finding B5). With 10.4 kohm across the capacitor, ``signoff sim signoff/rx.toml
+ctle`` at ce98368 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ce98368
+     - tt
+     - ss
+     - ff
+   * - ``peak_lowest_db`` (dB)
+     - 2.097
+     - 1.918
+     - 2.156
+   * - ``peak_top_db`` (dB)
+     - 9.054
+     - 9.260
+     - 8.020
+   * - ``dc_gain_lowest_db`` (dB)
+     - 1.859
+     - 2.011
+     - 1.739
+
+Shelf depth at tt and ff
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 10.4 kohm the lowest code meets its 2 dB row at ss but peaks 2.10 dB at tt and
+2.16 dB at ff. The shelf itself is about as deep at every corner (2.2 to 2.3 dB from dc to
+mid-band). What differs is the top of the band. At ss the gain at 800 MHz has already
+fallen 0.29 dB from its mid-band value, while at ff the wider band leaves it within
+0.08 dB, so the same shelf shows up almost in full at ff. The capacitor sets where the
+shelf lies, not how deep it is, so we set the depth with the resistor across it.
+
+We swept the resistor's length on a scratch deck that holds code 0 alone with the ctle
+bench's source, pads, termination and summer load (not a project bench). Its peaking is
+the gain at 800 MHz over the gain at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``res_high_po`` l (um), about (kohm)
+     - Code 0 peaking, tt (dB)
+     - ss (dB)
+     - ff (dB)
+   * - 94.5, 10.6
+     - 2.09
+     - 1.91
+     - 2.15
+   * - 60, 6.8
+     -
+     - 1.87
+     -
+   * - 46.5, 5.3
+     -
+     -
+     - 2.07
+   * - 30, 3.5
+     -
+     -
+     - 2.00
+   * - 25, 2.9
+     -
+     -
+     - 1.96
+   * - 20, 2.4
+     - 1.83
+     - 1.66
+     - 1.90
+   * - 15, 1.8
+     -
+     -
+     - 1.81
+
+The peaking moves slowly with the resistor, because even 2.4 kohm leaves leg 2 nearly
+open at dc next to its 0.3 kohm when closed. We took l = 20 (about 2.4 kohm, commit
+2edd70f), which leaves 0.10 dB of room at ff. ``signoff sim signoff/rx.toml ctle
+--corner tt,ss,ff`` at dcdd026 then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``peak_lowest_db`` (at most 2 dB)
+     - 1.840
+     - 1.674
+     - 1.899
+   * - ``peak_top_db`` (at least 7 dB at ss)
+     - 9.017
+     - 9.228
+     - 7.980
+   * - ``dc_gain_lowest_db`` (at least 0 dB at ss)
+     - 2.114
+     - 2.253
+     - 1.991
+   * - ``mid_lowest_db`` (dB)
+     - 4.115
+     - 4.202
+     - 3.962
+   * - ``bw_lowest_ghz``
+     - 3.187
+     - 2.736
+     - 3.819
+   * - ``ctle_current_ma``
+     - 1.987
+     - 1.939
+     - 2.016
+
+Codes 1 to 3 peak 2.66, 4.14 and 6.13 dB at ss and codes 4 to 7 3.78, 5.38, 7.16 and
+9.23 dB, so the peaking still falls from code 3 to code 4.
+
+The cost is the cable's margin on the model. The shallower shelf leaves more of the tail
+beyond tap 3, and the series switches of the offset calibration take bandwidth as well.
+Model figures from ``signoff sim signoff/rx.toml model --corner tt,ss,ff`` on the
+circuit of 2edd70f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - hmargin_cable (at least 0.15 UI)
+     - 0.182 UI (code 0, margin 15 codes)
+     - 0.280 UI (code 0, 17 codes)
+     - 0 UI (code 0, 13 codes), missed
+   * - hmargin_board_short
+     - 0.876 UI
+     - 0.870 UI
+     - 0.878 UI
+   * - train_words
+     - 1,035
+     - 1,047
+     - 912
+   * - tap1, tap2, tap3 headroom
+     - 2.00, 2.42, 2.57
+     - 1.71, 2.09, 2.14
+     - 2.31, 2.84, 3.15
+   * - model_links_locked
+     - 2
+     - 2
+     - 2
+
+At ff the cable's eye is closed at 1e-12 for every length that meets the peaking row.
+The model bench at ff gave 0 UI with l = 20, 25 and 30 and 0.144 UI (17 codes) with
+l = 94.5 (the circuit of ce98368, each on a copy of the worktree), so even the 10.4 kohm shelf misses the row at ff once the series switches are
+in (attempt 2c gave 0.249 UI at ff without them). The peaking row at ff and the cable's
+margin at ff can't both be met by the shelf resistor alone. A smaller capacitor does not
+help either. With 10.4 kohm, three units (3.9 pF) and two units (2.6 pF) peak 2.12 and
+2.05 dB at ff on the scratch deck, because the shelf then reaches into the band and takes
+more off the mid-band gain than off the gain at 800 MHz. A wider series switch does not
+help either. With 8 x 10 um in place of 4 x 10 um and the 2.4 kohm shelf, code 0 peaks
+1.92 dB at ff and 1.70 dB at ss (scratch deck), but the model bench at ff still gave 0 UI
+(11 codes), and the term bench read 404, 450 and 359 fF a side and 25.9, 19.9 and 20.7 dB
+of return loss at tt, ss and ff (a copy of the worktree, not committed). The cable at ff
+seems to need a shelf deeper than the peaking row allows, so it will take another change
+to the equaliser or to the training rather than other shelf values.
+
+Not run with this change: the lane benches, the offset chain, the crossed corners and
+``make cases``, which must regenerate ``tests/cases/tt.params`` before the logic bench
+sees the new pulses.
+
+The ctle bench's dc and bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench reads "dc" at 100 kHz (it was 1 MHz). The gain is the ratio of the CTLE's
+output to its own input pins, so the coupling capacitors (100 nF into about 96 ohm a side,
+a 17 kHz corner) do not enter it, and 100 kHz is two decades under the shelf's lower
+corner. The 1 MHz reading was in fact already settled. On the scratch deck at 10.4 kohm
+the gain at 1 MHz and at 10 kHz differed by 0.001 dB at ss and less at tt and ff,
+because at 1 MHz the capacitor barely changes a leg that is mostly open. The gain moves
+between about 10 and 150 MHz, half of the way near 50 MHz at ss.
+
+The lowest code's bandwidth was the -3 dB point under its dc gain. With the shelf that
+dc gain sits about 2 dB under mid-band, so the old measure read 4.22 GHz at ss on the
+circuit of ce98368, where the mid-band measure gives 2.69 GHz. The bench now takes the
+largest gain of code 0 below 2 GHz as its mid-band gain (``mid_lowest_db``) and
+``bw_lowest_ghz`` 3 dB under it. An ideal reference in the deck, a 6 dB shelf at 10 and
+20 MHz ahead of a 2.00 GHz pole, goes through the same lines and must read 2.03 GHz
+(its largest gain is 0.075 dB under 0 dB). The dc-based measure would read about 5 GHz
+on it. The row ``ctle_bw_reference`` holds it between 1.95 and 2.1 GHz at every corner
+and read 2.0296 GHz at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lowest code's bandwidth at ss, mid-band measure
+     - GHz
+   * - e53ede4 (cal pair, no shelf)
+     - 3.156
+   * - ce98368 (series switches, 10.4 kohm shelf, scratch deck)
+     - 2.69
+   * - dcdd026 (series switches, 2.4 kohm shelf)
+     - 2.736
+
+At e53ede4 the code-0 response has no shelf, so its mid-band and dc gains are the same
+(4.327 dB) and both measures agree. The e53ede4 figure is from ``signoff sim
+signoff/rx.toml ctle --corner ss`` on a copy of the worktree with that commit's
+``rx_ctle`` and the new bench. The two changes together cost the lowest code 13 % of its
+bandwidth at ss, nearly all of it from the series switches (form 2 alone read 2.659 GHz,
+design notes, "Offset calibration with the CTLE input pair on").
+
+Pads with the series switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The series switches of the offset calibration add 76 to 85 fF to each pad.
+``signoff sim signoff/rx.toml term --corner tt,ss,ff`` on commit dcdd026, and
+the same bench on a copy with the ``rx_ctle`` of commit e53ede4 for the
+figures before (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``return_loss_db`` (at least 10 dB)
+     - 27.71 (30.13)
+     - 20.44 (20.82)
+     - 21.06 (21.42)
+   * - ``side_cap_ff``, a side
+     - 327.7 (247.3)
+     - 369.1 (284.6)
+     - 286.0 (209.7)
+   * - ``rdiff_low_ohm``
+     - 99.99
+     - 117.61
+     - 84.67
+
+The figures in parentheses are those before. The return loss at ss and ff is
+set by the termination's spread (118 and 85 ohm at 1 MHz) more than by the
+capacitance.
+
+Fault on the CTLE shelf
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/circuit_ctle_shelf_leg.patch`` wires the shelf capacitor and its resistor
+into resistor leg 0 instead of leg 2, a slip between the leg numbers. Leg 0 is closed at
+codes 0, 2, 4 and 6 and is the smallest leg, so at code 0 the shelf takes only 0.29 dB
+off the dc gain (2.0 dB in the product) and code 0 peaks 0.02 dB at tt (scratch deck).
+The cable then trains at code 0 with its long tail, and its eye is closed at 1e-12.
+The patch applies to a clean tree (``git apply --check`` and ``patch --dry-run -p1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - hmargin_cable (model)
+     - tt
+     - ss
+     - ff
+   * - without the patch (2edd70f)
+     - 0.182 UI
+     - 0.280 UI
+     - 0 UI
+   * - with the patch
+     - 0 UI (margin 7 codes)
+     - 0 UI (3 codes)
+     - 0 UI (12 codes)
+
+The patched figures are from ``signoff sim signoff/rx.toml model`` on a copy of the
+worktree with the patch applied and ``make all`` run. The fault is caught at tt and ss.
+At ff the row misses without it too, so the fault check can't count a catch there until
+the cable's margin at ff is met.
+
+Offset chain at the trained codes
+---------------------------------
+
+The offset chain used to trim and read at CTLE code 0 with every tap at code
+0. In cal every tap leg drains into the summer's dump pair, and at tap code 0
+in use it does too, so the dump pair carried the same current in both and its
+mismatch was trimmed away. Training moves the taps, and then the dump pair
+carries only the legs that are off. At the codes that training keeps on the
+cable at tt (boost 0, taps 13, 5 and 4) that is 39 unit legs, about 0.68 mA,
+against about 1.1 mA in cal. The part of the dump pair's offset that scales
+with its current is no longer trimmed. Those codes come from ``make cases`` on
+commit 876296b, with the CTLE shelf. Without the shelf (commit e53ede4) the
+cable trained to taps 16, 8 and 7, also at boost 0.
+
+The deck now does what the sequencer does. It trims both slicers with ``cal``
+asserted at CTLE code 0 and the taps cleared, then releases ``cal`` and sets
+the CTLE and the even summer's taps to the trained codes before it reads the
+trip points. The codes come from ``tests/cases/tt_codes.spice``, which
+``make cases`` writes from the same model bench run as ``tt.params``
+(``tools/trained_codes.py`` reads the cable's codes from the model bench's
+log and stops if the cable did not lock or a code is out of range). signoff
+copies the file into the run folder's ``run.sp``, so that deck reruns with
+``ngspice -b``. Note that a rerun by hand gives signoff's figures only with
+signoff's start-up file (``SPICE_USERINIT_DIR`` set to the run's ``spice``
+folder), which turns on HSPICE compatibility. Without it the nominal run at
+taps 16, 8 and 7 read 0.59 mV against 0.35 mV in signoff, one step of the
+search apart.
+
+With the taps on, the decisions must be held at some value, and a static
+history puts the taps' sum into the trip point. We read each slicer at one
+history and at its complement, and take the mean of the two trip points as
+its offset. The tap adaptation takes up the difference between the two but
+not their mean, so the mean is the offset that the DFE leaves in the eye. For
+example, at taps 13, 5 and 4 the deck picks the history (+1, -1, -1), whose
+taps nearly cancel (about 26 mV at the summer output). The two trip points
+then lie near +21 and -19 mV, well inside the +-60 mV search, and the summer
+input pair stays in its linear range.
+
+Results
+~~~~~~~
+
+Every figure is ``offset_residual_mv`` at tt from ``signoff sim`` of the
+bench, summer extracted and every other block schematic. The last two columns
+are the same circuit (``rx_ctle`` with the shelf and the input pair on in cal,
+commit 876296b) and the same draws, since the trim codes agree sample by
+sample. Their code 0 column ran the deck of commit e53ede4 on that circuit
+through a scratch configuration. The nominal run of the first column is
+``signoff sim --samples 0`` on commit e53ede4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Product CTLE, code 0 (CI run of commit f9a6fd6)
+     - Input pair on in cal, code 0
+     - Input pair on in cal, trained codes
+   * - worst of 30 (mV)
+     - 22.85 (sample 15)
+     - 3.16 (samples 21 and 26)
+     - 4.45 (sample 26)
+   * - samples above 12 mV
+     - 11
+     - 0
+     - 0
+   * - mean of the 30 figures (mV)
+     - not kept
+     - 1.50
+     - 2.01
+   * - nominal run, no mismatch (mV)
+     - 0.12
+     - 0.12
+     - 0.47
+
+Going from code 0 to the trained codes moves each sample by +0.51 mV on
+average with a spread (one sigma) of 0.62 mV, and by -0.59 to +2.23 mV at the
+extremes. Of the mean, +0.35 mV is the nominal shift. The spread is the
+untrimmed share of the dump pair's offset together with the tap pairs' own.
+It is much smaller than the 3.4 mV a sigma at the summer output that the
+review of the receiver as built (B7) estimated for 0.33 mA in the dump pair.
+The row holds with a wide margin, so the dump pair keeps its size.
+
+Most of what is left is the trim's own step. The deck's trim search keeps the
+first code past the point where the decision changes, so the residual leans
+to one side, and the data slicer's offset averages 1.6 mV over the 30 samples
+against a nominal 0.47 mV.
+
+The measurement has a known-answer test, ``make offset_chain_test``. It runs
+the nominal deck and then five edited copies of its run folder's deck with
+ngspice. An offset of +10 or -10 mV placed at the summer input after the trim
+must move both slicers' figures by that amount within 1 mV. An offset of 10 mV
+placed at one slicer's input must move that slicer's figure by 10 mV over the
+summer gain of 1.19 within 20 %, leave the other one's within 0.5 mV, and
+become the printed figure, once for each slicer. A tap-1 code of 40 must
+print no figure. All five passed in ``make offset_chain_test`` on commit ed093ae:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``resid_data_mv``
+     - ``resid_error_mv``
+     - ``offset_residual_mv``
+   * - nominal
+     - 0.47
+     - 0.47
+     - 0.47
+   * - +10 mV at the summer input
+     - 10.55
+     - 10.55
+     - 10.55
+   * - -10 mV at the summer input
+     - -9.61
+     - -9.61
+     - 9.61
+   * - +10 mV at the error slicer
+     - 0.23
+     - 9.14
+     - 9.14
+   * - +10 mV at the data slicer
+     - 9.14
+     - 0.23
+     - 9.14
+   * - tap-1 code 40
+     - 0.47
+     - 0.47
+     - not printed
+
+Not run
+~~~~~~~
+
+The bench ran at tt only, as its row asks, with the even summer and the even
+phase's codes. The odd phase trains to the same codes at tt. Both slicers are
+read at threshold 0, so the error slicer's trained threshold (60) is not
+applied. The model bench ran at tt for ``make cases``, which also rewrote
+``tests/cases/tt.params`` for the new CTLE, and the logic bench that reads it
+was not rerun. No other bench was rerun for this change. The dump pair was
+not resized, so the summer layout and ``signoff/summer.toml`` are unchanged.
