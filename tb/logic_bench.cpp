@@ -260,7 +260,7 @@ void check_trained(Case& c, const BlockParams& params, Link link, double delay, 
     const int want_tap1 = nearest_code(short_mode ? params.tap1_short : params.tap1, passed.post[0]);
     const int want_tap2 = short_mode ? 0 : nearest_code(params.tap2, passed.post[1]);
     const int want_tap3 = short_mode ? 0 : nearest_code(params.tap3, passed.post[2]);
-    const int want_dlev = nearest_code(params.thr, passed.level);
+    const int want_dlev = nearest_code(threshold_table(params, short_mode), passed.level);
     c.note("taps " + text(want_tap1) + "/" + text(want_tap2) + "/" + text(want_tap3) + " dLev " + text(want_dlev) +
            " expected, even " + text(codes.even.tap1) + "/" + text(codes.even.tap2) + "/" + text(codes.even.tap3) + " " +
            text(codes.even.threshold) + ", odd " + text(codes.odd.tap1) + "/" + text(codes.odd.tap2) + "/" +
@@ -281,7 +281,8 @@ void check_trained(Case& c, const BlockParams& params, Link link, double delay, 
             return std::max(1.5 * std::max(below, params.trim[m + 1] - params.trim[m]), 3e-3);
         };
         const double data_trip = params.offset_data + signed_value(params.trim, phase->trim_data, "trim");
-        const double error_trip = params.offset_error + signed_value(params.trim, phase->trim_error, "trim");
+        const double error_trip = (short_mode ? params.offset_error_short : params.offset_error) +
+                                  signed_value(params.trim, phase->trim_error, "trim");
         c.check(std::fabs(data_trip) <= tolerance(phase->trim_data),
                 name + " data slicer trimmed, trip " + text(std::lround(data_trip * 1e4)) + " x 0.1 mV");
         c.check(std::fabs(error_trip) <= tolerance(phase->trim_error),
@@ -503,6 +504,7 @@ struct Bench {
             smallest = std::min(smallest, response_at(pulse, delay));
         const double full_scale = 0.6 * smallest;
         params.thr = logic_tb::linear_table(128, full_scale / 127);
+        params.thr_short = params.thr;
         c.note("threshold full scale " + text(std::lround(full_scale * 1e3)) + " mV");
 
         Rig rig(params, Link::board_short, delay);

@@ -99,9 +99,11 @@ BlockParams synthetic_params() {
     params.tap1_short = linear_table(32, 6.1e-3);
     params.trim = linear_table(32, 2.6e-3);
     params.thr = linear_table(128, 3.2e-3);
+    params.thr_short = linear_table(128, 3.2e-3);
 
     params.offset_data = 9e-3;
     params.offset_error = -14e-3;
+    params.offset_error_short = -14e-3;
     params.tap1_settled = 0.98;
     params.tap2_settled = 0.98;
     params.tap3_settled = 0.98;

@@ -88,8 +88,9 @@ void write_training(std::ofstream& file, const TrainedLink& trained, const Block
         file << link_name(trained.link) << ',' << point.words << ',' << point.state << ',' << c.boost << ','
              << c.even.tap1 << ',' << c.even.tap2 << ',' << c.even.tap3 << ',' << c.odd.tap1 << ',' << c.odd.tap2 << ','
              << c.odd.tap3 << ',' << c.even.threshold << ',' << c.odd.threshold << ','
-             << 1e3 * signed_value(params.thr, c.even.threshold, "thr") << ','
-             << 1e3 * signed_value(params.thr, c.odd.threshold, "thr") << ',' << point.margin_codes << '\n';
+             << 1e3 * signed_value(threshold_table(params, c.short_mode), c.even.threshold, "thr") << ','
+             << 1e3 * signed_value(threshold_table(params, c.short_mode), c.odd.threshold, "thr") << ','
+             << point.margin_codes << '\n';
     }
 }
 
@@ -175,6 +176,21 @@ int run_model_bench(const BlockParams& params, const std::string& folder) {
     figure("tap1_headroom", 1 / largest_h1);
     figure("tap2_headroom", 1 / largest_h2);
     figure("tap3_headroom", 1 / largest_h3);
+
+    // Threshold full scale of each link's own table over the largest dLev its training asked for
+    try {
+        std::vector<LinkReach> reach;
+        for (const TrainedLink& trained : links) {
+            const auto& table = threshold_table(params, trained.link == Link::board_short);
+            LinkReach link{table.back(), largest_dlev(trained.training, table)};
+            std::fprintf(stderr, "model: %s threshold full scale %.1f mV, largest dLev %.1f mV\n",
+                         link_name(trained.link), link.full_scale * 1e3, link.largest_dlev * 1e3);
+            reach.push_back(link);
+        }
+        figure("threshold_reach", threshold_reach(reach));
+    } catch (const std::invalid_argument& error) {
+        std::fprintf(stderr, "model: no threshold_reach figure: %s\n", error.what());
+    }
     if (!training_csv || !bathtub_csv)
         throw std::runtime_error("model bench: writing the CSV files failed");
 

@@ -14,7 +14,7 @@ namespace {
 
 // Table lengths of the DACs, from code 0
 const std::map<std::string, std::size_t> table_sizes = {
-    {"tap1", 32}, {"tap2", 16}, {"tap3", 16}, {"tap1_short", 32}, {"trim", 32}, {"thr", 128},
+    {"tap1", 32}, {"tap2", 16}, {"tap3", 16}, {"tap1_short", 32}, {"trim", 32}, {"thr", 128}, {"thr_short", 128},
 };
 
 std::string number(double value) {
@@ -47,6 +47,7 @@ std::vector<double>& table(BlockParams& params, const std::string& name) {
     if (name == "tap3") return params.tap3;
     if (name == "tap1_short") return params.tap1_short;
     if (name == "trim") return params.trim;
+    if (name == "thr_short") return params.thr_short;
     return params.thr;
 }
 
@@ -58,6 +59,7 @@ std::vector<std::pair<std::string, double*>> scalars(BlockParams& params) {
         {"ui", &params.ui},
         {"offset_data", &params.offset_data},
         {"offset_error", &params.offset_error},
+        {"offset_error_short", &params.offset_error_short},
         {"tap1_settled", &params.tap1_settled},
         {"tap2_settled", &params.tap2_settled},
         {"tap3_settled", &params.tap3_settled},

@@ -60,11 +60,14 @@ struct BlockParams {
     std::vector<double> tap3;        // 16
     std::vector<double> tap1_short;  // 32, short mode
     std::vector<double> trim;        // 32
-    std::vector<double> thr;         // 128
+    std::vector<double> thr;         // 128, at the cable-mode summer common mode
+    std::vector<double> thr_short;   // 128, at the short-mode summer common mode
 
-    // Trip points of a data slicer and an error slicer at trim and threshold code 0
+    // Trip points of a data slicer and an error slicer at trim and threshold code 0, the error
+    // slicer at each mode's summer common mode
     double offset_data = 0;
     double offset_error = 0;
+    double offset_error_short = 0;
 
     // Large-signal limit of the summer input, applied to the channel's sum before the taps
     Compression compression;

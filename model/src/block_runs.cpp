@@ -636,6 +636,7 @@ void pulse_responses(const BlockRunSetup& setup, const std::string& netlist, Blo
 struct SummerPoint {
     double ctle_cm = 0;
     double summer_cm = 0;
+    double summer_cm_short = 0;
     double gain = 0;
 };
 
@@ -733,6 +734,7 @@ std::string tap_deck(const BlockRunSetup& setup, const std::string& netlist) {
     table("cable_", "tap2", 4);
     table("cable_", "tap3", 4);
     text << "alter vshort dc = " << high << "\n";
+    text << "op\nlet summer_cm_short = (v(sp) + v(sn)) / 2\nprint summer_cm_short\ndestroy all\n";
     table("short_", "tap1", 5);
     text << "rusage all\n.endc\n.end\n";
     return text.str();
@@ -797,6 +799,7 @@ void add_search(std::vector<Cycle>& cycles, int code, int segment, double centre
 struct SlicerPlan {
     std::vector<Cycle> data;   // station a: data slicer on ck_e, trim codes
     std::vector<Cycle> error;  // station b: error slicer on ck_e, threshold codes
+    std::vector<Cycle> error_short;  // station c: the same on ck_o at the short-mode common mode
     std::vector<int> trim_codes;
     std::vector<int> threshold_codes;
     int first_cycle = 2;
@@ -834,6 +837,7 @@ SlicerPlan slicer_plan() {
         add_search(plan.error, code, segment++, 0.65 * expected, half_range,
                    std::max(0.5e-3, 0.015 * std::fabs(expected)), true);
     }
+    plan.error_short = plan.error;
     add_search(plan.error, 0, segment++, 0, aperture_slope * 100e-12 + 8e-3, 1e-3, true, CycleKind::aperture, true);
     return plan;
 }
@@ -845,7 +849,7 @@ double sample_time(const SlicerPlan& plan, double crossing, std::size_t cycle) {
 // Waveforms of one station: its input pattern, step, reset and code bits
 std::string station_text(const BlockRunSetup& setup, const std::string& netlist, const std::vector<Cycle>& cycles,
                          const std::string& name, const std::string& clock, double crossing, int first_cycle,
-                         bool error_slicer) {
+                         bool error_slicer, const std::string& common_mode = "cm") {
     std::vector<std::pair<double, double>> pattern{{0, 0}}, step{{0, 0}}, reset{{0, 0}};
     constexpr double edge = 20e-12;
     for (std::size_t n = 0; n < cycles.size(); ++n) {
@@ -886,8 +890,8 @@ std::string station_text(const BlockRunSetup& setup, const std::string& netlist,
          << ") * (-tanh(20 * (v(q_" << name << ") - " << number(setup.vdd / 2) << ")))\n";
     text << "bclr_" << name << ' ' << acc << " 0 i = 0.1 * v(" << acc << ") * v(rst_" << name << ")\n";
     text << "bin_" << name << " vin_" << name << " 0 v = v(pat_" << name << ") + v(" << acc << ")\n";
-    text << "ep_" << name << " src_p_" << name << " cm vin_" << name << " 0 0.5\n";
-    text << "en_" << name << " src_n_" << name << " cm vin_" << name << " 0 -0.5\n";
+    text << "ep_" << name << " src_p_" << name << ' ' << common_mode << " vin_" << name << " 0 0.5\n";
+    text << "en_" << name << " src_n_" << name << ' ' << common_mode << " vin_" << name << " 0 -0.5\n";
     // The summer's load resistance and its drain and wire capacitance drive the input, estimated
     text << "rp_" << name << " src_p_" << name << " in_p_" << name << " 400\n";
     text << "rn_" << name << " src_n_" << name << " in_n_" << name << " 400\n";
@@ -934,7 +938,7 @@ std::string station_text(const BlockRunSetup& setup, const std::string& netlist,
 }
 
 std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, const SlicerPlan& plan,
-                        double crossing, double common_mode, const std::string& data_file) {
+                        double crossing, double common_mode, double common_mode_short, const std::string& data_file) {
     std::ostringstream text;
     text << deck_head("slicer trip points, decision time and aperture", setup);
     text << bench_clock(crossing);
@@ -945,24 +949,29 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
     clock["ck_o"] = "ck_o";
     text << instance_line("xclk", "rx_clkbuf", netlist, clock);
     text << "vcm cm 0 dc " << number(common_mode) << "\n";
-    // Both stations sample on ck_e, so ck_o gets the clock load of two slicers instead
-    text << "* flip-flop and divider clock inputs, and two slicers on ck_o, estimated\n";
-    text << "cck_e ck_e 0 5f\ncck_o ck_o 0 65f\n";
+    text << "vcm_short cm_short 0 dc " << number(common_mode_short) << "\n";
+    // Stations a and b sample on ck_e and station c on ck_o, so ck_o gets one more slicer's clock load
+    text << "* flip-flop and divider clock inputs, and one slicer on ck_o, estimated\n";
+    text << "cck_e ck_e 0 5f\ncck_o ck_o 0 35f\n";
     text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o"}) << "\n";
     text << station_text(setup, netlist, plan.data, "a", "ck_e", crossing, plan.first_cycle, false);
     text << station_text(setup, netlist, plan.error, "b", "ck_e", crossing, plan.first_cycle, true);
+    text << station_text(setup, netlist, plan.error_short, "c", "ck_o", crossing + ui, plan.first_cycle, true,
+                         "cm_short");
 
-    std::size_t cycles = std::max(plan.data.size(), plan.error.size());
+    std::size_t cycles = std::max({plan.data.size(), plan.error.size(), plan.error_short.size() + 1});
     double stop = sample_time(plan, crossing, cycles) + ui;
     // KLU fails the operating point of this deck (gmin stepping), so it runs with the default solver
     text << "\n.control\nset num_threads=1\n";
-    text << "save v(in_p_a) v(in_n_a) v(in_p_b) v(in_n_b) v(sn_a) v(rn_a) v(sn_b) v(rn_b) v(ck_e) v(ck_o)\n";
+    text << "save v(in_p_a) v(in_n_a) v(in_p_b) v(in_n_b) v(in_p_c) v(in_n_c) v(sn_a) v(rn_a) v(sn_b) v(rn_b) "
+            "v(sn_c) v(rn_c) v(ck_e) v(ck_o)\n";
     text << "tran 1p " << picoseconds(stop) << " 0 40p\n";
-    text << "let in_a = v(in_p_a) - v(in_n_a)\nlet in_b = v(in_p_b) - v(in_n_b)\n";
+    text << "let in_a = v(in_p_a) - v(in_n_a)\nlet in_b = v(in_p_b) - v(in_n_b)\nlet in_c = v(in_p_c) - v(in_n_c)\n";
     text << "let sn_a = v(sn_a)\nlet rn_a = v(rn_a)\nlet sn_b = v(sn_b)\nlet rn_b = v(rn_b)\n";
+    text << "let sn_c = v(sn_c)\nlet rn_c = v(rn_c)\n";
     text << "let ck_e = v(ck_e)\nlet ck_o = v(ck_o)\n";
     text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    text << "wrdata " << data_file << " in_a in_b sn_a rn_a sn_b rn_b ck_e ck_o\nrusage all\n.endc\n.end\n";
+    text << "wrdata " << data_file << " in_a in_b in_c sn_a rn_a sn_b rn_b sn_c rn_c ck_e ck_o\nrusage all\n.endc\n.end\n";
     return text.str();
 }
 
@@ -1005,21 +1014,24 @@ std::vector<Decision> decisions(const Waveform& wave, const std::string& station
 struct SlicerResults {
     std::map<int, double> trim_trip;
     std::map<int, double> threshold_trip;
+    std::map<int, double> threshold_trip_short;
     double decision = 0;
     double aperture = 0;
 };
 
-SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist, double common_mode) {
+SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist, double common_mode,
+                          double common_mode_short) {
     SlicerPlan plan = slicer_plan();
     double crossing = 0.3e-9;
     std::string data = setup.folder + "/slicer.dat";
-    run_deck(setup, "slicer", slicer_deck(setup, netlist, plan, crossing, common_mode, data));
+    run_deck(setup, "slicer", slicer_deck(setup, netlist, plan, crossing, common_mode, common_mode_short, data));
     Waveform wave = read_wrdata(data);
 
     // Station sampling instants follow the bench clock by the buffer delay
     double first_a = sample_time(plan, crossing, 0) + 0.05e-9;
     auto station_a = decisions(wave, "a", "ck_e", setup.vdd, first_a, plan.data.size());
     auto station_b = decisions(wave, "b", "ck_e", setup.vdd, first_a, plan.error.size());
+    auto station_c = decisions(wave, "c", "ck_o", setup.vdd, first_a + ui, plan.error_short.size());
 
     SlicerResults results;
     auto segment_trip = [&](const std::vector<Cycle>& cycles, const std::vector<Decision>& taken, int segment,
@@ -1049,9 +1061,12 @@ SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist
     for (const auto& [code, segment] : segments_a)
         results.trim_trip[code] =
             segment_trip(plan.data, station_a, segment, "data slicer at trim " + std::to_string(code));
-    for (const auto& [code, segment] : segments_b)
+    for (const auto& [code, segment] : segments_b) {
         results.threshold_trip[code] =
             segment_trip(plan.error, station_b, segment, "error slicer at threshold " + std::to_string(code));
+        results.threshold_trip_short[code] = segment_trip(plan.error_short, station_c, segment,
+                                                          "short-mode error slicer at threshold " + std::to_string(code));
+    }
 
     // Decision time at 20 mV either side of the trip point at code 0
     double trip = results.trim_trip.at(0);
@@ -1504,12 +1519,14 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     SummerPoint point;
     point.ctle_cm = printed(values, "ctle_cm", "tap deck");
     point.summer_cm = printed(values, "summer_cm", "tap deck");
+    point.summer_cm_short = printed(values, "summer_cm_short", "tap deck");
     double in_step = printed(values, "in_step", "tap deck") - printed(values, "in_zero", "tap deck");
     double out_step = printed(values, "out_step", "tap deck") - printed(values, "out_zero", "tap deck");
     point.gain = out_step / in_step;
     require_range(point.gain, "summer dc gain", 0.5, 5);
     require_range(point.ctle_cm, "CTLE output common mode", 0.5, setup.vdd);
     require_range(point.summer_cm, "summer output common mode", 0.5, setup.vdd);
+    require_range(point.summer_cm_short, "summer output common mode in short mode", point.summer_cm, setup.vdd);
     params.compression = read_compression(setup.folder + "/taps_dc.dat");
     {
         const Compression& table = params.compression;
@@ -1543,9 +1560,10 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
                  params.tap3.back() * 1e3, params.tap1_short.back() * 1e3);
 
     // Slicers
-    SlicerResults slicers = slicer_runs(setup, netlist, point.summer_cm);
+    SlicerResults slicers = slicer_runs(setup, netlist, point.summer_cm, point.summer_cm_short);
     params.offset_data = slicers.trim_trip.at(0);
     params.offset_error = slicers.threshold_trip.at(0);
+    params.offset_error_short = slicers.threshold_trip_short.at(0);
     std::map<int, double> trim, threshold;
     for (const auto& [code, trip] : slicers.trim_trip)
         if (code > 0)
@@ -1571,6 +1589,22 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
                              "table is kept with its measured (negative) sign\n");
     params.trim = interpolate_table(trim, 32);
     params.thr = interpolate_table(threshold, 128);
+
+    // The board hop's error slicer at the short-mode summer common mode
+    std::map<int, double> threshold_short;
+    for (const auto& [code, trip] : slicers.threshold_trip_short)
+        if (code > 0)
+            threshold_short[code] = trip - params.offset_error_short;
+    threshold_short[0] = 0;
+    double threshold_short_low = slicers.threshold_trip_short.at(-127) - params.offset_error_short;
+    std::fprintf(stderr,
+                 "block runs: at the short-mode common mode %.3f V the error slicer trips at %.2f mV at code 0; "
+                 "threshold +127 and -127 move it %.1f and %.1f mV\n",
+                 point.summer_cm_short, params.offset_error_short * 1e3, threshold_short[127] * 1e3,
+                 threshold_short_low * 1e3);
+    if (!(threshold_short[127] > 0 && threshold_short_low < 0))
+        throw std::runtime_error("the short-mode threshold table does not have the sign of the block contract");
+    params.thr_short = interpolate_table(threshold_short, 128);
     params.slicer_decision = slicers.decision;
     params.aperture_delay = slicers.aperture;
     require_range(params.slicer_decision, "slicer decision time", 5e-12, ui);

@@ -37,6 +37,8 @@ struct BlockRunSetup {
 // code, and aggressor 2 equals aggressor 1, which the channel couples alike (held to 2 % at code
 // 0). Trim and threshold tables are interpolated between measured codes, and keep the sign that
 // the circuit shows, so a trim that lowers the trip point for sign bit 0 gives a negative table.
+// The error slicer's threshold table is taken at the tap deck's summer common mode of each mode, the
+// short mode's on a third station of the same slicer deck.
 // The compression table is a slow current ramp into the front end in the tap deck, at CTLE code 0.
 BlockParams run_block_runs(const BlockRunSetup& setup);
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 #include <tuple>
 
@@ -110,8 +111,10 @@ double data_trip(const BlockParams& params, const PhaseCodes& phase) {
     return params.offset_data + signed_value(params.trim, phase.trim_data, "trim");
 }
 
-double error_trip(const BlockParams& params, const PhaseCodes& phase) {
-    return params.offset_error + signed_value(params.thr, phase.threshold, "thr") +
+// The error slicer sits at the summer's common mode of the mode in use
+double error_trip(const BlockParams& params, const PhaseCodes& phase, bool short_mode) {
+    return (short_mode ? params.offset_error_short : params.offset_error) +
+           signed_value(threshold_table(params, short_mode), phase.threshold, "thr") +
            signed_value(params.trim, phase.trim_error, "trim");
 }
 
@@ -198,6 +201,37 @@ double signed_value(const std::vector<double>& table, int code, const char* name
     return code < 0 ? -table[magnitude] : table[magnitude];
 }
 
+const std::vector<double>& threshold_table(const BlockParams& params, bool short_mode) {
+    return short_mode ? params.thr_short : params.thr;
+}
+
+double largest_dlev(const Training& training, const std::vector<double>& table) {
+    if (training.trace.empty())
+        throw std::invalid_argument("largest_dlev: the training has no trace");
+    if (table.size() != 128)
+        throw std::invalid_argument("largest_dlev: the threshold table has " + std::to_string(table.size()) +
+                                    " entries, wants 128");
+    double largest = 0;
+    for (const TracePoint& point : training.trace)
+        for (int code : {point.codes.even.threshold, point.codes.odd.threshold})
+            largest = std::max(largest, std::fabs(signed_value(table, code, "thr")));
+    return largest;
+}
+
+double threshold_reach(const std::vector<LinkReach>& links) {
+    if (links.empty())
+        throw std::invalid_argument("threshold_reach: no links");
+    double smallest = std::numeric_limits<double>::infinity();
+    for (const LinkReach& link : links) {
+        if (!(link.full_scale > 0) || !std::isfinite(link.full_scale))
+            throw std::invalid_argument("threshold_reach: a full scale is missing or not positive");
+        if (!(link.largest_dlev > 0) || !std::isfinite(link.largest_dlev))
+            throw std::invalid_argument("threshold_reach: a link asked for no dLev");
+        smallest = std::min(smallest, link.full_scale / link.largest_dlev);
+    }
+    return smallest;
+}
+
 struct LinkModel::State {
     BlockParams params;
     Link link;
@@ -245,7 +279,8 @@ struct LinkModel::State {
                                                 {params.tap3, 16, "tap3"},
                                                 {params.tap1_short, 32, "tap1_short"},
                                                 {params.trim, 32, "trim"},
-                                                {params.thr, 128, "thr"}})
+                                                {params.thr, 128, "thr"},
+                                                {params.thr_short, 128, "thr_short"}})
             if (table.size() != size)
                 throw std::invalid_argument(std::string("block params: table ") + name + " has " +
                                             std::to_string(table.size()) + " entries, wants " + std::to_string(size));
@@ -305,7 +340,7 @@ struct LinkModel::State {
         last[odd ? 1 : 0] = y;
 
         double trip_data = data_trip(params, phase) + injected[odd ? 2u : 0u];
-        double trip_error = error_trip(params, phase) + injected[odd ? 3u : 1u];
+        double trip_error = error_trip(params, phase, codes.short_mode) + injected[odd ? 3u : 1u];
         double z_data = y + impairments.noise_rms * normal(random);
         double z_error = y + impairments.noise_rms * normal(random);
 

@@ -187,6 +187,24 @@ struct Training {
 };
 Training train(LinkModel& model, bool short_mode, long word_limit = 40000, long poll_words = 32);
 
+// Threshold table of the error slicer at the summer common mode of cable or short mode
+const std::vector<double>& threshold_table(const BlockParams& params, bool short_mode);
+
+// Largest dLev (V) that a training asked for: the largest threshold magnitude of either phase over
+// its trace, through the link's own table. The margin scan stays within +-dLev, so it never sets
+// the largest. Throws on an empty trace or a table that is not 128 long.
+double largest_dlev(const Training& training, const std::vector<double>& table);
+
+// Threshold full scale (V) of a link's own table and the largest dLev that its training asked for
+struct LinkReach {
+    double full_scale = 0;
+    double largest_dlev = 0;
+};
+
+// The smallest full scale over largest dLev of the links. Throws on no links, or on a full scale or
+// dLev that is missing (zero), negative or not finite.
+double threshold_reach(const std::vector<LinkReach>& links);
+
 // Exactly the transistor run's stimulus, in the lane deck's time frame (s)
 struct ReplaySample {
     double time = 0;

@@ -75,8 +75,10 @@ inline pohdri::BlockParams params() {
     p.tap1_short = steps(32, 3e-3);
     p.trim = steps(32, 2.6e-3);
     p.thr = steps(128, 3.2e-3);
+    p.thr_short = steps(128, 3.2e-3);
     p.offset_data = 5e-3;
     p.offset_error = -3e-3;
+    p.offset_error_short = -3e-3;
     p.tap1_settled = 0.98;
     p.tap2_settled = 1.0;
     p.tap3_settled = 1.0;
@@ -97,6 +99,7 @@ inline pohdri::BlockParams single_pulse(const std::vector<double>& h, int pre) {
         }
     p.offset_data = 0;
     p.offset_error = 0;
+    p.offset_error_short = 0;
     p.tap1_settled = p.tap2_settled = p.tap3_settled = 1.0;
     return p;
 }

@@ -337,6 +337,37 @@ void test_training_loop() {
 
 }  // namespace
 
+// Threshold reach: each link's own table, the largest threshold of its trace, the smaller ratio
+void test_threshold_reach() {
+    BlockParams p = synthetic::params();
+    p.thr_short = synthetic::steps(128, 4.0e-3);
+    check::near(threshold_table(p, false).back(), 127 * 3.2e-3, 1e-12, "cable mode takes thr");
+    check::near(threshold_table(p, true).back(), 127 * 4.0e-3, 1e-12, "short mode takes thr_short");
+
+    // dLev rises to 40 and 38 codes, and the margin scan then moves down from there and up from -40
+    Training training;
+    for (auto [even, odd] : {std::pair{10, 9}, {40, 38}, {25, 38}, {-40, -37}, {39, 38}}) {
+        TracePoint point;
+        point.codes.even.threshold = even;
+        point.codes.odd.threshold = odd;
+        training.trace.push_back(point);
+    }
+    check::near(largest_dlev(training, p.thr), 40 * 3.2e-3, 1e-12, "largest dLev through the cable table");
+    check::near(largest_dlev(training, p.thr_short), 40 * 4.0e-3, 1e-12, "and through the short-mode table");
+    check::throws([&] { largest_dlev(Training{}, p.thr); }, "a training without a trace refused");
+    check::throws([&] { largest_dlev(training, std::vector<double>(100, 1e-3)); }, "a short table refused");
+
+    // 400 mV over 250 mV is 1.6 and 360 mV over 300 mV is 1.2, whichever comes first
+    LinkReach cable{0.40, 0.25}, board{0.36, 0.30};
+    check::near(threshold_reach({cable, board}), 1.2, 1e-12, "the smaller ratio, cable first");
+    check::near(threshold_reach({board, cable}), 1.2, 1e-12, "the smaller ratio, board hop first");
+    check::near(threshold_reach({cable}), 1.6, 1e-12, "one link alone");
+    check::throws([&] { threshold_reach({}); }, "no links refused");
+    check::throws([&] { threshold_reach({cable, LinkReach{0.36, 0}}); }, "a link without dLev refused");
+    check::throws([&] { threshold_reach({LinkReach{0, 0.3}, board}); }, "a missing full scale refused");
+    check::throws([&] { threshold_reach({cable, LinkReach{0.36, std::nan("")}}); }, "a garbled dLev refused");
+}
+
 int main() {
     test_cursors();
     test_taps();
@@ -344,5 +375,6 @@ int main() {
     test_lines_order();
     test_jitter();
     test_training_loop();
+    test_threshold_reach();
     return check::finish("test_model");
 }

@@ -59,12 +59,16 @@ bool same(const Sampled& a, const Sampled& b) {
 void test_round_trip(const std::string& dir) {
     BlockParams written = synthetic::params();
     written.offset_data = -1.234567890123e-3;
+    written.offset_error_short = 2.5e-3;
+    written.thr_short = synthetic::steps(128, 3.9e-3);
     written.board_short.fext2[5].value[7] = 1.0 / 3.0;
     write_params(dir + "/tt.txt", written);
     BlockParams read = read_params(dir + "/tt.txt");
 
     check::expect(read.corner == "tt" && read.vdd == 1.8 && read.ui == written.ui, "scalars and corner read back");
     check::expect(read.offset_data == written.offset_data, "a value reads back to the last bit");
+    check::expect(read.offset_error_short == 2.5e-3 && read.thr_short == written.thr_short && read.thr != read.thr_short,
+                  "the short-mode threshold table and offset read back apart from the cable's");
     check::expect(read.thr == written.thr && read.tap1_short == written.tap1_short && read.trim == written.trim,
                   "tables read back");
     bool pulses = true;
@@ -130,6 +134,8 @@ void test_refused(const std::string& dir) {
             "garbled flag refused");
     refused(edited(good, "compression", [](const std::string&) { return std::string(); }),
             "missing compression table refused");
+    refused(edited(good, "thr_short", [](const std::string&) { return std::string(); }),
+            "missing short-mode threshold table refused");
     refused(edited(good, "compression", [](const std::string&) { return std::string("compression -1 0.01 2 0"); }),
             "compression table short of its count refused");
     refused(edited(good, "compression", [](const std::string&) { return std::string("compression -1 0 2 -0.4 0.4"); }),
