@@ -30,7 +30,13 @@ xmcm_tail cmr nb_sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 ad=0.58 as=0
 xmcm_tap1 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 m=13 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmcm_tap2 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 m=7 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmcm_tap3 cmr nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.5 m=6 ad=0.371 as=0.371 pd=3.14 ps=3.14
-ecm cm 0 cmr 0 1
+* short mode turns taps 2 and 3 off, so its copy has the tail and tap 1 alone
+xrcms vddb cmrs vss sky130_fd_pr__res_high_po_5p73 l=5
+xmcms_tail cmrs nb_sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcms_tap1 cmrs nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 m=13 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* eshort switches the input from the cable copy to the short-mode copy
+ecm cm cmx cmr 0 1
+eshort cmx 0 cmrs cmr 0
 einp sp cm vd 0 0.5
 einn sm cm vd 0 -0.5
 rinp sp inp 300
@@ -72,11 +78,11 @@ let vsupply = @vsup[dc]
 let half = vsupply / 2
 
 * search state, kept in the constant plot across runs
-let halfspan = 0 * vector(10)
-let centre = 0 * vector(10)
-let tcode = 0 * vector(10)
-let hcode = 0 * vector(10)
-let thresh = 0 * vector(10)
+let halfspan = 0 * vector(13)
+let centre = 0 * vector(13)
+let tcode = 0 * vector(13)
+let hcode = 0 * vector(13)
+let thresh = 0 * vector(13)
 let lo = 0
 let hi = 0
 let mid = 0
@@ -88,12 +94,13 @@ let step = 0
 let best = 0
 let bestoff = 1
 let npass = 0
-let passes = 10
+let passes = 13
 let nbis = 0
 let decision_ps = 0
 let latch_ps = 0
 let slicer_current_ua = 0
 let input_cm_mv = 0
+let input_cm_short_mv = 0
 
 * walk of the trim towards the crossing, as the offset calibration steps it
 let walk = 1
@@ -112,17 +119,23 @@ let trim_saturated = 0
 let trim_unfinished = 0
 
 * passes: raw, trim +31 and -31, the trim walk (pass 3, repeated), the trip point at the
-* code where it stops, thr +127 and -127, then the delay run at the chosen code
+* code where it stops, thr +127 and -127, the delay run at the chosen code, then thr 0,
+* +127 and -127 at the short-mode common mode
 let halfspan[0] = 0.25
 let halfspan[1] = 0.2
 let halfspan[2] = 0.2
 let halfspan[4] = 0.1
 let halfspan[7] = 0.3
 let halfspan[8] = 0.3
+let halfspan[10] = 0.1
+let halfspan[11] = 0.3
+let halfspan[12] = 0.3
 let tcode[1] = 31
 let tcode[2] = -31
 let hcode[7] = 127
 let hcode[8] = -127
+let hcode[11] = 127
+let hcode[12] = -127
 
 * A sample is judged on the trimmed offset alone, so it walks from code 0 as the
 * calibration does, without the full-scale passes, and leaves the ranges and the
@@ -177,6 +190,16 @@ while npass lt passes
     if npass lt 9
       let centre[npass] = thresh[0] + 0.4 * (1 - 2 * (hcode[npass] lt 0))
     end
+  end
+
+  * the short-mode passes search about their own trip point at code 0
+  if npass eq 10
+    alter epat gain = 0
+    alter eshort gain = 1
+    let centre[10] = thresh[0]
+  end
+  if npass gt 10
+    let centre[npass] = thresh[10] + 0.4 * (1 - 2 * (hcode[npass] lt 0))
   end
 
   * sign and magnitude onto the code sources
@@ -280,6 +303,9 @@ while npass lt passes
       tran 5p 3.7n
       meas tran qlast find v(q) at=3.65n
       let qend = qlast
+      if npass eq 10
+        let input_cm_short_mv[0] = 1000 * (vsupply - v(cmrs)[0])
+      end
       destroy
     end
     if qend gt half
@@ -361,6 +387,8 @@ let trim_range_mv = 1000 * min(thresh[1] - thresh[0], thresh[0] - thresh[2])
 let offset_trimmed_mv = 1000 * abs(bestoff)
 let thr_step_mv = 1000 * (thresh[7] - thresh[8]) / 254
 let thr_range_mv = 1000 * min(thresh[7] - thresh[0], thresh[0] - thresh[8])
+let thr_step_short_mv = 1000 * (thresh[11] - thresh[12]) / 254
+let thr_range_short_mv = 1000 * min(thresh[11] - thresh[10], thresh[10] - thresh[12])
 print thresh tcode walks below above
 if mismatch eq 0
   echo "input_cm_mv = $&input_cm_mv"
@@ -385,6 +413,9 @@ end
 if mismatch eq 0
   echo "thr_step_mv = $&thr_step_mv"
   echo "thr_range_mv = $&thr_range_mv"
+  echo "input_cm_short_mv = $&input_cm_short_mv"
+  echo "thr_step_short_mv = $&thr_step_short_mv"
+  echo "thr_range_short_mv = $&thr_range_short_mv"
 end
 .endc
 .end

@@ -78,14 +78,37 @@ Xmtbn4 dacn trim_4 tsn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * The threshold is a static voltage on a second input pair that matches the first and
 * shares its tail, so the trip point sits where inp - inn equals vtn - vtp and both pairs
 * compress alike at any threshold. Each bit has two half legs steered between the two
-* loads, so the load current and the common mode stay the same at every code.
+* loads, so the load current stays the same at every code.
 Xmthp xp vtp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the input pair, which keeps the threshold linear
 Xmthn xn vtn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrthc vdd vtc vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ puts the common mode about 0.42 V below vdd, near the summer's
-Xrthp vtc vtp vss sky130_fd_pr__res_high_po w=0.69 l=3.85 $ 2.34 kohm, 3.2 mV a code with the 0.68 uA half leg
-Xrthn vtc vtn vss sky130_fd_pr__res_high_po w=0.69 l=3.85
+Xrthp vtc vtp vss sky130_fd_pr__res_high_po w=0.69 l=5.8 $ 3.2 kohm, 4 mV a code with the 0.66 uA half leg, for a full scale 1.15 times the board hop's data level at ss
+Xrthn vtc vtn vss sky130_fd_pr__res_high_po w=0.69 l=5.8
 Xcthp vtp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF against kickback, small enough that a new code settles within one clock
 Xcthn vtn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ladder common mode
+* The pair only keeps its threshold when vtp and vtn sit at the input common mode, which
+* rises by about 100 mV when short mode turns taps 2 and 3 off. A slow loop compares the
+* two common modes and lifts vtc with xmtop, so the ladder follows the summer in both modes.
+* With xmtop off, xrthc alone puts vtc about 0.4 V below vdd, under what any corner needs.
+Xrthc vdd vtc vss sky130_fd_pr__res_high_po w=0.69 l=3.85 $ 2.34 kohm, the lowest vtc of the loop
+Xmtop vtc cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide enough to take vtc within 20 mV of vdd at ff in short mode
+
+* common-mode sense
+Xrsip inp cmi vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 1 % of summer gain for both slicers on an output
+Xrsin inn cmi vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xrstp vtp cmt vss sky130_fd_pr__res_high_po w=0.35 l=50 $ the same, so the two senses delay alike
+Xrstn vtn cmt vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xccmi cmi vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ with the sense resistors about 1 ns, which averages the data and the kicks
+Xccmt cmt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* common-mode amplifier
+Xmcat cmtail nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one trim unit, about 11 uA
+Xmcap cmd cmt cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=2 for gain and about 2.5 mV of offset sigma
+Xmcan cmg cmi cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmcld cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low and long, so the diode sits near the gate voltage that xmtop needs
+Xmclo cmg cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xccmg cmg vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, the loop's dominant pole
 
 * bit 0
 Xmhib0 thb0 thr_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
