@@ -799,7 +799,7 @@ void add_search(std::vector<Cycle>& cycles, int code, int segment, double centre
 struct SlicerPlan {
     std::vector<Cycle> data;   // station a: data slicer on ck_e, trim codes
     std::vector<Cycle> error;  // station b: error slicer on ck_e, threshold codes
-    std::vector<Cycle> error_short;  // station c: the same on ck_o at the short-mode common mode
+    std::vector<Cycle> error_short;  // station c: the same at the short-mode common mode
     std::vector<int> trim_codes;
     std::vector<int> threshold_codes;
     int first_cycle = 2;
@@ -950,28 +950,37 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
     text << instance_line("xclk", "rx_clkbuf", netlist, clock);
     text << "vcm cm 0 dc " << number(common_mode) << "\n";
     text << "vcm_short cm_short 0 dc " << number(common_mode_short) << "\n";
-    // Stations a and b sample on ck_e and station c on ck_o, so ck_o gets one more slicer's clock load
-    text << "* flip-flop and divider clock inputs, and one slicer on ck_o, estimated\n";
-    text << "cck_e ck_e 0 5f\ncck_o ck_o 0 35f\n";
-    text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o"}) << "\n";
+    // Both stations sample on ck_e, so ck_o gets the clock load of two slicers instead
+    text << "* flip-flop and divider clock inputs, and two slicers on ck_o, estimated\n";
+    text << "cck_e ck_e 0 5f\ncck_o ck_o 0 65f\n";
+    text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o"});
+    // Station c has a buffer of its own with the same loads, so its edges fall with ck_e's. On
+    // ck_o, half a period later, they cost the deck a quarter more timepoints.
+    auto short_clock = clock;
+    short_clock["ck_e"] = "ck_c";
+    short_clock["ck_o"] = "ck_cb";
+    text << instance_line("xclkc", "rx_clkbuf", netlist, short_clock);
+    auto loads = wire_loads(setup.lane_text);
+    text << "cck_c ck_c 0 5f\ncck_cb ck_cb 0 65f\n";
+    text << "cw_ck_c ck_c 0 " << number(loads.at("ck_e")) << "\ncw_ck_cb ck_cb 0 " << number(loads.at("ck_o"))
+         << "\n\n";
     text << station_text(setup, netlist, plan.data, "a", "ck_e", crossing, plan.first_cycle, false);
     text << station_text(setup, netlist, plan.error, "b", "ck_e", crossing, plan.first_cycle, true);
-    text << station_text(setup, netlist, plan.error_short, "c", "ck_o", crossing + ui, plan.first_cycle, true,
-                         "cm_short");
+    text << station_text(setup, netlist, plan.error_short, "c", "ck_c", crossing, plan.first_cycle, true, "cm_short");
 
-    std::size_t cycles = std::max({plan.data.size(), plan.error.size(), plan.error_short.size() + 1});
+    std::size_t cycles = std::max({plan.data.size(), plan.error.size(), plan.error_short.size()});
     double stop = sample_time(plan, crossing, cycles) + ui;
     // KLU fails the operating point of this deck (gmin stepping), so it runs with the default solver
     text << "\n.control\nset num_threads=1\n";
     text << "save v(in_p_a) v(in_n_a) v(in_p_b) v(in_n_b) v(in_p_c) v(in_n_c) v(sn_a) v(rn_a) v(sn_b) v(rn_b) "
-            "v(sn_c) v(rn_c) v(ck_e) v(ck_o)\n";
+            "v(sn_c) v(rn_c) v(ck_e) v(ck_o) v(ck_c)\n";
     text << "tran 1p " << picoseconds(stop) << " 0 40p\n";
     text << "let in_a = v(in_p_a) - v(in_n_a)\nlet in_b = v(in_p_b) - v(in_n_b)\nlet in_c = v(in_p_c) - v(in_n_c)\n";
     text << "let sn_a = v(sn_a)\nlet rn_a = v(rn_a)\nlet sn_b = v(sn_b)\nlet rn_b = v(rn_b)\n";
     text << "let sn_c = v(sn_c)\nlet rn_c = v(rn_c)\n";
-    text << "let ck_e = v(ck_e)\nlet ck_o = v(ck_o)\n";
+    text << "let ck_e = v(ck_e)\nlet ck_o = v(ck_o)\nlet ck_c = v(ck_c)\n";
     text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    text << "wrdata " << data_file << " in_a in_b in_c sn_a rn_a sn_b rn_b sn_c rn_c ck_e ck_o\nrusage all\n.endc\n.end\n";
+    text << "wrdata " << data_file << " in_a in_b in_c sn_a rn_a sn_b rn_b sn_c rn_c ck_e ck_o ck_c\nrusage all\n.endc\n.end\n";
     return text.str();
 }
 
@@ -1031,7 +1040,7 @@ SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist
     double first_a = sample_time(plan, crossing, 0) + 0.05e-9;
     auto station_a = decisions(wave, "a", "ck_e", setup.vdd, first_a, plan.data.size());
     auto station_b = decisions(wave, "b", "ck_e", setup.vdd, first_a, plan.error.size());
-    auto station_c = decisions(wave, "c", "ck_o", setup.vdd, first_a + ui, plan.error_short.size());
+    auto station_c = decisions(wave, "c", "ck_c", setup.vdd, first_a, plan.error_short.size());
 
     SlicerResults results;
     auto segment_trip = [&](const std::vector<Cycle>& cycles, const std::vector<Decision>& taken, int segment,
