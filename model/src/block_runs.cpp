@@ -806,8 +806,8 @@ struct SlicerPlan {
 };
 
 // Measured codes and their search ranges: trim up to 4 mV a code either way, thresholds up to
-// 4 mV a code with the sign of the block contract. The threshold steps near code 0 are well
-// under their 3.2 mV average, so every search reaches down to zero.
+// 4.7 mV a code with the sign of the block contract, which the full scale comes near at ff. The
+// threshold steps near code 0 are well under their average, so every search reaches down to zero.
 SlicerPlan slicer_plan() {
     SlicerPlan plan;
     plan.trim_codes = {0, 8, 16, 24, 31, -31};
@@ -832,7 +832,7 @@ SlicerPlan slicer_plan() {
     }
 
     for (int code : plan.threshold_codes) {
-        double expected = 3.2e-3 * code;
+        double expected = 3.6e-3 * code;
         double half_range = 0.65 * std::fabs(expected) + 6e-3;
         add_search(plan.error, code, segment++, 0.65 * expected, half_range,
                    std::max(0.5e-3, 0.015 * std::fabs(expected)), true);
@@ -954,9 +954,17 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
     text << "* flip-flop and divider clock inputs, and two slicers on ck_o, estimated\n";
     text << "cck_e ck_e 0 5f\ncck_o ck_o 0 65f\n";
     text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o"});
-    // Station c has a buffer of its own with the same loads, so its edges fall with ck_e's. On
-    // ck_o, half a period later, they cost the deck a quarter more timepoints.
+    // Station c has a buffer and a bench clock of its own with the same loads, so its edges fall
+    // with ck_e's and ckp keeps the lane's load. On ck_o, half a period later, they cost the deck
+    // a quarter more timepoints, and a second buffer on ckp slowed ck_e enough to move the trim.
+    std::string short_source = bench_clock(crossing);
+    for (const std::string pin : {"ckp", "ckn"})
+        for (std::size_t at = short_source.find(pin); at != std::string::npos; at = short_source.find(pin, at + 4))
+            short_source.insert(at + 3, "c");
+    text << short_source;
     auto short_clock = clock;
+    short_clock["ckp"] = "ckpc";
+    short_clock["ckn"] = "cknc";
     short_clock["ck_e"] = "ck_c";
     short_clock["ck_o"] = "ck_cb";
     text << instance_line("xclkc", "rx_clkbuf", netlist, short_clock);
