@@ -1056,8 +1056,7 @@ SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist
         std::vector<double> inputs;
         std::vector<int> chosen;
         for (std::size_t n = 0; n < cycles.size(); ++n)
-            if (cycles[n].segment == segment &&
-                cycles[n].kind == CycleKind::search && taken[n].decision >= 0) {
+            if (cycles[n].segment == segment && cycles[n].kind == CycleKind::search) {
                 inputs.push_back(taken[n].input);
                 chosen.push_back(taken[n].decision);
             }
@@ -1403,6 +1402,7 @@ double trip_point(const std::vector<double>& inputs, const std::vector<int>& dec
         throw std::invalid_argument("trip_point: inputs and decisions differ in length");
     double highest_zero = -1e300, lowest_one = 1e300;
     bool zero = false, one = false;
+    std::vector<double> unresolved;
     for (std::size_t i = 0; i < inputs.size(); ++i) {
         if (decisions[i] == 0) {
             highest_zero = std::max(highest_zero, inputs[i]);
@@ -1410,9 +1410,23 @@ double trip_point(const std::vector<double>& inputs, const std::vector<int>& dec
         } else if (decisions[i] == 1) {
             lowest_one = std::min(lowest_one, inputs[i]);
             one = true;
+        } else if (decisions[i] == -1) {
+            unresolved.push_back(inputs[i]);
         } else {
-            throw std::invalid_argument("trip_point: a decision is neither 0 nor 1");
+            throw std::invalid_argument("trip_point: a decision is neither 0, 1 nor unresolved");
         }
+    }
+
+    // A search that lands within a fraction of a millivolt of the trip point can leave the slicer
+    // unresolved for the whole clock phase. When that was its only step to the other side, the
+    // nearest such input beyond the one class stands for the trip point.
+    if (zero != one) {
+        double nearest = zero ? 1e300 : -1e300;
+        for (double input : unresolved)
+            if (zero ? (input > highest_zero && input < nearest) : (input < lowest_one && input > nearest))
+                nearest = input;
+        if (std::fabs(nearest) < 1e300)
+            return nearest;
     }
     if (!zero || !one)
         throw std::runtime_error(std::string("every decision was ") + (zero ? "0" : "1") +

@@ -85,7 +85,9 @@ Sampled pulse_from_spectrum(const Spectrum& spectrum, double amplitude, double u
 Spectrum fext_spectrum(const Spectrum& victim, const Spectrum& victim_reference, const Spectrum& aggressor_reference);
 
 // Trip point from decisions taken at inputs: midway between the highest input decided 0 and the
-// lowest decided 1. Throws when a class is empty or the classes overlap.
+// lowest decided 1. A decision of -1 did not resolve within the clock phase. When only one class
+// holds decisions, the nearest unresolved input beyond it is the trip point. Throws when a class is
+// empty with no such input, or the classes overlap.
 double trip_point(const std::vector<double>& inputs, const std::vector<int>& decisions);
 
 // Correction at the marked samples from a cubic least-squares fit of the correction against the

@@ -133,6 +133,13 @@ void trip_points() {
     check::near(trip_point({1e-3, 2e-3}, {1, 0}), 1.5e-3, 1e-12, "a 0 within 2 mV above a 1 gives the middle");
     check::throws([] { trip_point({1e-3, 5e-3}, {1, 0}); }, "a 0 further above a 1 throws");
     check::throws([] { trip_point({1e-3, 2e-3}, {0, 2}); }, "a decision that is not a bit throws");
+    check::near(trip_point({18e-3, 31e-3, 36.8e-3, 34e-3, 36e-3}, {0, 0, -1, 0, 0}), 36.8e-3, 1e-12,
+                "an unresolved step above every 0 is the trip point");
+    check::near(trip_point({-18e-3, -36.8e-3, -36e-3, -37.5e-3}, {1, -1, 1, -1}), -36.8e-3, 1e-12,
+                "and the nearest one below every 1, on the other side");
+    check::near(trip_point({1e-3, 3e-3, 2.9e-3}, {0, 1, -1}), 2e-3, 1e-12, "with both classes, unresolved steps are left out");
+    check::throws([] { trip_point({10e-3, 5e-3}, {0, -1}); }, "an unresolved step below every 0 throws");
+    check::throws([] { trip_point({1e-3, 2e-3}, {-1, -1}); }, "no resolved decision throws");
     check::throws([] { trip_point({1e-3}, {0, 1}); }, "unequal lengths throw");
 }
 
