@@ -81,7 +81,7 @@ Xmtbn4 dacn trim_4 tsn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * loads, so the load current stays the same at every code.
 Xmthp xp vtp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the input pair, which keeps the threshold linear
 Xmthn xn vtn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrthp vtc vtp vss sky130_fd_pr__res_high_po w=0.69 l=5.8 $ 3.2 kohm, 4 mV a code with the 0.66 uA half leg, for a full scale 1.15 times the board hop's data level at ss
+Xrthp vtc vtp vss sky130_fd_pr__res_high_po w=0.69 l=5.8 $ 3.2 kohm, 4 mV a code with the 0.66 uA half leg, for a full scale 1.2 times the board hop's data level at ss
 Xrthn vtc vtn vss sky130_fd_pr__res_high_po w=0.69 l=5.8
 Xcthp vtp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF against kickback, small enough that a new code settles within one clock
 Xcthn vtn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -92,10 +92,10 @@ Xcthn vtn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * two common modes and lifts vtc with xmtop, so the ladder follows the summer in both modes.
 * With xmtop off, xrthc alone puts vtc about 0.4 V below vdd, under what any corner needs.
 Xrthc vdd vtc vss sky130_fd_pr__res_high_po w=0.69 l=3.85 $ 2.34 kohm, the lowest vtc of the loop
-Xmtop vtc cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide enough to take vtc within 20 mV of vdd at ff in short mode
+Xmtop vtc cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide enough to take vtc within about 20 mV of vdd at ff in short mode
 
 * common-mode sense
-Xrsip inp cmi vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 1 % of summer gain for both slicers on an output
+Xrsip inp cmi vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 1.4 % of summer gain for the two slicers on an output
 Xrsin inn cmi vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xrstp vtp cmt vss sky130_fd_pr__res_high_po w=0.35 l=50 $ the same, so the two senses delay alike
 Xrstn vtn cmt vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -104,7 +104,7 @@ Xccmt cmt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * common-mode amplifier
 Xmcat cmtail nb_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one trim unit, about 11 uA
-Xmcap cmd cmt cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=2 for gain and about 2.5 mV of offset sigma
+Xmcap cmd cmt cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=2 for the loop's gain
 Xmcan cmg cmi cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmcld cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low and long, so the diode sits near the gate voltage that xmtop needs
 Xmclo cmg cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
