@@ -956,7 +956,7 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
     text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o"});
     // Station c has a buffer and a bench clock of its own with the same loads, so its edges fall
     // with ck_e's and ckp keeps the lane's load. On ck_o, half a period later, they cost the deck
-    // a quarter more timepoints, and a second buffer on ckp slowed ck_e enough to move the trim.
+    // a quarter more timepoints.
     std::string short_source = bench_clock(crossing);
     for (const std::string pin : {"ckp", "ckn"})
         for (std::size_t at = short_source.find(pin); at != std::string::npos; at = short_source.find(pin, at + 4))
