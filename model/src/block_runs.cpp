@@ -1022,6 +1022,13 @@ std::vector<Decision> decisions(const Waveform& wave, const std::string& station
         if (std::min(t_set, t_reset) < limit) {
             decision.decision = t_set < t_reset ? 1 : 0;
             decision.delay = std::min(t_set, t_reset) - *edge;
+            // Near the trip point both outputs can fall through vdd/2 together before one of them
+            // recovers, so then the output that is still low late in the phase is the decision
+            if (std::max(t_set, t_reset) < limit) {
+                double late = *edge + 0.5e-9;
+                decision.decision =
+                    value_at(wave, "sn_" + station, late) < value_at(wave, "rn_" + station, late) ? 1 : 0;
+            }
         }
         result.push_back(decision);
     }
