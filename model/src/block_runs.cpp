@@ -1022,12 +1022,15 @@ std::vector<Decision> decisions(const Waveform& wave, const std::string& station
         if (std::min(t_set, t_reset) < limit) {
             decision.decision = t_set < t_reset ? 1 : 0;
             decision.delay = std::min(t_set, t_reset) - *edge;
-            // Near the trip point both outputs can fall through vdd/2 together before one of them
-            // recovers, so then the output that is still low late in the phase is the decision
-            if (std::max(t_set, t_reset) < limit) {
+            // Near the trip point both outputs can fall through vdd/2 within a picosecond or two of
+            // each other, where the first crossing no longer tells which side the SR latch took.
+            // Then the output that is low late in the phase while the other is high decides, and a
+            // pair that is still alike there counts as unresolved.
+            if (std::fabs(t_set - t_reset) < 2e-12) {
                 double late = *edge + 0.5e-9;
-                decision.decision =
-                    value_at(wave, "sn_" + station, late) < value_at(wave, "rn_" + station, late) ? 1 : 0;
+                double sn_late = value_at(wave, "sn_" + station, late);
+                double rn_late = value_at(wave, "rn_" + station, late);
+                decision.decision = std::fabs(sn_late - rn_late) < vdd / 2 ? -1 : sn_late < rn_late ? 1 : 0;
             }
         }
         result.push_back(decision);
