@@ -136,9 +136,13 @@ Slicer timing
 The slicer bench drives the slicer from 300 ohm at the summer's output common
 mode, taken from a replica of one summer load that carries the summer's
 current from the same mirrors. At ss with 20 mV of overdrive the slicer decides
-in 180.2 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
-budget (bench ``slicer``, schematic). The bench prints both as ``decision_ps``
-and ``latch_ps``, with the common mode as ``input_cm_mv``. The trim is a
+in 179.8 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
+budget (bench ``slicer`` by ``signoff sim`` at each corner, schematic, slicer
+and bench of commit ee2257a). The bench prints both as ``decision_ps``
+and ``latch_ps``, with the common mode as ``input_cm_mv``. A second replica
+without taps 2 and 3 gives the short-mode common mode (``input_cm_short_mv``,
+299 mV below ``vdd`` at tt against 399 mV), where the bench takes the threshold
+at codes 0 and +-127 again. The trim is a
 current DAC into the StrongARM's integrating nodes with a unit of about 11 uA,
 and wider switches on the upper bits.
 
@@ -150,37 +154,37 @@ and wider switches on the upper bits.
      - ss
      - ff
    * - Decision at 20 mV (ps)
-     - 134.9
-     - 180.2
-     - 92.2
+     - 135.5
+     - 179.8
+     - 93.2
    * - SR latch (ps)
      - 59.9
      - 77.6
-     - 42.8
+     - 42.9
    * - Trim range, smaller sign (mV)
-     - 168.9
-     - 160.5
-     - 185.5
+     - 170.1
+     - 152.6
+     - 188.7
    * - Mean trim step (mV)
-     - 5.54
-     - 5.23
-     - 6.04
-   * - Threshold at code +127 (mV)
-     - 368.3
-     - 372.8
-     - 369.9
-   * - Mean threshold step (mV)
-     - 2.90
-     - 2.95
-     - 2.91
+     - 5.59
+     - 4.97
+     - 6.15
+   * - Threshold at code +127, cable-mode common mode (mV)
+     - 486.8
+     - 446.7
+     - 551.3
+   * - Threshold at code +127, short-mode common mode (mV)
+     - 478.9
+     - 443.1
+     - 497.1
+   * - Mean threshold step, cable-mode common mode (mV)
+     - 3.84
+     - 3.53
+     - 4.35
    * - Slicer and SR latch supply current (uA)
-     - 509
-     - 471
-     - 578
-
-The trim step moves by 15 % over the corners, because ``nb_dac`` comes partly
-from a replica of the slicer's input pair. With a plain mirror it moved by a
-factor of 2.6.
+     - 528
+     - 483
+     - 606
 
 Threshold DAC
 -------------
@@ -195,30 +199,90 @@ of about 0.3 mV near zero.
 We now set the threshold as a voltage. A second pair, a copy of the input pair,
 shares the tail and drains into ``xp`` and ``xn``, with its gates on ``vtp``
 and ``vtn``. The currents balance where ``inp - inn`` equals ``vtn - vtp``, and
-since both pairs see the same source and about the same common mode they
-compress alike, so the trip point follows the DAC voltage up to full scale. The
-voltage comes from two 2.34 kohm loads below a shared 1.2 kohm resistor from
-``vdd``. Bit k has two half legs of 2^k units of 0.68 uA. At a bit of 0 one
-half leg goes to each load, and at a bit of 1 both go to the load that the sign
-selects, so the total load current is constant (174 uA) and the common mode
-stays about 0.42 V below ``vdd`` at every code. Each gate node has only 35 fF
-of MIM capacitance against kickback, because a new code must settle within one
-clock in the model's block runs (the time constant is about 0.1 ns). The price
-is the 174 uA of each slicer, also in the data slicers, and the drain
-capacitance of the second pair on ``xp`` and ``xn``. The second pair's current
-discharges the integrating nodes sooner, so the decision is faster than with the
-input pair alone.
+since both pairs see the same source and the same common mode they compress
+alike, so the trip point follows the DAC voltage up to full scale. The voltage
+comes from two 3.2 kohm loads below a common node ``vtc``. Bit k has two half
+legs of 2^k units of 0.66 uA. At a bit of 0 one half leg goes to each load, and
+at a bit of 1 both go to the load that the sign selects, so the total load
+current is constant (167 uA at tt). Each gate node has only 35 fF of MIM
+capacitance against kickback, because a new code must settle within one clock
+in the model's block runs (the time constant is about 0.11 ns). The price is
+the current of each slicer, also in the data slicers, and the drain capacitance
+of the second pair on ``xp`` and ``xn``. The second pair's current discharges
+the integrating nodes sooner, so the decision is faster than with the input pair
+alone.
+
+The pair keeps its threshold only while ``vtp`` and ``vtn`` sit at the input
+common mode. Short mode turns taps 2 and 3 off, and the summer's output common
+mode then rises from 0.42 to 0.33 V below ``vdd`` at tt (tap deck of the model
+bench). The old ladder, whose top was a fixed resistor, lost 13 % of its full
+scale there (368.3 against 319.9 mV in the slicer bench at tt, run by hand on
+the slicer of commit e53ede4), so we close a slow loop around the ladder's
+common mode. Two 50 kohm resistors from ``inp`` and
+``inn`` give the input common mode ``cmi``, and two more from ``vtp`` and
+``vtn`` give the ladder's ``cmt``. A five-transistor amplifier compares them and
+drives the gate of a wide low-Vt pfet from ``vdd`` to ``vtc``, beside a
+2.34 kohm resistor that alone would put ``vtc`` about 0.4 V below ``vdd``. The
+amplifier's 100 fF output capacitor is the dominant pole. In operating points
+run by hand at the tap deck's common modes of each corner, the ladder's common
+mode sits within 3.5 mV of the input's in both modes at tt and ss and in cable
+mode at ff. At ff in short mode the ladder's top would have to sit about
+10 mV below ``vdd``, the pfet runs out of drive 21 mV below it, and the ladder
+ends 37 mV under the input. The slicer bench's replica puts the short-mode
+common mode 276 mV below ``vdd`` at ff, higher still, and there the full scale
+falls 10 % below the cable mode's. In a clocked transient run by hand, a step of the input common mode from cable to short
+mode (96 mV at tt, 80 mV at ss) left the ladder 31 and 18 mV behind after
+15 ns, and within 6 mV after 50 ns. The sense resistors load each summer output
+by about 0.7 % per slicer and add about 4 fF to it.
 
 For example code +64 moves the second half leg of bit 6 from ``vtn`` to
 ``vtp``, so ``vtp`` carries 128 units more than ``vtn``. That is
-128 x 0.68 uA x 2.34 kohm = 204 mV, so the slicer should trip at
-``inp - inn`` = +204 mV. The model's block runs, which drive the slicer from 400 ohm and 50 fF
-and move the input every clock, find the threshold at code 127 at 412, 501 and
-339 mV at tt, ss and ff, against 375, 429 and 339 mV in the slicer bench. The
-threshold therefore depends by up to 17 % on how the input is driven, and the
-lane's own summer drive decides which figure holds. On the board hop the LMS
-holds dLev at 108 to 114 codes at tt and ff, so full scale sits about 12 %
-above the largest data level in the model.
+128 x 0.66 uA x 3.2 kohm = 270 mV, so the slicer should trip near
+``inp - inn`` = +270 mV. The full scale follows the unit current from
+``nb_dac``, which is smallest at ss, while the data level of the board hop is
+largest there. The table below gives the threshold at code 127 in the slicer
+bench and in the model's block runs, each at the common mode of both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold at code +127
+     - tt
+     - ss
+     - ff
+   * - Slicer bench, cable-mode common mode (mV)
+     - 486.8
+     - 446.7
+     - 551.3
+   * - Slicer bench, short-mode common mode (mV)
+     - 478.9
+     - 443.1
+     - 497.1
+   * - Block runs, cable-mode common mode (mV)
+     - 503.4
+     - 450.7
+     - 558.6
+   * - Block runs, short-mode common mode (mV)
+     - 478.4
+     - 462.1
+     - 523.2
+   * - Largest dLev of training on the board hop (mV)
+     - 331.5
+     - 375.4
+     - 279.2
+   * - ``threshold_reach``
+     - 1.44
+     - 1.23
+     - 1.87
+
+The bench figures come from ``signoff sim`` of the slicer bench at each corner
+and the block-run figures from the model bench (slicer and bench of commit
+ee2257a, model of 1f7cec3, schematic with the summer extracted). The row ``threshold_reach`` must be at least 1.1 at every
+corner, so ss sets the ladder's loads. The larger step also makes the margin
+floor's 16 codes about 63 mV at tt and 70 mV at ff, against 51 mV at the old
+3.2 mV a code. In the model the cable then keeps CTLE code 1 at tt, and at ff
+it rejects every code and ends in FAIL, so ``model_links_locked`` is missed
+there until the floor or the ladder's current follows.
 
 Hold and offset benches
 -----------------------

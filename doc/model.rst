@@ -143,6 +143,12 @@ slicer likewise against its threshold:
    v_\text{data} = v_\text{os,data} + \text{trim}(c_\text{trim}), \qquad
    v_\text{err} = v_\text{os,err} + \text{thr}(c_\text{thr}) + \text{trim}(c_\text{trim})
 
+The error slicer's offset and threshold table are those of the mode in use.
+Short mode turns taps 2 and 3 off and lifts the summer's output common mode
+by about 100 mV, so the block runs take the error slicer at both common modes
+(``offset_error`` and ``thr`` in cable mode, ``offset_error_short`` and
+``thr_short`` in short mode), and the board hop trains on the short-mode pair.
+
 Each slicer input gets its own Gaussian noise of 2 mV rms. Each sampling edge
 gets a clock offset δ of 1.5 ps rms, applied through the slope of the channel
 output at that instant, x_n + δ x'_n, with the slope summed from the pulses'
