@@ -37,6 +37,8 @@ struct BlockRunSetup {
 // code, and aggressor 2 equals aggressor 1, which the channel couples alike (held to 2 % at code
 // 0). Trim and threshold tables are interpolated between measured codes, and keep the sign that
 // the circuit shows, so a trim that lowers the trip point for sign bit 0 gives a negative table.
+// The error slicer's threshold table is taken at the tap deck's summer common mode of each mode, the
+// short mode's on a third station of the same slicer deck.
 // The compression table is a slow current ramp into the front end in the tap deck, at CTLE code 0.
 BlockParams run_block_runs(const BlockRunSetup& setup);
 
@@ -83,7 +85,9 @@ Sampled pulse_from_spectrum(const Spectrum& spectrum, double amplitude, double u
 Spectrum fext_spectrum(const Spectrum& victim, const Spectrum& victim_reference, const Spectrum& aggressor_reference);
 
 // Trip point from decisions taken at inputs: midway between the highest input decided 0 and the
-// lowest decided 1. Throws when a class is empty or the classes overlap.
+// lowest decided 1. A decision of -1 did not resolve within the clock phase. When only one class
+// holds decisions, the nearest unresolved input beyond it is the trip point. Throws when a class is
+// empty with no such input, or the classes overlap.
 double trip_point(const std::vector<double>& inputs, const std::vector<int>& decisions);
 
 // Correction at the marked samples from a cubic least-squares fit of the correction against the
