@@ -328,9 +328,9 @@ lane gets, trained or overridden.
    * - 0x03
      - FLOOR
      - [7:0]
-     - 16
+     - 13
      - RW
-     - margin floor in threshold codes (16 codes is about 51 mV)
+     - margin floor in threshold codes (13 codes is about 51 mV at tt)
    * - 0x04
      - PRBSERR
      - [15:0]

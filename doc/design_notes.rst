@@ -2408,3 +2408,19 @@ applied. The model bench ran at tt for ``make cases``, which also rewrote
 ``tests/cases/tt.params`` for the new CTLE, and the logic bench that reads it
 was not rerun. No other bench was rerun for this change. The dump pair was
 not resized, so the summer layout and ``signoff/summer.toml`` are unchanged.
+
+Margin floor after the larger threshold step
+--------------------------------------------
+
+The threshold ladder that follows the slicer input's common mode has loads of
+3.2 kohm, so that the full scale reaches the board hop's data level at ss, and
+the threshold step grew from about 2.9 to 3.5, 4.0 and 4.4 mV a code at ss, tt
+and ff (model block runs). ``FLOOR`` was 16 codes at reset, chosen as 51 mV at
+3.2 mV a code. At the new step it became 70 mV at ff, above the cable's inner
+edge of about 65 mV there, so the model bench at ff rejected every CTLE code
+on the cable and ended in FAIL, and at tt the cable moved from code 0 to
+code 1 (``signoff sim signoff/rx.toml model`` on the threshold ladder's
+working copy at tt, ss and ff). ``FLOOR`` now resets to 13 codes, about
+51 mV at tt, 46 mV at ss and 57 mV at ff. The logic bench's cases take the
+floor from one constant and pass with 0 failures on the synthetic parameters
+(``make logic_synthetic``).

@@ -227,3 +227,101 @@ runs and its CI figures.
        that phase.
      - The lane bench prints ``sampling_delay_ps``; ``model_agreement`` at
        every corner.
+
+Review of the receiver as built
+-------------------------------
+
+The receiver as it stood after the drawn summer, the flow and short mode was
+read netlist by netlist and module by module, with small operating-point and
+ac runs of single blocks and an Icarus run of the PRBS checker. Findings B6
+and B8 concern bring-up in a real system and have no test yet. They stand in
+``signoff/pending`` under the keys given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - ``rx_prbs_check`` predicts each bit from the received bits before it,
+       and a stream stuck at zero satisfies both recurrences, so 1,000
+       all-zero words gave 0 errors with PRBS7 and PRBS31.
+     - A dead stage B in LOCK reads as a clean link
+     - A run of 8 equal bits (PRBS7) or 32 (PRBS31) in LOCK sets the sticky
+       ``STATUS.sync_lost`` and puts ``PRBSERR`` at 0xFFFF, both cleared by a
+       write to ``PRBSERR``.
+     - Icarus unit cases stuck at 0 and at 1 and true patterns through their
+       longest runs, both polynomials (``tb/rx_units_tb.sv``, bench
+       ``logic``); ``cable_lock`` with every data line held low (bench
+       ``logic``).
+   * - B2
+     - Both circuit faults failed block rows (``tap1_bits`` and
+       ``trim_range``), while the specification asks that one move a row of
+       the model.
+     - A requirement of CI not met
+     - Fault ``circuit_ctle_shelf_leg`` wires the CTLE's shelf into resistor
+       leg 0 instead of leg 2, and the model bench's ``hmargin_cable`` must
+       catch it.
+     - The ``[[fault]]`` entry in ``signoff/rx.toml``; see
+       ``signoff/pending`` while ``hmargin_cable`` misses at ff without it.
+   * - B3
+     - The model added 2 mV rms at each slicer input whatever the CTLE code,
+       while the specification's 2 mV is input noise.
+     - Optimistic margins
+     - The 2 mV is applied at the pads as a white density up to 1.6 GHz and
+       carried through the pads-to-summer transfer at the current code, and
+       each slicer adds its own noise from a .noise run.
+     - Unit tests in ``model/tests/test_noise.cpp`` (a flat gain of 2, a
+       single pole against its closed form, garbled and missing tables);
+       ``hmargin_cable`` and ``hmargin_board_short`` (bench ``model``).
+   * - B4
+     - Short mode lifts the summer's output common mode by about 100 mV while
+       the threshold ladder stayed put, so code +127 tripped at 324.5 mV
+       against a board-hop data level near 360 mV at tt.
+     - Blocks training on the board hop
+     - A slow loop holds the threshold ladder's common mode at the slicer
+       input's in both modes, and the model's slicer block runs take the
+       error slicer at each link's own common mode.
+     - Row ``threshold_reach`` (bench ``model``, at least 1.1 at every
+       corner); the slicer bench's ``thr_range_short_mv``.
+   * - B5
+     - The shelf peaked 1.86 dB at ss but 2.11 and 2.12 dB at tt and ff at
+       the lowest code, and the bench's bandwidth, read under the 1 MHz
+       gain, could not see the series switches.
+     - Costs margin; a figure that can't see a cost
+     - The shelf resistor is 2.4 kohm, set at ff. The bench reads dc at
+       100 kHz and the lowest code's bandwidth under its mid-band gain.
+     - Locked row ``ctle_peak_lowest`` at ss and row
+       ``ctle_peak_lowest_tt_ff``; ``bw_lowest_ghz`` with the known-answer
+       row ``ctle_bw_reference`` (bench ``ctle``). The long runs of PRBS31
+       are not yet shown (``signoff/pending``, ``prbs31_margins``).
+   * - B6
+     - The board's coupling capacitors charge through the 8 kohm VCM divider
+       with a 1.6 ms time constant, and a start right after reset trims a
+       starved CTLE.
+     - Blocks the first training in a real system
+     - A low-impedance VCM path in ``rx_term`` that a SETTLE state turns on
+       at each start.
+     - A start-up deck from uncharged capacitors, not yet built
+       (``signoff/pending``, ``start_up_vcm``).
+   * - B7
+     - The offset chain trimmed and read at CTLE code 0 with every tap at
+       code 0, so the dump pair carried the same current in both and its
+       mismatch was never seen.
+     - Costs margin
+     - The offset chain trims at code 0 with cal asserted and reads with cal
+       released at the codes that training keeps on the cable at tt.
+     - Row ``offset_chain_trimmed`` (bench ``offset_chain``, 30 samples,
+       codes from ``tests/cases/tt_codes.spice``); ``make
+       offset_chain_test``.
+   * - B8
+     - The loop bench ran tap 1 at code 8 with ideal-timed clocks, while
+       training keeps it near codes 13 to 18.
+     - Costs margin
+     - Run the loop bench at the trained codes with 40 ps of clock skew.
+     - ``dfe_tap1_settled`` at the trained codes, not yet run
+       (``signoff/pending``, ``loop_trained_codes``).

@@ -159,10 +159,11 @@ without being tried. Each probe also waits the four words that a new threshold
 needs. Both phases are scanned at the same time, so a scan takes at most
 2 x 7 x 20 = 280 words.
 
-The margin is the smallest of the four inner edges less ``FLOOR`` (16 codes,
-about 51 mV at 3.2 mV a code), in threshold codes. For example an upper edge of
-19 codes and a lower edge of 11 codes give 11 - 16 = -5, so the code is
-rejected even though the upper eye alone would pass. The floor keeps an accepted
+The margin is the smallest of the four inner edges less ``FLOOR`` (13 codes at
+reset, about 51 mV at the 3.96 mV threshold step of the tt block runs), in
+threshold codes. For example an upper edge of 19 codes and a lower edge of 8
+codes give 8 - 13 = -5, so the code is rejected even though the upper eye
+alone would pass. The floor keeps an accepted
 code above the 80 mVppd eye of the specification with the 12 mV of trim
 residual. The error slicer resolves only with some overdrive, so the edges that
 it finds sit below the summer's noiseless edges by that overdrive.

@@ -55,7 +55,8 @@ package rx_pkg;
   localparam logic [5:0] AddrEdges       = 6'h19;
 
   // Reset values of the limits and loop settings
-  localparam logic [15:0] FloorReset       = 16'd16;
+  // 13 threshold codes are about 51 mV at the 3.96 mV step of the tt block runs
+  localparam logic [15:0] FloorReset       = 16'd13;
   localparam logic [15:0] CalLimitReset    = 16'd2048;
   localparam logic [15:0] AdaptLimitReset  = 16'd1536;
   localparam logic [15:0] MarginLimitReset = 16'd512;

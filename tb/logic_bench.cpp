@@ -44,6 +44,9 @@ static_assert(cause_cal_timeout == 1, "cause codes as in STATUS");
 constexpr unsigned reject_dlev_full = 2;
 constexpr unsigned reject_margin = 3;
 
+// FLOOR at reset, in threshold codes
+constexpr int floor_reset = 13;
+
 constexpr long poll_words = 32;
 constexpr long run_limit_words = 30000;
 constexpr long worst_training_words = 2048 + 8 * (1536 + 512);
@@ -475,7 +478,8 @@ struct Bench {
                 "code 0's smaller edge near 35 mV (9 to 13 codes)");
         c.check(f.status.lock && f.status.code == 1, "LOCK at code 1");
         c.check(reject_of(f.reject, 0) == reject_margin, "code 0 rejected for its margin, REJECT " + hex(f.reject));
-        c.check(f.margin >= 1 && f.margin <= 5, "margin of code 1 near 60 mV less the floor (1 to 5 codes), read " +
+        c.check(f.margin >= 17 - floor_reset && f.margin <= 21 - floor_reset,
+                "margin of code 1 near 60 mV less the floor (" + text(17 - floor_reset) + " to " + text(21 - floor_reset) + " codes), read " +
                                                     text(f.margin));
         int upper = f.edges & 0x7f, lower = (f.edges >> 8) & 0x7f;
         c.note("edges " + text(upper) + " and " + text(lower) + " codes");
@@ -522,9 +526,9 @@ struct Bench {
         c.check(moved, "offset applied in ADAPT");
         c.check(f.status.fail && f.status.cause == cause_no_code, "FAIL with cause no code");
         c.check(f.reject == 0xffff, "every code rejected for its margin, REJECT " + hex(f.reject));
-        c.check(open > 16, "the open side alone would pass the floor, its edge " + text(open));
-        c.check(closed < 16, "the closed side's edge is under the floor, read " + text(closed));
-        c.check(f.margin == std::min(upper, lower) - 16, "MARGIN is the smaller edge less the floor");
+        c.check(open > floor_reset, "the open side alone would pass the floor, its edge " + text(open));
+        c.check(closed < floor_reset, "the closed side's edge is under the floor, read " + text(closed));
+        c.check(f.margin == std::min(upper, lower) - floor_reset, "MARGIN is the smaller edge less the floor");
     }
 
     // R5: no code reaches the floor
@@ -581,7 +585,7 @@ struct Bench {
         Status idle = rig.status();
         c.check(idle.state == reg::state_idle && !idle.lock && !idle.fail, "IDLE after reset");
         c.check(rig.read(reg::words) == 0, "WORDS is 0 before a start");
-        c.check(rig.read(reg::floor) == 16, "FLOOR reads 16 after reset");
+        c.check(rig.read(reg::floor) == floor_reset, "FLOOR reads " + text(floor_reset) + " after reset");
         c.check(rig.port().word_valid(), "word_valid asserted within 6 words");
         LaneCodes codes = rig.model().codes();
         c.check(codes.boost == 0 && !codes.cal && !codes.short_mode && codes.even.tap1 == 0 && codes.odd.threshold == 0,
@@ -648,7 +652,7 @@ struct Bench {
 
         rig.write(reg::floor, 9);
         c.check(rig.read(reg::floor) == 9, "FLOOR reads back a write");
-        rig.write(reg::floor, 16);
+        rig.write(reg::floor, floor_reset);
 
         start(rig, false);
         rig.model().run_words(400);

@@ -35,7 +35,7 @@ void test_port() {
     check::expect(logic.codes().boost == 0 && !logic.codes().short_mode, "reset: lowest CTLE code, long mode");
     model.set_reset(false);
     model.run_words(2);
-    check::expect(model.read_register(reg::floor) == 16, "FLOOR reads 16 after reset");
+    check::expect(model.read_register(reg::floor) == 13, "FLOOR reads 13 after reset");
     model.write_register(reg::floor, 21);
     check::expect(model.read_register(reg::floor) == 21, "FLOOR reads back a write");
     check::expect((model.read_register(reg::status) & 0xf) == reg::state_idle, "IDLE before start");
