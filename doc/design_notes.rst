@@ -2409,6 +2409,118 @@ applied. The model bench ran at tt for ``make cases``, which also rewrote
 was not rerun. No other bench was rerun for this change. The dump pair was
 not resized, so the summer layout and ``signoff/summer.toml`` are unchanged.
 
+Threshold reach in short mode
+-----------------------------
+
+The error slicer sets its threshold as a voltage on a second input pair that
+shares the tail with the first, so the trip point follows ``vtn - vtp`` only
+while ``vtp`` and ``vtn`` sit at the input common mode. The ladder's common
+mode was fixed about 0.41 V below ``vdd`` by a resistor. Short mode turns taps
+2 and 3 off and lifts the summer's output common mode from 0.42 to 0.33 V below
+``vdd`` at tt (tap deck of the model bench), so in short mode the threshold
+pair sat about 80 mV under the input pair and lost its share of the tail.
+Review finding B4 put threshold code +127 at 324.5 mV there against 378.2 mV
+in cable mode. The slicer bench, given a second summer-load replica without
+taps 2 and 3, now shows the same on the old slicer: 368.3 mV at the cable-mode
+common mode and 319.9 mV at the short-mode one at tt (the bench of commit
+ee2257a run by hand on the slicer of e53ede4). The model took its threshold
+table at the cable-mode common mode only, so it showed the board hop training
+with dLev at 102 to 104 codes (337 mV at tt), which the slicer could not have
+reached in short mode.
+
+We now close a slow loop around the ladder's common mode. Two 50 kohm
+resistors from ``inp`` and ``inn`` and two from ``vtp`` and ``vtn`` give both
+common modes, a five-transistor amplifier compares them, and a wide low-Vt
+pfet beside the ladder's top resistor lifts ``vtc`` until they agree. The
+amplifier's loads are low-Vt, wide and long (w=16, l=4). In operating points
+run by hand, standard-Vt loads ran the amplifier's output into its tail, and
+narrower low-Vt loads (w=4) left their diode about 0.4 V below the gate voltage
+that the pfet needed, so the loop settled with 7 to 17 mV of error. With the
+ladder's common mode tracking, the full scale follows the ladder's unit current from ``nb_dac``, which is
+lowest at ss, where the board hop's data level is highest (383 mV against
+337 mV at tt in the model). The ladder loads therefore grew from 2.34 to
+3.2 kohm (l=5.8), about 4 mV a code at tt. The model's slicer block run gained
+a third station, an error slicer at the short-mode summer common mode from the
+tap deck, on its own clock buffer and bench clock, and the parameter file
+carries ``thr_short`` and ``offset_error_short`` for the board hop. The new row
+``threshold_reach`` divides each link's full scale by the largest dLev that its
+training asked for and keeps the smaller ratio.
+
+Slicer bench, schematic, threshold at code +127 (``signoff sim`` at each
+corner, slicer and bench of commit ee2257a; tt from the 30-sample run of
+commit ed007d7; before, the bench of ee2257a on the slicer of e53ede4 by hand
+at tt and ``signoff sim`` of e53ede4 at ss and ff in cable mode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - tt
+     - ss
+     - ff
+   * - Cable mode (mV)
+     - 486.8 (368.3)
+     - 446.7 (372.8)
+     - 551.3 (369.9)
+   * - Short mode (mV)
+     - 478.9 (319.9)
+     - 443.1
+     - 497.1
+
+Model bench, block runs with the extracted summer (``signoff sim`` on the
+working copy, commit ed007d7 at tt and ss and b04248e at ff, with the margin
+floor still at 16 codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Full scale, cable mode (mV)
+     - 503.4
+     - 450.7
+     - 558.6
+   * - Full scale, short mode (mV)
+     - 478.4
+     - 462.1
+     - 523.2
+   * - Largest dLev, board hop (mV)
+     - 331.5
+     - 375.4
+     - 279.2
+   * - ``threshold_reach``
+     - 1.443
+     - 1.231
+     - 1.874
+   * - ``hmargin_board_short`` (UI)
+     - 0.8491
+     - 0.8423
+     - 0.8483
+
+Decision and latch times, trim range and the offset after trim (3.198 mV worst
+of 30 samples at tt) hold as before, and ``dfe_loop`` at ss read 98.65 % for
+tap 1 and 79.48 % for tap 3, as before. The summer's output pole at ss fell
+from 5.332 to 5.247 GHz with the sense resistors on its outputs (extracted
+summer, ``signoff sim`` of ed007d7). At ff in short mode the loop runs out of
+range about 21 mV below ``vdd`` and the ladder sits 37 mV under the input,
+which the slicer bench sees as a full scale 10 % below the cable mode's. The
+larger step moved the cable at tt from CTLE code 0 to code 1 and made every
+code fail the margin floor at ff (see "Margin floor after the larger threshold
+step").
+
+The model's slicer block run is sensitive to its 40 ps step limit. The data
+slicer's trip point at trim +8 read 10.5, 14.0, 12.0 and 5.5 mV in four deck
+variants at tt, and the short-mode full scale read 4 % lower than with a
+10 ps limit, so ``threshold_reach`` errs low. Near the trip point both
+outputs can fall through vdd/2 within 0.1 ps, which stopped the first ff
+runs, so the block run now takes the output that is still low late in the
+phase as the decision when both cross within 2 ps, and a step that leaves the
+slicer unresolved stands for the trip point when the search never reached the
+other side. The third station raised the slicer block run from 57 to 130 s
+of CPU at tt.
+
 Margin floor after the larger threshold step
 --------------------------------------------
 
