@@ -277,7 +277,7 @@ bench and in the model's block runs, each at the common mode of both modes.
 
 The bench figures come from ``signoff sim`` of the slicer bench at each corner
 and the block-run figures from the model bench (slicer and bench of commit
-ee2257a, model of 1f7cec3, schematic with the summer extracted). The row ``threshold_reach`` must be at least 1.1 at every
+ee2257a, model of 2065420, schematic with the summer extracted). The row ``threshold_reach`` must be at least 1.1 at every
 corner, so ss sets the ladder's loads. The larger step also makes the margin
 floor's 16 codes about 63 mV at tt and 70 mV at ff, against 51 mV at the old
 3.2 mV a code. In the model the cable then keeps CTLE code 1 at tt, and at ff
