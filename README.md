@@ -173,7 +173,8 @@ wiring capacitance.
 | `make check` | The test command. Installs and builds, draws the summer, lints the logic, runs the unit tests, runs `signoff run` on both configurations in `signoff/` side by side and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR of either. |
 | `make lane` | Installs what the project uses, builds the programs, runs the lane bench at the typical corner and prints the training on the model, then the transistor lane's bits, errors, eye, model agreement and energy. It writes an eye plot to `build/lane_eye_tt.png`. |
 | `make logic` | The logic bench around the model, the Icarus unit tests and the Icarus reset test, on `tests/cases/tt.params`. |
-| `make cases` | Remakes `tests/cases/tt.params` from the model bench's block runs at tt. Run it after any circuit change. |
+| `make cases` | Remakes `tests/cases/tt.params` from the model bench's block runs at tt, and `tests/cases/tt_codes.spice`, the codes that training keeps on the cable there, which the offset chain reads. Run it after any circuit change. |
+| `make offset_chain_test` | Known offsets placed in the offset chain deck's nominal run at tt are read back (not part of CI). |
 | `make layout`, `make layout_plot` | Draw the summer into `build/layout/rx_summer.gds`, and remake `doc/plots/summer_layout.png` from it. |
 | `make flow`, `make flow_test` | The logic through the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners, with its figures, and the test that a report folder missing one corner's report makes the figures fail (run by `make check` on the reports in `tests/cases/flow/`). |
 | `make corners` | Each block's shortest bench at the crossed corners of `doc/crossed_corners.rst` (not part of CI). |
@@ -205,8 +206,14 @@ measures both eyes on the same bits (`eye_error_pct`).
 
 ## The model's assumptions
 
-The model's eye and margins are estimates, not measurements. It assumes
-2 mV rms Gaussian noise at each slicer input, 1.5 ps rms Gaussian clock
+The model's eye and margins are estimates, not measurements. It applies the
+specification's 2 mV rms input noise at the pads as a white density up to
+1.6 GHz and carries it to each summer output through the front end's
+small-signal transfer at the current CTLE code, which the pulse block runs
+measure in each link's own mode, so the slicers see about 3.4 to 4.4 mV on the
+cable and 3.0 to 3.7 mV on the board hop at tt. Each slicer adds its own
+input-referred noise (about 0.9 mV at tt) from a .noise run of the slicer block
+over its integration window. The model also assumes 1.5 ps rms Gaussian clock
 jitter applied through the slope of the signal, and a minimum latch overdrive
 of 20 mV, inside which a data decision is taken as wrong. Noise, jitter and
 the aggressors' bits come from fixed seeds. The front end is represented by
@@ -214,9 +221,10 @@ its pulse responses, which the block runs take from small-signal runs with a
 large-signal correction measured at four CTLE codes, and by the summer input
 pair's compression, a dc transfer that the tap block run sweeps at each
 corner. A sum of cursors beyond h0 follows that curve, because long runs of
-one bit drive the summer's input pair into saturation. The statistical eye
-leaves out DFE error propagation and the slicers' kickback on the summer.
-The link model document (`doc/model.rst`) gives the equations.
+one bit drive the summer's input pair into saturation. The error slicer's
+offset and threshold table are taken at each mode's own summer common mode.
+The statistical eye leaves out DFE error propagation and the slicers' kickback
+on the summer. The link model document (`doc/model.rst`) gives the equations.
 
 ## Lane length and CI time
 
@@ -288,8 +296,9 @@ while other simulation jobs shared it. The lane program gave 2,624, 1,941 and
 4,776 s of CPU at tt, ss and ff and `lane_short` 2,650 s, about 12,000 s
 for the lanes alone, so the whole run's CPU still does not fit 120 minutes on
 a 2-core machine, and this stands in `signoff/pending`. The lane program prints its own CPU
-seconds (`cpu_s`), and `make check` prints each bench's wall time after the
-verdict.
+seconds (`cpu_s`), `make check` prints each bench's wall time after the
+verdict, and `.ci/run` prints the CPU seconds of the whole run, the children's
+user and system time as the shell's `times` gives it, beside its wall time.
 
 ## Layout of the repository
 
