@@ -73,9 +73,9 @@ xsr2 h2p boostb_2 h2n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 * five 25.5 um units, 6.6 pF
 xcs2p r2p h2p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
 xcs2n r2n h2n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 m=5 mf=5
-* about 2.4 kohm sets the depth, shallow enough for code 0 to peak under 2 dB at ff
-xrs2p r2p h2p vss sky130_fd_pr__res_high_po w=2.85 l=20
-xrs2n r2n h2n vss sky130_fd_pr__res_high_po w=2.85 l=20
+* about 2.9 kohm sets the depth, shallow enough for code 0 to peak under 2 dB at ff
+xrs2p r2p h2p vss sky130_fd_pr__res_high_po w=2.85 l=25
+xrs2n r2n h2n vss sky130_fd_pr__res_high_po w=2.85 l=25
 
 * capacitor legs
 * 330 fF a side per code, grounded through the switch so it gets full gate drive.

@@ -45,6 +45,13 @@ error-slicer margin is positive.
     ckp/ckn (800 MHz) -- rx_clkbuf -- ck_e, ck_o -- rx_div2 x3 -- 400, 200 and 100 MHz clocks
     iref (100 uA) -- rx_bias -- every block
 
+Codes 0 to 3 of the CTLE carry a low-frequency shelf of about 2 dB, half of
+it gone near 50 MHz, which shortens the cable's tail beyond tap 3. In
+calibration the CTLE's inputs are opened from the pads by series switches and
+held at VCM, so the trim sees the CTLE's own offset and a line that is still
+driven does not reach it. The error slicers' threshold ladder follows the
+summer output's common mode in both modes.
+
 Short mode is meant for the board hop. It halves the CTLE tail current and
 turns off the current of taps 2 and 3 in both summers. The mode is chosen by
 software before a start, because the lane can't tell the channels apart.
@@ -205,8 +212,11 @@ Operating conditions
        through capacitors on the board. The receiver sets its own common mode
        (VCM about 1.2 V).
    * - Termination
-     - 100 ohm differential in ``res_high_po``, about 200 fF a side of pad
-       plate, ESD diodes and strap
+     - 100 ohm differential in ``res_high_po``. Each pad carries 286 to
+       369 fF to ground at 800 MHz (ff to ss, 328 fF at tt) with its pad
+       plate, ESD diodes, strap and the CTLE input with its series switch
+       (bench ``term`` through ``signoff sim`` on commit dcdd026, schematic). The differential return loss to 800 MHz is
+       at least 20.4 dB (ss), 27.7 dB at tt.
    * - Cable
      - 1.5 m twinax with board traces, 16 dB loss at 800 MHz, −32 dB FEXT
    * - Board hop
@@ -567,9 +577,11 @@ same corner.
 The lane rows are on the cable with both aggressor pairs, with the codes that
 the logic found on the model at that corner. The lane is a noiseless
 transient of 256 compared bits at each corner, so its zero errors prove no
-error rate. The model's margins are estimates at 1e-12 that assume 2 mV rms
-noise at each slicer input, 1.5 ps rms clock jitter and 20 mV of minimum
-latch overdrive.
+error rate. The model's margins are estimates at 1e-12 that assume the
+specification's 2 mV rms input noise carried through the front end at the
+trained CTLE code (about 3.4 mV at the cable's slicers and 3.0 mV at the board
+hop's at tt, each slicer's own 0.9 mV included), 1.5 ps rms clock jitter and
+20 mV of minimum latch overdrive.
 
 .. include:: results.rst
    :start-after: .. begin results

@@ -2164,9 +2164,57 @@ of return loss at tt, ss and ff (a copy of the worktree, not committed). The cab
 seems to need a shelf deeper than the peaking row allows, so it will take another change
 to the equaliser or to the training rather than other shelf values.
 
-Not run with this change: the lane benches, the offset chain, the crossed corners and
-``make cases``, which must regenerate ``tests/cases/tt.params`` before the logic bench
-sees the new pulses.
+Shelf depth with the referred noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above were taken with 2 mV rms at each slicer. Once the input
+noise was referred through the front end (3.45 mV at the cable's slicers at
+tt, see "Input noise charged to the CTLE boost") and the threshold ladder
+followed the summer's common mode, the model bench on the merged circuits
+with the 2.4 kohm shelf gave 0, 0.281 and 0 UI on the cable at tt, ss and ff
+(``signoff sim signoff/rx.toml model`` at each corner, commit 620a2d9 with
+the trim search below). At tt the eye was only just closed, with a best rate
+of 1.38e-12 at the bathtub's centre. We took the shelf resistor to l = 25
+(about 2.9 kohm), which still keeps the lowest code under 2 dB at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, shelf at 2.9 kohm
+     - tt
+     - ss
+     - ff
+   * - ``peak_lowest_db`` (at most 2 dB)
+     - 1.898
+     - 1.729
+     - 1.957
+   * - ``peak_top_db`` (at least 7 dB at ss)
+     - 9.020
+     - 9.231
+     - 7.983
+   * - ``dc_gain_lowest_db`` (at least 0 dB at ss)
+     - 2.056
+     - 2.198
+     - 1.935
+   * - ``bw_lowest_ghz``
+     - 3.186
+     - 2.735
+     - 3.818
+   * - hmargin_cable, model (at least 0.15 UI)
+     - 0.263
+     - 0.296
+     - HMFF
+
+The ctle figures are from ``signoff sim signoff/rx.toml ctle`` on a copy of
+commit 620a2d9 with l = 25 (schematic), and the margins from the model bench
+on the committed circuit (``make cases`` at tt, ``signoff sim`` at ss and ff).
+Only 0.04 dB of peaking room is left at ff, so the shelf can't be deepened
+further for the cable at ff.
+
+The slicer block run of the model bench at ss stopped on these circuits,
+because the data slicer's trip point at trim +31 lay outside its search of
+127 mV. The trim search now reaches 6 mV a code either way (192 mV at +31).
 
 The ctle bench's dc and bandwidth
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -293,7 +293,7 @@ and B8 concern bring-up in a real system and have no test yet. They stand in
        the lowest code, and the bench's bandwidth, read under the 1 MHz
        gain, could not see the series switches.
      - Costs margin; a figure that can't see a cost
-     - The shelf resistor is 2.4 kohm, set at ff. The bench reads dc at
+     - The shelf resistor is 2.9 kohm, set at ff. The bench reads dc at
        100 kHz and the lowest code's bandwidth under its mid-band gain.
      - Locked row ``ctle_peak_lowest`` at ss and row
        ``ctle_peak_lowest_tt_ff``; ``bw_lowest_ghz`` with the known-answer

@@ -638,7 +638,8 @@ parameter file, a build error or a crash makes it exit non-zero, while a missed
 check is counted in ``failures``. The bench takes the model's noise seed as an
 optional second argument (1 by default). The bench links the
 Verilated ``rx_ctrl`` with the bit-by-bit model, which closes every loop with
-its own noise (2 mV rms), jitter (1.5 ps rms) and 20 mV latch overdrive. Its
+the noise of its parameter file (the referred input noise and the slicers'
+own), jitter (1.5 ps rms) and 20 mV latch overdrive. Its
 cases:
 
 .. list-table::

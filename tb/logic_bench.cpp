@@ -312,7 +312,7 @@ void check_trained(Case& c, const BlockParams& params, Link link, double delay, 
         c.check(std::abs(phase->threshold - want_dlev) <= 4, name + " dLev within 4 codes of the main cursor");
 
         // A trimmed trip point sits within a step and a half of zero (the larger step on either
-        // side of the code), or within 3 mV where the steps are finer than the 2 mV rms noise
+        // side of the code), or within 3 mV where the steps are finer than the rms noise at the slicers
         // lets a count of 32 samples resolve
         auto tolerance = [&](int code) {
             std::size_t m = static_cast<std::size_t>(std::min(std::abs(code), 30));

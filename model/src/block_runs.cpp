@@ -820,7 +820,8 @@ struct SlicerPlan {
     int first_cycle = 2;
 };
 
-// Measured codes and their search ranges: trim up to 4 mV a code either way, thresholds up to
+// Measured codes and their search ranges: trim up to 6 mV a code either way, which the trim
+// at +31 came past at ss once the CTLE and slicer changed, thresholds up to
 // 4.7 mV a code with the sign of the block contract, which the full scale comes near at ff. The
 // threshold steps near code 0 are well under their average, so every search reaches down to zero.
 SlicerPlan slicer_plan() {
@@ -829,7 +830,7 @@ SlicerPlan slicer_plan() {
     plan.threshold_codes = {0, 8, 32, 64, 96, 127, -127};
     int segment = 0;
     for (int code : plan.trim_codes) {
-        double expected = 2.6e-3 * std::abs(code);
+        double expected = 4e-3 * std::abs(code);
         double half_range = 1.5 * expected + 6e-3;
         add_search(plan.data, code, segment++, 0, half_range, std::max(0.5e-3, 0.015 * expected), code != 0);
         if (code == 0) {

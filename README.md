@@ -131,23 +131,24 @@ of `make layout` (`make layout_plot`).
 
 ### What is not met
 
-The cable trains to LOCK at CTLE code 0 at every corner, where its eye at
-1e-12 is closed (`hmargin_cable` reads 0). The cursors beyond tap 3 add up to
-about as much as h0 there, and the margin scan sees too few samples to tell
-code 0 from the higher codes that open the eye. A low-frequency shelf in the
-CTLE's lower codes met that row in the model at every corner and waits for
-the lane runs. On the drawn summer the tap
-steps settle more slowly than on the schematic: the summer bench's tap-1 step
-is 96 to 97 % settled at the sample against 98 %, and the loop bench's tap-3
-step misses at ss. The pair gates carry 6 to 10 fF of wiring, and four layout
-attempts and three attempts on the tap-3 flip-flop are recorded. Calibration
-leaves more than 12 mV of offset in some mismatch samples when the CTLE's own
-pair is included (`offset_chain_trimmed`), because the CTLE tail moves to its
-cal pair in calibration. A CTLE that keeps its input pair on in calibration
-met that row on its own bench and waits for the lane and model runs. At the crossed corners the tap-2 and tap-3 ranges
-miss at both ss crossings (`make corners` on commit 1e84063). The whole CI
-run is over the 30 minutes aimed at. Each stands in `signoff/pending` with
-its figure, and the design notes give what is known of the cause.
+The cable trains to LOCK at CTLE code 0 at every corner. With the specification's
+input noise referred through the front end, its eye at 1e-12 is open at tt
+and ss on the model but closed at ff, so `hmargin_cable` misses at ff. The
+CTLE's low-frequency shelf takes off most of the tail beyond tap 3, but its
+depth is held by the lowest code's peaking at ff, where only 0.04 dB of the
+2 dB is left. The fault that wires the shelf into the wrong leg is meant to
+fail that row, and can't be counted while the row misses without it. On the
+drawn summer the tap steps settle more slowly than on the schematic: the
+summer bench's tap-1 step is 96 to 97 % settled at the sample against 98 %,
+and the loop bench's tap-3 step misses at ss. The pair gates carry 6 to
+10 fF of wiring, four layout attempts and three attempts on the tap-3
+flip-flop are recorded, and a circuit change (the sign applied at the latch
+outputs) has not been tried yet. At the crossed corners the tap-2 and tap-3
+ranges missed at both ss crossings (`make corners`). The VCM settling path,
+the loop bench at the trained codes, PRBS31 margins, the aggressors' worst
+phase and training over mismatch seeds are not built yet. The whole CI run is
+over the 30 minutes aimed at. Each stands in `signoff/pending` with its
+figure, and the design notes give what is known of the cause.
 
 ## Sign-off
 
