@@ -2204,7 +2204,7 @@ corner:
    * - hmargin_cable, model (at least 0.15 UI)
      - 0.263
      - 0.296
-     - HMFF
+     - 0
 
 The ctle figures are from ``signoff sim signoff/rx.toml ctle`` on a copy of
 commit 620a2d9 with l = 25 (schematic), and the margins from the model bench
