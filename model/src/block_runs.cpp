@@ -170,6 +170,17 @@ std::string wire_load_text(const std::map<std::string, double>& loads, const std
 
 std::map<std::string, std::string> supply_nodes() { return {{"vdd", "vdd"}, {"vss", "0"}}; }
 
+// Clock buffer from a bench clock pair to its two phases
+std::string clock_buffer_text(const std::string& name, const std::string& netlist, const std::string& ckp,
+                              const std::string& ckn, const std::string& ck_e, const std::string& ck_o) {
+    auto nodes = supply_nodes();
+    nodes["ckp"] = ckp;
+    nodes["ckn"] = ckn;
+    nodes["ck_e"] = ck_e;
+    nodes["ck_o"] = ck_o;
+    return instance_line(name, "rx_clkbuf", netlist, nodes);
+}
+
 void require_range(double value, const std::string& what, double low, double high) {
     if (!std::isfinite(value) || value < low || value > high)
         throw std::runtime_error(what + " is implausible: " + number(value) + " (expected " + number(low) + " to " +
@@ -255,12 +266,7 @@ std::string back_end_text(const std::string& netlist, const LoopCodes& codes, co
         nodes["qb"] = "q3" + phase + "b";
         text << instance_line("xf3" + phase, "rx_dff", netlist, nodes);
     }
-    auto clock = supply_nodes();
-    clock["ckp"] = "ckp";
-    clock["ckn"] = "ckn";
-    clock["ck_e"] = "ck_e";
-    clock["ck_o"] = "ck_o";
-    text << instance_line("xclk", "rx_clkbuf", netlist, clock);
+    text << clock_buffer_text("xclk", netlist, "ckp", "ckn", "ck_e", "ck_o");
 
     auto bias = supply_nodes();
     bias["iref"] = "iref";
@@ -958,12 +964,7 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
     std::ostringstream text;
     text << deck_head("slicer trip points, decision time and aperture", setup);
     text << bench_clock(crossing);
-    auto clock = supply_nodes();
-    clock["ckp"] = "ckp";
-    clock["ckn"] = "ckn";
-    clock["ck_e"] = "ck_e";
-    clock["ck_o"] = "ck_o";
-    text << instance_line("xclk", "rx_clkbuf", netlist, clock);
+    text << clock_buffer_text("xclk", netlist, "ckp", "ckn", "ck_e", "ck_o");
     text << "vcm cm 0 dc " << number(common_mode) << "\n";
     text << "vcm_short cm_short 0 dc " << number(common_mode_short) << "\n";
     // Both stations sample on ck_e, so ck_o gets the clock load of two slicers instead
@@ -978,12 +979,7 @@ std::string slicer_deck(const BlockRunSetup& setup, const std::string& netlist, 
         for (std::size_t at = short_source.find(pin); at != std::string::npos; at = short_source.find(pin, at + 4))
             short_source.insert(at + 3, "c");
     text << short_source;
-    auto short_clock = clock;
-    short_clock["ckp"] = "ckpc";
-    short_clock["ckn"] = "cknc";
-    short_clock["ck_e"] = "ck_c";
-    short_clock["ck_o"] = "ck_cb";
-    text << instance_line("xclkc", "rx_clkbuf", netlist, short_clock);
+    text << clock_buffer_text("xclkc", netlist, "ckpc", "cknc", "ck_c", "ck_cb");
     auto loads = wire_loads(setup.lane_text);
     text << "cck_c ck_c 0 5f\ncck_cb ck_cb 0 65f\n";
     text << "cw_ck_c ck_c 0 " << number(loads.at("ck_e")) << "\ncw_ck_cb ck_cb 0 " << number(loads.at("ck_o"))
@@ -1198,12 +1194,7 @@ std::string slicer_noise_deck(const BlockRunSetup& setup, const std::string& net
 
     text << "* the same slicer clocked through the clock buffer, inputs balanced\n";
     text << bench_clock(0.3e-9);
-    auto clock = supply_nodes();
-    clock["ckp"] = "ckp";
-    clock["ckn"] = "ckn";
-    clock["ck_e"] = "ck_e";
-    clock["ck_o"] = "ck_o";
-    text << instance_line("xclk", "rx_clkbuf", netlist, clock);
+    text << clock_buffer_text("xclk", netlist, "ckp", "ckn", "ck_e", "ck_o");
     text << "* the other slicer, the flip-flop and the divider on ck_e, and two slicers on ck_o, estimated\n";
     text << "cck_e ck_e 0 35f\ncck_o ck_o 0 65f\n";
     text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o", "nb_dac"});
