@@ -39,18 +39,26 @@ figure is judged against its own row. Mismatch samples are left out.
 Results
 -------
 
-Every figure below comes from one run of ``make corners`` on commit 1e84063,
+Every figure below comes from one run of ``make corners`` on commit e65a735,
 with the benches ``term``, ``ctle``, ``summer``, ``slicer``, ``stage_a``,
-``dfe_loop`` and ``dff_hold`` at all four crossings. The summer is its extracted
-layout in every bench that holds it (``ctle``, ``summer`` and ``dfe_loop``), and
-every other block is the schematic. ``nb_dac`` comes partly from the slicer
-input-pair replica. signoff's own table of the run marks each row "on the
-schematic", because each bench also holds schematic blocks. Every row is judged
-at all four crossings, including the rows that the signed-off corners judge at
-ss or ff alone. The slicer's ``offset_after_trim`` needs mismatch samples and
-was not run, and neither were the lane, model and offset chain benches. A
-missed figure is in bold. An earlier run on commit 329dbf0, before the
-replica, is quoted where it adds a detail.
+``dfe_loop`` and ``dff_hold`` at all four crossings. That commit has the CTLE
+with its low-frequency shelf at 2.4 kohm and the offset calibration with the
+input pair on, and the threshold ladder that follows the slicer input's common
+mode. The summer is its extracted layout in every bench that holds it
+(``ctle``, ``summer`` and ``dfe_loop``), and every other block is the
+schematic. signoff's own table of the run marks each row "on the schematic",
+because each bench also holds schematic blocks. Every row is judged at all
+four crossings, including the rows that the signed-off corners judge at ss or
+ff alone. The slicer's ``offset_after_trim`` needs mismatch samples and was not
+run, and neither were the lane, model and offset chain benches. A missed figure
+is in bold. Earlier runs on commits 1e84063 and 329dbf0 are quoted where they
+add a detail.
+
+The shelf was then set to 2.9 kohm (commit 8ec665a), which raises the lowest
+code's peaking at the signed-off ff corner from 1.90 to 1.96 dB. The ``ctle``
+bench was not rerun at the crossings on that circuit, so ``ctle_peak_lowest``
+at ``ff_passive_high`` (1.98 dB here) is likely to read above its 2 dB there,
+and it stands in ``signoff/pending`` until it is run.
 
 .. list-table::
    :header-rows: 1
@@ -66,42 +74,42 @@ replica, is quoted where it adds a detail.
    * - ``return_loss``
      - ``term``
      - at least 10 dB
-     - 23.80
-     - 24.63
-     - 23.96
-     - 23.60
+     - 23.49
+     - 23.86
+     - 23.18
+     - 23.00
      - met
    * - ``ctle_peak_top``
      - ``ctle``
      - at least 7 dB
-     - 10.00
-     - 7.49
-     - 7.18
-     - 10.38
+     - 9.94
+     - 7.46
+     - 7.26
+     - 10.43
      - met
    * - ``ctle_peak_lowest``
      - ``ctle``
      - at most 2 dB
-     - -0.33
-     - -0.20
-     - -0.20
-     - -0.32
+     - 1.45
+     - 1.70
+     - 1.62
+     - 1.98
      - met
    * - ``ctle_dc_gain_lowest``
      - ``ctle``
      - at least 0 dB
-     - 4.99
-     - 3.13
-     - 3.11
-     - 5.04
+     - 2.74
+     - 1.23
+     - 1.25
+     - 2.74
      - met
    * - ``tap1_range``
      - ``summer``
      - at least 120 mV
-     - 133.62
-     - 178.12
-     - 148.04
-     - 241.84
+     - 131.86
+     - 175.99
+     - 146.06
+     - 239.12
      - met
    * - ``tap1_bits``
      - ``summer``
@@ -114,98 +122,98 @@ replica, is quoted where it adds a detail.
    * - ``tap2_range``
      - ``summer``
      - at least 92.8 mV
-     - **86.29**
-     - 105.45
-     - **91.30**
-     - 141.89
+     - **85.17**
+     - 104.21
+     - **90.08**
+     - 140.33
      - missed
    * - ``tap3_range``
      - ``summer``
      - at least 51.8 mV
-     - **49.43**
-     - 58.59
-     - **49.35**
-     - 81.05
+     - **48.79**
+     - 57.90
+     - **48.70**
+     - 80.16
      - missed
    * - ``summer_pole``
      - ``summer``
      - at least 4 GHz
-     - 6.00
-     - 6.92
-     - 7.41
-     - 5.49
+     - 5.90
+     - 6.89
+     - 7.35
+     - 5.43
      - met
    * - ``summer_settled``
      - ``summer``
      - at least 98 %
-     - **96.11**
-     - **94.76**
-     - **95.41**
-     - **96.94**
+     - **96.13**
+     - **94.75**
+     - **95.42**
+     - **96.93**
      - missed
    * - ``summer_cal_cm``
      - ``summer``
      - at most 20 mV
      - 7.62
-     - 1.20
-     - 0.38
+     - 1.19
+     - 0.37
      - 1.04
      - met
    * - ``trim_range``
      - ``slicer``
      - at least 50 mV
-     - 226.24
-     - 192.26
-     - 178.00
-     - 164.03
+     - 220.09
+     - 195.38
+     - 172.92
+     - 167.65
      - met
    * - ``slicer_decision_slow``
      - ``slicer``
      - at most 200 ps
-     - 174.41
-     - 130.72
-     - 180.19
-     - 93.51
+     - 172.34
+     - 130.57
+     - 179.08
+     - 93.64
      - met
    * - ``srlatch_slow``
      - ``slicer``
      - at most 80 ps
-     - 79.60
-     - 57.34
-     - 77.69
-     - 42.76
+     - 79.58
+     - 57.35
+     - 77.66
+     - 42.83
      - met
    * - ``stage_a_margin``
      - ``stage_a``
      - at least 200 ps
-     - 376.91
-     - 445.43
-     - 382.85
-     - 475.32
+     - 377.06
+     - 445.55
+     - 383.51
+     - 475.13
      - met
    * - ``dfe_tap1_settled``
      - ``dfe_loop``
      - at least 98 %
-     - 98.74
-     - 98.64
-     - 98.93
-     - 98.59
+     - 98.73
+     - 98.65
+     - 98.92
+     - 98.73
      - met
    * - ``dfe_tap3_settled``
      - ``dfe_loop``
      - at least 98 %
-     - **86.78**
-     - **94.43**
-     - **81.13**
-     - 99.23
+     - **86.62**
+     - **94.42**
+     - **81.10**
+     - 99.20
      - missed
    * - ``dff_hold_fast``
      - ``dff_hold``
      - at least 0 ps
      - 188.33
      - 125.14
-     - 189.25
-     - 91.40
+     - 189.26
+     - 91.44
      - met
 
 Four rows are missed, and ``make corners`` ends with an error for that reason.
@@ -219,7 +227,7 @@ Summer tap-1 step
 -----------------
 
 ``summer_settled`` is missed at every crossing, worst at ``ff_hot``
-(94.76 %). In each case the output at the sample is past its final value, so
+(94.75 %). In each case the output at the sample is past its final value, so
 the step overshoots and then creeps back. In the run on 329dbf0 the falling
 step of 428 mV at ``ff_hot`` was 21 mV beyond its final value 210 ps after the
 latch edge, and the rising step of 296 mV at ``ss_cold`` 10 mV beyond. This is
@@ -229,10 +237,11 @@ wiring" in the design notes).
 Tap-2 and tap-3 ranges at ss_cold
 ---------------------------------
 
-At ``ss_cold`` the tap-2 full scale is 86.29 mV against 92.8 mV and the tap-3
-full scale 49.43 mV against 51.8 mV, and at ``ss_passive_low`` 91.30 and
-49.35 mV. Tap 1 is lowest at ``ss_cold`` too (133.6 mV) but keeps 13.6 mV above
-its row. With the plain mirror only ``ss_cold`` missed (87.9 and 51.57 mV in the
+At ``ss_cold`` the tap-2 full scale is 85.17 mV against 92.8 mV and the tap-3
+full scale 48.79 mV against 51.8 mV, and at ``ss_passive_low`` 90.08 and
+48.70 mV. Tap 1 is lowest at ``ss_cold`` too (131.9 mV) but keeps 11.9 mV above
+its row. The run on 1e84063 gave 86.29, 49.43, 91.30 and 49.35 mV, so the
+threshold ladder's sense resistors on the summer outputs cost about 1 mV. With the plain mirror only ``ss_cold`` missed (87.9 and 51.57 mV in the
 run on 329dbf0). The replica leaves the tap legs about 0.8 of their current at
 ss, which takes ``ss_passive_low`` below the rows as well.
 
@@ -283,14 +292,14 @@ Tap-1 loop at ff_passive_high
 In the run on 329dbf0 ``dfe_tap1_settled`` read 97.77 % at ``ff_passive_high``,
 the tap-1 share at the sampling edge 2.4 mV past its settled level on a
 107.0 mV step, and 99.53 % there with the schematic summer. With the replica
-bias it reads 98.59 % at that crossing and 98.64 to 98.93 % at the others.
+bias it reads 98.73 % at that crossing and 98.65 to 98.92 % at the others.
 
 Tap-3 loop
 ----------
 
-``dfe_tap3_settled`` is missed at ``ss_cold`` (86.78 %), ``ff_hot``
-(94.43 %) and ``ss_passive_low`` (81.13 %), and met only at
-``ff_passive_high`` (99.23 %). As with tap 1, the tap-3 share at the sampling
+``dfe_tap3_settled`` is missed at ``ss_cold`` (86.62 %), ``ff_hot``
+(94.43 %) and ``ss_passive_low`` (81.10 %), and met only at
+``ff_passive_high`` (99.20 %). As with tap 1, the tap-3 share at the sampling
 edge is past its settled level (by 8.2 mV of a 48.1 mV step at
 ``ss_passive_low`` in the run on 329dbf0). The two hot crossings and both ss
 crossings miss, so slow devices and heat each cost the tap-3 step. This is the
@@ -300,17 +309,18 @@ wiring" in the design notes).
 Close to the limits
 -------------------
 
-The SR latch reads 79.60 ps at ``ss_cold``, 0.40 ps inside its 80 ps. The
-CTLE's top-code peaking is 7.18 dB at ``ss_passive_low`` and 7.49 dB at
-``ff_hot``, the two crossings with low passives, against 10.00 and 10.38 dB
-with high ones.
+The SR latch reads 79.58 ps at ``ss_cold``, 0.42 ps inside its 80 ps. The
+CTLE's top-code peaking is 7.26 dB at ``ss_passive_low`` and 7.46 dB at
+``ff_hot``, the two crossings with low passives, against 9.94 and 10.43 dB
+with high ones. The lowest code peaks 1.98 dB at ``ff_passive_high``, with
+the 2.4 kohm shelf.
 
 What the crossings leave out
 ----------------------------
 
 The summer and loop benches drive the summer at a fixed 1.375 V, so these runs
 do not show what the CTLE's output common mode costs. The ``ctle`` bench puts
-that common mode at 1.311, 1.369, 1.384 and 1.465 V at ``ss_cold``,
+that common mode at 1.308, 1.366, 1.379 and 1.464 V at ``ss_cold``,
 ``ff_hot``, ``ss_passive_low`` and ``ff_passive_high``, so it leaves the
 summer's 1.3 to 1.45 V input window at ``ff_passive_high``.
 
