@@ -2450,11 +2450,12 @@ Not run
 ~~~~~~~
 
 The bench ran at tt only, as its row asks, with the even summer and the even
-phase's codes. The odd phase trains to the same codes at tt. Both slicers are
-read at threshold 0, so the error slicer's trained threshold (60) is not
-applied. The model bench ran at tt for ``make cases``, which also rewrote
-``tests/cases/tt.params`` for the new CTLE, and the logic bench that reads it
-was not rerun. No other bench was rerun for this change. The dump pair was
+phase's codes. On the merged receiver the odd phase trains within one code of
+them at tt (taps 13, 6 and 5 even, 14, 5 and 5 odd, ``make cases``). Both
+slicers are read at threshold 0, so the error slicer's trained threshold is
+not applied. The figures above are from the working copy with the 10.4 kohm
+shelf and the codes 13, 5 and 4. The CI run of the merged receiver reads the
+offset chain again at its own codes. The dump pair was
 not resized, so the summer layout and ``signoff/summer.toml`` are unchanged.
 
 Threshold reach in short mode
