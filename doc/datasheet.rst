@@ -501,9 +501,9 @@ is 10 ns):
    ``PRBSERR``. One line error counts three mismatches.
 
 In the worst case every code is tried, which takes 2,048 + 8 x (1,536 + 512)
-= 18,432 words (184 us). In the CI run of commit fb53e20 both links locked
-at CTLE code 0 on the model at every corner, in 888 to 1,058 words (bench
-``model``). A new start from LOCK or FAIL repeats calibration and training.
+= 18,432 words (184 us). In the CI run of commit 8ec665a both links locked
+at CTLE code 0 on the model at every corner, the longer of the two in 798 to
+1,042 words (bench ``model``). A new start from LOCK or FAIL repeats calibration and training.
 For example, a board-hop link is brought up by writing ``0x0003`` to CTRL,
 polling STATUS until bit 8 (lock) or bit 9 (fail) is set, and then writing
 PRBSERR to clear it before the data check.
@@ -596,8 +596,8 @@ Plots
    Differential summer output around each phase's sampling instant over the
    256 compared bits of both lane runs at ss, the corner of the eye row, with
    the trained codes. It is the transistor lane with the extracted summer,
-   from the CI run of ``make check`` on a clean clone of commit fb53e20
-   (inner eye 217.0 mVppd). ``doc/plots/eye.py`` made it from the lane
+   from the CI run of ``make check`` on a clean clone of commit 8ec665a
+   (inner eye 295.2 mVppd). ``doc/plots/eye.py`` made it from the lane
    bench's ``eye.csv``.
 
 .. figure:: plots/channel_loss.png
@@ -615,8 +615,8 @@ Plots
    Training of the Verilated logic on the model, cable and board hop in short
    mode: CTLE code, taps, dLev and margin against words from the start.
    Model, made by ``make model_plots`` on the model bench's block runs at tt
-   of the CI run of commit fb53e20 (summer extracted, front-end compression
-   in the model).
+   of the CI run of commit 8ec665a (summer extracted, front-end compression
+   and the referred input noise in the model).
 
 .. figure:: plots/bathtub.png
    :width: 90%

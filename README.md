@@ -117,8 +117,8 @@ an error if a report file is missing.
 The eye above is the differential summer output around each phase's sampling
 instant over the 256 compared bits of both lane runs at ss, the corner of the
 eye row, with the trained codes and the extracted summer. It comes from the
-CI run of `make check` on a clean clone of commit fb53e20 (inner eye
-217.0 mVppd), and `doc/plots/eye.py` made it from that lane's `eye.csv`. The
+CI run of `make check` on a clean clone of commit 8ec665a (inner eye
+295.2 mVppd), and `doc/plots/eye.py` made it from that lane's `eye.csv`. The
 channels' loss and FEXT are in `doc/plots/channel_loss.png`, the DFT before
 and after post-cursor removal in `doc/plots/dft.png` (bench `dft`), and the
 training trace and the bathtub of both links in `doc/plots/training.png` and
