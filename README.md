@@ -292,11 +292,13 @@ seconds of benches. The flow, the loop bench, stage A, the slicer, the offset
 chain, the lanes and the tap deck of the block runs were cut since, each
 measured before and after on the same inputs (design notes, "CI run past its
 two hours", "Front-end sweep in HSPICE mode" and "Lane at ff on KLU"). The CI
-run of commit fb53e20 on a clean clone took 5,466 s on this 8-core machine
-while other simulation jobs shared it. The lane program gave 2,624, 1,941 and
-4,776 s of CPU at tt, ss and ff and `lane_short` 2,650 s, about 12,000 s
-for the lanes alone, so the whole run's CPU still does not fit 120 minutes on
-a 2-core machine, and this stands in `signoff/pending`. The lane program prints its own CPU
+run of commit 8ec665a on a clean clone shared this 8-core machine with a
+crossed-corner run and model runs, and its spec check alone took 5,018 s of
+wall time before the faults. The lane program gave 2,759, 2,017 and 4,699 s
+of CPU at tt, ss and ff and `lane_short` 4,358 s (2,650 s in the run of
+commit fb53e20), about 13,800 s for the lanes alone, so the whole run's CPU
+still does not fit 120 minutes on a 2-core machine, and this stands in
+`signoff/pending`. The lane program prints its own CPU
 seconds (`cpu_s`), `make check` prints each bench's wall time after the
 verdict, and `.ci/run` prints the CPU seconds of the whole run, the children's
 user and system time as the shell's `times` gives it, beside its wall time.
