@@ -2585,3 +2585,28 @@ working copy at tt, ss and ff). ``FLOOR`` now resets to 13 codes, about
 51 mV at tt, 46 mV at ss and 57 mV at ff. The logic bench's cases take the
 floor from one constant and pass with 0 failures on the synthetic parameters
 (``make logic_synthetic``).
+
+CI run of the merged receiver
+-----------------------------
+
+The CI run of ``make check`` on a clean clone of commit 8ec665a shared this
+8-core machine with a ``make corners`` run and, for three minutes, two runs of
+the ``ctle`` bench at the crossed corners. Each ``ctle`` run holds about
+5.7 GB, with twenty extracted summers as the CTLE's loads, and the kernel
+ended the CI run's ``ctle`` deck at tt for memory (ngspice exit code -9), so
+``ctle_peak_lowest_tt_ff`` and ``ctle_bw_reference`` had no value at tt in that
+run and the ``rx`` configuration did not pass. The same deck at tt on a copy
+of the same circuits gave 1.898 dB and 3.186 GHz (``signoff sim``, design
+notes, "Shelf depth with the referred noise"). Keeping only the measured nets
+with ``.save`` left a run at 5.7 GB, so the memory is in the circuit and not
+in the saved vectors, and the deck is unchanged. No other ngspice run may
+share the machine with a CI run.
+
+Every lane of that run carried PRBS7 without error: 0 errors in 256 bits at
+tt, ss and ff on the cable (eyes of 280.8, 295.2 and 222.9 mVppd, model
+agreement 0.91, 2.96 and 1.13 %, 11.50 pJ/bit at tt) and 0 in 272 bits on
+the board hop in short mode (9.17 pJ/bit). The board hop's lane took 4,358 s
+of CPU against 2,650 s in the run of commit fb53e20, while the cable's lanes
+took about what they took before. The cause was not traced. The slow loop of
+the threshold ladder and the CTLE shelf's time constant are the new slow nodes
+in that deck.
