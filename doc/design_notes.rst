@@ -2595,7 +2595,9 @@ the ``ctle`` bench at the crossed corners. Each ``ctle`` run holds about
 5.7 GB, with twenty extracted summers as the CTLE's loads, and the kernel
 ended the CI run's ``ctle`` deck at tt for memory (ngspice exit code -9), so
 ``ctle_peak_lowest_tt_ff`` and ``ctle_bw_reference`` had no value at tt in that
-run and the ``rx`` configuration did not pass. The same deck at tt on a copy
+run and the ``rx`` configuration did not pass (SIGNOFF FAIL on that alone, with
+the shelf fault open as listed). The run took 6,498 s of wall time and
+34,334 s of CPU. The same deck at tt on a copy
 of the same circuits gave 1.898 dB and 3.186 GHz (``signoff sim``, design
 notes, "Shelf depth with the referred noise"). Keeping only the measured nets
 with ``.save`` left a run at 5.7 GB, so the memory is in the circuit and not
