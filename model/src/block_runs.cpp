@@ -181,6 +181,14 @@ std::string clock_buffer_text(const std::string& name, const std::string& netlis
     return instance_line(name, "rx_clkbuf", netlist, nodes);
 }
 
+// Bias block whose iref and outputs carry the given suffix
+std::string bias_text(const std::string& name, const std::string& netlist, const std::string& suffix) {
+    auto nodes = supply_nodes();
+    for (const std::string pin : {"iref", "nb_ctle", "nb_sum", "nb_dac"})
+        nodes[pin] = pin + suffix;
+    return instance_line(name, "rx_bias", netlist, nodes);
+}
+
 void require_range(double value, const std::string& what, double low, double high) {
     if (!std::isfinite(value) || value < low || value > high)
         throw std::runtime_error(what + " is implausible: " + number(value) + " (expected " + number(low) + " to " +
@@ -268,12 +276,7 @@ std::string back_end_text(const std::string& netlist, const LoopCodes& codes, co
     }
     text << clock_buffer_text("xclk", netlist, "ckp", "ckn", "ck_e", "ck_o");
 
-    auto bias = supply_nodes();
-    bias["iref"] = "iref";
-    bias["nb_ctle"] = "nb_ctle";
-    bias["nb_sum"] = "nb_sum";
-    bias["nb_dac"] = "nb_dac";
-    text << instance_line("xbias", "rx_bias", netlist, bias);
+    text << bias_text("xbias", netlist, "");
 
     // The divider and stage A are left out of these runs
     text << "* divider clock inputs and stage A data inputs, estimated\n";
@@ -664,12 +667,7 @@ struct SummerPoint {
 std::string tap_deck(const BlockRunSetup& setup, const std::string& netlist) {
     std::ostringstream text;
     text << deck_head("tap DAC tables of the summer at the operating point", setup);
-    auto bias = supply_nodes();
-    bias["iref"] = "iref";
-    bias["nb_ctle"] = "nb_ctle";
-    bias["nb_sum"] = "nb_sum";
-    bias["nb_dac"] = "nb_dac";
-    text << instance_line("xbias", "rx_bias", netlist, bias);
+    text << bias_text("xbias", netlist, "");
     auto term = supply_nodes();
     term["inp"] = "inp";
     term["inn"] = "inn";
@@ -943,13 +941,8 @@ std::string station_text(const BlockRunSetup& setup, const std::string& netlist,
                         "q_" + name, "qb_" + name, codes, "nb_dac_" + name);
 
     // A bias of its own, because code steps on one station would kick the other's DAC bias
-    auto bias = supply_nodes();
-    bias["iref"] = "iref_" + name;
-    bias["nb_ctle"] = "nb_ctle_" + name;
-    bias["nb_sum"] = "nb_sum_" + name;
-    bias["nb_dac"] = "nb_dac_" + name;
     text << "iref_" << name << " iref_" << name << " 0 100u\n";
-    text << instance_line("xbias_" + name, "rx_bias", netlist, bias);
+    text << bias_text("xbias_" + name, netlist, "_" + name);
     auto loads = wire_loads(setup.lane_text);
     for (const std::string net : {"nb_ctle", "nb_sum", "nb_dac"}) {
         if (loads.count(net) == 0)
@@ -1166,12 +1159,7 @@ std::string slicer_noise_deck(const BlockRunSetup& setup, const std::string& net
                               const std::string& stem) {
     std::ostringstream text;
     text << deck_head("slicer input noise at the start of its evaluation", setup);
-    auto bias = supply_nodes();
-    bias["iref"] = "iref";
-    bias["nb_ctle"] = "nb_ctle";
-    bias["nb_sum"] = "nb_sum";
-    bias["nb_dac"] = "nb_dac";
-    text << instance_line("xbias", "rx_bias", netlist, bias);
+    text << bias_text("xbias", netlist, "");
     text << "vcm cm 0 dc " << number(common_mode) << "\n";
     text << "vin din 0 dc 0 ac 1\nep inp cm din 0 0.5\nen inn cm din 0 -0.5\n\n";
 
