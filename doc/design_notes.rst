@@ -2612,3 +2612,31 @@ of CPU against 2,650 s in the run of commit fb53e20, while the cable's lanes
 took about what they took before. The cause was not traced. The slow loop of
 the threshold ladder and the CTLE shelf's time constant are the new slow nodes
 in that deck.
+
+CI run of commit 6364c1a ended by the ``ctle`` deck's memory
+------------------------------------------------------------
+
+The CI run of commit 6364c1a, with nothing else on the machine, ended in
+``make check`` failing after 6,058 s (33,180 s of CPU); its printed tail does
+not name the failing item. The likely cause is the ``ctle`` deck's memory once
+more: each of its three corners held about 6 GB (5.7 GB after expansion, 6.15 GB
+at its peak in ``/usr/bin/time``-style polling of a ``signoff sim`` at tt), and
+signoff runs the three corners beside the lane, model and slicer runs on this
+23 GB machine.
+
+Cause: the deck placed ten copies of the front end (the eight codes, calibration
+and short mode), each with both extracted summers as its load, in one circuit,
+so one ngspice run held twenty extracted summers and solved the operating point
+of all of them together.
+
+Fix: the deck now holds one front end and sets the code, calibration and short
+controls in turn from its control section (``alter`` on the control sources,
+an ``op`` for each mode and an ``ac`` for each code). At tt on 6364c1a's
+circuits (``signoff sim signoff/rx.toml ctle --corner tt``) it ran in 28 s of
+wall time with a peak resident set of 0.92 GB (``/usr/bin/time -v`` on the same
+run deck), against about 300 s and 6.15 GB, and gave the same figures:
+``peak_lowest_db`` 1.8979 against 1.8982, ``peak_top_db`` 9.0198 against
+9.0198, ``dc_gain_lowest_db`` 2.0564 against 2.0564, ``bw_lowest_ghz`` 3.184
+against 3.186 and ``bw_reference_ghz`` 2.0296 against 2.0296. The calibration
+shift is now read against code 0 of the same circuit (0.004 mV, against a
+separate copy before).
