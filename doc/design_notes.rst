@@ -2620,7 +2620,7 @@ The CI run of commit 6364c1a, with nothing else on the machine, ended in
 ``make check`` failing after 6,058 s (33,180 s of CPU); its printed tail does
 not name the failing item. The likely cause is the ``ctle`` deck's memory once
 more: each of its three corners held about 6 GB (5.7 GB after expansion, 6.15 GB
-at its peak in ``/usr/bin/time``-style polling of a ``signoff sim`` at tt), and
+at its peak when ``ps`` was polled during a ``signoff sim`` at tt), and
 signoff runs the three corners beside the lane, model and slicer runs on this
 23 GB machine.
 
