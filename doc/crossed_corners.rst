@@ -41,24 +41,26 @@ Results
 
 Every figure below comes from one run of ``make corners`` on commit e65a735,
 with the benches ``term``, ``ctle``, ``summer``, ``slicer``, ``stage_a``,
-``dfe_loop`` and ``dff_hold`` at all four crossings. That commit has the CTLE
-with its low-frequency shelf at 2.4 kohm and the offset calibration with the
-input pair on, and the threshold ladder that follows the slicer input's common
-mode. The summer is its extracted layout in every bench that holds it
-(``ctle``, ``summer`` and ``dfe_loop``), and every other block is the
-schematic. signoff's own table of the run marks each row "on the schematic",
-because each bench also holds schematic blocks. Every row is judged at all
-four crossings, including the rows that the signed-off corners judge at ss or
-ff alone. The slicer's ``offset_after_trim`` needs mismatch samples and was not
-run, and neither were the lane, model and offset chain benches. A missed figure
-is in bold. Earlier runs on commits 1e84063 and 329dbf0 are quoted where they
-add a detail.
+``dfe_loop`` and ``dff_hold`` at all four crossings, except the ``term`` and
+``ctle`` rows. That commit has the CTLE with its low-frequency shelf at
+2.4 kohm and the offset calibration with the input pair on, and the threshold
+ladder that follows the slicer input's common mode. The summer is its extracted
+layout in every bench that holds it (``ctle``, ``summer`` and ``dfe_loop``), and
+every other block is the schematic. signoff's own table of the run marks each
+row "on the schematic", because each bench also holds schematic blocks. Every
+row is judged at all four crossings, including the rows that the signed-off
+corners judge at ss or ff alone. The slicer's ``offset_after_trim`` needs
+mismatch samples and was not run, and neither were the lane, model and offset
+chain benches. A missed figure is in bold. Earlier runs on commits 1e84063 and
+329dbf0 are quoted where they add a detail.
 
-The shelf was then set to 2.9 kohm (commit 8ec665a), which raises the lowest
-code's peaking at the signed-off ff corner from 1.90 to 1.96 dB. The ``ctle``
-bench was not rerun at the crossings on that circuit, so ``ctle_peak_lowest``
-at ``ff_passive_high`` (1.98 dB here) is likely to read above its 2 dB there,
-and it stands in ``signoff/pending`` until it is run.
+The shelf was then set to 2.9 kohm (commit 8ec665a), and ``rx_ctle`` is the
+only circuit that changed between e65a735 and the product. The ``term`` and
+``ctle`` rows below are from the same configuration's corners on the product's
+circuits (``signoff sim build/corners/crossed.toml ctle`` and ``term`` with
+``--corner ss_cold,ff_hot,ss_passive_low,ff_passive_high --samples 0 -j 2``,
+on commit 6af9e65, whose ``ctle`` deck sets one front end to each code in
+turn). The other benches hold no CTLE, so their figures stand for the product.
 
 .. list-table::
    :header-rows: 1
@@ -83,25 +85,25 @@ and it stands in ``signoff/pending`` until it is run.
      - ``ctle``
      - at least 7 dB
      - 9.94
-     - 7.46
+     - 7.47
      - 7.26
      - 10.43
      - met
    * - ``ctle_peak_lowest``
      - ``ctle``
      - at most 2 dB
-     - 1.45
-     - 1.70
-     - 1.62
-     - 1.98
-     - met
+     - 1.51
+     - 1.75
+     - 1.67
+     - **2.04**
+     - missed
    * - ``ctle_dc_gain_lowest``
      - ``ctle``
      - at least 0 dB
-     - 2.74
-     - 1.23
-     - 1.25
-     - 2.74
+     - 2.68
+     - 1.18
+     - 1.20
+     - 2.68
      - met
    * - ``tap1_range``
      - ``summer``
@@ -216,10 +218,11 @@ and it stands in ``signoff/pending`` until it is run.
      - 91.44
      - met
 
-Four rows are missed, and ``make corners`` ends with an error for that reason.
+Five rows are missed, and ``make corners`` ends with an error for that reason.
 Two of them, ``summer_settled`` and ``dfe_tap3_settled``, are already missed at
 the signed-off corners on the extracted summer. The others are new at the
-crossings: the tap-2 and tap-3 ranges at both ss crossings. The tap-1 loop,
+crossings: the tap-2 and tap-3 ranges at both ss crossings, and the lowest CTLE
+code's peaking at ``ff_passive_high`` on the 2.9 kohm shelf. The tap-1 loop,
 which missed at ``ff_passive_high`` with the plain mirror (97.77 % in the run
 on 329dbf0), now reads 98.59 % there.
 
@@ -306,14 +309,29 @@ crossings miss, so slow devices and heat each cost the tap-3 step. This is the
 miss of the signed-off ss corner (see "Tap steps slowed by the drawn gate
 wiring" in the design notes).
 
+Lowest CTLE code at ff_passive_high
+-----------------------------------
+
+With the shelf at 2.9 kohm the lowest code peaks 2.036 dB at
+``ff_passive_high`` (1.89 V, -40 C, resistors and capacitors high), against
+1.957 dB at the signed-off ff corner and 1.51, 1.75 and 1.67 dB at the other
+crossings. Only this crossing puts fast, cold devices and high passives
+together; which of the three deepens the shelf most was not separated by a run.
+The lowest code's bandwidth there is 2.97 GHz. A shallower shelf would bring this crossing under
+2 dB, but the shelf's depth is what opens the cable's eye at tt (0 UI at
+1e-12 with 2.4 kohm, 0.263 UI with 2.9 kohm, see the design notes, "Shelf depth
+with the referred noise"), so the shelf stays at 2.9 kohm and the miss stands
+in ``signoff/pending``.
+
 Close to the limits
 -------------------
 
 The SR latch reads 79.58 ps at ``ss_cold``, 0.42 ps inside its 80 ps. The
 CTLE's top-code peaking is 7.26 dB at ``ss_passive_low`` and 7.46 dB at
 ``ff_hot``, the two crossings with low passives, against 9.94 and 10.43 dB
-with high ones. The lowest code peaks 1.98 dB at ``ff_passive_high``, with
-the 2.4 kohm shelf.
+with high ones. The lowest code peaks 1.98 dB at ``ff_passive_high`` with
+the 2.4 kohm shelf and 2.04 dB with the 2.9 kohm shelf of the product (see
+"Lowest CTLE code at ff_passive_high").
 
 What the crossings leave out
 ----------------------------

@@ -2640,3 +2640,148 @@ run deck), against about 300 s and 6.15 GB, and gave the same figures:
 against 3.186 and ``bw_reference_ghz`` 2.0296 against 2.0296. The calibration
 shift is now read against code 0 of the same circuit (0.004 mV, against a
 separate copy before).
+
+Cable eye at ff on the product's circuits
+-----------------------------------------
+
+The model bench at ff on commit 6364c1a (``signoff sim signoff/rx.toml model
+--corner ff``, drawn summer extracted, the other blocks schematic) gives the same
+figures as the CI run of 8ec665a: the cable locks at CTLE code 0 with a margin
+of 6 codes over the floor and its statistical eye at 1e-12 is closed (0 UI).
+The bathtub of that run shows why: the odd summer's rate falls to 1.7e-13 at
+its best phase, but the even summer's stops at 1.4e-11.
+
+Four checks on the block-run parameters of that CI run at ff (the
+``params.txt`` of its model bench folder), each with a throwaway driver around
+the model library and the Verilated logic, not a bench:
+
+- **Codes one step off.** With every other code as trained, the even summer's
+  tap 1 one code higher opens the eye to 0.100 UI and two codes higher to
+  0.064 UI; tap 2 one code higher gives 0.078 UI; every other single change of
+  tap 1, tap 2, tap 3 or the even data slicer's trim by one or two codes leaves
+  it closed. So the best codes at code 0 stay under the 0.15 UI row.
+- **More front-end gain.** The cable's pulses, crosstalk pulses and input noise
+  scaled by 1.05 and 1.10, as a larger CTLE load would give them before the
+  summer's compression: the cable still trains at code 0 and reads 0 UI.
+- **Longer dwell.** ``DWELL`` 32 and 64 words (16 at reset) with ``FLOOR`` at 13
+  and 16 codes and the margin word limit at 512 or 1,024: the cable keeps code 0
+  at ff with margins of 1 to 6 codes and reads 0 UI; tt and ss keep code 0 at
+  0.225 and 0.290 UI.
+- **Higher floor.** ``FLOOR`` at reset, then started once per value:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - ``FLOOR`` (codes)
+       - tt: code kept, width at 1e-12
+       - ss
+       - ff
+     * - 13
+       - 0, 0.270 UI
+       - 0, 0.296 UI (the CI run's own training)
+       - 0, 0 UI
+     * - 17
+       - 0, 0.270 UI
+       - 0, 0.290 UI
+       - 0, 0 UI
+     * - 18
+       - not run
+       - not run
+       - 1, 0.155 UI
+     * - 19
+       - 0, 0.270 UI
+       - 0, 0.290 UI
+       - 2, 0.402 UI
+     * - 20
+       - 0, 0.226 UI
+       - 0, 0.290 UI
+       - FAIL (every code rejected)
+     * - 21
+       - 0, 0.270 UI
+       - 0, 0.290 UI
+       - FAIL
+     * - 23
+       - 1, 0.372 UI
+       - not run
+       - not run
+
+  The widths differ a little between entries of the same code (0.226 against
+  0.270 UI at tt): those trainings ended one code apart (odd tap 1 at 13 or 14,
+  and one trim), and why the trainings differed was not traced. The driver
+  wrote the floor alone in one set of runs and the floor, dwell and margin
+  limit in the other.
+
+At ff the scan's inner edges at codes 0, 1 and 2 are 19, 19 and 20 codes and
+no code reaches 21 (code 7 ends at 13), while the widths at 1e-12 of codes 0, 1
+and 2 are 0, 0.155 and 0.402 UI, so a floor of 19 codes passes all three corners on these parameters with one
+code to spare at ff before every code is rejected. That is no design margin,
+and it would set the floor at about 76 mV at tt against the 51 mV that the
+architecture gives it, so the floor stays at 13 codes. The training rule, the
+first code whose scanned inner edge clears the floor, can't tell the codes
+apart at ff, because the scan sees a few thousand samples and the code-0
+tail's worst case lies far beyond them (see "Cable eye at 1e-12 closed at the
+lowest CTLE code"). A rule that sees the tail, for example the error slicer's
+correlation with decisions beyond tap 3, is the change that is left; it was
+not built here. hmargin_cable stays missed at ff with its figure and these
+attempts in ``signoff/pending``.
+
+The front end's small-signal pulse peak at code 0 is also lower at ff: 192.9 mV
+against 218.6 mV at tt and 234.6 mV at ss (the model bench's block runs in the
+CI run of 8ec665a). A summer-only ac check at each input common mode (the
+extracted summer and its twin as the load, 1.30 to 1.60 V, a throwaway deck)
+gives 1.27 dB of gain at ff at the CTLE's 1.57 V output common mode against
+1.52 dB at tt at 1.42 V, and the ctle bench's mid-band gain at code 0 is
+3.96 dB at ff against 4.12 dB at tt. The remaining part of the 1.1 dB is not
+measured separately here; the termination's lower resistance at ff is the
+likely rest.
+
+A model-row fault that every corner catches
+-------------------------------------------
+
+The shelf fault (``circuit_ctle_shelf_leg``) can't be counted while
+``hmargin_cable`` misses at ff without it, so a second slip was planted where
+only the model bench looks: the threshold ladder's two load resistors in
+``rx_slicer``, which set the threshold's step and full scale. No row of the
+slicer bench reads the threshold; ``threshold_reach`` holds its full scale
+against the largest dLev that training asks for on either link.
+
+Each patch below was applied to a copy of commit 6364c1a and the model bench run
+at the three corners (``signoff sim signoff/rx.toml model --corner tt,ss,ff
+-j 3``). Without a patch the row reads 1.448, 1.231 and 1.812 at tt, ss and ff
+(CI run of 8ec665a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Threshold full scale, cable (tt, ss, ff)
+     - ``threshold_reach`` (tt, ss, ff)
+     - Links locked (tt, ss, ff)
+     - Caught
+   * - ``circuit_threshold_ladder_half``: loads at half length
+     - 301.0, 277.5 and 342.0 mV
+     - 1.000, 1.000 and 1.235
+     - 1, 1 and 2
+     - at tt and ss only
+   * - ``circuit_threshold_ladder``: width and length swapped
+     - 20.1, 20.2 and 20.0 mV
+     - 1.000, 0.960 and 1.000
+     - 0, 0 and 0
+     - at every corner
+
+With the loads at half length the board hop pins dLev at the full scale and
+ends in FAIL at tt and ss, but at ff the full scale (342 mV) still clears the
+board hop's 277 mV data level by 23 %, both links lock, and no row that passes
+without the patch fails with it. That miss stays listed in ``signoff/pending``
+(``fault_threshold_ladder_half``) with its patch in ``tests/faults``, and is not
+a ``[[fault]]`` entry, because each model-row fault costs three model bench
+runs (about 900 s of CPU each) in every CI run.
+
+With width and length swapped each load is a small fraction of 3.2 kohm and
+the full scale falls to about 20 mV, so both links end in FAIL with dLev at
+full scale at every corner, and ``threshold_reach`` misses at every corner. This
+is the ``[[fault]]`` entry ``circuit_threshold_ladder``, with ``fails =
+"spec:threshold_reach"``. With the half-length loads the cable's eye at 1e-12
+read 0.233 and 0.324 UI at tt and ss (0.263 and 0.296 UI without), so the
+threshold's step alone moves that figure by a few hundredths of a UI; how it
+does was not traced.

@@ -265,9 +265,14 @@ and B8 concern bring-up in a real system and have no test yet. They stand in
      - A requirement of CI not met
      - Fault ``circuit_ctle_shelf_leg`` wires the CTLE's shelf into resistor
        leg 0 instead of leg 2, and the model bench's ``hmargin_cable`` must
-       catch it.
-     - The ``[[fault]]`` entry in ``signoff/rx.toml``; see
-       ``signoff/pending`` while ``hmargin_cable`` misses at ff without it.
+       catch it. Fault ``circuit_threshold_ladder`` swaps the width and length
+       of the slicer's threshold ladder loads, which no block row reads, and
+       the model bench's ``threshold_reach`` must catch it.
+     - The two ``[[fault]]`` entries in ``signoff/rx.toml``. The threshold
+       ladder fault was caught at tt, ss and ff by ``signoff sim`` on a
+       patched copy (design notes, "A model-row fault that every corner
+       catches"); the shelf fault stands in ``signoff/pending`` while
+       ``hmargin_cable`` misses at ff without it.
    * - B3
      - The model added 2 mV rms at each slicer input whatever the CTLE code,
        while the specification's 2 mV is input noise.

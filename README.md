@@ -139,15 +139,21 @@ input noise referred through the front end, its eye at 1e-12 is open at tt
 and ss on the model but closed at ff, so `hmargin_cable` misses at ff. The
 CTLE's low-frequency shelf takes off most of the tail beyond tap 3, but its
 depth is held by the lowest code's peaking at ff, where only 0.04 dB of the
-2 dB is left. The fault that wires the shelf into the wrong leg is meant to
-fail that row, and can't be counted while the row misses without it. On the
+2 dB is left. At ff codes 1 and 2 would open the eye (0.155 and 0.402 UI on
+the model), but the margin scan reads almost the same inner edge at codes 0
+to 2, so training keeps code 0; a training rule that sees the tail beyond
+tap 3 is the change left. The fault that wires the shelf into the wrong leg is
+meant to fail that row, and can't be counted while the row misses without it;
+the model row `threshold_reach` catches the threshold ladder fault at every
+corner instead. On the
 drawn summer the tap steps settle more slowly than on the schematic: the
 summer bench's tap-1 step is 96 to 97 % settled at the sample against 98 %,
 and the loop bench's tap-3 step misses at ss. The pair gates carry 6 to
 10 fF of wiring, four layout attempts and three attempts on the tap-3
 flip-flop are recorded, and a circuit change (the sign applied at the latch
 outputs) has not been tried yet. At the crossed corners the tap-2 and tap-3
-ranges missed at both ss crossings (`make corners`). The VCM settling path,
+ranges missed at both ss crossings (`make corners`), and the lowest CTLE
+code peaks 2.04 dB at ff with -40 C and high passives. The VCM settling path,
 the loop bench at the trained codes, PRBS31 margins, the aggressors' worst
 phase and training over mismatch seeds are not built yet. The whole CI run is
 over the 30 minutes aimed at. Each stands in `signoff/pending` with its
