@@ -3,7 +3,7 @@
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 CXXFLAGS += -isystem /usr/include/eigen3
-LDLIBS += -lfftw3
+LDLIBS += -lfftw3 -pthread
 BUILD := build
 SETUP_STAMP := $(BUILD)/.setup
 

@@ -2785,3 +2785,36 @@ is the ``[[fault]]`` entry ``circuit_threshold_ladder``, with ``fails =
 read 0.233 and 0.324 UI at tt and ss (0.263 and 0.296 UI without), so the
 threshold's step alone moves that figure by a few hundredths of a UI; how it
 does was not traced.
+
+Pulse decks beside the slicer and loop decks
+--------------------------------------------
+
+The CI run of commit 7ea16cd on a clean clone, with nothing else on this 8-core
+machine, exited 0 in 6,455 s of wall time, 108 of its 120 minutes. Its spec
+check took 4,423 s and its faults 1,843 s. signoff runs the corners of each
+fault one after another, and the two model-row faults (the shelf fault and the
+threshold ladder fault) each ran the model bench at three corners in turn, so
+the faults took about as long as three model bench runs back to back; the
+shelf fault alone would have taken as long, as the two ran side by side.
+
+Cause: the block runs ran their decks one after another: the tap deck, then
+the slicer, slicer-noise and loop decks, then the pulse decks of the cable and
+the board hop, about 800 s of CPU and as much wall time at ff.
+
+Fix: the pulse decks need only the netlist and the channels, not the tap,
+slicer or loop results, so once the tap deck is done they run in a second
+thread beside the slicer, slicer-noise and loop decks, two ngspice runs at a
+time, each on one thread. Each deck's CPU is now read from its own child with
+``wait4``, since the children's total that a process keeps would mix the two
+threads' decks. The decks themselves are unchanged. The model bench at tt
+(``signoff sim signoff/rx.toml model --corner tt`` on the working copy) wrote a
+``params.txt`` identical to the byte to that of the CI run of 7ea16cd, and the
+same figures, in 310 s of wall time. The loop and pulse decks hold about 1.2 GB
+each (read with ``ps`` during a model bench run at ff), so a block-run set now
+holds up to about 2.4 GB at once; the whole CI run's peak, 19.7 GB of ngspice
+and lane-program memory in ``ps`` every 10 s during the run of 7ea16cd, is to
+be read again on the next whole run.
+
+The ``ctle`` deck of one front end gave 1.733 dB for the lowest code's peaking
+at ss in that CI run, against 1.729 dB from the deck of ten front ends in the
+run of 8ec665a, and the same figures at tt and ff to the printed digit.

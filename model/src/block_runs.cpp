@@ -1,7 +1,5 @@
 #include "block_runs.hpp"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <array>
 #include <cctype>
@@ -9,6 +7,7 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <future>
 #include <iterator>
 #include <regex>
 #include <sstream>
@@ -75,13 +74,6 @@ std::string picoseconds(double t) {
     return text;
 }
 
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-           usage.ru_stime.tv_usec * 1e-6;
-}
-
 double parse_spice_number(const std::string& text) {
     static const std::regex form("^([-+]?[0-9]*\\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$", std::regex::icase);
     std::smatch match;
@@ -99,10 +91,8 @@ double parse_spice_number(const std::string& text) {
 void run_deck(const BlockRunSetup& setup, const std::string& name, const std::string& text) {
     std::string deck = setup.folder + "/" + name + ".sp";
     write_text(deck, text);
-    double start = child_cpu_seconds();
-    run_ngspice(deck, setup.folder + "/" + name + ".log", setup.folder);
-    std::fprintf(stderr, "block runs: %s deck at %s took %.1f s of CPU\n", name.c_str(), setup.corner.c_str(),
-                 child_cpu_seconds() - start);
+    double cpu = run_ngspice(deck, setup.folder + "/" + name + ".log", setup.folder);
+    std::fprintf(stderr, "block runs: %s deck at %s took %.1f s of CPU\n", name.c_str(), setup.corner.c_str(), cpu);
 }
 
 std::string deck_head(const std::string& title, const BlockRunSetup& setup) {
@@ -1679,6 +1669,13 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
                  point.gain, point.ctle_cm, point.summer_cm, params.tap1.back() * 1e3, params.tap2.back() * 1e3,
                  params.tap3.back() * 1e3, params.tap1_short.back() * 1e3);
 
+    // The pulse decks need nothing from the slicer and loop decks, so they run beside them, two
+    // ngspice runs at a time. Their results go to a copy of their own until both sides are done.
+    BlockParams pulses;
+    auto pulse_side = std::async(std::launch::async, [&setup, &netlist, &pulses] {
+        pulse_responses(setup, netlist, pulses);
+    });
+
     // Slicers
     SlicerResults slicers = slicer_runs(setup, netlist, point.summer_cm, point.summer_cm_short);
     params.offset_data = slicers.trim_trip.at(0);
@@ -1740,7 +1737,10 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     params.tap3_settled = loop.tap3;
 
     // Pulses
-    pulse_responses(setup, netlist, params);
+    pulse_side.get();
+    params.clock_delay = pulses.clock_delay;
+    params.cable = pulses.cable;
+    params.board_short = pulses.board_short;
     return params;
 }
 

@@ -1,11 +1,14 @@
 #include "lane_run.hpp"
 
+#include <cerrno>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
+#include <sys/resource.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace pohdri {
 
@@ -41,13 +44,30 @@ std::string failure_line(const std::string& log_text) {
 
 // ngspice's notes go to stderr, which is unbuffered, so in one file they can land in the middle of
 // a printed value line once stdout's buffer fills. Each stream gets its own file.
-void run_ngspice(const std::string& deck, const std::string& log, const std::string& folder) {
+double run_ngspice(const std::string& deck, const std::string& log, const std::string& folder) {
     std::string command = "ngspice -b '" + deck + "' > '" + log + "' 2> '" + log + ".err'";
     if (!folder.empty())
         command = "cd '" + folder + "' && " + command;
-    int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status))
+
+    // The shell is this run's own child, so wait4 gives the CPU of this run alone, also while
+    // other threads run decks of their own
+    pid_t child = fork();
+    if (child == -1)
+        throw std::runtime_error("cannot start ngspice on " + deck);
+    if (child == 0) {
+        execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    rusage usage{};
+    pid_t waited = -1;
+    do {
+        waited = wait4(child, &status, 0, &usage);
+    } while (waited == -1 && errno == EINTR);
+    if (waited != child || !WIFEXITED(status))
         throw std::runtime_error("ngspice did not finish on " + deck);
+    double cpu = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+                 usage.ru_stime.tv_usec * 1e-6;
     std::string text = read_text(log);
     std::string failure = failure_line(read_text(log + ".err"));
     if (failure.empty())
@@ -56,6 +76,7 @@ void run_ngspice(const std::string& deck, const std::string& log, const std::str
         throw std::runtime_error("ngspice failed on " + deck + ": " + failure);
     if (WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice exited with " + std::to_string(WEXITSTATUS(status)) + " on " + deck);
+    return cpu;
 }
 
 std::map<std::string, double> printed_values(const std::string& log_text) {

@@ -13,8 +13,8 @@ std::string read_text(const std::string& path);
 
 // Runs `ngspice -b deck` with its output in log and throws when ngspice exits non-zero or its log
 // shows an error, a failed convergence or an aborted analysis; relative output paths of the deck
-// land in folder when one is given
-void run_ngspice(const std::string& deck, const std::string& log, const std::string& folder = "");
+// land in folder when one is given. Returns the CPU seconds of that run (the shell and ngspice).
+double run_ngspice(const std::string& deck, const std::string& log, const std::string& folder = "");
 
 // Lines "name = number" of an ngspice log, as `print` writes them
 std::map<std::string, double> printed_values(const std::string& log_text);
