@@ -1,7 +1,7 @@
 * ctle bench: peaking and dc gain of the eight boost codes, calibration and short mode
 
 * One front end is set to each code in turn: ten copies side by side took about 6 GB and
-* five minutes a corner in one ngspice run, one copy takes about 0.65 GB.
+* five minutes a corner in one ngspice run, one copy about 0.9 GB and half a minute at tt.
 
 * source, pads, termination and ctle
 vsp sp 0 dc 0 ac 0.5

@@ -2641,6 +2641,12 @@ against 3.186 and ``bw_reference_ghz`` 2.0296 against 2.0296. The calibration
 shift is now read against code 0 of the same circuit (0.004 mV, against a
 separate copy before).
 
+The CI run of commit 7ea16cd, with this deck, exited 0. ``ps`` read every 10 s
+during that run gave a peak of 19.7 GB of ngspice and lane-program memory, with
+each lane holding two ngspice runs of about 1.75 GB and the three ``dfe_loop``
+runs 2.85 GB each at one time; three of the old ``ctle`` runs (about 6 GB each)
+beside the lanes would not have fitted the 23 GB machine.
+
 Cable eye at ff on the product's circuits
 -----------------------------------------
 
@@ -2811,9 +2817,15 @@ threads' decks. The decks themselves are unchanged. The model bench at tt
 ``params.txt`` identical to the byte to that of the CI run of 7ea16cd, and the
 same figures, in 310 s of wall time. The loop and pulse decks hold about 1.2 GB
 each (read with ``ps`` during a model bench run at ff), so a block-run set now
-holds up to about 2.4 GB at once; the whole CI run's peak, 19.7 GB of ngspice
-and lane-program memory in ``ps`` every 10 s during the run of 7ea16cd, is to
-be read again on the next whole run.
+holds up to about 2.4 GB at once.
+
+The CI run of commit 47a3794 on a clean clone, with this change and nothing
+else on the machine, exited 0 in 5,700 s of wall time (6,455 s before) and
+33,093 s of CPU (33,954 s before): 4,526 s in the spec check and 964 s in the
+faults (1,843 s before). Every lane and model figure was the same as in the run
+of 7ea16cd to the printed digit. ``ps`` read every 10 s gave a peak of 20.9 GB
+of ngspice and lane-program memory (19.7 GB before), and the kernel ended no
+process for memory.
 
 The ``ctle`` deck of one front end gave 1.733 dB for the lowest code's peaking
 at ss in that CI run, against 1.729 dB from the deck of ten front ends in the
