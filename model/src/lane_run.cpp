@@ -1,12 +1,10 @@
 #include "lane_run.hpp"
 
 #include <cerrno>
-#include <cstdlib>
 #include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
-#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -66,8 +64,6 @@ double run_ngspice(const std::string& deck, const std::string& log, const std::s
     } while (waited == -1 && errno == EINTR);
     if (waited != child || !WIFEXITED(status))
         throw std::runtime_error("ngspice did not finish on " + deck);
-    double cpu = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-                 usage.ru_stime.tv_usec * 1e-6;
     std::string text = read_text(log);
     std::string failure = failure_line(read_text(log + ".err"));
     if (failure.empty())
@@ -76,7 +72,12 @@ double run_ngspice(const std::string& deck, const std::string& log, const std::s
         throw std::runtime_error("ngspice failed on " + deck + ": " + failure);
     if (WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice exited with " + std::to_string(WEXITSTATUS(status)) + " on " + deck);
-    return cpu;
+    return usage_seconds(usage);
+}
+
+double usage_seconds(const rusage& usage) {
+    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+           usage.ru_stime.tv_usec * 1e-6;
 }
 
 std::map<std::string, double> printed_values(const std::string& log_text) {

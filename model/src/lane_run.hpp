@@ -1,5 +1,7 @@
 // Running ngspice from the lane program
 #pragma once
+#include <sys/resource.h>
+
 #include <map>
 #include <string>
 
@@ -15,6 +17,9 @@ std::string read_text(const std::string& path);
 // shows an error, a failed convergence or an aborted analysis; relative output paths of the deck
 // land in folder when one is given. Returns the CPU seconds of that run (the shell and ngspice).
 double run_ngspice(const std::string& deck, const std::string& log, const std::string& folder = "");
+
+// User and system seconds of a resource usage record
+double usage_seconds(const rusage& usage);
 
 // Lines "name = number" of an ngspice log, as `print` writes them
 std::map<std::string, double> printed_values(const std::string& log_text);
