@@ -100,7 +100,8 @@ check: $(SETUP_STAMP) all layout
 	signoff run signoff/rx.toml || status=$$?; \
 	wait $$summer || status=$$?; \
 	echo "== signoff run signoff/summer.toml"; cat $(BUILD)/summer_signoff.log; \
-	python3 tools/bench_times.py $(BUILD)/signoff/rx; \
+	python3 tools/bench_times.py $(BUILD)/signoff/rx || status=1; \
+	python3 tools/bench_times.py $(BUILD)/signoff/summer || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

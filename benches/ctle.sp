@@ -120,4 +120,5 @@ foreach bit2 0 1
   end
 end
 .endc
+.include cpu_seconds.inc
 .end

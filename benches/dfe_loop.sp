@@ -345,4 +345,5 @@ if failed = 0
   echo "dff_hold_ps = $&dff_hold_ps"
 end
 .endc
+.include cpu_seconds.inc
 .end

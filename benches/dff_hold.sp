@@ -219,4 +219,5 @@ if failed = 0
   echo "dff_hold_margin_ps = $&dff_hold_margin_ps"
 end
 .endc
+.include cpu_seconds.inc
 .end

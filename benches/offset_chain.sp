@@ -356,4 +356,5 @@ if saturated eq 0 & widest_trip_mv lt 59 & codes_valid eq 1
   echo "offset_residual_mv = $&offset_residual_mv"
 end
 .endc
+.include cpu_seconds.inc
 .end

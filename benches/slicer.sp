@@ -418,4 +418,5 @@ if mismatch eq 0
   echo "thr_range_short_mv = $&thr_range_short_mv"
 end
 .endc
+.include cpu_seconds.inc
 .end

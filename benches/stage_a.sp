@@ -171,4 +171,5 @@ end
 let min_margin_ps = worst * 1e12
 echo "min_margin_ps = $&min_margin_ps"
 .endc
+.include cpu_seconds.inc
 .end

@@ -273,4 +273,5 @@ let d1_edge_ps = 1e12 * (edge_b - edge_a)
 echo "d1_edge_ps = $&d1_edge_ps"
 
 .endc
+.include cpu_seconds.inc
 .end

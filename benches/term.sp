@@ -51,4 +51,5 @@ meas ac rdiff_low_ohm find rdiff at=1e6
 let cside = 2*imag(1/zdiff)/(2*pi*frequency)*1e15
 meas ac side_cap_ff find cside at=800e6
 .endc
+.include cpu_seconds.inc
 .end

@@ -64,3 +64,8 @@ fi
 
 python3 flow/figures.py "$reports" || exit 1
 echo "flow_seconds = $((end - start))"
+
+# CPU of the run, children included, through a file as in tb/logic.sh
+times > "$run/times.txt"
+awk '{ for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += 60 * part[1] + part[2] } }
+     END { printf "cpu_s = %.1f\n", total }' "$run/times.txt"

@@ -50,3 +50,9 @@ cat "$out/reset.out"
 
 echo "failures = $((bench_failures + unit_failures))"
 echo "cases = $((bench_cases + 1))"
+
+# CPU of the run, children included. times goes through a file, because in a pipe it would run
+# in a subshell that has no children's time.
+times > "$out/times.txt"
+awk '{ for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += 60 * part[1] + part[2] } }
+     END { printf "cpu_s = %.1f\n", total }' "$out/times.txt"

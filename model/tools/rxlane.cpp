@@ -352,10 +352,11 @@ int main(int argc, char** argv) {
         return 2;
     }
     try {
-        if (command == "dft")
-            return run_dft_bench();
-        if (command == "model")
-            return run_model_bench();
+        if (command == "dft" || command == "model") {
+            int status = command == "dft" ? run_dft_bench() : run_model_bench();
+            figure("cpu_s", cpu_seconds());
+            return status;
+        }
         return lane(command == "lane_short" ? Link::board_short : Link::cable);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxlane: %s\n", error.what());
