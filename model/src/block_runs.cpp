@@ -40,13 +40,6 @@ constexpr double kick_lead = 20e-12;
 constexpr double kick_span = 280e-12;
 constexpr double ac_step = 10e6;
 
-// Front-end compression: input current into the termination, about 1 V across it at the ends.
-// The current ramps over 8 us after a 20 ns hold, which the front end follows to within 0.03 mV.
-constexpr double compression_current = 10e-3;
-constexpr double compression_current_step = 25e-6;
-constexpr double compression_hold = 20e-9;
-constexpr double compression_ramp = 8e-6;
-
 // Slicer runs
 constexpr double overdrive = 20e-3;
 constexpr double aperture_slope = 0.25e9;  // V/s at the slicer input
@@ -93,6 +86,12 @@ void run_deck(const BlockRunSetup& setup, const std::string& name, const std::st
     write_text(deck, text);
     double cpu = run_ngspice(deck, setup.folder + "/" + name + ".log", setup.folder);
     std::fprintf(stderr, "block runs: %s deck at %s took %.1f s of CPU\n", name.c_str(), setup.corner.c_str(), cpu);
+}
+
+// Runs a plain deck of the block runs with its .param lines filled
+void run_plain_deck(const BlockRunSetup& setup, const std::string& name, const std::string& plain,
+                    const std::map<std::string, std::string>& values) {
+    run_deck(setup, name, filled_deck(read_text(setup.decks + "/" + plain), setup.header, setup.netlist, values));
 }
 
 std::string deck_head(const std::string& title, const BlockRunSetup& setup) {
@@ -147,14 +146,17 @@ std::vector<std::pair<double, double>> stepped(double initial, const std::vector
     return points;
 }
 
+double wire_load(const std::map<std::string, double>& loads, const std::string& net) {
+    auto load = loads.find(net);
+    if (load == loads.end())
+        throw std::runtime_error("rx_lane.sp gives no wire load for net " + net);
+    return load->second;
+}
+
 std::string wire_load_text(const std::map<std::string, double>& loads, const std::vector<std::string>& nets) {
     std::ostringstream text;
-    for (const auto& net : nets) {
-        auto load = loads.find(net);
-        if (load == loads.end())
-            throw std::runtime_error("rx_lane.sp gives no wire load for net " + net);
-        text << "cw_" << net << ' ' << net << " 0 " << number(load->second) << "\n";
-    }
+    for (const auto& net : nets)
+        text << "cw_" << net << ' ' << net << " 0 " << number(wire_load(loads, net)) << "\n";
     return text.str();
 }
 
@@ -654,101 +656,6 @@ struct SummerPoint {
     double gain = 0;
 };
 
-std::string tap_deck(const BlockRunSetup& setup, const std::string& netlist) {
-    std::ostringstream text;
-    text << deck_head("tap DAC tables of the summer at the operating point", setup);
-    text << bias_text("xbias", netlist, "");
-    auto term = supply_nodes();
-    term["inp"] = "inp";
-    term["inn"] = "inn";
-    term["vcm"] = "vcm";
-    text << instance_line("xterm", "rx_term", netlist, term);
-    text << "iinj inn inp dc 0 pwl(0 " << number(-compression_current) << ' ' << number(compression_hold) << ' '
-         << number(-compression_current) << ' ' << number(compression_hold + compression_ramp) << ' '
-         << number(compression_current) << ")\n";
-    auto ctle = supply_nodes();
-    ctle["inp"] = "inp";
-    ctle["inn"] = "inn";
-    ctle["outp"] = "ctp";
-    ctle["outn"] = "ctn";
-    for (int bit = 0; bit < 3; ++bit)
-        ctle["boost_" + std::to_string(bit)] = "0";
-    ctle["short"] = "short";
-    ctle["cal"] = "0";
-    ctle["vcm"] = "vcm";
-    ctle["nbias"] = "nb_ctle";
-    text << instance_line("xctle", "rx_ctle", netlist, ctle);
-    text << "vshort short 0 dc 0\n";
-
-    auto nodes = supply_nodes();
-    nodes["inp"] = "ctp";
-    nodes["inn"] = "ctn";
-    nodes["outp"] = "sp";
-    nodes["outn"] = "sn";
-    for (const std::string d : {"d1p", "d1n", "d2p", "d2n", "d3p", "d3n"}) {
-        nodes[d] = d;
-        text << "v" << d << ' ' << d << " 0 dc " << (d.back() == 'p' ? number(setup.vdd) : "0") << "\n";
-    }
-    const std::pair<std::string, int> buses[3] = {{"tap1", 5}, {"tap2", 4}, {"tap3", 4}};
-    for (const auto& bus : buses)
-        for (int bit = bus.second; bit >= 0; --bit) {
-            std::string port = bus.first + "_" + std::to_string(bit);
-            nodes[port] = port;
-            text << "v" << port << ' ' << port << " 0 dc 0\n";
-        }
-    nodes["cal"] = "0";
-    nodes["short"] = "short";
-    nodes["nb_sum"] = "nb_sum";
-    nodes["nb_dac"] = "nb_dac";
-    text << instance_line("xsum", "rx_summer", netlist, nodes) << "\n";
-
-    std::string high = number(setup.vdd);
-    text << ".control\nset num_threads=1\n";
-    text << "op\nlet ctle_cm = (v(ctp) + v(ctn)) / 2\nlet summer_cm = (v(sp) + v(sn)) / 2\n";
-    text << "let in_zero = v(ctp) - v(ctn)\nlet out_zero = v(sp) - v(sn)\nprint ctle_cm summer_cm in_zero out_zero\n";
-    text << "alter iinj dc = 100u\nop\nlet in_step = v(ctp) - v(ctn)\nlet out_step = v(sp) - v(sn)\n";
-    text << "print in_step out_step\nalter iinj dc = 0\n";
-
-    // Large-signal transfer of the front end, well past the summer's limit. ngspice in HSPICE
-    // mode starts every point of a dc sweep from scratch, which cost minutes a corner, so the
-    // current ramps slowly in a transient, sampled on the sweep's grid.
-    double sample = compression_ramp * compression_current_step / (2 * compression_current);
-    text << "tran " << number(sample) << ' ' << number(compression_hold + compression_ramp) << ' '
-         << number(compression_hold) << ' ' << number(sample) << "\n";
-    text << "let out_dc = v(sp) - v(sn)\nlinearize out_dc\n";
-    text << "let i_ramp = " << number(-compression_current) << " + (time - " << number(compression_hold) << ") * "
-         << number(2 * compression_current / compression_ramp) << "\nsetscale i_ramp\n";
-    text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    text << "wrdata " << setup.folder << "/taps_dc.dat out_dc\ndestroy all\n";
-
-    // Every tap input at 1 (s = +1); full scale is taken again with the input at 0
-    auto table = [&](const std::string& mode, const std::string& tap, int bits) {
-        std::string d = "d" + tap.substr(3);
-        auto point = [&](const std::string& name) {
-            text << "op\nlet " << name << " = v(sp) - v(sn)\nprint " << name << "\ndestroy all\n";
-        };
-        point(mode + tap + "_0");
-        for (int m = 1; m < (1 << bits); ++m) {
-            for (int bit = 0; bit < bits; ++bit)
-                text << "alter v" << tap << "_" << bit << " dc = " << (((m >> bit) & 1) ? high : "0") << "\n";
-            point(mode + tap + "_" + std::to_string(m));
-        }
-        text << "alter v" << d << "p dc = 0\nalter v" << d << "n dc = " << high << "\n";
-        point(mode + tap + "_full_low");
-        for (int bit = 0; bit < bits; ++bit)
-            text << "alter v" << tap << "_" << bit << " dc = 0\n";
-        text << "alter v" << d << "p dc = " << high << "\nalter v" << d << "n dc = 0\n";
-    };
-    table("cable_", "tap1", 5);
-    table("cable_", "tap2", 4);
-    table("cable_", "tap3", 4);
-    text << "alter vshort dc = " << high << "\n";
-    text << "op\nlet summer_cm_short = (v(sp) + v(sn)) / 2\nprint summer_cm_short\ndestroy all\n";
-    table("short_", "tap1", 5);
-    text << "rusage all\n.endc\n.end\n";
-    return text.str();
-}
-
 double printed(const std::map<std::string, double>& values, const std::string& name, const std::string& deck) {
     auto value = values.find(name);
     if (value == values.end())
@@ -1141,66 +1048,15 @@ SlicerResults slicer_runs(const BlockRunSetup& setup, const std::string& netlist
 // ----------------------------------------------------------------------------------------------
 // Slicer input noise
 
-// A StrongARM integrates its input pair's noise from the clock edge until its outputs have fallen
-// by one pfet threshold and the latch takes over. We take the input-referred density at the start
-// of that window from one instance with the clock held high and its pair drains held 0.1 V below
-// vdd (the latch nfets off), and the window's length from a second instance clocked as in the lane.
-std::string slicer_noise_deck(const BlockRunSetup& setup, const std::string& netlist, double common_mode,
-                              const std::string& stem) {
-    std::ostringstream text;
-    text << deck_head("slicer input noise at the start of its evaluation", setup);
-    text << bias_text("xbias", netlist, "");
-    text << "vcm cm 0 dc " << number(common_mode) << "\n";
-    text << "vin din 0 dc 0 ac 1\nep inp cm din 0 0.5\nen inn cm din 0 -0.5\n\n";
-
-    // Test-bench resistors into internal nodes, noiseless so that only the slicer's own devices count
-    auto held = supply_nodes();
-    auto codes = slicer_codes(0, 0);
-    held.insert(codes.begin(), codes.end());
-    held["inp"] = "inp";
-    held["inn"] = "inn";
-    held["ck"] = "ck_held";
-    held["sn"] = "sn_held";
-    held["rn"] = "rn_held";
-    held["nb_dac"] = "nb_dac";
-    text << "* clock held high and the pair drains held just below vdd\n";
-    text << "vck_held ck_held 0 dc " << number(setup.vdd) << "\n";
-    text << instance_line("xheld", "rx_slicer", netlist, held);
-    text << "vdrain drain 0 dc " << number(setup.vdd - 0.1) << "\n";
-    text << "rdrainp drain xheld.xp 10 noisy=0\nrdrainn drain xheld.xn 10 noisy=0\n";
-    text << "csn_held sn_held 0 5f\ncrn_held rn_held 0 5f\n\n";
-
-    text << "* the same slicer clocked through the clock buffer, inputs balanced\n";
-    text << bench_clock(0.3e-9);
-    text << clock_buffer_text("xclk", netlist, "ckp", "ckn", "ck_e", "ck_o");
-    text << "* the other slicer, the flip-flop and the divider on ck_e, and two slicers on ck_o, estimated\n";
-    text << "cck_e ck_e 0 35f\ncck_o ck_o 0 65f\n";
-    text << wire_load_text(wire_loads(setup.lane_text), {"ck_e", "ck_o", "nb_dac"});
-    auto clocked = held;
-    clocked["inp"] = "cm";
-    clocked["inn"] = "cm";
-    clocked["ck"] = "ck_e";
-    clocked["sn"] = "sn_clocked";
-    clocked["rn"] = "rn_clocked";
-    text << instance_line("xclocked", "rx_slicer", netlist, clocked);
-    text << "csn_clocked sn_clocked 0 5f\ncrn_clocked rn_clocked 0 5f\n";
-
-    // KLU breaks .noise, so this deck runs on the default solver
-    text << "\n.control\nset num_threads=1\n";
-    text << "op\nlet vtp_latch = abs(@m.xclocked.xmlp_p.msky130_fd_pr__pfet_01v8[vth])\nprint vtp_latch\n";
-    text << "noise v(xheld.xp, xheld.xn) vin dec 20 1meg 1t\n";
-    text << "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n";
-    text << "setplot noise1\nwrdata " << stem << "_spectrum.dat inoise_spectrum\n";
-    text << "tran 1p 2.6n\n";
-    text << "let out_cm = (v(xclocked.op) + v(xclocked.on)) / 2\nlet ck_e = v(ck_e)\n";
-    text << "wrdata " << stem << "_window.dat out_cm ck_e\nrusage all\n.endc\n.end\n";
-    return text.str();
-}
-
 // Input-referred rms of one slicer: the held density through the window of the clocked instance
-double slicer_noise_run(const BlockRunSetup& setup, const std::string& netlist, double common_mode) {
+double slicer_noise_run(const BlockRunSetup& setup, double common_mode) {
     std::string stem = setup.folder + "/slicer_noise";
-    run_deck(setup, "slicer_noise", slicer_noise_deck(setup, netlist, common_mode, stem));
+    auto loads = wire_loads(setup.lane_text);
+    run_plain_deck(setup, "slicer_noise", "block_slicer_noise.sp",
+                   {{"common_mode", number(common_mode)},
+                    {"wire_ck_e", number(wire_load(loads, "ck_e"))},
+                    {"wire_ck_o", number(wire_load(loads, "ck_o"))},
+                    {"wire_nb_dac", number(wire_load(loads, "nb_dac"))}});
     double threshold = printed(printed_values(read_text(stem + ".log")), "vtp_latch", "slicer noise deck");
     require_range(threshold, "latch pfet threshold", 0.2, 1.2);
 
@@ -1364,47 +1220,88 @@ void code_nodes(std::map<std::string, std::string>& nodes, const std::string& pr
         nodes[prefix + "_" + std::to_string(bit)] = ((std::abs(code) >> bit) & 1) ? high : low;
 }
 
-Spectrum read_spectrum(const std::string& path) {
+
+std::string filled_deck(const std::string& plain, const std::string& header, const std::string& netlist,
+                        const std::map<std::string, std::string>& values) {
+    static const std::regex param_form("^\\.param\\s+([A-Za-z_][A-Za-z0-9_]*)\\s*=\\s*(\\S+)\\s*$", std::regex::icase);
+    std::istringstream lines(plain);
+    std::string title;
+    if (!std::getline(lines, title) || title.find_first_not_of(" \t\r") == std::string::npos)
+        throw std::runtime_error("plain deck without a title line");
+
+    std::ostringstream text;
+    text << title << "\n.include " << header << "\n.include " << netlist << "\n";
+    std::map<std::string, int> found;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::string head = line.substr(0, 6);
+        std::transform(head.begin(), head.end(), head.begin(), ::tolower);
+        if (head == ".param") {
+            std::smatch match;
+            if (!std::regex_match(line, match, param_form))
+                throw std::runtime_error("plain deck: cannot read '" + line + "'");
+            auto value = values.find(match[1]);
+            if (value != values.end()) {
+                if (++found[value->first] > 1)
+                    throw std::runtime_error("plain deck sets " + value->first + " twice");
+                line = ".param " + value->first + "=" + value->second;
+            }
+        }
+        text << line << "\n";
+    }
+    for (const auto& [name, value] : values)
+        if (found.count(name) == 0)
+            throw std::runtime_error("plain deck has no .param line for " + name);
+    return text.str();
+}
+
+std::vector<std::vector<double>> read_frequency_rows(const std::string& path, std::size_t values) {
     std::ifstream file(path);
     if (!file)
-        throw std::runtime_error("missing ac table " + path);
+        throw std::runtime_error("missing table " + path);
     std::string line;
     if (!std::getline(file, line))
-        throw std::runtime_error("empty ac table " + path);
+        throw std::runtime_error("empty table " + path);
     std::istringstream header(line);
     std::string scale;
     header >> scale;
     if (scale != "frequency")
-        throw std::runtime_error("ac table " + path + " does not start with frequency");
-    Spectrum spectrum;
+        throw std::runtime_error("table " + path + " does not start with frequency");
+
+    std::vector<std::vector<double>> rows;
     while (std::getline(file, line)) {
         if (line.find_first_not_of(" \t\r") == std::string::npos)
             continue;
         std::istringstream words(line);
-        std::string f, re, im, extra;
-        if (!(words >> f >> re >> im) || (words >> extra))
-            throw std::runtime_error("ragged row in " + path + ": " + line);
-        try {
+        std::vector<double> row;
+        std::string word;
+        while (words >> word) {
             std::size_t used = 0;
-            double frequency = std::stod(f, &used);
-            if (used != f.size())
-                throw std::invalid_argument(f);
-            double real = std::stod(re, &used);
-            if (used != re.size())
-                throw std::invalid_argument(re);
-            double imaginary = std::stod(im, &used);
-            if (used != im.size())
-                throw std::invalid_argument(im);
-            if (!std::isfinite(frequency) || !std::isfinite(real) || !std::isfinite(imaginary))
-                throw std::invalid_argument(line);
-            spectrum.frequency.push_back(frequency);
-            spectrum.value.push_back({real, imaginary});
-        } catch (const std::logic_error&) {
-            throw std::runtime_error("garbled row in " + path + ": " + line);
+            double value = 0;
+            try {
+                value = std::stod(word, &used);
+            } catch (const std::logic_error&) {
+                used = 0;
+            }
+            if (used == 0 || used != word.size() || !std::isfinite(value))
+                throw std::runtime_error("garbled row in " + path + ": " + line);
+            row.push_back(value);
         }
+        if (row.size() != values + 1)
+            throw std::runtime_error("ragged row in " + path + ": " + line);
+        rows.push_back(row);
     }
-    if (spectrum.frequency.size() < 2)
-        throw std::runtime_error("ac table " + path + " has fewer than two points");
+    if (rows.size() < 2)
+        throw std::runtime_error("table " + path + " has fewer than two points");
+    return rows;
+}
+
+Spectrum read_spectrum(const std::string& path) {
+    Spectrum spectrum;
+    for (const auto& row : read_frequency_rows(path, 2)) {
+        spectrum.frequency.push_back(row[0]);
+        spectrum.value.push_back({row[1], row[2]});
+    }
     double step = spectrum.frequency[1] - spectrum.frequency[0];
     for (std::size_t i = 1; i < spectrum.frequency.size(); ++i)
         if (std::fabs(spectrum.frequency[i] - spectrum.frequency[i - 1] - step) > 1e-6 * step)
@@ -1624,7 +1521,8 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     params.ui = ui;
 
     // Taps and the summer operating point
-    run_deck(setup, "taps", tap_deck(setup, netlist));
+    // Every op of the tap deck starts from scratch, and at ff its first Newton pass fails each time
+    run_plain_deck(setup, "taps", "block_taps.sp", {{"skip_op_iteration", setup.corner == "ff" ? "1" : "0"}});
     auto values = printed_values(read_text(setup.folder + "/taps.log"));
     SummerPoint point;
     point.ctle_cm = printed(values, "ctle_cm", "tap deck");
@@ -1727,7 +1625,7 @@ BlockParams run_block_runs(const BlockRunSetup& setup) {
     require_range(params.slicer_decision, "slicer decision time", 5e-12, ui);
     require_range(params.aperture_delay, "slicer aperture delay", -0.2e-9, 0.2e-9);
 
-    params.slicer_noise = slicer_noise_run(setup, netlist, point.summer_cm);
+    params.slicer_noise = slicer_noise_run(setup, point.summer_cm);
 
     // Loop
     LoopResults loop = loop_run(setup, netlist, point, params.tap1[loop_tap1], params.tap2[loop_tap2],

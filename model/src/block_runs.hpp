@@ -25,6 +25,9 @@ struct BlockRunSetup {
     // taken from the first leg that runs (the cable when both do).
     bool cable_pulses = true;
     bool board_pulses = true;
+
+    // Plain decks of the block runs (benches/block_*.sp), from the project's root
+    std::string decks = "benches";
 };
 
 // Runs the pulse, tap, slicer and loop decks in setup.folder and returns every field of
@@ -49,6 +52,12 @@ Compression read_compression(const std::string& path);
 
 // Deck pieces
 
+// A plain deck made ready to run: its title line, the kit header and the netlist included, then
+// the rest with each named .param line set to the given value. Throws on an empty deck, a name
+// that no .param line carries or that two carry, and a .param line that is not "name=value".
+std::string filled_deck(const std::string& plain, const std::string& header, const std::string& netlist,
+                        const std::map<std::string, std::string>& values);
+
 // Estimated wire loads of rx_lane ("c<name> <net> vss <value>"), net to farads
 std::map<std::string, double> wire_loads(const std::string& lane_text);
 
@@ -68,9 +77,14 @@ struct Spectrum {
     std::vector<std::complex<double>> value;
 };
 
+// Rows of a table that wrdata writes after an ac or noise run: a header whose first name is
+// frequency, then the frequency and the given number of values a row. Blank lines are skipped.
+// Throws on a missing or empty file, another scale, a ragged, garbled or non-finite row and
+// fewer than two rows.
+std::vector<std::vector<double>> read_frequency_rows(const std::string& path, std::size_t values);
+
 // A table written by wrdata after an ac run of one vector: frequency, real and imaginary part
-// a row. Throws on a missing file, a ragged or garbled row, fewer than two points or a grid
-// that is not uniform.
+// a row, read by read_frequency_rows. Throws as it does and on a grid that is not uniform.
 Spectrum read_spectrum(const std::string& path);
 
 // Response to the bench transmitter's one-UI pulse (differential open-circuit amplitude

@@ -3,8 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
 
 namespace pohdri {
@@ -12,17 +10,6 @@ namespace pohdri {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-
-double parse(const std::string& text, const std::string& path, const std::string& line) {
-    try {
-        std::size_t used = 0;
-        double value = std::stod(text, &used);
-        if (used == text.size() && std::isfinite(value))
-            return value;
-    } catch (const std::logic_error&) {
-    }
-    throw std::runtime_error("garbled row in " + path + ": " + line);
-}
 
 }  // namespace
 
@@ -56,37 +43,16 @@ double referred_noise(const Spectrum& transfer, double input_rms, double bandwid
 }
 
 NoiseSpectrum read_noise_spectrum(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("missing noise table " + path);
-    std::string line;
-    if (!std::getline(file, line))
-        throw std::runtime_error("empty noise table " + path);
-    std::istringstream header(line);
-    std::string scale;
-    header >> scale;
-    if (scale != "frequency")
-        throw std::runtime_error("noise table " + path + " does not start with frequency");
-
     NoiseSpectrum spectrum;
-    while (std::getline(file, line)) {
-        if (line.find_first_not_of(" \t\r") == std::string::npos)
-            continue;
-        std::istringstream words(line);
-        std::string f, v, extra;
-        if (!(words >> f >> v) || (words >> extra))
-            throw std::runtime_error("ragged row in " + path + ": " + line);
-        double frequency = parse(f, path, line);
-        double density = parse(v, path, line);
-        if (density < 0)
-            throw std::runtime_error("negative noise density in " + path + ": " + line);
-        if (!spectrum.frequency.empty() && !(frequency > spectrum.frequency.back()))
-            throw std::runtime_error("noise table " + path + " does not rise in frequency at: " + line);
-        spectrum.frequency.push_back(frequency);
-        spectrum.density.push_back(density);
+    for (const auto& row : read_frequency_rows(path, 1)) {
+        if (row[1] < 0)
+            throw std::runtime_error("negative noise density in " + path + " at " + std::to_string(row[0]) + " Hz");
+        if (!spectrum.frequency.empty() && !(row[0] > spectrum.frequency.back()))
+            throw std::runtime_error("noise table " + path + " does not rise in frequency at " +
+                                     std::to_string(row[0]) + " Hz");
+        spectrum.frequency.push_back(row[0]);
+        spectrum.density.push_back(row[1]);
     }
-    if (spectrum.frequency.size() < 2)
-        throw std::runtime_error("noise table " + path + " has fewer than two points");
     return spectrum;
 }
 

@@ -27,8 +27,8 @@ struct NoiseSpectrum {
     std::vector<double> density;
 };
 
-// Throws on a missing or empty file, a ragged or garbled row, fewer than two points, a frequency
-// that does not rise and a density that is negative
+// Read by read_frequency_rows, so it throws as that does, and also on a frequency that does not
+// rise and a density that is negative
 NoiseSpectrum read_noise_spectrum(const std::string& path);
 
 // Rms of the noise that a sampler integrating over a window of length window sees: the integral

@@ -235,11 +235,56 @@ void compression_tables() {
 
 }  // namespace
 
+void frequency_rows() {
+    std::string two = scratch("rows_two.dat", "frequency a b\n1e6 1 -2\n\n2e6 3 4.5e-3\n");
+    auto rows = read_frequency_rows(two, 2);
+    check::expect(rows.size() == 2 && rows[1].size() == 3, "two rows of a frequency and two values");
+    check::near(rows[1][2], 4.5e-3, 1e-15, "last value of the second row");
+    check::throws([&] { read_frequency_rows(two, 1); }, "a row wider than asked throws");
+    check::throws([&] { read_frequency_rows(two, 3); }, "a row narrower than asked throws");
+    check::throws([] { read_frequency_rows(scratch("rows_nan.dat", "frequency a\n1e6 nan\n2e6 1\n"), 1); },
+                  "a value that is not finite throws");
+    check::throws([] { read_frequency_rows(scratch("rows_one.dat", "frequency a\n1e6 1\n"), 1); },
+                  "a single row throws");
+    check::throws([] { read_frequency_rows(scratch("rows_time.dat", "time a\n1e6 1\n2e6 1\n"), 1); },
+                  "a time table throws");
+}
+
+void plain_decks() {
+    std::string plain = "Demo deck\n.param code=0\n.PARAM skip = 0\nv1 a 0 {code}\n.control\nop\n.endc\n.end\n";
+    std::string deck = filled_deck(plain, "/kit/header.spice", "/run/cells.spice", {{"code", "5"}, {"skip", "1"}});
+    check::expect(deck == "Demo deck\n.include /kit/header.spice\n.include /run/cells.spice\n.param code=5\n"
+                          ".param skip=1\nv1 a 0 {code}\n.control\nop\n.endc\n.end\n",
+                  "title first, then the includes and the filled .param lines");
+    check::expect(filled_deck(plain, "h", "n", {}).find(".param code=0\n") != std::string::npos,
+                  "a .param line without a value given keeps its own");
+    check::throws([&] { filled_deck(plain, "h", "n", {{"codes", "5"}}); }, "a name without a .param line throws");
+    check::throws([&] { filled_deck(plain + ".param code=1\n", "h", "n", {{"code", "5"}}); },
+                  "a name on two .param lines throws");
+    check::throws([&] { filled_deck("Demo\n.param code\n", "h", "n", {}); }, "a .param line without a value throws");
+    check::throws([&] { filled_deck("Demo\n.param a=1 b=2\n", "h", "n", {{"a", "3"}}); },
+                  "two parameters on one line throw");
+    check::throws([&] { filled_deck("", "h", "n", {}); }, "an empty deck throws");
+
+    std::string taps = filled_deck(read_text("benches/block_taps.sp"), "h", "n", {{"skip_op_iteration", "1"}});
+    check::expect(taps.find("\n.param skip_op_iteration=1\n") != std::string::npos,
+                  "the tap deck takes the flag that the block runs fill");
+    std::string noise = filled_deck(read_text("benches/block_slicer_noise.sp"), "h", "n",
+                                    {{"common_mode", "1.5"}, {"wire_ck_e", "1e-14"}, {"wire_ck_o", "2e-14"},
+                                     {"wire_nb_dac", "3e-14"}});
+    check::expect(noise.find("\n.param common_mode=1.5\n") != std::string::npos &&
+                      noise.find("\n.param wire_nb_dac=3e-14\n") != std::string::npos,
+                  "the slicer noise deck takes the common mode and wire loads that the block runs fill");
+}
+
+
 int main() {
     wire_load_parsing();
     instance_lines();
     code_buses();
     spectrum_tables();
+    frequency_rows();
+    plain_decks();
     pulses_from_spectra();
     trip_points();
     tables();
