@@ -23,12 +23,12 @@ vshort short 0 dc 0
 * It ramps over 8 us after a 20 ns hold, which the front end follows to within 0.03 mV.
 iinj inn inp dc 0 pwl(0 -0.01 2e-08 -0.01 8.02e-06 0.01)
 
-* tap inputs at s = +1 and the code buses, sign bit on top
-vd1p d1p 0 dc {vdd}
+* tap inputs, set to s = +1 before the first op, and the code buses, sign bit on top
+vd1p d1p 0 dc 0
 vd1n d1n 0 dc 0
-vd2p d2p 0 dc {vdd}
+vd2p d2p 0 dc 0
 vd2n d2n 0 dc 0
-vd3p d3p 0 dc {vdd}
+vd3p d3p 0 dc 0
 vd3n d3n 0 dc 0
 vtap1_5 tap1_5 0 dc 0
 vtap1_4 tap1_4 0 dc 0
@@ -53,7 +53,6 @@ xsum ctp ctn sp sn d1p d1n d2p d2n d3p d3n tap1_5 tap1_4
 
 .control
 set num_threads=1
-set numdgt=12
 
 * Every op here starts from scratch. At ff the first Newton pass fails at each one and gmin
 * stepping follows, so the program skips that pass there (a third less CPU). At tt and ss the
@@ -61,6 +60,13 @@ set numdgt=12
 if skip_op_iteration > 0
   option noopiter
 end
+
+* High inputs take vdd as written in the header: $&vdd_level prints it with the same digits,
+* where {vdd} in the netlist comes out of the parameter code a few bits off and moves the ops by
+* some 1e-13 V.
+alter vd1p dc = $&vdd_level
+alter vd2p dc = $&vdd_level
+alter vd3p dc = $&vdd_level
 
 * operating point and small-signal gain
 op
@@ -86,6 +92,10 @@ let i_ramp = -0.01 + (time - 2e-08) * 2500
 setscale i_ramp
 set wr_singlescale
 set wr_vecnames
+
+* Twelve digits from here on. The prints above keep the init file's ten, as the summer gain and
+* the loop deck's inputs have always been taken from them.
+set numdgt=12
 wrdata taps_dc.dat out_dc
 destroy all
 
@@ -93,7 +103,6 @@ destroy all
 * to 3 in cable mode, then the short mode's common mode and its tap 1. The counters live in the
 * const plot, so each op plot can go once it is printed.
 setplot const
-let high = vdd_level
 let table = 0
 while table < 4
   if table = 0
@@ -116,7 +125,7 @@ while table < 4
     let bits = 4
   end
   if table = 3
-    alter vshort dc = high
+    alter vshort dc = $&vdd_level
     op
     let summer_cm_short = (v(sp) + v(sn)) / 2
     print summer_cm_short
@@ -133,8 +142,12 @@ while table < 4
   while code < top
     let bit = 0
     let weight = 1
-    while bit < bits
-      alter v$bus$&bit dc = high * (floor(code / weight) - 2 * floor(code / weight / 2))
+    while bit < bits & code > 0
+      if floor(code / weight) - 2 * floor(code / weight / 2) > 0
+        alter v$bus$&bit dc = $&vdd_level
+      else
+        alter v$bus$&bit dc = 0
+      end
       let bit = bit + 1
       let weight = weight * 2
     end
@@ -146,7 +159,7 @@ while table < 4
   end
 
   alter $dp dc = 0
-  alter $dn dc = high
+  alter $dn dc = $&vdd_level
   op
   let {$mode}{$bus}full_low = v(sp) - v(sn)
   print {$mode}{$bus}full_low
@@ -157,7 +170,7 @@ while table < 4
     alter v$bus$&bit dc = 0
     let bit = bit + 1
   end
-  alter $dp dc = high
+  alter $dp dc = $&vdd_level
   alter $dn dc = 0
   let table = table + 1
 end
