@@ -4,9 +4,9 @@ Pohdri block run: slicer input noise at the start of its evaluation
 * by one pfet threshold and the latch takes over. The input-referred density at the start of that
 * window comes from one instance with the clock held high and its pair drains held 0.1 V below
 * vdd (the latch nfets off), and the window's length from a second instance clocked as in the
-* lane. The model bench runs this deck with the kit header and the netlist included ahead of it,
-* and the program fills the .param lines from the tap deck and rx_lane.sp. To rerun it by hand,
-* include the header and the netlist of the run folder above the title's line.
+* lane. The block runs of rxlane copy this deck into the run folder with .include lines for the
+* kit header and the netlist under the title line, and fill the .param lines below from the tap
+* deck and rx_lane.sp. Rerun that copy with ngspice -b from the run folder.
 
 * filled by the program: summer output common mode, wire loads of rx_lane
 .param common_mode=1.378

@@ -1,8 +1,8 @@
 Pohdri block run: tap DAC tables of the summer at the operating point
 
-* The model bench runs this deck at each corner with the kit header and the netlist included
-* ahead of it, and the lane program fills the .param lines below. To rerun it by hand, include
-* the header and the netlist of the run folder above the title's line.
+* The block runs of rxlane (model and lane benches) copy this deck into the run folder at each
+* corner, with .include lines for the kit header and the netlist under the title line and the
+* .param lines below filled. Rerun that copy with ngspice -b from the run folder.
 
 * filled by the program
 .param skip_op_iteration=0
