@@ -127,20 +127,23 @@ x300 inp300 inn300 ckp ckn rst nb_dac capde300 capee300 capdo300 capeo300 qde300
 set num_threads=1
 option klu
 
-* The last window closes near 14.2 ns at tt, so the run stops at 15 ns and keeps only the
-* nets that the measures read.
+* The last window closes near 11.2 ns at ss, so the run stops at 11.8 ns and keeps only the
+* nets that the measures read. A 10 ps step limit moves no margin by more than 0.6 ps
+* from the 5 ps one, where 20 ps moved the 20 mV windows by 7 ps.
 save v(vdd) v(capde20) v(capee20) v(capdo20) v(capeo20) v(qde20) v(qee20) v(qdo20) v(qeo20) v(capde300) v(capee300) v(capdo300) v(capeo300) v(qde300) v(qee300) v(qdo300) v(qeo300)
-tran 5p 15n
+tran 5p 11.8n 0 10p
 
-* Four captures a stream from 8 ns on. The window of a capture opens at the first data
-* crossing after the previous capture and closes at the first one after its own.
+* Four captures a stream from 4.5 ns on. The window of a capture opens at the first data
+* crossing after the previous capture and closes at the first one after its own. The
+* first odd capture, near 5 ns, is still 2 to 3 ps short at 300 mV and serves only as
+* the previous capture. Every later one repeats the captures from 9 ns on to 0.3 ps.
 let vh = v(vdd)[0] / 2
 let worst = 1
 foreach od 20 300
   foreach s de ee do eo
     let setup = 1
     let hold = 1
-    let tfrom = 8e-9
+    let tfrom = 4.5e-9
     meas tran tprev when v(cap$s$od)=$&vh cross=1 td=$&tfrom
     repeat 4
       let tfrom = tprev + 10e-12
