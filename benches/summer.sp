@@ -71,6 +71,13 @@ cwn outn vss 5f
 
 .control
 set num_threads=1
+option klu
+
+* Every op here starts again from junction initialisation. At ff no op converged
+* within the 100 Newton iterations of the direct attempt, and each then went on to gmin
+* stepping, so the ops go straight to gmin stepping, in steps of 30 rather than 10.
+option noopiter
+option gminfactor=30
 
 * results live in the const plot, because every op run opens a new plot
 setplot const
@@ -244,7 +251,10 @@ end
 * tap-1 step, measured from the 50 % point of d1p on both edges
 alter voff_sn dc = $&vh
 alter voff_rn dc = $&vh
-tran 1p 5.5n
+* The last measure falls 1.8 ns after the rising d1p edge (4.87 ns at ss), so the run
+* stops at 5 ns. A 5 ps step limit takes a fifth of the time points of the 1 ps one and
+* moves settled_pct by 0.006 points and d1_edge_ps by 0.23 ps at most (both at ff).
+tran 1p 5n 0 5p
 let diff = v(outp) - v(outn)
 let vmid = vh / 2
 meas tran t_fall when v(d1p)=$&vmid fall=1
