@@ -123,11 +123,14 @@ cpq24 pq24 0 15f
 set num_threads=1
 option klu
 
-* The last check falls 1.1 ns after the fifth ck_o edge from 4.5 ns (11.63 ns at ff), so
-* the run stops at 12 ns and keeps only the nets that the measures read.
+* The last check falls 1.1 ns after the fifth ck_o edge from 2.5 ns (9.13 ns at ff), so
+* the run stops at 9.5 ns and keeps only the nets that the measures read. The edges at
+* 3.03 and 4.28 ns give the hold of those from 5.53 ns on to 0.03 ps at ff, so the loop
+* has settled by the first one. A 10 ps step limit moves dff_hold_ps by 0.45 ps from the
+* 2 ps one and turns no probe.
 save v(vdd) v(ckns) v(ck_o) v(qdo) v(q3o)
 save v(pq0) v(pq1) v(pq2) v(pq3) v(pq4) v(pq5) v(pq6) v(pq7) v(pq8) v(pq9) v(pq10) v(pq11) v(pq12) v(pq13) v(pq14) v(pq15) v(pq16) v(pq17) v(pq18) v(pq19) v(pq20) v(pq21) v(pq22) v(pq23) v(pq24)
-tran 2p 12n
+tran 2p 9.5n 0 10p
 
 let vh = v(vdd)[0] / 2
 let failed = 0
@@ -135,7 +138,7 @@ let failed = 0
 * hold time left by the loop
 * From each ck_o edge to the change of the decision that it starts.
 let hold_worst = 1
-let tfrom = 4.5n
+let tfrom = 2.5n
 repeat 5
   let tclock = -1
   let tchange = -1
@@ -158,7 +161,7 @@ let dff_hold_ps = 1e12 * hold_worst
 * probe flip-flops against xf3o
 * Each ck_o edge loads the old decision, so q3o toggles every period.
 let last = vh
-let tfrom = 4.5n
+let tfrom = 2.5n
 repeat 5
   let tclock = -1
   meas tran tclock when v(ck_o)=$&vh rise=1 td=$&tfrom
@@ -176,7 +179,7 @@ let index = 0
 let stop = 0
 foreach node pq0 pq1 pq2 pq3 pq4 pq5 pq6 pq7 pq8 pq9 pq10 pq11 pq12 pq13 pq14 pq15 pq16 pq17 pq18 pq19 pq20 pq21 pq22 pq23 pq24
   let wrong = 0
-  let tfrom = 4.5n
+  let tfrom = 2.5n
   repeat 5
     let tclock = -1
     meas tran tclock when v(ck_o)=$&vh rise=1 td=$&tfrom
@@ -205,8 +208,8 @@ foreach node pq0 pq1 pq2 pq3 pq4 pq5 pq6 pq7 pq8 pq9 pq10 pq11 pq12 pq13 pq14 pq
   let index = index + 1
 end
 let clock_delay = -1
-meas tran ckn_edge when v(ckns)=$&vh rise=1 td=4.5n
-meas tran cko_edge when v(ck_o)=$&vh rise=1 td=4.5n
+meas tran ckn_edge when v(ckns)=$&vh rise=1 td=2.5n
+meas tran cko_edge when v(ck_o)=$&vh rise=1 td=2.5n
 let clock_delay = cko_edge - ckn_edge
 if clock_delay < 0 | clock_delay > 300p | good < 1
   let failed = failed + 1
