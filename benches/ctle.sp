@@ -52,6 +52,7 @@ cref3 rout 0 79.577f
 
 .control
 set num_threads=1
+option klu
 
 * code 0
 op
