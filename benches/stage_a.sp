@@ -128,8 +128,8 @@ set num_threads=1
 option klu
 
 * The last window closes near 11.2 ns at ss, so the run stops at 11.8 ns and keeps only the
-* nets that the measures read. A 10 ps step limit moves no margin by more than 0.6 ps
-* from the 5 ps one, where 20 ps moved the 20 mV windows by 7 ps.
+* nets that the measures read. A 10 ps step limit moves no margin by more than 1.5 ps
+* (0.3 %, at ff) from the 5 ps one, where 20 ps moved the 20 mV windows by 7 ps at tt.
 save v(vdd) v(capde20) v(capee20) v(capdo20) v(capeo20) v(qde20) v(qee20) v(qdo20) v(qeo20) v(capde300) v(capee300) v(capdo300) v(capeo300) v(qde300) v(qee300) v(qdo300) v(qeo300)
 tran 5p 11.8n 0 10p
 
