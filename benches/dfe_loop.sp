@@ -219,8 +219,8 @@ option klu
 
 * The last measure is the fifth even edge after 12.2 ns (17.45 ns at ss), so the run
 * stops at 17.8 ns and keeps only the nets that the measures read. A 7 ps step limit
-* moves no figure by more than 0.2 % from the 5 ps one at ff. 10 ps moved dff_hold_ps by
-* 1.6 ps at ff and 20 ps by 3 ps at tt.
+* moves no figure by more than 0.2 % from the 5 ps one at tt, ss or ff. 10 ps moved
+* dff_hold_ps by 1.6 ps at ff and 20 ps by 3 ps at tt.
 save v(vdd) v(ck_e) v(ck_o) v(out) v(qdo) v(q3o) v(share1) v(share3)
 tran 5p 17.8n 0 7p
 
