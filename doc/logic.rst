@@ -202,7 +202,7 @@ below on the reports that it wrote.
 The platform loads only its typical Liberty, so ``flow/config.mk`` sets
 ``CORNERS = slow fast`` with the kit's ``ss_100C_1v60`` and ``ff_n40C_1v95``
 Liberty, and every repair step of the flow works on both. Hold is repaired to
-0.1 ns (``HOLD_SLACK_MARGIN``) and setup to 0.1 ns where it can be. Three
+0.1 ns (``HOLD_SLACK_MARGIN``) and setup to 0.1 ns where it can be. These
 settings differ from the platform's defaults:
 
 .. list-table::
@@ -222,10 +222,27 @@ settings differ from the platform's defaults:
      - Global routing leaves half of met1 free (0.5 instead of 0.2), because
        most of the detailed router's first shorts were on met1.
    * - ``POST_GLOBAL_ROUTE_TCL``
-     - ``flow/antenna.tcl``
-     - Diodes on every net above half of its antenna ratio. Without them the
-       flow's repair after detailed routing, which reruns pin access and
-       routing, had not converged after three rounds.
+     - ``flow/route.tcl``
+     - Diodes on every net above half of its antenna ratio, then detailed
+       routing and the antenna repair after it, all in the global routing
+       step (below).
+   * - ``PRE_DETAIL_ROUTE_TCL``
+     - ``flow/skip_route.tcl``
+     - The stock route step finds the design routed and only writes it on.
+   * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
+     - 1, empty, empty
+     - The stage timing reports and the IR drop analysis are left out,
+       because every figure comes from the final database.
+
+Detailed routing runs at the end of the global routing step because that
+step runs pin access, which takes about four CPU minutes here, and then keeps
+the access points up to date as cells move and diodes are added. Routed
+there, the antenna round after routing gets access points for its new diodes
+in the same session and reroutes without a second pin access. In the stock
+route step the router had to run pin access again for that round. Without
+the diodes after global routing the router's wires broke the antenna ratio
+on a few nets, and the repair after routing had not converged after three
+rounds.
 
 Utilisation is 40 % with a placement density of 0.5, and the seed is fixed
 (``OR_SEED = 1``). The flow's ``make lvs`` fails as installed and is not run,

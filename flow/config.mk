@@ -30,15 +30,19 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
-export POST_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/antenna.tcl
 
 # Detailed routing
-# Pin access takes about eight CPU minutes here. Global routing runs it and stores the access
-# points, and the router reuses them instead of running it again. The stock antenna round would
-# reroute with the same arguments and fail on its new diodes, so antenna.tcl runs that round.
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
-	-drc_report_iter_step 5 -no_pin_access
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export POST_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/antenna.tcl
+# Global routing runs pin access, and route.tcl routes the design and repairs its antennas in the
+# same step, where new diodes get their access points incrementally. The stock route step would
+# run pin access again for the antenna round, so skip_route.tcl only lets it write the database.
+export POST_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/skip_route.tcl
 
 export OR_SEED = 1
+
+# Stage reports
+# The figures come from the final database alone (slack.tcl, design.tcl and the router's own
+# report), so the stock timing reports of every stage and the IR drop analysis are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -24,7 +24,7 @@ done
 # Run-time copy of the design
 rm -rf "$run"
 mkdir -p "$design/rtl" || exit 1
-cp flow/config.mk flow/rx_ctrl.sdc flow/fastroute.tcl flow/antenna.tcl "$design/" && cp rtl/*.sv "$design/rtl/" || exit 1
+cp flow/config.mk flow/rx_ctrl.sdc flow/fastroute.tcl flow/route.tcl flow/skip_route.tcl "$design/" && cp rtl/*.sv "$design/rtl/" || exit 1
 
 # Flow
 # Pin access spends about half of its time in malloc and free, so the flow runs on jemalloc
