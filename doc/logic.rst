@@ -368,6 +368,14 @@ The flow took 29 minutes of wall time on a shared 8-core machine, and its
 stage logs add up to 2,551 s of CPU, 1,650 s of it in detailed routing (two
 rounds, the second after the flow's own antenna repair).
 
+On the RTL of commit 5b1cb5d, ``sh flow/run.sh`` took 1,866 s of CPU and 20 minutes
+with the stock route step, which ran pin access a second time for its antenna round.
+With routing moved into the global routing step it took 1,523 s and 17 minutes, run
+right after it on the same machine. The router found a different legal route of the
+same cells, on which every slack kept its margin or gained up to 1 ps except hold at the
+slow corner (0.3839 to 0.3838 ns), and which took two more antenna diodes. Every stage
+database up to clock tree synthesis was the same in both runs.
+
 PRBS checker
 ------------
 
