@@ -76,6 +76,11 @@ cqb qb 0 30f
 set num_threads=1
 let vsupply = @vsup[dc]
 let half = vsupply / 2
+save v(q) v(qb) v(sn) v(rn) v(ck) v(cmr) v(cmrs) i(vsup)
+
+* The searches read the third decision, with the first clock edge 0.1 ns in, since the
+* circuit sits at its operating point until then. The delay run keeps the edge at 0.5 ns.
+alter @vck[pulse] = [ 0 $&vsupply 0.1n 60p 60p 565p 1.25n ]
 
 * search state, kept in the constant plot across runs
 let halfspan = 0 * vector(13)
@@ -113,6 +118,14 @@ let latest = 0
 let q_above = 0
 let q_below = 0
 let reuse = 0
+let probe = 0
+let probe_q = 0
+let probe_at = 10
+let probing = 0
+let first_q = 0
+let near = 0
+let far = 0
+let skip = 0
 let crossed = 0
 let trim_done = 0
 let trim_saturated = 0
@@ -137,9 +150,8 @@ let hcode[8] = -127
 let hcode[11] = 127
 let hcode[12] = -127
 
-* A sample is judged on the trimmed offset alone, so it walks from code 0 as the
-* calibration does, without the full-scale passes, and leaves the ranges and the
-* delay to the corner runs.
+* A sample is judged on the trimmed offset alone, so it searches from code 0 without
+* the full-scale passes, and leaves the ranges and the delay to the corner runs.
 if mismatch gt 0
   let passes = 7
   let walks_max = 32
@@ -154,8 +166,10 @@ while npass lt passes
   * The calibration walks from code 0 towards the crossing and stops at the first
   * code whose trip point has crossed zero. Codes are counted along that walk
   * (walk = +1 raises the trip point), below is the furthest code not yet crossed and
-  * above the nearest crossed one. The walk starts at the code that the average step
-  * predicts, then steps one code at a time until below and above are adjacent.
+  * above the nearest crossed one. A corner run starts at the code that the average step
+  * predicts, then steps one code at a time until below and above are adjacent. A sample
+  * halves the span between below and above instead, which lands on the walk's code
+  * because the trim is monotonic, in five runs where the walk takes up to 32.
   if npass = 3
     if walks = 0
       let walk = 1 - 2 * (thresh[0] gt 0)
@@ -170,6 +184,9 @@ while npass lt passes
       else
         let next = below + 1
       end
+    end
+    if mismatch gt 0
+      let next = floor((below + above) / 2)
     end
     if next le below
       let next = below + 1
@@ -238,6 +255,7 @@ while npass lt passes
   if npass eq 9
     alter vctr dc = bestoff
     alter epat gain = 0.02
+    alter @vck[pulse] = [ 0 $&vsupply 0.5n 60p 60p 565p 1.25n ]
     tran 2p 12.5n
     meas tran dec_set trig v(ck) val=half rise=1 td=2.9n targ v(sn) val=half fall=1 td=2.9n
     meas tran dec_reset trig v(ck) val=half rise=1 td=4.15n targ v(rn) val=half fall=1 td=4.15n
@@ -251,13 +269,14 @@ while npass lt passes
     let slicer_current_ua[0] = -1e6 * isup
     let input_cm_mv[0] = 1000 * (vsupply - v(cmr)[0])
     destroy
+    alter @vck[pulse] = [ 0 $&vsupply 0.1n 60p 60p 565p 1.25n ]
   end
 
   * A walk step needs only the decision at zero input, as the calibration sees it.
   if npass eq 3
     alter vctr dc = 0
-    tran 5p 3.7n
-    meas tran qlast find v(q) at=3.65n
+    tran 5p 3.3n
+    meas tran qlast find v(q) at=3.25n
     let qend = qlast
     destroy
     let crossed = ((qend gt half) ne (thresh[0] lt 0))
@@ -267,6 +286,8 @@ while npass lt passes
   let lo = centre[npass] - halfspan[npass]
   let hi = centre[npass] + halfspan[npass]
   let nbis = 0
+  let probe_at = 10
+  let skip = (npass eq 0) | (npass eq 4) | (npass eq 10)
   if npass eq 3
     let nbis = 12
   end
@@ -285,9 +306,37 @@ while npass lt passes
   while nbis lt 12
     let mid = (lo + hi) / 2
 
+    * The raw, trimmed and short-mode searches are centred where the trip point is expected,
+    * and it nearly always lies within 1/32 of the half span of the centre (3.1 mV for the
+    * trimmed search), where steps 2 to 5 all move towards the centre. These searches take
+    * the sixth step's point second. If the trip point lies between it and the centre, steps
+    * 2 to 5 are implied and skipped. If not, the search goes on from step 2 and keeps that
+    * decision in case it reaches the same point.
+    let probing = 0
+    if nbis eq 1 & skip
+      let skip = 0
+      let probing = 1
+      let near = lo
+      let far = hi
+      if first_q gt half
+        let near = hi
+        let far = lo
+      end
+      let probe = far
+      foreach k 1 2 3 4 5
+        let probe = (near + probe) / 2
+      end
+      let mid = probe
+    end
+
+    * decisions already taken
     * The first step at the chosen code is the walk's run at zero input, so it takes
     * that decision instead of running the same circuit again.
     let reuse = 0
+    if mid eq probe_at
+      let reuse = 1
+      let qend = probe_q
+    end
     if npass eq 4 & nbis eq 0 & mid eq 0
       if tcode[4] eq walk * above
         let reuse = 1
@@ -300,20 +349,37 @@ while npass lt passes
     end
     if reuse eq 0
       alter vctr dc = mid
-      tran 5p 3.7n
-      meas tran qlast find v(q) at=3.65n
+      tran 5p 3.3n
+      meas tran qlast find v(q) at=3.25n
       let qend = qlast
       if npass eq 10
         let input_cm_short_mv[0] = 1000 * (vsupply - v(cmrs)[0])
       end
       destroy
     end
-    if qend gt half
-      let hi = mid
-    else
-      let lo = mid
+    if nbis eq 0
+      let first_q = qend
     end
-    let nbis = nbis + 1
+    if probing
+      if (qend gt half) ne (first_q gt half)
+        if first_q gt half
+          let lo = mid
+        else
+          let hi = mid
+        end
+        let nbis = 6
+      else
+        let probe_at = mid
+        let probe_q = qend
+      end
+    else
+      if qend gt half
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let nbis = nbis + 1
+    end
   end
   let thresh[npass] = (lo + hi) / 2
 
