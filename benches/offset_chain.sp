@@ -64,11 +64,14 @@ cop op 0 15f
 con on 0 15f
 
 * clock, 800 MHz through the buffer's output resistance
-vck ckd 0 pulse(0 {vdd} 0.5n 60p 60p 565p 1.25n)
+* The first edge comes 0.1 ns in, since the circuit sits at its operating point until then.
+vck ckd 0 pulse(0 {vdd} 0.1n 60p 60p 565p 1.25n)
 rck ckd ck 50
 
 * data and error slicers with their latches, thresholds at zero
-* Each run reads the first decision, which the operating point leaves in reset.
+* Each run reads the first decision, which the operating point leaves in reset, 0.35 ns
+* after the clock edge. The slowest latch output of a sample is then still 0.1 V or more
+* clear of mid-supply, and it decides as it does 0.2 ns later.
 vtd5 td5 0 0
 vtd4 td4 0 0
 vtd3 td3 0 0
@@ -94,6 +97,10 @@ cqeb qeb 0 30f
 set num_threads=1
 * KLU factors the extracted summer about three times faster than the default solver
 option klu
+* The direct operating point always fails on the latches and ends in gmin stepping, which
+* finds the same point, so each run starts there.
+option noopiter
+save v(qd) v(qe)
 let vsupply = @vsup[dc]
 let half = vsupply / 2
 
@@ -188,9 +195,9 @@ while nstep lt 8
   if nstep eq 7
     break
   end
-  tran 5p 1.1n
-  meas tran qdlast find v(qd) at=1.05n
-  meas tran qelast find v(qe) at=1.05n
+  tran 5p 0.5n
+  meas tran qdlast find v(qd) at=0.45n
+  meas tran qelast find v(qe) at=0.45n
   let qd_now = qdlast gt half
   let qe_now = qelast gt half
   destroy
@@ -293,14 +300,14 @@ while side lt 2
         let bit = -mid / 2
         alter vofp dc = bit
         alter vofn dc = bit
-        tran 5p 1.1n
+        tran 5p 0.5n
         if which eq 0
-          meas tran qfound find v(qd) at=1.05n
-          meas tran qother find v(qe) at=1.05n
+          meas tran qfound find v(qd) at=0.45n
+          meas tran qother find v(qe) at=0.45n
           let data_mid[nbis] = mid
           let error_q[nbis] = qother
         else
-          meas tran qfound find v(qe) at=1.05n
+          meas tran qfound find v(qe) at=0.45n
         end
         let qlast = qfound
         destroy
