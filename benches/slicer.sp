@@ -78,9 +78,12 @@ let vsupply = @vsup[dc]
 let half = vsupply / 2
 save v(q) v(qb) v(sn) v(rn) v(ck) v(cmr) v(cmrs) i(vsup)
 
-* The searches read the third decision, with the first clock edge 0.1 ns in, since the
-* circuit sits at its operating point until then. The delay run keeps the edge at 0.5 ns.
+* The searches run with the first clock edge 0.1 ns in, since the circuit sits at its
+* operating point until then, and the delay run keeps the netlist's timing. The pattern
+* carries no signal in a search, but its edges place time steps, so it moves 0.4 ns
+* earlier with the clock. Moving the clock alone shifted trip points by up to 5 uV.
 alter @vck[pulse] = [ 0 $&vsupply 0.1n 60p 60p 565p 1.25n ]
+alter @vpat[pulse] = [ 1 -1 1.05n 20p 20p 1.23n 2.5n ]
 
 * search state, kept in the constant plot across runs
 let halfspan = 0 * vector(13)
@@ -256,6 +259,7 @@ while npass lt passes
     alter vctr dc = bestoff
     alter epat gain = 0.02
     alter @vck[pulse] = [ 0 $&vsupply 0.5n 60p 60p 565p 1.25n ]
+    alter @vpat[pulse] = [ -1 1 0.2n 20p 20p 1.23n 2.5n ]
     tran 2p 12.5n
     meas tran dec_set trig v(ck) val=half rise=1 td=2.9n targ v(sn) val=half fall=1 td=2.9n
     meas tran dec_reset trig v(ck) val=half rise=1 td=4.15n targ v(rn) val=half fall=1 td=4.15n
@@ -270,6 +274,7 @@ while npass lt passes
     let input_cm_mv[0] = 1000 * (vsupply - v(cmr)[0])
     destroy
     alter @vck[pulse] = [ 0 $&vsupply 0.1n 60p 60p 565p 1.25n ]
+    alter @vpat[pulse] = [ 1 -1 1.05n 20p 20p 1.23n 2.5n ]
   end
 
   * A walk step needs only the decision at zero input, as the calibration sees it.
