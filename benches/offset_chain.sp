@@ -97,9 +97,6 @@ cqeb qeb 0 30f
 set num_threads=1
 * KLU factors the extracted summer about three times faster than the default solver
 option klu
-* The direct operating point always fails on the latches and ends in gmin stepping, which
-* finds the same point, so each run starts there.
-option noopiter
 save v(qd) v(qe)
 let vsupply = @vsup[dc]
 let half = vsupply / 2
