@@ -70,8 +70,7 @@ rck ckd ck 50
 
 * data and error slicers with their latches, thresholds at zero
 * Each run reads the first decision, which the operating point leaves in reset, 0.35 ns
-* after the clock edge. Only an input next to a trip point decides otherwise than 0.2 ns
-* later, which moved one search in each of two of the 30 samples by a step.
+* after the clock edge.
 vtd5 td5 0 0
 vtd4 td4 0 0
 vtd3 td3 0 0
