@@ -96,6 +96,9 @@ cqeb qeb 0 30f
 set num_threads=1
 * KLU factors the extracted summer about three times faster than the default solver
 option klu
+* The direct operating point fails on the latches in most runs, and gmin stepping then
+* finds it, so every run goes straight to gmin stepping. That costs about 10 % less.
+option noopiter
 save v(qd) v(qe)
 let vsupply = @vsup[dc]
 let half = vsupply / 2
