@@ -101,15 +101,17 @@ std::vector<int> prbs_from(int order, long offset, long count) {
 // Runs both decks at once, one ngspice a deck
 void run_both(LaneHalf& first, LaneHalf& second) {
     std::exception_ptr failure;
+    double second_cpu = 0;
     std::thread other([&] {
         try {
-            run_ngspice(second.deck, second.log);
+            second_cpu = run_ngspice(second.deck, second.log);
         } catch (...) {
             failure = std::current_exception();
         }
     });
+    double first_cpu = 0;
     try {
-        run_ngspice(first.deck, first.log);
+        first_cpu = run_ngspice(first.deck, first.log);
     } catch (...) {
         other.join();
         throw;
@@ -117,6 +119,8 @@ void run_both(LaneHalf& first, LaneHalf& second) {
     other.join();
     if (failure)
         std::rethrow_exception(failure);
+    std::fprintf(stderr, "rxlane: ngspice took %.0f s of CPU on %s and %.0f s on %s\n", first_cpu,
+                 first.deck.c_str(), second_cpu, second.deck.c_str());
 }
 
 void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams& params, const Channel& channel,
@@ -251,16 +255,11 @@ int lane(Link link) {
         bench.channel_text = channel_subckt(channel, channel_name);
         bench.codes = codes;
 
-        // At tt the trapezoidal rule stopped the first half of both links with "Timestep too
-        // small" in a pad diode, whose series resistance and junction capacitance make a
-        // picosecond time constant, so tt integrates with Gear. At ss and ff the trapezoidal
-        // rule has run clean in every CI run, and Gear took twice its time at ff.
+        // Gear at tt and the trapezoidal rule at ss and ff, as the reference figures were
+        // taken. KLU at every corner: at ff it was slow only while the pad diodes had a
+        // series resistance (design notes, "Lane at ff on KLU").
         bench.gear = setup.corner == "tt";
-
-        // KLU halves the run at tt and ss with the waveform of the default solver. At ff it
-        // took four times as many Newton iterations a timepoint and the half ran four times
-        // as long, so ff keeps the default solver.
-        bench.klu = setup.corner != "ff";
+        bench.klu = true;
 
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
