@@ -222,45 +222,10 @@ std::string lane_bench_text(const LaneBench& bench) {
     return text.str();
 }
 
-std::string start_state() {
-    std::ostringstream text;
-    auto level = [&](const std::string& node, int high) {
-        text << ".ic v(xlane." << node << ")=" << (high ? "{vdd}" : "0") << "\n";
-    };
-    for (const std::string latch : {"de", "ee", "do", "eo"}) {
-        level("q" + latch, 0);
-        level("q" + latch + "b", 1);
-    }
-    for (const std::string phase : {"e", "o"}) {
-        level("q3" + phase, 1);
-        level("q3" + phase + "b", 0);
-        level("xf3" + phase + ".xm", 0);
-        level("xf3" + phase + ".xs", 0);
-    }
-    auto demux = [&](const std::string& cell, int master) {
-        level(cell + ".xa", master);
-        level(cell + ".xb", 0);
-        level(cell + ".xc", 0);
-        level(cell + ".xe", 1);
-        level(cell + ".xr", 0);
-    };
-    for (const std::string stream : {"de", "ee", "do", "eo"}) {
-        demux("xa" + stream, 0);
-        demux("xb" + stream + "0", 0);
-        demux("xb" + stream + "1", 1);
-    }
-    return text.str();
-}
-
 std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
     std::ostringstream text;
     text << "* Pohdri lane, PRBS7 over " << bench.channel_name << " with two aggressors\n";
     text << lane_bench_text(bench);
-
-    // The decision latches, the tap-3 flip-flops and both deserialiser stages each have more
-    // than one dc solution, and the solver's pivoting picked one, at ff under KLU even the
-    // metastable one. They start in the state that the default solver finds at tt and ff.
-    text << "* start state\n" << start_state() << "\n";
 
     text << ".control\n";
     text << "set num_threads=1\n";
@@ -269,6 +234,8 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
         text << "option method=gear\n";
     if (bench.klu)
         text << "option klu\n";
+    if (bench.pivot_rel > 0)
+        text << "option pivrel=" << number(bench.pivot_rel) << "\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";
     for (const std::string bus : {"bde", "bdo"})

@@ -50,13 +50,12 @@ struct LaneBench {
     double max_step = 20e-12;
     bool gear = false;
     bool klu = true;
+    // ngspice's pivrel, left at its default when zero
+    double pivot_rel = 0;
 };
 
 // Bench around one rx_lane instance, with no analysis
 std::string lane_bench_text(const LaneBench& bench);
-
-// .ic lines that put the lane's bistable cells in one defined state at t = 0
-std::string start_state();
 
 // The whole lane deck: the bench, a transient and wrdata of what the comparison needs
 std::string lane_deck(const LaneBench& bench, const std::string& data_file);

@@ -199,17 +199,12 @@ void test_deck() {
                   "KLU set before the transient");
     check::expect(supply_groups(small_lane).empty() && deck.find("vsup_") == std::string::npos,
                   "one vdd pin, no sense sources");
-
-    // Start state: 4 latches, 2 flip-flops and 12 demultiplexers
-    std::string start = start_state();
-    auto lines = std::count(start.begin(), start.end(), '\n');
-    check::expect(lines == 76, "one .ic a storage node: " + std::to_string(lines));
-    for (const std::string line : {".ic v(xlane.qde)=0\n", ".ic v(xlane.qdeb)={vdd}\n", ".ic v(xlane.q3o)={vdd}\n",
-                                   ".ic v(xlane.xf3e.xm)=0\n", ".ic v(xlane.xade.xe)={vdd}\n",
-                                   ".ic v(xlane.xbeo1.xa)={vdd}\n", ".ic v(xlane.xbeo0.xa)=0\n"})
-        check::expect(start.find(line) != std::string::npos, "start state has " + line);
-    check::expect(deck.find(start) != std::string::npos && deck.find(start) < deck.find(".control"),
-                  "start state in the deck ahead of the analysis");
+    check::expect(deck.find("pivrel") == std::string::npos, "default pivot tolerance unless asked");
+    bench.pivot_rel = 0.1;
+    std::string pivoted = lane_deck(bench, "/abs/lane.dat");
+    check::expect(pivoted.find("option klu\noption pivrel=0.1\n") != std::string::npos &&
+                      pivoted.find("option pivrel") < pivoted.find("tran "),
+                  "pivot tolerance set before the transient");
 }
 
 const char* grouped_lane =

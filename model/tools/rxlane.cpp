@@ -255,11 +255,18 @@ int lane(Link link) {
         bench.channel_text = channel_subckt(channel, channel_name);
         bench.codes = codes;
 
-        // Gear at tt and the trapezoidal rule at ss and ff, as the reference figures were
-        // taken. KLU at every corner: at ff it was slow only while the pad diodes had a
-        // series resistance (design notes, "Lane at ff on KLU").
+        // At tt the trapezoidal rule stopped the first half of both links with "Timestep too
+        // small" in a pad diode, whose series resistance and junction capacitance make a
+        // picosecond time constant, so tt integrates with Gear. At ss and ff the trapezoidal
+        // rule has run clean in every CI run, and Gear took twice its time at ff.
         bench.gear = setup.corner == "tt";
+
+        // KLU at every corner. At ff its default pivot tolerance (1e-3) took a poor pivot
+        // at the pad diodes' series nodes and four times the Newton iterations, so ff pivots
+        // at 0.1, which gives the default solver's waveform and iteration count.
         bench.klu = true;
+        if (setup.corner == "ff")
+            bench.pivot_rel = 0.1;
 
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
