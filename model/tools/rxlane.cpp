@@ -261,9 +261,10 @@ int lane(Link link) {
         // rule has run clean in every CI run, and Gear took twice its time at ff.
         bench.gear = setup.corner == "tt";
 
-        // KLU at every corner. At ff its default pivot tolerance (1e-3) took a poor pivot
-        // at the pad diodes' series nodes and four times the Newton iterations, so ff pivots
-        // at 0.1, which gives the default solver's waveform and iteration count.
+        // KLU at every corner. At ff, with ngspice's default pivot tolerance (1e-3), it took
+        // four to eight times the Newton iterations of the default solver, and only while the
+        // pad diodes had their series nodes. With pivrel 0.1 it takes exactly the default
+        // solver's iterations and gives its waveform at ff.
         bench.klu = true;
         if (setup.corner == "ff")
             bench.pivot_rel = 0.1;
