@@ -234,6 +234,8 @@ std::string lane_deck(const LaneBench& bench, const std::string& data_file) {
         text << "option method=gear\n";
     if (bench.klu)
         text << "option klu\n";
+    if (bench.pivot_rel > 0)
+        text << "option pivrel=" << number(bench.pivot_rel) << "\n";
     text << "save v(padp) v(padn) v(xlane.sep) v(xlane.sen) v(xlane.sop) v(xlane.son) v(xlane.ck_e) v(xlane.ck_o)"
             " v(ck100) i(vlane)";
     for (const std::string bus : {"bde", "bdo"})

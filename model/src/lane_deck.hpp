@@ -50,6 +50,8 @@ struct LaneBench {
     double max_step = 20e-12;
     bool gear = false;
     bool klu = true;
+    // ngspice's pivrel, left at its default when zero
+    double pivot_rel = 0;
 };
 
 // Bench around one rx_lane instance, with no analysis

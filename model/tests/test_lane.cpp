@@ -199,6 +199,12 @@ void test_deck() {
                   "KLU set before the transient");
     check::expect(supply_groups(small_lane).empty() && deck.find("vsup_") == std::string::npos,
                   "one vdd pin, no sense sources");
+    check::expect(deck.find("pivrel") == std::string::npos, "default pivot tolerance unless asked");
+    bench.pivot_rel = 0.1;
+    std::string pivoted = lane_deck(bench, "/abs/lane.dat");
+    check::expect(pivoted.find("option klu\noption pivrel=0.1\n") != std::string::npos &&
+                      pivoted.find("option pivrel") < pivoted.find("tran "),
+                  "pivot tolerance set before the transient");
 }
 
 const char* grouped_lane =

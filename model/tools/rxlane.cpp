@@ -101,15 +101,17 @@ std::vector<int> prbs_from(int order, long offset, long count) {
 // Runs both decks at once, one ngspice a deck
 void run_both(LaneHalf& first, LaneHalf& second) {
     std::exception_ptr failure;
+    double second_cpu = 0;
     std::thread other([&] {
         try {
-            run_ngspice(second.deck, second.log);
+            second_cpu = run_ngspice(second.deck, second.log);
         } catch (...) {
             failure = std::current_exception();
         }
     });
+    double first_cpu = 0;
     try {
-        run_ngspice(first.deck, first.log);
+        first_cpu = run_ngspice(first.deck, first.log);
     } catch (...) {
         other.join();
         throw;
@@ -117,6 +119,8 @@ void run_both(LaneHalf& first, LaneHalf& second) {
     other.join();
     if (failure)
         std::rethrow_exception(failure);
+    std::fprintf(stderr, "rxlane: ngspice took %.0f s of CPU on %s and %.0f s on %s\n", first_cpu,
+                 first.deck.c_str(), second_cpu, second.deck.c_str());
 }
 
 void measure_half(LaneHalf& half, const TrainedLink& trained, const BlockParams& params, const Channel& channel,
@@ -257,10 +261,13 @@ int lane(Link link) {
         // rule has run clean in every CI run, and Gear took twice its time at ff.
         bench.gear = setup.corner == "tt";
 
-        // KLU halves the run at tt and ss with the waveform of the default solver. At ff it
-        // took four times as many Newton iterations a timepoint and the half ran four times
-        // as long, so ff keeps the default solver.
-        bench.klu = setup.corner != "ff";
+        // KLU at every corner. At ff, with ngspice's default pivot tolerance (1e-3), it took
+        // four to eight times the Newton iterations of the default solver, and only while the
+        // pad diodes had their series nodes. With pivrel 0.1 it takes exactly the default
+        // solver's iterations and gives its waveform at ff.
+        bench.klu = true;
+        if (setup.corner == "ff")
+            bench.pivot_rel = 0.1;
 
         double pattern_start = lead_in_ui * ui;
         bench.stop = half_ui * ui;
