@@ -2830,3 +2830,309 @@ process for memory.
 The ``ctle`` deck of one front end gave 1.733 dB for the lowest code's peaking
 at ss in that CI run, against 1.729 dB from the deck of ten front ends in the
 run of 8ec665a, and the same figures at tt and ff to the printed digit.
+
+Block bench CPU
+---------------
+
+The block benches around the loop (``dfe_loop``, ``stage_a``, ``summer``, ``dff_hold``
+and ``ctle``) took about 3,900 s of CPU in one CI pass, with the summer deck counted three
+times because the summer's own configuration and the fault ``circuit_tap1_leg_bit`` run it
+as well. Three causes made up most of it, and none of them was the circuit.
+
+The transient runs were bound by their step limit. ngspice limits the step to the print
+step when no limit is given, and the decks asked for 5 ps (``dfe_loop``, ``stage_a``),
+2 ps (``dff_hold``) and 1 ps (``summer``). Every run took at least span over limit time
+points and rejected none (3,820 for 17.8 ns in ``dfe_loop``, 5,544 for 5.5 ns in
+``summer``). We raised the limit as far as every printed figure stayed within 1 % of the
+old run at tt, ss and ff, with settled percentages held to 0.1 points: 7 ps in
+``dfe_loop`` (10 ps moved ``dff_hold_ps`` by 1.6 ps at ff), 10 ps in ``stage_a`` and
+``dff_hold``, 5 ps in ``summer``. The figures that move most are edge times, such as
+``d1_edge_ps`` (0.23 ps at ff) and the stage A windows (1.5 ps at ff). Note that at ff a
+longer step costs more Newton iterations a point in ``dfe_loop`` (3.6 at 5 ps, 4.1 at
+7 ps), so the limit gains less there than at tt.
+
+Two decks settled long before they started measuring. The stage A captures repeat to
+0.3 ps from about 6 ns on, so the four captures a stream are now taken from 4.5 ns
+instead of 8 ns and the run stops at 11.8 ns instead of 15 ns. The first odd capture
+after reset, near 5 ns, is still 2 to 3 ps short at 300 mV, so from 4.5 ns it only serves
+as the previous capture. Starting at 2.5 ns was tried and put the first measured odd
+capture at 3.86 ns at ss, before the odd data had toggled, where its window read -434 ps.
+In ``dff_hold`` the edges at 3.03 and 4.28 ns give the same hold as those from 5.53 ns on
+to 0.03 ps, so its five edges start at 2.5 ns and the run stops at 9.5 ns.
+
+The summer bench makes 73 operating points, and in the kit's HSPICE mode each starts
+again from junction initialisation. At tt a direct attempt took 40 to 90 Newton
+iterations and one op in seven reached the limit of 100 before gmin stepping took over.
+At ff every op failed the direct attempt, so each cost 184 to 280 iterations. The deck
+now sends every op straight to gmin stepping (``option noopiter``) with a gmin factor of
+30 instead of 10, and runs on KLU. The ops reach the same points, every DC figure within
+0.001 % at every corner. Raising the iteration limit to 400 helped at tt but made ff much
+worse, and a factor of 100 failed steps at ff and cost more than the default. KLU also
+halves the matrix factor time of ``ctle``, whose ops go through gmin stepping at ff as
+well.
+
+.. list-table:: CPU seconds of one run, before and after (user plus system)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - ``dfe_loop``
+     - 351 / 324
+     - 320 / 312
+     - 490 / 452
+   * - ``stage_a``
+     - 208 / 98
+     - 238 / 97
+     - 279 / 135
+   * - ``summer``
+     - 137 / 64
+     - 199 / 65
+     - 253 / 72
+   * - ``dff_hold``
+     -
+     -
+     - 136 / 55
+   * - ``ctle``
+     - 17 / 20
+     - 20 / 20
+     - 40 / 41
+
+Runs: before, ``signoff sim`` and run-folder copies of the decks of commit 5b1cb5d (in
+what ngspice reads, the decks of 47a3794, whose CI figures they repeat); after,
+``signoff sim`` of commits 42d8283 (``stage_a``), cdef963 (``summer``), 625e77d
+(``dff_hold``), 82ce067 (``dfe_loop``) and f041777 (``ctle``), all on the extracted
+summer. CPU on the shared machine varies by 10 to 30 % from run to run, and the runs after
+the change met a heavier load, so the Newton iterations are the firmer measure: 13,102
+against 10,275 for ``dfe_loop`` at tt, 13,882 against 11,774 at ff, 11,058 against 5,440
+for ``stage_a`` at tt, 29,840 against 8,324 for ``summer`` at ff and 24,293 against 8,503
+for ``dff_hold``. Run side by side at tt at the end, the old and the new ``dfe_loop``
+decks took 480 and 364 s. In one CI pass the five benches now take about 2,200 s.
+
+What is left is device load. ``dfe_loop`` at ff still costs about 430 s for about 2,900
+time points with six extracted summers and ten slicers, and every run pays 15 to 20 s to
+read the kit before its first analysis, which is most of ``ctle``.
+
+Slicer and offset-chain searches on less CPU
+--------------------------------------------
+
+In the CI run of commit 47a3794 the slicer bench took 3,488 s of wall time for
+its three corners and 30 samples, and the offset chain 5,555 s for its 30
+samples. Both decks are bisections in which every step is a short transient of
+the transistor slicers with a 5 ps step limit. The limit binds at every point,
+and about 70 % of a step goes into device evaluation, so a deck's CPU is the
+number of steps times the simulated time of each. Saving only the nets that
+are read and KLU made no measurable difference on the slicer deck. We found
+three costs in the slicer deck that could go without moving a figure. The
+offset chain shares the first of them and has two more, which move a figure by
+no more than its own search step.
+
+Each search step started at the operating point with the first clock edge at
+0.5 ns, so 0.4 ns of every step integrated a circuit at rest. The slicer's
+searches now clock from 0.1 ns and read the third decision at 3.25 ns. The
+pattern source carries no signal in a search, but its edges are breakpoints
+that place the time steps. With the clock moved alone, trip points moved by up
+to 5 µV and three of the 30 samples ended one bisection step (49 µV) lower.
+The pattern source now moves 0.4 ns earlier with the clock in the searches,
+and the trip points agree within 3 nV at code 0 and within 1 µV at trim code
++31. The delay run keeps the netlist's timing. The offset chain has no other
+timed source, and its clock simply starts 0.1 ns in.
+
+The raw, trimmed and short-mode searches of the slicer are centred where the
+trip point is expected, and it nearly always lies within 1/32 of the half span
+of the centre (3.1 mV for the trimmed search). Steps 2 to 5 then all move
+towards the centre, so these searches take the sixth step's point second. If
+the trip point lies between it and the centre, steps 2 to 5 are implied and
+skipped. Otherwise the search goes on from step 2 and reuses that decision if
+it gets there. This saves four runs in each such search.
+
+A mismatch sample walked its trim one code at a time from code 0, as the
+calibration does, which took 1 to 13 runs (219 over the 30 samples). It now
+halves the span between the last code not crossed and the first crossed, which
+takes five runs and lands on the walk's code because the trim is monotonic.
+All 30 samples keep their code.
+
+The offset chain read each decision 0.55 ns after the clock edge. It now reads
+it 0.35 ns after the edge, where the latch outputs of samples 1 and 7 were at
+least 0.12 V clear of mid-supply in every run. The operating point of a run
+first tried plain Newton iterations, which failed on the latches in 18 of the
+31 runs of sample 1 before gmin stepping found the point. Every run now goes
+straight to gmin stepping (``noopiter``), and the node voltages agree to six
+digits. A trip figure of the chain moves in steps of 0.234 mV and a residual
+in steps of 0.117 mV, and a grid point that lies very close to a trip point
+decides either way under a small numerical change. Two of the 60 searches of
+the 30 samples moved by one step. Sample 3's error-slicer trip point went from
+9.961 to 10.195 mV with its residual unchanged, and sample 27's data-slicer
+trip point from 12.305 to 12.539 mV, which took its residual from 1.875 to
+1.992 mV. The worst residual stays 3.516 mV (samples 7 and 11) against 12 mV,
+and no trim code changed.
+
+Two faster readings of the slicer were rejected. The second decision of a
+two-cycle run is not settled at full-scale trim, where the trip point at code
++31 was 175.497, 176.261 and 176.753 mV for decisions 2, 3 and 4 at tt, and the
+tt figures moved by up to 0.24 %. A 10 ps step limit moved that trip point by
+more than 5.7 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - CPU before and after
+     - Figures
+   * - ``slicer`` corners
+     - Clock from 0.1 ns in the searches, centred searches skip steps 2 to 5
+     - 276.7 to 212.9 s at tt (both at once on 2e08793's run folder), 97 runs
+       of 3.3 ns where there were 109 of 3.7 ns
+     - Every figure identical at tt, ss and ff
+   * - ``slicer`` samples
+     - As above, and the trim code found by halving
+     - 28.1 to 21.1 s (sample 1), 55.6 to 26.2 s (sample 13) and 61.6 to
+       36.1 s (sample 26), side by side; 394 runs for the 30 samples where
+       there were 579
+     - Trim code and trimmed offset identical on all 30 samples
+   * - ``offset_chain``
+     - Clock from 0.1 ns, decision read 0.35 ns after the edge, ``noopiter``
+     - 161.5 to 99.4 s for sample 1 side by side without ``noopiter``, which
+       takes another 10 % (106.9 to 95.7 s side by side); 2,425 s for the 30
+       samples
+     - Trim codes identical; two searches one step off, worst residual
+       unchanged
+
+CPU is user and system time on this 8-core machine, which other work shared,
+so each before and after pair ran side by side. All figures are from
+``signoff sim`` on the schematic cells, with the extracted summer in the
+offset chain, on commits 2e08793 (slicer) and 207efce (offset chain).
+
+Flow CPU: pin access once
+-------------------------
+
+In the CI run of commit 47a3794 the flow took about 2,450 s of CPU, 1,698 s of it in
+the route step and 440 s in global routing. Our own run of the same commit on the
+shared machine (RTL of commit 5b1cb5d, unchanged since) reproduced that run's
+databases bit for bit and took 1,866 s.
+
+Pin access ran twice. The stock global routing step runs it before routing, and the
+router reused its access points (``-no_pin_access``), but the antenna round after
+detailed routing adds diodes that have no access points, and the route step then ran
+pin access again over the whole design (256 s in our run, 385 s in the CI run) before
+it rerouted. The global routing session keeps its pin access results and updates them
+as cells move or diodes are added, so detailed routing and the antenna round now run
+at the end of that step (``flow/route.tcl`` as ``POST_GLOBAL_ROUTE_TCL``), and each
+reroute skips pin access. The stock route step finds the database routed and only
+writes it on, because ``flow/skip_route.tcl`` sets ``SKIP_DETAILED_ROUTE`` when the
+database already has wires. The stage timing reports and the IR drop analysis, which
+no figure reads, are left out as well (``SKIP_REPORT_METRICS``, empty
+``PWR_NETS_VOLTAGES`` and ``GND_NETS_VOLTAGES``). Every database up to CTS is the same
+as before.
+
+The router in the global routing session found a different legal route from the same
+placement, with 2,037 violations after its first iteration instead of 2,047 and 5 nets
+over their antenna ratio after routing instead of 3. Both end with no violations.
+Runs of ``sh flow/run.sh``, routed layout with the flow's own extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (commit 5b1cb5d)
+     - After (commit f31152c, two runs, same figures)
+   * - router and antenna violations
+     - 0 and 0
+     - 0 and 0
+   * - setup slack, slow and fast
+     - 0.305 and 1.533 ns
+     - 0.306 and 1.533 ns
+   * - hold slack, slow and fast
+     - 0.384 and 0.143 ns
+     - 0.384 and 0.143 ns
+   * - recovery slack, slow and fast
+     - 1.494 and 0.720 ns
+     - 1.495 and 0.721 ns
+   * - removal slack, slow and fast
+     - 0.311 and 0.116 ns
+     - 0.311 and 0.116 ns
+   * - cells and cell area
+     - 7,512 and 68,058 um²
+     - 7,514 and 68,063 um²
+   * - pin access runs
+     - 2 (237 and 256 s)
+     - 1 (245 s)
+   * - flow CPU, whole run
+     - 1,866 s (2,207 s in a repeat on a busier machine)
+     - 1,523 s (1,711 s in a repeat on a busier machine)
+
+Hold at the slow corner moved from 0.3839 to 0.3838 ns at the fourth decimal, which we
+take as the same answer from a different route of the same cells. More diodes after
+global routing (above 40 % of the ratio instead of 50 %) did not spare the antenna
+round and took 0.1 ns of setup slack at the slow corner, so we kept 50 %. One site of
+padding beside every cell in detailed placement cut pin access to 142 s and left no net
+over its antenna ratio after routing (1,477 s for the whole run), but the new placement
+took 6 to 33 ps from the recovery and removal slacks at both corners and 16 ps from the
+setup slack at the fast corner, so it was not taken either.
+
+Block runs: less CPU for the same parameters
+--------------------------------------------
+
+The model bench's block runs are made about ten times in a CI run (the model bench and the lane
+benches at each corner, lane_short and the threshold-ladder fault), so a second saved in a
+block-run deck counts several times. Two of the six decks gave way without moving the
+parameters that the model reads.
+
+The tap deck solves 103 operating points, one for each tap code, and ngspice in its HSPICE mode
+starts each one from scratch. At ff the first Newton pass failed at 102 of them and dynamic gmin
+stepping finished the job, so the deck now skips that pass at ff (``option noopiter``). The other
+corners keep it, because there it converges and gmin stepping alone costs more. At ff the
+iterations fell from 25,883 to 15,830 and the tap tables moved by 1e-12 V at most.
+
+The slicer noise deck reads the integration window from a transient whose step is held to the
+1 ps print step. The window ends by 1.8 ns at ss, so the run now stops at 2 ns instead of 2.6 ns,
+and every sample before the stop is the one that the longer run had. A 5 ps step limit instead
+would have cut the run to a fifth, but it moved the slicer noise by 6e-5, and that was enough
+to change the codes that the board hop trained to at tt (threshold_reach 1.448 to 1.321). We
+keep the 1 ps steps for that reason.
+
+Tolerance and solver settings were tried on the pulse, loop and slicer decks and none was taken.
+A relative tolerance of 2e-3 cut them by 16 to 19 %, but the slicer's offset went from -0.18 to
+-4.6 mV and the cable's margin from 0.263 to 0.219 UI. Gear moved the clock-buffer delay by
+1.2 %, and KLU fails the slicer deck's operating point. The pulse decks' aggressor sweeps can
+move to a deck of the channel alone (the crosstalk ratio agreed to 1e-12), but a pulse deck
+rewritten around it moved the board hop's pulses at ss by up to 13 mV, because its source times
+came through .param values that differ from the literal numbers in the last bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - Iterations before
+     - Iterations after
+     - Runs
+   * - taps at ff
+     - first Newton pass skipped
+     - 25,883
+     - 15,830
+     - CI run of 47a3794 and the model bench at ff on 1e97ffe
+   * - slicer_noise at tt
+     - stop at 2 ns
+     - 7,656
+     - 5,851
+     - CI run of 47a3794 and the model bench at tt on 1e97ffe
+   * - slicer_noise at ss
+     - stop at 2 ns
+     - 7,663
+     - 5,891
+     - CI run of 47a3794 and the model bench at ss on 1e97ffe
+   * - slicer_noise at ff
+     - stop at 2 ns
+     - 8,520
+     - 6,868
+     - CI run of 47a3794 and the model bench at ff on 1e97ffe
+
+
+The tap and slicer-noise decks are now plain decks under benches/ (block_taps.sp and
+block_slicer_noise.sp). The program copies each into the run folder with the kit header and the
+netlist included and its ``.param`` lines filled, so a designer can rerun the copy with
+``ngspice -b``. A value that has to match a literal number bit for bit is not taken through
+``{param}``; the tap deck takes vdd in its control section as ``$&vdd_level`` for that reason.
