@@ -1392,6 +1392,79 @@ errors in 256 bits, an eye of 148.1 mVppd, eye_error_pct 6.58 % and
 13.45 pJ/bit in 4,549 s of CPU, block runs included, against more than 65
 minutes of CPU for each half before (extracted summer).
 
+The lane at ff now runs on KLU with a larger pivot tolerance (see "Lane at ff on KLU,
+pivot tolerance").
+
+Lane at ff on KLU, pivot tolerance
+----------------------------------
+
+The lane at ff ran on ngspice's default solver because KLU took four to eight
+times its Newton iterations there (see "Lane at ff on KLU"). The cause is
+KLU's choice of pivots. ngspice hands KLU its relative pivot tolerance
+(``pivrel``, 1e-3 by default), and with it KLU keeps a pivot up to a thousand
+times smaller than the largest in its column. With ``option pivrel=0.1`` the
+first 10 ns of the first half at ff took 4,024 Newton iterations for 723
+timepoints (50 rejected), exactly the default solver's counts, against 34,618
+iterations for 1,487 timepoints (257 rejected) and 771 s of CPU on KLU as it
+was. The summer outputs at all 15 sampling edges of that window equal the
+default solver's to within 0.001 mV.
+
+The trouble needs the pad ESD diodes' series nodes. The kit's diode puts its series
+resistance (``rs_int``, 14 and 9 ohm for our 70 um2) between the pad and an
+internal node on the junction, and with ``rs_int=0`` there is no such node. On
+the default solver that change moves no count and no sampled output (0.001 mV
+over 20 ns at ff), but on KLU it brought the first 10 ns from 34,618 to 4,847
+iterations. We have not traced which pivot was at fault. We kept the diodes as
+drawn, because at ss the series resistance moves the cable pulse by up to
+0.6 mV (code 0 peak 228.2 against 227.6 mV), enough for training on the model
+to choose other tap and threshold codes there.
+
+With ``rs_int=0`` KLU also found another dc solution at t = 0, with the
+decision latches, the tap-3 flip-flops and the deserialiser at their
+metastable points (0.84 V at ff), and the summer outputs started 66 mV off.
+An ``.ic`` on those cells cured it. With the diodes as drawn and pivrel 0.1,
+KLU finds the default solver's start by itself, so the lane deck has no
+``.ic``. Note that a lane deck which changes solver or pivoting at a corner
+must be checked for its start state as well as its waveform.
+
+Looser tolerances were no help at ff once data reached the slicers. Over the
+first 20 ns (KLU), reltol 2e-3 saved 10 % of the CPU and trtol 20 nothing,
+and both moved the summer outputs at the sampling edges by up to 2.8 mV,
+more than 1 % of the eye.
+
+.. list-table:: Lane at ff, ``signoff sim signoff/rx.toml lane --corner ff``, schematic blocks with the extracted summer
+   :header-rows: 1
+
+   * - Setting
+     - CPU (cpu_s)
+     - Bits, errors
+     - eye_summer_mv
+     - eye_model_mv
+     - eye_error_pct
+     - energy_pj_bit
+     - pad_mean_mv
+   * - Default solver (commit 5b1cb5d)
+     - 3,630 s
+     - 256, 0
+     - 222.86
+     - 225.378
+     - 1.12973
+     - 13.542
+     - 1.98665
+   * - KLU, pivrel 0.1 (commit 4e9aaa6)
+     - 2,746 s
+     - 256, 0
+     - 222.86
+     - 225.378
+     - 1.12973
+     - 13.542
+     - 1.98665
+
+Every group energy and both alignment offsets are equal as well, and each
+half took 1,052 s of CPU against about 1,500 s. The screening figures above
+are from the first half of that deck cut to 10 or 20 ns, with ``rusage all``
+(ngspice in signoff's start-up file).
+
 Cable eye at 1e-12: three attempts
 ----------------------------------
 
@@ -3136,3 +3209,676 @@ block_slicer_noise.sp). The program copies each into the run folder with the kit
 netlist included and its ``.param`` lines filled, so a designer can rerun the copy with
 ``ngspice -b``. A value that has to match a literal number bit for bit is not taken through
 ``{param}``; the tap deck takes vdd in its control section as ``$&vdd_level`` for that reason.
+
+CI on two cores
+---------------
+
+A later machine may have two cores with the same 120 minutes for CI, so the
+whole run's CPU is the budget: at most 12,000 s, where the CI run of commit
+47a3794 on a clean clone took 33,093 s and 5,700 s of wall time. The CI run of
+commit 7c10bed on a clean clone, which holds every change below, exited 0 in
+4,891 s of wall time and 24,876 s of CPU, so the budget is not met yet and
+``ci_time`` stays in ``signoff/pending``. Every bench now prints its own CPU
+seconds (``cpu_s``), and ``make check`` adds them up for each bench after the
+verdict. A change was taken only where every figure of its bench stayed
+within 1 % of the run before at every corner (settled shares within 0.1
+points, an offset within one step of its own search), and the lane's only
+where every bit, the eye, the model agreement and the energy stayed as they
+were. The table gives the CPU of each bench in the two CI runs. The decks
+printed no CPU in the earlier run, so their wall time stands in for it there.
+A single-thread ngspice run waits for a core on a loaded machine, so that
+figure is an upper bound.
+
+.. list-table:: CPU of each bench, CI runs of commits 47a3794 and 7c10bed on a clean clone
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before
+     - After
+     - What changed (design note)
+   * - ``lane``
+     - tt, ss, ff
+     - 2,570, 1,889 and 4,492 s
+     - 2,466, 1,821 and 2,448 s
+     - KLU with pivrel 0.1 at ff ("Lane at ff on KLU, pivot tolerance")
+   * - ``lane_short``
+     - tt
+     - 4,159 s
+     - 3,825 s
+     - none (the block runs' tap and noise decks)
+   * - ``model``
+     - tt, ss, ff
+     - about 2,250 s of wall
+     - 1,875 s
+     - tap deck at ff, slicer-noise stop ("Block runs: less CPU for the same
+       parameters")
+   * - ``offset_chain``
+     - 30 samples
+     - 5,555 s of wall
+     - 2,556 s
+     - earlier clock and read, ``noopiter`` ("Slicer and offset-chain searches
+       on less CPU")
+   * - ``slicer``
+     - 3 corners, 30 samples
+     - 3,488 s of wall
+     - 1,467 s
+     - skipped search steps, trim by halving (same note)
+   * - ``flow``
+     - one run
+     - about 2,450 s
+     - 1,900 s
+     - pin access once ("Flow CPU: pin access once")
+   * - ``dfe_loop``
+     - tt, ss, ff
+     - 1,895 s of wall
+     - 1,071 s
+     - 7 ps step limit ("Block bench CPU")
+   * - ``stage_a``
+     - tt, ss, ff
+     - 1,143 s of wall
+     - 400 s
+     - later captures, earlier stop (same note)
+   * - ``summer``
+     - tt, ss, ff, in both configurations
+     - 1,100 s of wall in ``rx``
+     - 189 and 186 s
+     - KLU, ops through gmin stepping (same note)
+   * - ``dff_hold``, ``ctle``, ``logic``
+     - 
+     - 220, 158 and 43 s of wall
+     - 47, 84 and 19 s
+     - shorter run (``dff_hold``), KLU (``ctle``)
+   * - faults
+     - five
+     - 964 s of wall
+     - 1,052 s of wall, about 4,500 s of CPU with the build and the unit
+       tests (the whole run less the benches above)
+     - the two model-row faults run the model bench at three corners each
+
+The lane's settings at each corner after this work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method
+     - Solver
+     - Tolerances
+     - Measured on
+   * - ``lane`` at tt
+     - Gear
+     - KLU
+     - ngspice's defaults
+     - unchanged
+   * - ``lane`` at ss
+     - trapezoidal
+     - KLU
+     - ngspice's defaults
+     - unchanged
+   * - ``lane`` at ff
+     - trapezoidal
+     - KLU, pivrel 0.1
+     - ngspice's defaults (reltol 2e-3 and trtol 20 moved the summer outputs
+       by 2.8 mV)
+     - whole lane, every figure to the last digit
+   * - ``lane_short`` at tt
+     - Gear
+     - KLU
+     - ngspice's defaults
+     - unchanged
+
+The lanes are still 43 % of the run. ``lane_short``'s first half took
+2,357 s of CPU in this run against 1,092 s for its second half, as it took
+about twice the wall time in the run of 47a3794, while the three ``lane``
+runs' halves cost the same within 7 %. A copy of that first half's deck, run
+alone with ``rusage all`` at 40, 60, 80 and 100 ns, took 1,039 s and as many
+Newton iterations as the second half (58,466 against 59,535), so the extra
+cost depends on the step history of the uninterrupted run, and we have not
+traced it. The next steps are pivrel 0.1 at tt, which cut Newton
+iterations by 14 % over the first 30 ns of that half but moved the lead-in's
+start state and so needs whole-lane runs; the lead-in, which can only move by
+a whole ck100 period; and the model-row faults, which cost three block-run
+sets each. Training on the model reacts to block-run parameters far below
+1 % (``model_training_sensitivity`` in ``signoff/pending``), so the pulse,
+loop and slicer decks of the block runs can only change where
+``params.txt`` stays the same to rounding.
+
+Every row's figure in the two runs follows (``tools/compare_runs.py`` on the
+two runs' ``build/signoff``; a corner's mismatch samples are given as their
+span). Nothing moved by more than 0.33 %, and that is the setup slack of the
+flow, which routed the same placement differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Where
+     - Before
+     - After
+     - Change
+   * - prbs_typical
+     - tt
+     - 0
+     - 0
+     - 0
+   * - prbs_every_corner
+     - tt
+     - 0
+     - 0
+     - 0
+   * - prbs_every_corner
+     - ss
+     - 0
+     - 0
+     - 0
+   * - prbs_every_corner
+     - ff
+     - 0
+     - 0
+     - 0
+   * - prbs_bits
+     - tt
+     - 256
+     - 256
+     - 0
+   * - prbs_bits
+     - ss
+     - 256
+     - 256
+     - 0
+   * - prbs_bits
+     - ff
+     - 256
+     - 256
+     - 0
+   * - eye_summer_slow
+     - ss
+     - 295.236
+     - 295.236
+     - 0
+   * - energy_cable
+     - tt
+     - 11.5036
+     - 11.5036
+     - 0
+   * - model_agreement
+     - tt
+     - 0.90689
+     - 0.90689
+     - 0
+   * - model_agreement
+     - ss
+     - 2.96049
+     - 2.96049
+     - 0
+   * - model_agreement
+     - ff
+     - 1.12973
+     - 1.12973
+     - 0
+   * - ctle_peak_top
+     - ss
+     - 9.23052
+     - 9.23052
+     - 0
+   * - ctle_peak_lowest
+     - ss
+     - 1.73259
+     - 1.73259
+     - -0.00 %
+   * - tap1_range
+     - tt
+     - 192.573
+     - 192.573
+     - 0
+   * - tap1_range
+     - ss
+     - 183.871
+     - 183.871
+     - 0
+   * - tap1_range
+     - ff
+     - 200.822
+     - 200.822
+     - 0
+   * - tap1_bits
+     - tt
+     - 5
+     - 5
+     - 0
+   * - tap1_bits
+     - ss
+     - 5
+     - 5
+     - 0
+   * - tap1_bits
+     - ff
+     - 5
+     - 5
+     - 0
+   * - trim_range
+     - tt
+     - 170.088
+     - 170.088
+     - 0
+   * - trim_range
+     - ss
+     - 152.607
+     - 152.607
+     - 0
+   * - trim_range
+     - ff
+     - 188.74
+     - 188.74
+     - 0
+   * - offset_after_trim
+     - tt samples
+     - 0.0732422 to 3.19824
+     - 0.0732422 to 3.19824
+     -  
+   * - return_loss
+     - tt
+     - 27.7099
+     - 27.7099
+     - 0
+   * - return_loss
+     - ss
+     - 20.4429
+     - 20.4429
+     - 0
+   * - return_loss
+     - ff
+     - 21.0595
+     - 21.0595
+     - 0
+   * - hmargin_cable
+     - tt
+     - 0.262577
+     - 0.262577
+     - 0
+   * - hmargin_cable
+     - ss
+     - 0.296361
+     - 0.296361
+     - 0
+   * - hmargin_cable
+     - ff
+     - 0
+     - 0
+     - 0
+   * - hmargin_board_short
+     - tt
+     - 0.876715
+     - 0.876715
+     - 0
+   * - hmargin_board_short
+     - ss
+     - 0.860001
+     - 0.860001
+     - 0
+   * - hmargin_board_short
+     - ff
+     - 0.87125
+     - 0.87125
+     - 0
+   * - train_words
+     - tt
+     - 899
+     - 899
+     - 0
+   * - train_words
+     - ss
+     - 1042
+     - 1042
+     - 0
+   * - train_words
+     - ff
+     - 798
+     - 798
+     - 0
+   * - dft_bessel
+     - tt
+     - 6.208
+     - 6.208
+     - 0
+   * - energy_board_short
+     - tt
+     - 9.1724
+     - 9.1724
+     - 0
+   * - prbs_board_short
+     - tt
+     - 0
+     - 0
+     - 0
+   * - logic_failures
+     - tt
+     - 0
+     - 0
+     - 0
+   * - logic_cases
+     - tt
+     - 16
+     - 16
+     - 0
+   * - reset_unknowns
+     - tt
+     - 0
+     - 0
+     - 0
+   * - flow_route_violations
+     - tt
+     - 0
+     - 0
+     - 0
+   * - flow_antenna_violations
+     - tt
+     - 0
+     - 0
+     - 0
+   * - setup_slack_slow
+     - tt
+     - 0.305
+     - 0.306
+     - +0.33 %
+   * - hold_slack_slow
+     - tt
+     - 0.384
+     - 0.384
+     - 0
+   * - setup_slack_fast
+     - tt
+     - 1.533
+     - 1.533
+     - 0
+   * - hold_slack_fast
+     - tt
+     - 0.143
+     - 0.143
+     - 0
+   * - stage_a_margin
+     - tt
+     - 438.5
+     - 439.02
+     - +0.12 %
+   * - stage_a_margin
+     - ss
+     - 383.36
+     - 383.74
+     - +0.10 %
+   * - stage_a_margin
+     - ff
+     - 475.15
+     - 476.09
+     - +0.20 %
+   * - dfe_tap1_settled
+     - tt
+     - 98.7608
+     - 98.7649
+     - +0.00 %
+   * - dfe_tap1_settled
+     - ss
+     - 98.6501
+     - 98.6532
+     - +0.00 %
+   * - dfe_tap1_settled
+     - ff
+     - 99.1743
+     - 99.1648
+     - -0.01 %
+   * - dfe_tap3_settled
+     - tt
+     - 98.0765
+     - 98.0738
+     - -0.00 %
+   * - dfe_tap3_settled
+     - ss
+     - 79.4827
+     - 79.4686
+     - -0.02 %
+   * - dfe_tap3_settled
+     - ff
+     - 99.326
+     - 99.3247
+     - -0.00 %
+   * - summer_pole
+     - ss
+     - 5.24745
+     - 5.24751
+     - +0.00 %
+   * - summer_settled
+     - tt
+     - 96.242
+     - 96.2394
+     - -0.00 %
+   * - summer_settled
+     - ss
+     - 96.2972
+     - 96.2973
+     - +0.00 %
+   * - summer_settled
+     - ff
+     - 97.1626
+     - 97.1685
+     - +0.01 %
+   * - summer_cal_cm
+     - tt
+     - 0.586629
+     - 0.586629
+     - 0
+   * - summer_cal_cm
+     - ss
+     - 0.192793
+     - 0.192793
+     - 0
+   * - summer_cal_cm
+     - ff
+     - 1.16241
+     - 1.16241
+     - 0
+   * - ctle_dc_gain_lowest
+     - ss
+     - 2.19819
+     - 2.19819
+     - 0
+   * - ctle_peak_lowest_tt_ff
+     - tt
+     - 1.89786
+     - 1.89817
+     - +0.02 %
+   * - ctle_peak_lowest_tt_ff
+     - ff
+     - 1.95682
+     - 1.95682
+     - 0
+   * - ctle_bw_reference
+     - tt
+     - 2.02957
+     - 2.02957
+     - 0
+   * - ctle_bw_reference
+     - ss
+     - 2.02957
+     - 2.02957
+     - 0
+   * - ctle_bw_reference
+     - ff
+     - 2.02957
+     - 2.02957
+     - 0
+   * - lane_pad_mean
+     - tt
+     - 2.16033
+     - 2.16033
+     - 0
+   * - lane_pad_mean
+     - ss
+     - 2.32658
+     - 2.32658
+     - 0
+   * - lane_pad_mean
+     - ff
+     - 1.98665
+     - 1.98665
+     - 0
+   * - tap1_headroom
+     - tt
+     - 2.01557
+     - 2.01557
+     - 0
+   * - tap1_headroom
+     - ss
+     - 1.7292
+     - 1.7292
+     - 0
+   * - tap1_headroom
+     - ff
+     - 2.3355
+     - 2.3355
+     - 0
+   * - tap2_headroom
+     - tt
+     - 2.44545
+     - 2.44545
+     - 0
+   * - tap2_headroom
+     - ss
+     - 2.12109
+     - 2.12109
+     - 0
+   * - tap2_headroom
+     - ff
+     - 2.88512
+     - 2.88512
+     - 0
+   * - tap3_headroom
+     - tt
+     - 2.61021
+     - 2.61021
+     - 0
+   * - tap3_headroom
+     - ss
+     - 2.17728
+     - 2.17728
+     - 0
+   * - tap3_headroom
+     - ff
+     - 3.22934
+     - 3.22934
+     - 0
+   * - tap2_range
+     - tt
+     - 115.838
+     - 115.838
+     - 0
+   * - tap2_range
+     - ss
+     - 112.773
+     - 112.773
+     - 0
+   * - tap2_range
+     - ff
+     - 118.538
+     - 118.538
+     - 0
+   * - tap3_range
+     - tt
+     - 63.686
+     - 63.686
+     - 0
+   * - tap3_range
+     - ss
+     - 60.3912
+     - 60.3912
+     - 0
+   * - tap3_range
+     - ff
+     - 67.8532
+     - 67.8532
+     - 0
+   * - slicer_decision_slow
+     - ss
+     - 179.791
+     - 179.791
+     - 0
+   * - srlatch_slow
+     - ss
+     - 77.5845
+     - 77.5845
+     - 0
+   * - dff_hold_fast
+     - ff
+     - 91.449
+     - 91.473
+     - +0.03 %
+   * - offset_chain_trimmed
+     - tt samples
+     - 0.234375 to 3.51562
+     - 0.234375 to 3.51562
+     -  
+   * - threshold_reach
+     - tt
+     - 1.44759
+     - 1.44759
+     - 0
+   * - threshold_reach
+     - ss
+     - 1.23078
+     - 1.23078
+     - 0
+   * - threshold_reach
+     - ff
+     - 1.8123
+     - 1.8123
+     - 0
+   * - model_links_locked
+     - tt
+     - 2
+     - 2
+     - 0
+   * - model_links_locked
+     - ss
+     - 2
+     - 2
+     - 0
+   * - model_links_locked
+     - ff
+     - 2
+     - 2
+     - 0
+   * - recovery_slack_slow
+     - tt
+     - 1.494
+     - 1.495
+     - +0.07 %
+   * - removal_slack_slow
+     - tt
+     - 0.311
+     - 0.311
+     - 0
+   * - recovery_slack_fast
+     - tt
+     - 0.72
+     - 0.721
+     - +0.14 %
+   * - removal_slack_fast
+     - tt
+     - 0.116
+     - 0.116
+     - 0
+   * - tap1_range_extracted (summer)
+     - tt
+     - 192.573
+     - 192.573
+     - 0
+   * - tap1_range_extracted (summer)
+     - ss
+     - 183.871
+     - 183.871
+     - 0
+   * - tap1_range_extracted (summer)
+     - ff
+     - 200.822
+     - 200.822
+     - 0
