@@ -70,7 +70,8 @@ $(LOGIC_TESTS): $(BUILD)/tests/%: model/tests/%.cpp $(LIB_OBJ) $(LOGIC_OBJ) $(VE
 	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests $< $(LIB_OBJ) $(LOGIC_LINK) -o $@ $(LDLIBS)
 
 unit: $(TESTS)
-	@status=0; for test in $(TESTS); do $$test || status=1; done; exit $$status
+	@status=0; for test in $(TESTS); do $$test || status=1; done; \
+	python3 tests/report_tools_known.py || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)
