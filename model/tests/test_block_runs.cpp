@@ -233,8 +233,6 @@ void compression_tables() {
                   "a table that is not a current sweep throws");
 }
 
-}  // namespace
-
 void frequency_rows() {
     std::string two = scratch("rows_two.dat", "frequency a b\n1e6 1 -2\n\n2e6 3 4.5e-3\n");
     auto rows = read_frequency_rows(two, 2);
@@ -277,6 +275,7 @@ void plain_decks() {
                   "the slicer noise deck takes the common mode and wire loads that the block runs fill");
 }
 
+}  // namespace
 
 int main() {
     wire_load_parsing();
