@@ -47,12 +47,13 @@ The bench sinks 100 uA out of ``iref`` into ``rx_bias``. Each of
 w=2 l=0.5 (one finger) in saturation carries 25 uA at the typical corner, and
 ``nb_dac`` is set the same way at about 24 uA. Five eighths of the ``nb_dac``
 current come from the mirror and the rest from a replica of the slicer input
-pair, so it is 0.80 of the plain mirror's at ss and 1.22 at ff, and the
-slicer's trim step stays between 5.2 and 6.0 mV at every corner. The summer's
-tap DACs share ``nb_dac`` and follow it. A block sets its currents by
-mirroring with l=0.5 and a width in proportion. The slicer's threshold DAC is
-the exception: its half leg of about 0.68 uA uses w=0.42 l=6, because a unit
-of that current at l=0.5 would be below the kit's minimum width.
+pair, so it is 0.80 of the plain mirror's at ss and 1.22 at ff. The slicer's
+trim step is uneven, weakest near zero and largest near full scale (see
+"Slicer timing"). The summer's tap DACs share ``nb_dac`` and follow it. A
+block sets its currents by mirroring with l=0.5 and a width in proportion.
+The slicer's threshold DAC is the exception: its half leg of about 0.68 uA
+uses w=0.42 l=6, because a unit of that current at l=0.5 would be below the
+kit's minimum width.
 
 Codes and signs
 ---------------
@@ -139,7 +140,9 @@ Slicer timing
 
 The slicer bench drives the slicer from 300 ohm at the summer's output common
 mode, taken from a replica of one summer load that carries the summer's
-current from the same mirrors. At ss with 20 mV of overdrive the slicer decides
+current from the same mirrors, with 100 fF on each input. It clocks the
+slicer from an ideal pulse with 60 ps edges through 50 ohm straight to ``ck``,
+without ``rx_clkbuf``. At ss with 20 mV of overdrive the slicer decides
 in 179.8 ps and the SR latch takes 77.6 ps, against 200 and 80 ps of the tap-1
 budget (bench ``slicer`` by ``signoff sim`` at each corner, schematic, slicer
 and bench of commit ee2257a). The bench prints both as ``decision_ps``
@@ -189,6 +192,15 @@ and wider switches on the upper bits.
      - 528
      - 483
      - 606
+
+The trim and threshold rows above hold for the slicer bench's clock and input
+load only. With ``rx_clkbuf`` driving ``ck``, as in the lane and in the model's
+block runs, the trim at tt reaches about 40 % of the bench's range and its
+steps are far from even. The block runs read code +31 at 70.5 mV and code 16 at
+only 9.25 mV, and above code 24 each code moves the trip point by 6.66 mV
+(``tests/cases/tt.params``, model bench at tt on 051f324). The lane's
+threshold step follows the block runs' row under "Threshold DAC" (3.96 mV a
+code at tt), not the slicer bench's.
 
 Threshold DAC
 -------------
@@ -282,11 +294,9 @@ bench and in the model's block runs, each at the common mode of both modes.
 The bench figures come from ``signoff sim`` of the slicer bench at each corner
 and the block-run figures from the model bench (slicer and bench of commit
 ee2257a, model of 2065420, schematic with the summer extracted). The row ``threshold_reach`` must be at least 1.1 at every
-corner, so ss sets the ladder's loads. The larger step also makes the margin
-floor's 16 codes about 63 mV at tt and 70 mV at ff, against 51 mV at the old
-3.2 mV a code. In the model the cable then keeps CTLE code 1 at tt, and at ff
-it rejects every code and ends in FAIL, so ``model_links_locked`` is missed
-there until the floor or the ladder's current follows.
+corner, so ss sets the ladder's loads. On the block runs' step the margin
+floor's 13 codes are about 52 mV at tt (52.5 mV at code 13 in
+``tests/cases/tt.params``).
 
 Hold and offset benches
 -----------------------

@@ -353,7 +353,7 @@ lane gets, trained or overridden.
      - [7:0]
      - 13
      - RW
-     - margin floor in threshold codes (13 codes is about 51 mV at tt)
+     - margin floor in threshold codes (13 codes is about 52 mV at tt in the model's block runs)
    * - 0x04
      - PRBSERR
      - [15:0]

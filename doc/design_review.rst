@@ -66,7 +66,7 @@ First review
        passed training, and the gain targets summed to -1 dB.
      - Blocks ``eye_summer_slow``
      - ``rx_margin`` scans both eyes, keeps the smaller inner edge and
-       subtracts a floor of 13 codes at reset (about 51 mV at tt). CTLE lowest-code DC gain
+       subtracts a floor of 13 codes at reset (about 52 mV at tt). CTLE lowest-code DC gain
        at least 0 dB.
      - Row ``ctle_dc_gain_lowest``. Logic bench cases (bench ``logic``):
        a lowest code with a 35 mV inner edge and a next code with 60 mV
@@ -348,3 +348,9 @@ and B8 concern bring-up in a real system.
        tt and ss, ``signoff/pending``) on bench ``dfe_loop`` (signoff sim on
        9667d56, summer extracted); ``tests/trained_codes_known.py`` in
        ``make unit``.
+   * - B9
+     - The slicer bench's ideal clock gives 170 mV of trim, quoted as the
+       lane's. Through ``rx_clkbuf``, +31 trips at 70.5 mV at tt.
+     - Misleading figures
+     - Documents take the lane's trim from the block runs.
+     - Model bench block runs (``tests/cases/tt.params``).
